@@ -1,0 +1,30 @@
+himslope output supply rejection after the ramp
+.include benches/ea_load.inc
+.include benches/fixture.inc
+.include circuits/himslope.spice
+
+vdd vdd 0 dc {vdd} ac 1
+vbench vbench 0 {vdd}
+vddl vddl 0 {vddl}
+vref0 vref0 0 0.6
+ven en0 0 {vddl}
+ren en0 en 1k
+vrange range0 0 0
+rrange range0 range 1k
+
+xfix vref0 vref ibias vso vbench 0 fixture
+xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+
+.control
+set num_threads=1
+op
+if v(xdut.x) < 1.8
+  echo "psrr: x is not at the top of its range, so this is no settled state"
+  quit 1
+end
+ac dec 20 10 1meg
+meas ac gain_db find vdb(vso) at=100k
+let psrr = -gain_db
+echo "psrr_db = $&psrr"
+.endc
+.end

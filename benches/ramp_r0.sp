@@ -1,0 +1,24 @@
+himslope ramp at range 0: fresh start, then a restart after 20 us of en low
+.include benches/ea_load.inc
+.include benches/fixture.inc
+.include circuits/himslope.spice
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vddl vddl 0 {vddl}
+vref0 vref0 0 0.6
+ven en0 0 pwl(0 0 20u 0 20.01u {vddl} 2m {vddl} 2.00001m 0 2.02m 0 2.02001m {vddl})
+ren en0 en 1k
+vrange range0 0 0
+rrange range0 range 1k
+
+xfix vref0 vref ibias vso vbench 0 fixture
+xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+
+.control
+set num_threads=1
+save v(vso) v(ss_done) v(en)
+tran 1u 4m 0 2u
+write ramp.raw v(vso) v(ss_done) v(en)
+.endc
+.end

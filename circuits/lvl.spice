@@ -1,0 +1,60 @@
+* level shifters between the vddl logic and the vdd analog domain, and the ramp reset
+.subckt lvl en range done_h rok rst range_h range_b done vddl vdd vss
+
+* en, vddl side complement
+xien_n enl_b en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wide: hv pmos has under 0.3 V of overdrive at 1.08 V and -40 C
+xien_p enl_b en vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* en up-shifter
+* pull-downs 8x the latch pmos, so 1.08 V of gate drive still flips it at the slow corner
+xen_n1 en_hb en vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xen_n2 en_hi enl_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xen_p1 en_hb en_hi vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xen_p2 en_hi en_hb vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* defined reset with vddl absent: both pull-downs are then off, and this leak (0.3 to 0.4 uA,
+* only while en is high) settles the latch at en low, so the ramp stays in reset
+xen_k1 en_hi vdd en_k vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xen_k2 en_k vdd vss vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* skew the latch toward en low as vdd rises from 0
+xen_cb en_hb vdd cparasitic c=10f
+xen_ci en_hi vss cparasitic c=10f
+
+* ramp reset while en is low or iref is not yet up
+xrs_n1 rst en_hi rs_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_n2 rs_n rok vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_p1 rst en_hi vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_p2 rst rok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* range, vddl side complement
+xirg_n rgl_b range vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xirg_p rgl_b range vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* range up-shifter
+xrg_n1 rg_hb range vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrg_n2 rg_hi rgl_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrg_p1 rg_hb rg_hi vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrg_p2 rg_hi rg_hb vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrg_o1 range_b rg_hi vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrg_o2 range_b rg_hi vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrg_o3 range_h range_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrg_o4 range_h range_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ss_done held low while the ramp is in reset, where the threshold has no iref yet
+xdg_n1 done_hb done_h dg_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdg_n2 dg_n rst_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdg_p1 done_hb done_h vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdg_p2 done_hb rst_b vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrb_n rst_b rst vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrb_p rst_b rst vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ss_done down-shifter, one vddl inverter; its gate takes the full vdd swing
+xdn_n done done_hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_p done done_hb vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* wire loads
+xwrs rst vss cparasitic c=20f
+xwrh range_h vss cparasitic c=10f
+xwrb range_b vss cparasitic c=10f
+xwdn done vss cparasitic c=10f
+.ends lvl

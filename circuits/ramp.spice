@@ -1,0 +1,78 @@
+* ramp core: enable switches, capacitor multiplier and current-steering follower
+.subckt ramp x d vb8 rst vso_int vdd vss
+
+* plate switches
+* sy is strong and x is discharged through a long gate, so y stays within mV of ground
+* while the array empties; shorting the plates instead lets m4 pull x down and drag y to -0.8 V
+xsy y rst vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsx x rst vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* under 2 kOhm: it sinks iref through m7 until x has fallen
+xsv vso_int rst vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* capacitor array, 16 units of 0.63 pF (top plate on x, bottom plate parasitic lands on y)
+xc1 x y cap_cmim w=20.4u l=20.4u
+xc2 x y cap_cmim w=20.4u l=20.4u
+xc3 x y cap_cmim w=20.4u l=20.4u
+xc4 x y cap_cmim w=20.4u l=20.4u
+xc5 x y cap_cmim w=20.4u l=20.4u
+xc6 x y cap_cmim w=20.4u l=20.4u
+xc7 x y cap_cmim w=20.4u l=20.4u
+xc8 x y cap_cmim w=20.4u l=20.4u
+xc9 x y cap_cmim w=20.4u l=20.4u
+xc10 x y cap_cmim w=20.4u l=20.4u
+xc11 x y cap_cmim w=20.4u l=20.4u
+xc12 x y cap_cmim w=20.4u l=20.4u
+xc13 x y cap_cmim w=20.4u l=20.4u
+xc14 x y cap_cmim w=20.4u l=20.4u
+xc15 x y cap_cmim w=20.4u l=20.4u
+xc16 x y cap_cmim w=20.4u l=20.4u
+
+* multiplier diode: 15.6 nA at range 0, gm/id 28, vgs 0.48 V (gm/id table, l=2u)
+xm5 y y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* multiplier mirror: 11 units of m5, so the array acts as 12 x 10 pF; l=2u keeps dibl off the ratio
+xm4a x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4b x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4c x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4d x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4e x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4f x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4g x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4h x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4i x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4j x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4k x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* follower: same w/l as m5, so at release it carries about the diode current and vso_int stays near 0
+xm7 d x vso_int vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* dump: takes the iref that m7 does not, holding d near 1.9 V; well tied to d against body effect
+xm8 vss vb8 d d sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* r1, 20 units of 12 kOhm
+xr1a vso_int r1n1 vss rppd w=1u l=46.45u
+xr1b r1n1 r1n2 vss rppd w=1u l=46.45u
+xr1c r1n2 r1n3 vss rppd w=1u l=46.45u
+xr1d r1n3 r1n4 vss rppd w=1u l=46.45u
+xr1e r1n4 r1n5 vss rppd w=1u l=46.45u
+xr1f r1n5 r1n6 vss rppd w=1u l=46.45u
+xr1g r1n6 r1n7 vss rppd w=1u l=46.45u
+xr1h r1n7 r1n8 vss rppd w=1u l=46.45u
+xr1i r1n8 r1n9 vss rppd w=1u l=46.45u
+xr1j r1n9 r1n10 vss rppd w=1u l=46.45u
+xr1k r1n10 r1n11 vss rppd w=1u l=46.45u
+xr1l r1n11 r1n12 vss rppd w=1u l=46.45u
+xr1m r1n12 r1n13 vss rppd w=1u l=46.45u
+xr1n r1n13 r1n14 vss rppd w=1u l=46.45u
+xr1o r1n14 r1n15 vss rppd w=1u l=46.45u
+xr1p r1n15 r1n16 vss rppd w=1u l=46.45u
+xr1q r1n16 r1n17 vss rppd w=1u l=46.45u
+xr1r r1n17 r1n18 vss rppd w=1u l=46.45u
+xr1s r1n18 r1n19 vss rppd w=1u l=46.45u
+xr1t r1n19 vss vss rppd w=1u l=46.45u
+
+* wire loads
+xwx x vss cparasitic c=40f
+xwy y vss cparasitic c=60f
+xwd d vss cparasitic c=20f
+xwv vso_int vss cparasitic c=30f
+xwr rst vss cparasitic c=15f
+.ends ramp

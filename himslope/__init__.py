@@ -1,0 +1,3 @@
+"""Measurements on the himslope testbench results."""
+
+__version__ = "0.1.0"

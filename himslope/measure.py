@@ -1,0 +1,357 @@
+"""Figures of merit from sampled waveforms and spectra."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that the measurement cannot judge."""
+
+
+EDGES = ("rise", "fall")
+
+
+def _waveform(t, v, name="v"):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasureError(f"{name}: time and values must be 1-D arrays of equal length")
+    if t.size < 2:
+        raise MeasureError(f"{name}: fewer than 2 samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{name}: non-finite samples")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{name}: time is not monotonic")
+    return t, v
+
+
+def _value_at(t, v, when):
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"time {when:g} s lies outside the record ({t[0]:g} to {t[-1]:g} s)")
+    return float(np.interp(when, t, v))
+
+
+def _window(t, v, start=None, stop=None):
+    # the cut is made at interpolated points so results do not depend on where samples fall
+    start = t[0] if start is None else float(start)
+    stop = t[-1] if stop is None else float(stop)
+    first = _value_at(t, v, start)
+    last = _value_at(t, v, stop)
+    if not stop > start:
+        raise MeasureError(f"empty window from {start:g} to {stop:g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([first], v[inside], [last]))
+    return times, values
+
+
+def _crossings(t, v, level, edge):
+    if edge == "rise":
+        found = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    elif edge == "fall":
+        found = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    else:
+        raise MeasureError(f"edge must be one of {EDGES}, not {edge!r}")
+    fraction = (level - v[found]) / (v[found + 1] - v[found])
+    return t[found] + fraction * (t[found + 1] - t[found])
+
+
+def crossing(t, v, level, edge, start=None):
+    """Time of the first crossing of level on the given edge at or after start."""
+    t, v = _waveform(t, v)
+    times, values = _window(t, v, start)
+    found = _crossings(times, values, float(level), edge)
+    if found.size == 0:
+        after = "" if start is None else f" after {float(start):g} s"
+        raise MeasureError(f"no {edge} crossing of {float(level):g}{after}")
+    return float(found[0])
+
+
+def t1090(t, v, start, v_initial, v_final):
+    """10-90% transition time of a step or ramp from v_initial toward v_final.
+
+    A falling transition is timed from its 90% level down to its 10% level.
+    """
+    swing = float(v_final) - float(v_initial)
+    if swing == 0 or not math.isfinite(swing):
+        raise MeasureError("initial and final values must differ")
+    t, v = _waveform(t, v)
+    edge = "rise" if swing > 0 else "fall"
+    low = v_initial + 0.1 * swing
+    high = v_initial + 0.9 * swing
+    if (_value_at(t, v, start) - low) * swing >= 0:
+        raise MeasureError(f"waveform is already past the 10% level {low:g} at {start:g} s")
+    begin = crossing(t, v, low, edge, start)
+    end = crossing(t, v, high, edge, start)
+    return end - begin
+
+
+def overshoot(t, v, v_final, start, stop):
+    """Peak of v above v_final within the window, in volts."""
+    t, v = _waveform(t, v)
+    _, values = _window(t, v, start, stop)
+    return float(values.max() - v_final)
+
+
+def settled(t, v, t_from, t_to):
+    """Time-weighted mean of v over the window."""
+    t, v = _waveform(t, v)
+    count = np.count_nonzero((t >= t_from) & (t <= t_to))
+    if count < 2:
+        raise MeasureError(f"window {t_from:g} to {t_to:g} s holds {count} samples, 2 needed")
+    times, values = _window(t, v, t_from, t_to)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (times[-1] - times[0]))
+
+
+def integrated_noise(f, density, f_low, f_high):
+    """RMS noise from a density in V/sqrt(Hz), integrated from f_low to f_high.
+
+    The power density is taken as a power law between samples, which is exact
+    for white and 1/f segments on a coarse logarithmic grid.
+    """
+    f, density = _waveform(f, density, "noise density")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("noise frequencies must be positive and increasing")
+    if not 0 < f_low < f_high:
+        raise MeasureError(f"invalid band {f_low:g} to {f_high:g} Hz")
+    if f_low < f[0] or f_high > f[-1]:
+        raise MeasureError(f"data from {f[0]:g} to {f[-1]:g} Hz does not cover {f_low:g} to {f_high:g} Hz")
+    if np.any(density <= 0):
+        raise MeasureError("noise density is zero or negative")
+
+    log_f = np.log(f)
+    log_s = 2 * np.log(density)
+    inside = (f > f_low) & (f < f_high)
+    edges = np.log([f_low, f_high])
+    log_f = np.concatenate(([edges[0]], log_f[inside], [edges[1]]))
+    log_s = np.concatenate(([np.interp(edges[0], np.log(f), 2 * np.log(density))],
+                            log_s[inside],
+                            [np.interp(edges[1], np.log(f), 2 * np.log(density))]))
+
+    total = 0.0
+    for index in range(log_f.size - 1):
+        width = log_f[index + 1] - log_f[index]
+        slope = (log_s[index + 1] - log_s[index]) / width
+        # integral of S(f) df with S = S0 (f/f0)^slope, in the log domain
+        start = log_s[index] + log_f[index]
+        exponent = (slope + 1) * width
+        if abs(exponent) < 1e-9:
+            total += math.exp(start) * width
+        else:
+            total += math.exp(start) * math.expm1(exponent) / (slope + 1)
+    return math.sqrt(total)
+
+
+def phase_margin(f, loop_gain):
+    """Phase margin, unity-gain frequency and low-frequency gain of a loop.
+
+    loop_gain is the return ratio T, positive at low frequency for negative
+    feedback. Returns (pm_deg, ugf_hz, dc_gain_db).
+    """
+    f = np.asarray(f, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if f.ndim != 1 or loop_gain.shape != f.shape or f.size < 2:
+        raise MeasureError("frequency and loop gain must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(loop_gain))):
+        raise MeasureError("non-finite loop gain data")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise MeasureError("loop frequencies must be positive and increasing")
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"|T| = {magnitude[0]:.3g} at {f[0]:g} Hz, the loop starts below unity gain")
+
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    # a return ratio near -1 at low frequency means the sign convention is wrong
+    if abs(phase[0]) > 135:
+        raise MeasureError(f"T has a phase of {phase[0]:.0f} deg at {f[0]:g} Hz, not positive at low frequency")
+
+    below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if below.size == 0:
+        raise MeasureError("|T| never falls below 1")
+    index = below[0]
+    log_f = np.log10(f[index:index + 2])
+    log_m = np.log10(magnitude[index:index + 2])
+    fraction = (0 - log_m[0]) / (log_m[1] - log_m[0])
+    ugf = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase_at_ugf = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(180 + phase_at_ugf), float(ugf), float(20 * np.log10(magnitude[0]))
+
+
+def worst(values, kind):
+    """The worst of several figures: the largest for 'max', the smallest for 'min'."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to judge")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("non-finite value among the figures")
+    if kind == "max":
+        return max(values)
+    if kind == "min":
+        return min(values)
+    raise MeasureError(f"kind must be 'max' or 'min', not {kind!r}")
+
+
+def _ramp_spans(t, en, threshold):
+    rises = _crossings(t, en, threshold, "rise")
+    falls = _crossings(t, en, threshold, "fall")
+    spans = []
+    for rise in rises:
+        later = falls[falls > rise]
+        spans.append((float(rise), float(later[0]) if later.size else float(t[-1])))
+    return spans
+
+
+def _early_slope(t, v, release, t10, width):
+    # windows start between release and the 10% crossing but may end past it,
+    # so a step at release that jumps beyond 10% is still seen
+    times, values = _window(t, v, release)
+    steepest = -math.inf
+    for index in np.flatnonzero(times < t10):
+        end = max(int(np.searchsorted(times, times[index] + width)), index + 2)
+        if end >= times.size:
+            break
+        slope = (values[end] - values[index]) / (times[end] - times[index])
+        steepest = max(steepest, slope)
+    if steepest == -math.inf:
+        raise MeasureError("too few samples after release to judge the early slope")
+    return float(steepest)
+
+
+def ramp_figures(t, vso, done, en, vddl, v_target=1.2, tolerance=0.03,
+                 v_release_max=0.05, noise=0.002):
+    """Figures of every soft-start ramp in a transient record.
+
+    A ramp starts where EN rises through vddl/2 and ends at the next EN fall
+    or the end of the record. Its 10-90% time is taken from the value of vso
+    at release to v_final, the mean over the last 5% of the ramp. Each ramp
+    gives a dict with its figures, works (1 or 0) and the reason for a 0.
+    """
+    t, vso = _waveform(t, vso, "vso")
+    _, done = _waveform(t, done, "done")
+    _, en = _waveform(t, en, "en")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    threshold = vddl / 2
+    spans = _ramp_spans(t, en, threshold)
+    if not spans:
+        raise MeasureError("EN never rises, so the record holds no ramp")
+
+    ramps = []
+    for number, (release, end) in enumerate(spans, start=1):
+        try:
+            ramps.append(_one_ramp(t, vso, done, release, end, threshold, v_target,
+                                   tolerance, v_release_max, noise))
+        except MeasureError as error:
+            raise MeasureError(f"ramp {number} (EN rise at {release:g} s): {error}") from None
+    return ramps
+
+
+def _one_ramp(t, vso, done, release, end, threshold, v_target, tolerance, v_release_max, noise):
+    span = end - release
+    v_release = _value_at(t, vso, release)
+    v_final = settled(t, vso, end - 0.05 * span, end)
+    swing = v_final - v_release
+    if swing <= 0:
+        raise MeasureError(f"vso does not rise (from {v_release:.4g} V to {v_final:.4g} V)")
+
+    rise_time = t1090(t, vso, release, v_release, v_final)
+    t10 = crossing(t, vso, v_release + 0.1 * swing, "rise", release)
+    t90 = crossing(t, vso, v_release + 0.9 * swing, "rise", release)
+    peak = overshoot(t, vso, v_final, release, end)
+    steepest = _early_slope(t, vso, release, t10, 0.01 * rise_time)
+    mean_slope = 0.8 * swing / rise_time
+
+    done_rises = _crossings(*_window(t, done, release, end), threshold, "rise")
+    reasons = []
+    if v_release >= v_release_max:
+        reasons.append(f"vso is {v_release * 1e3:.1f} mV at release")
+    times, values = _window(t, vso, release, t90)
+    dip = float(np.max(np.maximum.accumulate(values) - values))
+    if dip > noise:
+        reasons.append(f"vso falls {dip * 1e3:.1f} mV below its running maximum before 90%")
+    if abs(v_final - v_target) > tolerance * v_target:
+        reasons.append(f"final vso {v_final:.4f} V is outside {v_target:g} V +/-{tolerance:.0%}")
+    passed = crossing(t, vso, 0.9 * v_final, "rise", release)
+    _, done_early = _window(t, done, release, passed)
+    if np.any(done_early >= threshold):
+        reasons.append("ss_done is high before vso passes 90% of its final value")
+    if done_rises.size != 1:
+        reasons.append(f"ss_done rises {done_rises.size} times")
+
+    return {
+        "release": release,
+        "end": end,
+        "v_release": v_release,
+        "v_final": v_final,
+        "t1090": rise_time,
+        "overshoot": peak,
+        "slope_early": steepest / mean_slope,
+        "done_edges": int(done_rises.size),
+        "works": 0 if reasons else 1,
+        "reason": "; ".join(reasons),
+    }
+
+
+def disable_figures(t, vso, en, vddl, vy=None, v_off=0.05):
+    """Disable time and the lowest vy after the first EN fall.
+
+    t_off runs from EN falling through vddl/2 to the point after which vso
+    stays below v_off. Returns a dict with t_off and vy_min (None without vy).
+    """
+    t, vso = _waveform(t, vso, "vso")
+    _, en = _waveform(t, en, "en")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    fall = crossing(t, en, vddl / 2, "fall")
+    times, values = _window(t, vso, fall)
+    if values[0] < v_off:
+        raise MeasureError(f"vso is already below {v_off * 1e3:g} mV when EN falls")
+    if values[-1] >= v_off:
+        raise MeasureError(f"vso is still {values[-1] * 1e3:.1f} mV at the end of the record")
+    last = np.flatnonzero(values >= v_off)[-1]
+    share = (values[last] - v_off) / (values[last] - values[last + 1])
+    off = times[last] + share * (times[last + 1] - times[last])
+
+    vy_min = None
+    if vy is not None:
+        _, vy = _waveform(t, vy, "vy")
+        vy_min = float(_window(t, vy, fall)[1].min())
+    return {"t_off": float(off - fall), "vy_min": vy_min}
+
+
+def powerup_figures(t, vso, done, vdd, run, en, vddl, fraction=0.9, v_off=0.05):
+    """Power-up figures with EN high while VDD ramps from 0.
+
+    The ramp core is released where run rises through half the final VDD.
+    Returns vso_peak_before_release in volts and early_done, 1 when ss_done
+    is high before vso passes fraction of its final value.
+    """
+    t, vso = _waveform(t, vso, "vso")
+    _, done = _waveform(t, done, "done")
+    _, vdd = _waveform(t, vdd, "vdd")
+    _, run = _waveform(t, run, "run")
+    _, en = _waveform(t, en, "en")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    if en[-1] < vddl / 2:
+        raise MeasureError("EN is not high at the end of the power-up record")
+    vdd_final = float(vdd[-1])
+    if vdd_final <= 0 or vdd[0] > 0.1 * vdd_final:
+        raise MeasureError(f"VDD does not ramp up from 0 (from {vdd[0]:.3g} V to {vdd_final:.3g} V)")
+
+    release = crossing(t, run, vdd_final / 2, "rise")
+    peak = float(_window(t, vso, t[0], release)[1].max())
+
+    span = t[-1] - t[0]
+    v_final = settled(t, vso, t[-1] - 0.05 * span, t[-1])
+    if v_final < v_off:
+        raise MeasureError(f"vso settles at {v_final * 1e3:.1f} mV, there is no ramp to judge")
+    passed = crossing(t, vso, fraction * v_final, "rise")
+    _, done_before = _window(t, done, t[0], passed)
+    early = int(np.any(done_before >= vddl / 2))
+    return {"release": release, "vso_peak_before_release": peak, "v_final": v_final,
+            "early_done": early}

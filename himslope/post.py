@@ -1,0 +1,129 @@
+"""Figures from the raw files of a testbench run, printed as name = number lines."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import measure
+from .rawfile import RawFileError, read
+
+
+class PostError(Exception):
+    """A run folder or setting that the figures cannot be taken from."""
+
+
+def _number(value):
+    if isinstance(value, int):
+        return str(value)
+    if not math.isfinite(value):
+        raise PostError(f"non-finite figure {value}")
+    return f"{value:.6g}"
+
+
+def _vddl(args):
+    if args.vddl is not None:
+        return args.vddl
+    text = os.environ.get("SIGNOFF_VDDL")
+    if text is None:
+        raise PostError("the logic supply is unknown: set SIGNOFF_VDDL or give --vddl")
+    try:
+        return float(text)
+    except ValueError:
+        raise PostError(f"SIGNOFF_VDDL is not a number: {text!r}") from None
+
+
+def _note(text):
+    print(f"note: {text}", file=sys.stderr)
+
+
+def ramp(folder, args):
+    vddl = _vddl(args)
+    plot = read(folder / "ramp.raw", ["v(vso)", "v(ss_done)", "v(en)"])
+    ramps = measure.ramp_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(en)"], vddl)
+
+    figures = []
+    for number, record in enumerate(ramps, start=1):
+        figures.append(("t1090_ms", record["t1090"] * 1e3))
+        figures.append(("overshoot_mv", record["overshoot"] * 1e3))
+        figures.append(("slope_early", record["slope_early"]))
+        if not record["works"]:
+            _note(f"ramp {number} fails: {record['reason']}")
+    figures.append(("works", int(all(record["works"] for record in ramps))))
+    figures.append(("ramps", len(ramps)))
+    return figures
+
+
+def disable(folder, args):
+    vddl = _vddl(args)
+    plot = read(folder / "disable.raw", ["v(vso)", "v(en)"], optional=["v(y)"])
+    vy = plot.get("v(y)")
+    if vy is None:
+        _note("disable.raw holds no v(y), so vy_min_mv is not printed")
+    result = measure.disable_figures(plot.axis, plot["v(vso)"], plot["v(en)"], vddl, vy)
+
+    figures = [("t_off_us", result["t_off"] * 1e6)]
+    if result["vy_min"] is not None:
+        figures.append(("vy_min_mv", result["vy_min"] * 1e3))
+    return figures
+
+
+def noise(folder, args):
+    plot = read(folder / "noise.raw", ["onoise_spectrum"], axis="frequency")
+    total = measure.integrated_noise(plot.axis, plot["onoise_spectrum"], 10.0, 100e3)
+    return [("vn_uvrms", total * 1e6)]
+
+
+def loop(folder, args):
+    if not args.name:
+        raise PostError("kind loop needs --name NAME for NAME.raw")
+    if not re.fullmatch(r"[A-Za-z0-9_.-]+", args.name) or args.name.startswith("."):
+        raise PostError(f"invalid raw file name {args.name!r}")
+    plot = read(folder / f"{args.name}.raw", ["tloop"], axis="frequency")
+    if plot["tloop"].dtype.kind != "c":
+        raise PostError(f"{args.name}.raw: tloop is not complex, write it from an AC analysis")
+    pm, ugf, gain = measure.phase_margin(plot.axis, plot["tloop"])
+    return [("pm_deg", pm), ("ugf_hz", ugf), ("gain_db", gain)]
+
+
+def powerup(folder, args):
+    vddl = _vddl(args)
+    names = ["v(vso)", "v(ss_done)", "v(vdd)", "v(en)", "v(run)"]
+    plot = read(folder / "powerup.raw", names)
+    result = measure.powerup_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(vdd)"],
+                                     plot["v(run)"], plot["v(en)"], vddl)
+    return [("vso_step_mv", result["vso_peak_before_release"] * 1e3),
+            ("early_done", result["early_done"])]
+
+
+KINDS = {"ramp": ramp, "disable": disable, "noise": noise, "loop": loop, "powerup": powerup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m himslope.post",
+                                     description="Print the figures of a testbench run.")
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vddl", type=float, help="logic supply in volts (default: $SIGNOFF_VDDL)")
+    parser.add_argument("--name", help="raw file name without .raw, for kind loop")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("no run folder: give --dir or set SIGNOFF_DIR")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise PostError(f"run folder {folder} does not exist")
+        lines = [f"{name} = {_number(value)}" for name, value in KINDS[args.kind](folder, args)]
+    except (PostError, RawFileError, measure.MeasureError) as error:
+        print(f"error: {args.kind}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,488 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from himslope import measure
+from himslope.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+cases = load_generator()
+
+
+def pwl(t, corners):
+    times, values = zip(*corners)
+    return np.interp(t, times, values)
+
+
+# crossing
+
+def test_crossing_rise_and_fall_on_a_triangle():
+    t = np.arange(0, 10, 0.37)
+    v = pwl(t, [(0, 0), (4.01, 2.0), (8.02, 0)])
+    assert measure.crossing(t, v, 0.5, "rise") == pytest.approx(4.01 / 4, rel=1e-12)
+    assert measure.crossing(t, v, 0.5, "fall") == pytest.approx(8.02 - 4.01 / 4, rel=1e-12)
+
+
+def test_crossing_after_start_finds_the_second_pulse():
+    t = np.arange(0, 20, 0.37)
+    v = pwl(t, [(0, 0), (2, 1), (4, 0), (12, 0), (14, 1), (16, 0)])
+    assert measure.crossing(t, v, 0.5, "rise") == pytest.approx(1.0, rel=1e-12)
+    assert measure.crossing(t, v, 0.5, "rise", start=5.0) == pytest.approx(13.0, rel=1e-12)
+
+
+def test_crossing_swapped_edge_fails():
+    t = np.arange(0, 5, 0.37)
+    v = pwl(t, [(0, 0), (4, 1)])
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        measure.crossing(t, v, 0.5, "fall")
+
+
+@pytest.mark.parametrize("edge", ["up", "Rise", None])
+def test_crossing_unknown_edge_fails(edge):
+    t = np.arange(0, 5, 0.37)
+    with pytest.raises(MeasureError, match="edge"):
+        measure.crossing(t, t, 1.0, edge)
+
+
+def test_crossing_start_beyond_record_fails():
+    t = np.arange(0, 5, 0.37)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.crossing(t, t, 1.0, "rise", start=9.0)
+
+
+@pytest.mark.parametrize("damage", ["nan", "length", "order", "single"])
+def test_crossing_damaged_input_fails(damage):
+    t = np.arange(0, 5, 0.37)
+    v = t.copy()
+    if damage == "nan":
+        v[4] = np.nan
+    elif damage == "length":
+        v = v[:-1]
+    elif damage == "order":
+        t[[3, 4]] = t[[4, 3]]
+    else:
+        t, v = t[:1], v[:1]
+    with pytest.raises(MeasureError):
+        measure.crossing(t, v, 1.0, "rise")
+
+
+# t1090
+
+@pytest.mark.parametrize("step", [7.3e-6, 1.9e-6, 41e-6])
+def test_t1090_linear_ramp_is_exact(step):
+    t = np.arange(0, 3e-3, step)
+    v = pwl(t, [(0, 0), (0.2003e-3, 0), (1.2003e-3, 1.2), (1, 1.2)])
+    assert measure.t1090(t, v, 0.1e-3, 0.0, 1.2) == pytest.approx(0.8e-3, rel=1e-9)
+
+
+def test_t1090_falling_ramp_is_exact():
+    t = np.arange(0, 3e-3, 7.3e-6)
+    v = pwl(t, [(0, 1.2), (0.2003e-3, 1.2), (1.2003e-3, 0), (1, 0)])
+    assert measure.t1090(t, v, 0.1e-3, 1.2, 0.0) == pytest.approx(0.8e-3, rel=1e-9)
+
+
+def test_t1090_uneven_rise_uses_levels_of_the_swing():
+    # 0.2 V to 1.0 V, half the swing in 1 ms and the rest in 3 ms:
+    # 10% (0.28 V) at 0.2 ms and 90% (0.92 V) at 3.4 ms
+    t = np.arange(0, 6e-3, 3.7e-6)
+    v = pwl(t, [(0, 0.2), (1e-3, 0.6), (4e-3, 1.0), (1, 1.0)])
+    assert measure.t1090(t, v, 0.0, 0.2, 1.0) == pytest.approx(3.2e-3, rel=1e-9)
+
+
+def test_t1090_uneven_fall_runs_from_90_to_10_percent():
+    # 1.0 V to 0 V, half the swing in 1 ms and the rest in 3 ms:
+    # 90% (0.9 V) at 0.2 ms and 10% (0.1 V) at 3.4 ms
+    t = np.arange(0, 6e-3, 3.7e-6)
+    v = pwl(t, [(0, 1.0), (1e-3, 0.5), (4e-3, 0.0), (1, 0.0)])
+    assert measure.t1090(t, v, 0.0, 1.0, 0.0) == pytest.approx(3.2e-3, rel=1e-9)
+
+
+def test_t1090_ignores_an_edge_before_start():
+    t = np.arange(0, 10e-3, 7.3e-6)
+    v = pwl(t, [(0, 0), (1e-3, 1), (2e-3, 0), (5e-3, 0), (9e-3, 1)])
+    assert measure.t1090(t, v, 3e-3, 0.0, 1.0) == pytest.approx(3.2e-3, rel=1e-9)
+
+
+def test_t1090_fails_without_a_swing():
+    t = np.arange(0, 1, 0.01)
+    with pytest.raises(MeasureError, match="differ"):
+        measure.t1090(t, t, 0.0, 0.5, 0.5)
+
+
+def test_t1090_fails_when_90_percent_is_never_reached():
+    t = np.arange(0, 1, 0.01)
+    v = np.minimum(t, 0.5)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        measure.t1090(t, v, 0.0, 0.0, 1.0)
+
+
+def test_t1090_fails_when_already_past_10_percent():
+    t = np.arange(0, 1, 0.01)
+    with pytest.raises(MeasureError, match="already past"):
+        measure.t1090(t, t, 0.5, 0.0, 1.0)
+
+
+def test_t1090_wrong_direction_fails():
+    t = np.arange(0, 3e-3, 7.3e-6)
+    v = pwl(t, [(0, 0), (1e-3, 0), (2e-3, 1.2)])
+    with pytest.raises(MeasureError):
+        measure.t1090(t, v, 0.0, 1.2, 0.0)
+
+
+# overshoot
+
+def test_overshoot_of_a_flat_bump():
+    t = np.arange(0, 1e-3, 3.1e-6)
+    v = pwl(t, [(0, 0), (0.3e-3, 1.207), (0.4e-3, 1.207), (0.5e-3, 1.2), (1, 1.2)])
+    assert measure.overshoot(t, v, 1.2, 0, t[-1]) == pytest.approx(0.007, abs=1e-12)
+    assert measure.overshoot(t, v, 1.2, 0.6e-3, t[-1]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_overshoot_is_negative_below_the_final_value():
+    t = np.arange(0, 1e-3, 3.1e-6)
+    v = pwl(t, [(0, 0), (0.5e-3, 1.17), (1, 1.17)])
+    assert measure.overshoot(t, v, 1.2, 0, t[-1]) == pytest.approx(-0.03, abs=1e-12)
+
+
+def test_overshoot_empty_window_fails():
+    t = np.arange(0, 1e-3, 3.1e-6)
+    with pytest.raises(MeasureError, match="empty window"):
+        measure.overshoot(t, t, 1.2, 0.5e-3, 0.5e-3)
+
+
+# settled
+
+def test_settled_is_time_weighted():
+    # crowded samples at the low end must not pull the mean down
+    t = np.concatenate((np.linspace(0, 0.1, 200, endpoint=False), np.linspace(0.1, 1.0, 10)))
+    v = 2.0 * t
+    assert measure.settled(t, v, 0.0, 1.0) == pytest.approx(1.0, rel=1e-12)
+    assert measure.settled(t, v, 0.25, 0.75) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_settled_needs_two_samples():
+    t = np.arange(0, 1, 0.1)
+    with pytest.raises(MeasureError, match="2 needed"):
+        measure.settled(t, t, 0.42, 0.48)
+
+
+# integrated noise
+
+def test_integrated_noise_white():
+    f = np.logspace(0, 6, 31)
+    density = np.full(f.size, 100e-9)
+    expected = math.sqrt(1e-14 * (1e5 - 10))
+    assert measure.integrated_noise(f, density, 10, 1e5) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integrated_noise_flicker_on_a_coarse_grid():
+    # S = K/f integrates to K ln(f_high / f_low); bounds fall between samples
+    f = np.logspace(0, 6, 13)
+    density = np.sqrt(1e-12 / f)
+    expected = math.sqrt(1e-12 * math.log(1e5 / 10))
+    assert measure.integrated_noise(f, density, 10, 1e5) == pytest.approx(expected, rel=1e-9)
+    expected = math.sqrt(1e-12 * math.log(7e4 / 13))
+    assert measure.integrated_noise(f, density, 13, 7e4) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integrated_noise_scales_with_density():
+    f = np.logspace(0, 6, 61)
+    density = 5e-7 * np.sqrt(np.maximum(1e3 / f, 1.0))
+    single = measure.integrated_noise(f, density, 10, 1e5)
+    assert single == pytest.approx(math.sqrt(2.5e-13 * (1e3 * math.log(100) + 99e3)), rel=1e-9)
+    assert measure.integrated_noise(f, 2 * density, 10, 1e5) == pytest.approx(2 * single, rel=1e-12)
+
+
+@pytest.mark.parametrize("band", [(0.5, 1e5), (10, 2e6), (1e3, 10)])
+def test_integrated_noise_band_outside_data_fails(band):
+    f = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError):
+        measure.integrated_noise(f, np.full(f.size, 1e-8), *band)
+
+
+@pytest.mark.parametrize("damage", ["zero", "nan", "order"])
+def test_integrated_noise_damaged_data_fails(damage):
+    f = np.logspace(0, 6, 61)
+    density = np.full(f.size, 1e-8)
+    if damage == "zero":
+        density[30] = 0.0
+    elif damage == "nan":
+        density[30] = np.nan
+    else:
+        f = f[::-1]
+    with pytest.raises(MeasureError):
+        measure.integrated_noise(f, density, 10, 1e5)
+
+
+# phase margin
+
+def two_pole(f, gain, first, second):
+    return gain / ((1 + 1j * f / first) * (1 + 1j * f / second))
+
+
+def test_phase_margin_two_poles():
+    f = np.logspace(0, 9, 451)
+    pm, ugf, gain_db = measure.phase_margin(f, two_pole(f, 1000, 100, 1e6))
+    # |T| = 1 solved for the exact unity-gain frequency
+    x = np.roots([1 / (100 ** 2 * 1e12), 1 / 100 ** 2 + 1 / 1e12, 1 - 1e6])
+    exact = math.sqrt(max(x.real))
+    assert ugf == pytest.approx(exact, rel=2e-3)
+    expected = 180 - math.degrees(math.atan(exact / 100) + math.atan(exact / 1e6))
+    assert pm == pytest.approx(expected, abs=0.05)
+    assert gain_db == pytest.approx(60.0, abs=1e-3)
+
+
+def test_phase_margin_low_margin_loop():
+    # second pole at the unity-gain frequency of the first: about 52 deg
+    f = np.logspace(0, 8, 401)
+    pm, ugf, _ = measure.phase_margin(f, two_pole(f, 1e4, 10, 1e5))
+    assert ugf == pytest.approx(78.6e3, rel=5e-3)
+    expected = 180 - math.degrees(math.atan(ugf / 10) + math.atan(ugf / 1e5))
+    assert pm == pytest.approx(expected, abs=0.1)
+    assert 50 < pm < 54
+
+
+def test_phase_margin_unwraps_below_minus_180():
+    # three poles at 1 kHz, gain 100: unity gain at 4.53 kHz, margin -52.7 deg
+    f = np.logspace(0, 7, 701)
+    pm, ugf, _ = measure.phase_margin(f, 100 / (1 + 1j * f / 1e3) ** 3)
+    exact = 1e3 * math.sqrt(100 ** (2 / 3) - 1)
+    assert ugf == pytest.approx(exact, rel=2e-3)
+    assert pm == pytest.approx(180 - 3 * math.degrees(math.atan(exact / 1e3)), abs=0.1)
+    assert pm < -50
+
+
+def test_phase_margin_negative_return_ratio_fails():
+    f = np.logspace(0, 9, 181)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.phase_margin(f, -two_pole(f, 1000, 100, 1e6))
+
+
+def test_phase_margin_starting_below_unity_fails():
+    f = np.logspace(0, 9, 181)
+    with pytest.raises(MeasureError, match="below unity"):
+        measure.phase_margin(f, two_pole(f, 0.5, 100, 1e6))
+
+
+def test_phase_margin_never_crossing_fails():
+    f = np.logspace(0, 3, 61)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(f, two_pole(f, 1000, 100, 1e6))
+
+
+def test_phase_margin_nan_fails():
+    f = np.logspace(0, 9, 181)
+    loop = two_pole(f, 1000, 100, 1e6)
+    loop[50] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.phase_margin(f, loop)
+
+
+# worst
+
+@pytest.mark.parametrize("values", [[0.8, 1.1, 0.95], [1.1, 0.95, 0.8], [0.95, 0.8, 1.1]])
+def test_worst_in_every_order(values):
+    assert measure.worst(values, "max") == 1.1
+    assert measure.worst(values, "min") == 0.8
+
+
+def test_worst_of_two_in_both_orders():
+    assert measure.worst([3.0, -2.0], "max") == 3.0
+    assert measure.worst([-2.0, 3.0], "max") == 3.0
+    assert measure.worst([3.0, -2.0], "min") == -2.0
+    assert measure.worst([-2.0, 3.0], "min") == -2.0
+
+
+@pytest.mark.parametrize("values, kind", [([], "max"), ([1.0, float("nan")], "min"), ([1.0], "mean")])
+def test_worst_bad_input_fails(values, kind):
+    with pytest.raises(MeasureError):
+        measure.worst(values, kind)
+
+
+# ramp figures
+
+def ramp_record(delay=20e-6, shape=None, end=4e-3, v_end=1.2, done_at=2.0e-3, step=2.3e-6):
+    t = np.arange(0, end, step)
+    release = 0.1003e-3
+    en = pwl(t, [(0, 0), (release - 10e-6, 0), (release + 10e-6, 1.2), (1, 1.2)])
+    start = release + delay
+    if shape is None:
+        vso = pwl(t, [(0, 0), (start, 0), (start + 1e-3, v_end), (1, v_end)])
+    else:
+        vso = shape(t, start)
+    done = pwl(t, [(0, 0), (done_at, 0), (done_at + 5e-6, 1.2), (1, 1.2)])
+    return t, vso, done, en
+
+
+def test_ramp_figures_two_ramps_from_the_generator():
+    t, vso, done, en = cases.ramp_record()
+    first, second = measure.ramp_figures(t, vso, done, en, 1.2)
+    assert first["t1090"] == pytest.approx(0.96e-3 / 1.205, rel=1e-9)
+    assert first["overshoot"] == pytest.approx(0.005, abs=1e-9)
+    assert first["slope_early"] == pytest.approx(1.0, rel=1e-6)
+    assert first["v_final"] == pytest.approx(1.2, abs=1e-12)
+    assert second["t1090"] == pytest.approx(3.2e-3, rel=1e-9)
+    assert second["overshoot"] == pytest.approx(0.0, abs=1e-9)
+    assert (first["works"], second["works"]) == (1, 1)
+    assert (first["done_edges"], second["done_edges"]) == (1, 1)
+
+
+def test_ramp_figures_exponential_start_has_a_steep_early_slope():
+    # 1.2 (1 - exp(-t/tau)): the slope at release is ln(9)/0.8 of the 10-90% mean
+    tau = 0.5e-3
+
+    def shape(t, start):
+        return np.where(t > start, 1.2 * -np.expm1(-(t - start) / tau), 0.0)
+
+    t, vso, done, en = ramp_record(shape=shape, end=8e-3, done_at=3e-3, step=1.3e-6)
+    (ramp,) = measure.ramp_figures(t, vso, done, en, 1.2)
+    assert ramp["t1090"] == pytest.approx(tau * math.log(9), rel=1e-3)
+    window = 0.01 * math.log(9)
+    expected = math.log(9) / 0.8 * -math.expm1(-window) / window
+    assert ramp["slope_early"] == pytest.approx(expected, rel=0.01)
+
+
+def test_ramp_figures_step_at_release_fails_function():
+    t, vso, done, en = cases.ramp_record(step_at_release=True)
+    first, second = measure.ramp_figures(t, vso, done, en, 1.2)
+    assert first["slope_early"] > 4
+    assert second["slope_early"] == pytest.approx(1.0, rel=1e-6)
+    assert first["works"] == 0 and "before vso passes 90%" in first["reason"]
+    assert second["works"] == 1
+
+
+def test_ramp_figures_high_start_fails_function():
+    def shape(t, start):
+        return pwl(t, [(0, 0.06), (start, 0.06), (start + 1e-3, 1.2), (1, 1.2)])
+
+    (ramp,) = measure.ramp_figures(*ramp_record(shape=shape), 1.2)
+    assert ramp["works"] == 0 and "at release" in ramp["reason"]
+
+
+@pytest.mark.parametrize("dip, works", [(0.001, 1), (0.005, 0)])
+def test_ramp_figures_monotonic_within_noise(dip, works):
+    def shape(t, start):
+        return pwl(t, [(0, 0), (start, 0), (start + 0.4e-3, 0.5), (start + 0.45e-3, 0.5 - dip),
+                       (start + 1e-3, 1.2), (1, 1.2)])
+
+    (ramp,) = measure.ramp_figures(*ramp_record(shape=shape), 1.2)
+    assert ramp["works"] == works
+    if not works:
+        assert "running maximum" in ramp["reason"]
+
+
+@pytest.mark.parametrize("v_end, works", [(1.23, 1), (1.24, 0), (1.17, 1), (1.16, 0)])
+def test_ramp_figures_final_value_window(v_end, works):
+    (ramp,) = measure.ramp_figures(*ramp_record(v_end=v_end), 1.2)
+    assert ramp["works"] == works
+
+
+def test_ramp_figures_done_rising_twice_fails_function():
+    t, vso, _, en = ramp_record()
+    done = pwl(t, [(0, 0), (1.5e-3, 0), (1.51e-3, 1.2), (2e-3, 1.2), (2.01e-3, 0), (2.5e-3, 0),
+                   (2.51e-3, 1.2), (1, 1.2)])
+    (ramp,) = measure.ramp_figures(t, vso, done, en, 1.2)
+    assert ramp["done_edges"] == 2
+    assert ramp["works"] == 0 and "rises 2 times" in ramp["reason"]
+
+
+def test_ramp_figures_done_never_rising_fails_function():
+    t, vso, done, en = ramp_record()
+    (ramp,) = measure.ramp_figures(t, vso, np.zeros_like(done), en, 1.2)
+    assert ramp["done_edges"] == 0 and ramp["works"] == 0
+
+
+def test_ramp_figures_threshold_follows_vddl():
+    # ss_done reaching 0.5 V is a rise at VDDL = 0.8 V, and none at 1.2 V
+    t, vso, _, en = ramp_record()
+    done = pwl(t, [(0, 0), (2e-3, 0), (2.01e-3, 0.5), (1, 0.5)])
+    (low,) = measure.ramp_figures(t, vso, done, en * 0.8 / 1.2, 0.8)
+    (high,) = measure.ramp_figures(t, vso, done, en, 1.2)
+    assert (low["done_edges"], high["done_edges"]) == (1, 0)
+
+
+def test_ramp_figures_without_en_rise_fails():
+    t, vso, done, en = ramp_record()
+    with pytest.raises(MeasureError, match="EN never rises"):
+        measure.ramp_figures(t, vso, done, np.zeros_like(en), 1.2)
+
+
+def test_ramp_figures_dead_output_fails():
+    t, vso, done, en = ramp_record()
+    with pytest.raises(MeasureError, match="ramp 1"):
+        measure.ramp_figures(t, np.zeros_like(vso), done, en, 1.2)
+
+
+def test_ramp_figures_short_done_vector_fails():
+    t, vso, done, en = ramp_record()
+    with pytest.raises(MeasureError, match="done"):
+        measure.ramp_figures(t, vso, done[:-3], en, 1.2)
+
+
+# disable figures
+
+def test_disable_figures_last_fall_below_50_mv():
+    t, vso, en, vy = cases.disable_record()
+    result = measure.disable_figures(t, vso, en, 1.2, vy)
+    assert result["t_off"] == pytest.approx(6e-6 + 0.02 / 0.035 * 1e-6, rel=1e-9)
+    assert result["vy_min"] == pytest.approx(0.0421, abs=1e-12)
+    assert measure.disable_figures(t, vso, en, 1.2)["vy_min"] is None
+
+
+def test_disable_figures_never_off_fails():
+    t, vso, en, _ = cases.disable_record()
+    with pytest.raises(MeasureError, match="still"):
+        measure.disable_figures(t, np.maximum(vso, 0.06), en, 1.2)
+
+
+def test_disable_figures_already_off_fails():
+    t, vso, en, _ = cases.disable_record()
+    with pytest.raises(MeasureError, match="already below"):
+        measure.disable_figures(t, vso * 0.01, en, 1.2)
+
+
+def test_disable_figures_without_en_fall_fails():
+    t, vso, en, _ = cases.disable_record()
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        measure.disable_figures(t, vso, np.full_like(en, 1.2), 1.2)
+
+
+# power-up figures
+
+@pytest.mark.parametrize("early, peak, flag", [(False, 0.037, 0), (True, 0.012, 1)])
+def test_powerup_figures(early, peak, flag):
+    t, vso, done, vdd, en, run = cases.powerup_record(early=early)
+    result = measure.powerup_figures(t, vso, done, vdd, run, en, 1.2)
+    assert result["vso_peak_before_release"] == pytest.approx(peak, abs=1e-12)
+    assert result["early_done"] == flag
+    assert result["release"] == pytest.approx(150.0037e-6, rel=1e-9)
+
+
+def test_powerup_figures_without_release_fails():
+    t, vso, done, vdd, en, run = cases.powerup_record()
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        measure.powerup_figures(t, vso, done, vdd, run * 0.4, en, 1.2)
+
+
+def test_powerup_figures_with_en_low_fails():
+    t, vso, done, vdd, en, run = cases.powerup_record()
+    with pytest.raises(MeasureError, match="EN"):
+        measure.powerup_figures(t, vso, done, vdd, run, en * 0, 1.2)
+
+
+def test_powerup_figures_without_supply_ramp_fails():
+    t, vso, done, vdd, en, run = cases.powerup_record()
+    with pytest.raises(MeasureError, match="VDD"):
+        measure.powerup_figures(t, vso, done, np.full_like(vdd, 3.3), run, en, 1.2)

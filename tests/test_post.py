@@ -1,0 +1,180 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from himslope import post
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+@pytest.fixture(autouse=True)
+def clean_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDDL", raising=False)
+
+
+def run(capsys, *argv):
+    code = post.main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def figures(out):
+    pairs = []
+    for line in out.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stray line on stdout: {line!r}"
+        pairs.append((match.group(1), float(match.group(2))))
+    return pairs
+
+
+def assert_figures(out, expected, rel=1e-5, abs=1e-9):
+    found = figures(out)
+    assert [name for name, _ in found] == [name for name, _ in expected]
+    for (name, value), (_, target) in zip(found, expected):
+        assert value == pytest.approx(target, rel=rel, abs=abs), name
+
+
+def test_ramp_prints_every_ramp(capsys):
+    code, out, err = run(capsys, "ramp", "--dir", CASES / "good", "--vddl", "1.2")
+    assert code == 0, err
+    assert_figures(out, [("t1090_ms", 0.96 / 1.205), ("overshoot_mv", 5.0), ("slope_early", 1.0),
+                         ("t1090_ms", 3.2), ("overshoot_mv", 0.0), ("slope_early", 1.0),
+                         ("works", 1), ("ramps", 2)])
+
+
+def test_ramp_reads_the_environment(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "ascii"))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    code, out, err = run(capsys, "ramp")
+    assert code == 0, err
+    assert figures(out)[-2:] == [("works", 1.0), ("ramps", 2.0)]
+
+
+def test_ramp_function_failure_is_a_figure(capsys):
+    code, out, err = run(capsys, "ramp", "--dir", CASES / "failing", "--vddl", "1.2")
+    assert code == 0, err
+    found = figures(out)
+    assert found[2][0] == "slope_early" and found[2][1] > 4
+    assert found[-2:] == [("works", 0.0), ("ramps", 2.0)]
+    assert "ramp 1 fails" in err and "90%" in err
+
+
+@pytest.mark.parametrize("folder", ["truncated", "short", "garbled", "nan", "missing", "ascii_truncated"])
+def test_ramp_damaged_file_fails(capsys, folder):
+    code, out, err = run(capsys, "ramp", "--dir", CASES / folder, "--vddl", "1.2")
+    assert code != 0
+    assert out == ""
+    assert err.startswith("error: ramp:")
+
+
+def test_ramp_without_vddl_fails(capsys):
+    code, out, err = run(capsys, "ramp", "--dir", CASES / "good")
+    assert code != 0 and out == ""
+    assert "SIGNOFF_VDDL" in err
+
+
+def test_ramp_with_unreadable_vddl_fails(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "{vddl}")
+    code, out, err = run(capsys, "ramp", "--dir", CASES / "good")
+    assert code != 0 and out == "" and "not a number" in err
+
+
+def test_without_run_folder_fails(capsys):
+    code, out, err = run(capsys, "noise")
+    assert code != 0 and out == "" and "SIGNOFF_DIR" in err
+
+
+def test_missing_run_folder_fails(capsys, tmp_path):
+    code, out, err = run(capsys, "noise", "--dir", tmp_path / "absent")
+    assert code != 0 and out == "" and "does not exist" in err
+
+
+def test_empty_run_folder_fails(capsys, tmp_path):
+    code, out, err = run(capsys, "noise", "--dir", tmp_path)
+    assert code != 0 and out == "" and "noise.raw" in err
+
+
+def test_disable(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    code, out, err = run(capsys, "disable", "--dir", CASES / "good")
+    assert code == 0, err
+    assert_figures(out, [("t_off_us", 6 + 0.02 / 0.035), ("vy_min_mv", 42.1)])
+
+
+def test_disable_without_vy(capsys):
+    code, out, err = run(capsys, "disable", "--dir", CASES / "novy", "--vddl", "1.2")
+    assert code == 0, err
+    assert_figures(out, [("t_off_us", 6 + 0.02 / 0.035)])
+    assert "v(y)" in err
+
+
+def test_noise(capsys):
+    code, out, err = run(capsys, "noise", "--dir", CASES / "good")
+    assert code == 0, err
+    expected = math.sqrt(2.5e-13 * (1e3 * math.log(100) + 99e3)) * 1e6
+    assert_figures(out, [("vn_uvrms", expected)])
+
+
+def test_loop(capsys):
+    code, out, err = run(capsys, "loop", "--name", "vti_loop", "--dir", CASES / "good")
+    assert code == 0, err
+    ugf = 99504.0
+    pm = 180 - math.degrees(math.atan(ugf / 100) + math.atan(ugf / 1e6))
+    assert_figures(out, [("pm_deg", pm), ("ugf_hz", ugf), ("gain_db", 60.0)], rel=2e-3, abs=1e-3)
+
+
+def test_loop_with_wrong_sign_fails(capsys):
+    code, out, err = run(capsys, "loop", "--name", "vti_loop", "--dir", CASES / "flipped")
+    assert code != 0 and out == "" and "not positive" in err
+
+
+@pytest.mark.parametrize("argv", [[], ["--name", "../good/vti_loop"], ["--name", "absent"]])
+def test_loop_name_problems_fail(capsys, argv):
+    code, out, err = run(capsys, "loop", "--dir", CASES / "good", *argv)
+    assert code != 0 and out == "" and err.startswith("error: loop:")
+
+
+def test_loop_from_a_real_plot_fails(capsys, tmp_path):
+    (tmp_path / "ramp.raw").write_bytes((CASES / "good" / "ramp.raw").read_bytes())
+    code, out, err = run(capsys, "loop", "--name", "ramp", "--dir", tmp_path)
+    assert code != 0 and out == ""
+
+
+@pytest.mark.parametrize("folder, step, early", [("good", 37.0, 0), ("early", 12.0, 1)])
+def test_powerup(capsys, folder, step, early):
+    code, out, err = run(capsys, "powerup", "--dir", CASES / folder, "--vddl", "1.2")
+    assert code == 0, err
+    assert_figures(out, [("vso_step_mv", step), ("early_done", early)])
+
+
+def command(*argv, env_extra=None):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(env_extra or {})
+    return subprocess.run([sys.executable, "-m", "himslope.post", *map(str, argv)], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_command_line_prints_figures():
+    result = command("ramp", env_extra={"SIGNOFF_DIR": str(CASES / "good"), "SIGNOFF_VDDL": "1.2"})
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)[-1] == ("ramps", 2.0)
+
+
+def test_command_line_fails_on_a_truncated_file():
+    result = command("ramp", "--dir", CASES / "truncated", "--vddl", "1.2")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "truncated" in result.stderr
+
+
+def test_command_line_rejects_an_unknown_kind():
+    result = command("psrr", "--dir", CASES / "good")
+    assert result.returncode != 0 and result.stdout == ""
