@@ -23,7 +23,7 @@ meas tran vso_max max v(vso) from=20u to=1m
 meas tran x_max max v(xdut.x) from=20u to=1m
 meas tran t90 when v(vso)=1.08 rise=1
 let vso_max_mv = vso_max * 1e3
-let ramp_after_vddl = t90 > 1.01m
+let ramp_after_vddl = t90 gt 1.01e-3
 echo "vso_max_mv = $&vso_max_mv"
 echo "ramp_after_vddl = $&ramp_after_vddl"
 .endc

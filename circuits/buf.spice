@@ -1,4 +1,4 @@
-.subckt buf inp out ib vdd vss
+.subckt buf inp out ib hold_n vddl vdd vss
 
 * bias reference and mirrors
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -21,6 +21,12 @@ xmo3 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo4 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo5 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo6 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* start-up hold, while vdd is too low to bias the loop
+* n1 is driven to vddl, so m6 holds the output at ground and the gain stage starts from above its
+* operating point; a clamp on the output instead leaves n1 low and vso steps up when it opens
+* the well sits at vdd so the drain junction stays off when vddl is absent
+xsh n1 hold_n vddl vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * miller compensation
 xrz n1 cz vss rppd w=1u l=80u

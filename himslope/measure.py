@@ -326,7 +326,8 @@ def disable_figures(t, vso, en, vddl, vy=None, v_off=0.05):
 def powerup_figures(t, vso, done, vdd, run, en, vddl, fraction=0.9, v_off=0.05):
     """Power-up figures with EN high while VDD ramps from 0.
 
-    The ramp core is released where run rises through half the final VDD.
+    The ramp core is released where run first rises through half of VDD
+    at that instant, so a release while VDD is still ramping is found too.
     Returns vso_peak_before_release in volts and early_done, 1 when ss_done
     is high before vso passes fraction of its final value.
     """
@@ -343,7 +344,7 @@ def powerup_figures(t, vso, done, vdd, run, en, vddl, fraction=0.9, v_off=0.05):
     if vdd_final <= 0 or vdd[0] > 0.1 * vdd_final:
         raise MeasureError(f"VDD does not ramp up from 0 (from {vdd[0]:.3g} V to {vdd_final:.3g} V)")
 
-    release = crossing(t, run, vdd_final / 2, "rise")
+    release = crossing(t, run - vdd / 2, 0.0, "rise")
     peak = float(_window(t, vso, t[0], release)[1].max())
 
     span = t[-1] - t[0]

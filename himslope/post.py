@@ -90,10 +90,10 @@ def loop(folder, args):
 
 def powerup(folder, args):
     vddl = _vddl(args)
-    names = ["v(vso)", "v(ss_done)", "v(vdd)", "v(en)", "v(run)"]
+    names = ["v(vso)", "v(ss_done)", "v(vdd)", "v(en)", args.run]
     plot = read(folder / "powerup.raw", names)
     result = measure.powerup_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(vdd)"],
-                                     plot["v(run)"], plot["v(en)"], vddl)
+                                     plot[args.run.lower()], plot["v(en)"], vddl)
     return [("vso_step_mv", result["vso_peak_before_release"] * 1e3),
             ("early_done", result["early_done"])]
 
@@ -108,6 +108,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vddl", type=float, help="logic supply in volts (default: $SIGNOFF_VDDL)")
     parser.add_argument("--name", help="raw file name without .raw, for kind loop")
+    parser.add_argument("--run", default="v(run)",
+                        help="vector that rises when the ramp core is released, for kind powerup")
     args = parser.parse_args(argv)
 
     try:
