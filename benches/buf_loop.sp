@@ -27,7 +27,7 @@ rin src inp 240k
 cin inp 0 1p
 
 * buffer and its load
-xbuf inp vso ibbuf vdd vdd vdd 0 buf
+xbuf inp vso ibbuf 0 vdd 0 buf
 iprobe 0 vso dc 0 ac 0
 cload vso 0 1p
 xea vso vdd 0 ea_load

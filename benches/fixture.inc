@@ -3,7 +3,9 @@
 .subckt fixture vref0 vref ibias vso vbench vss
 rvref vref0 vref 5k
 cvref vref vss 1p
-iib vbench ibias 1u
+* 1 uA that falls away as the source runs out of headroom, as a cascoded pmos source does;
+* an ideal source would push its current into ibias while vbench is still at 0 in the power-up benches
+biib vbench ibias i = 1u * (1 - exp(-max(v(vbench, ibias), 0) / 0.1))
 rib vbench ibias 100meg
 cib ibias vss 1p
 cload vso vss 1p

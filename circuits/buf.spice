@@ -1,4 +1,4 @@
-.subckt buf inp out ib hold_n vddl vdd vss
+.subckt buf inp out ib hold vdd vss
 
 * bias reference and mirrors
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -23,10 +23,13 @@ xmo5 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo6 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * start-up hold, while vdd is too low to bias the loop
-* n1 is driven to vddl, so m6 holds the output at ground and the gain stage starts from above its
-* operating point; a clamp on the output instead leaves n1 low and vso steps up when it opens
-* the well sits at vdd so the drain junction stays off when vddl is absent
-xsh n1 hold_n vddl vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* n1 follows vdd, so m6 holds the output at ground and the gain stage starts from above its
+* operating point; a clamp on the output instead leaves n1 low and vso steps up when it opens,
+* and a pull-up to vddl couples vso up through cc as vddl rises
+xsh n1 hold_g vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhg_n hold_g hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak pull-up, it carries current only while hold is high
+xhg_p hold_g vss vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * miller compensation
 xrz n1 cz vss rppd w=1u l=80u

@@ -1,5 +1,5 @@
 * level shifters between the vddl logic and the vdd analog domain, and the ramp reset
-.subckt lvl en range done_h rok rst hold_n range_h range_b done vddl vdd vss
+.subckt lvl en range done_h rok rst hold range_h range_b done vddl vdd vss
 
 * en, vddl side complement
 xien_n enl_b en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -49,15 +49,14 @@ xrb_n rst_b rst vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 xrb_p rst_b rst vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vdd presence, seen from the vddl side
-* hold stays at vddl until vdd is above about 1.1 V, past the point where rst is driven and
-* below the one where the reference is up, to hold the buffer while its loop has no headroom; the leak runs from vddl so vdd_sense is defined at vdd = 0,
-* and its gate is kept small because the channel it forms as vddl rises is drawn from vdd_sense
+* hold stays at vddl until vdd is above about 1.1 V, past the point where rst is driven and below
+* the one where the reference is up; it holds the buffer while its loop has no headroom
+* the leak runs from vddl so vdd_sense is defined at vdd = 0, and its gate is kept small because
+* the channel it forms as vddl rises is drawn from vdd_sense
 xvp_f vdd vdd vdd_sense vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xvp_k vdd_sense vddl vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xvp_n hold vdd_sense vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xvp_p hold vdd_sense vddl vddl sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xvp_in hold_n hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xvp_ip hold_n hold vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ss_done down-shifter, a vddl nor of done_hb and hold; the gates take the full vdd swing
 * without it the output inverter sees done_hb at 0 V while vdd is absent and drives ss_done high
