@@ -16,4 +16,6 @@ xwr iref2 vss cparasitic c=15f
 xwb1 ib_vti vss cparasitic c=10f
 xwb2 ib_buf vss cparasitic c=10f
 xwb3 ib_cmp vss cparasitic c=10f
+xwdh done_h vss cparasitic c=10f
+xwrs hold vss cparasitic c=15f
 .ends himslope

@@ -29,7 +29,8 @@ xc16 x y cap_cmim w=20.4u l=20.4u
 
 * multiplier diode: 15.6 nA at range 0, gm/id 28, vgs 0.48 V (gm/id table, l=2u)
 xm5 y y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* multiplier mirror: 11 units of m5, so the array acts as 12 x 10 pF; l=2u keeps dibl off the ratio
+* multiplier mirror: 10 units of m5, so the array acts as 11 x 10 pF and range 0 centres on 0.80 ms
+* at tt (12 units gave 0.87 ms); l=2u keeps dibl off the ratio
 xm4a x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4b x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4c x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -40,7 +41,6 @@ xm4g x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4h x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4i x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4j x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm4k x y vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * follower: same w/l as m5, so at release it carries about the diode current and vso_int stays near 0
 xm7 d x vso_int vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
