@@ -1,4 +1,3 @@
-* bench sources and load around the himslope top level
 * vbench supplies the bench's own parts, so the ip's vdd current can be read alone
 .subckt fixture vref0 vref ibias vso vbench vss
 rvref vref0 vref 5k

@@ -1,9 +1,12 @@
 .subckt bias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok vb8 vdd vss
 
-* nmos reference
+* ibias pin
+* plain diode, so the pin sits at one vgs (0.69 V at tt) and the 100 MOhm source term stays small;
+* l=8u and gm/id 11 (gm/id table) for matching of the copies
 xmn0 ibias ibias vss vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 
-* 1 uA sinks
+* 1 uA sinks, 1:1 with the pin diode
+* cascodes at gm/id 20 (w=5u l=1u) raise the output resistance of each copy
 xmn1 tail1 ibias vss vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 xmc1 ib_vti vcn tail1 vss sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmn2 tail2 ibias vss vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
@@ -11,31 +14,33 @@ xmc2 ib_buf vcn tail2 vss sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10
 xmn3 tail3 ibias vss vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 xmc3 ib_cmp vcn tail3 vss sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* 0.4 uA sink
+* 0.4 uA sink against the 0.5 uA iref copy of iref_ok, 2 of 5 fingers
 xmn4 tail4 ibias vss vss sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 xmc4 ib_iok vcn tail4 vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* 200 nA into the pmos reference
+* 200 nA into the pmos reference, 1 of 5 fingers
 xmn5 tail5 ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmc5 vbp vcn tail5 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* pmos cascode bias
+* pmos cascode bias, 200 nA into a w/l = 1 diode (vsg 0.75 V)
 xmn6 vcp ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp6 vcp vcp vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nmos cascode bias
+* two long diodes in series put vcn near 1.04 V, so the sinks keep 0.33 V across them
 xmp7 vcn vcp vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn7a vcn vcn stack7 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn7b stack7 vcn vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* pmos reference
+* pmos reference, four units of 50 nA, each as the charge units below
+* w=8u l=4u runs at gm/id 21 (gm/id table), near weak inversion but long enough to match
 xmp0a pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmp0b pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmp0c pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmp0d pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq0 vbp vcp pref pref sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 
-* charge units
+* charge units, 50 nA each: unit 1 always feeds ich, units 2 to 4 only at range 0
 xmp1 src1 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq1 ich vcp src1 src1 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmp2 src2 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -46,6 +51,8 @@ xmp4 src4 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.6
 xmq4 out4 vcp src4 src4 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * range steering
+* a unit that is off is dumped to ground, not opened, so its cascode stays saturated
+* and it cannot spill charge into x when range changes
 xms2 ich rng_h out2 vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmt2 ich rng_b out2 vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmd2 out2 rng_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -56,7 +63,7 @@ xms4 ich rng_h out4 vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1
 xmt4 ich rng_b out4 vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmd4 out4 rng_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* vb8 branch
+* m8 gate bias, 12 units of 50 nA into a stack of eight short nmos, about 1.0 V
 xmp8 vb8 vbp vdd vdd sg13_hv_pmos w=96u l=4u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
 xmn8a vb8 vb8 stack8a vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn8b stack8a vb8 stack8b vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,19 +1,19 @@
 .subckt buf inp out ib hold vdd vss
 
-* bias reference and mirrors
+* bias reference and mirrors, 1 uA in, 2 uA tail, 6 uA output source
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt1 tail ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt2 tail ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair
+* input pair, w=40u l=4u at gm/id 16 (gm/id table)
 xm1 n1 inp tail vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xm2 d2 fb tail vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* load mirror
+* load mirror, long for offset
 xm3 d2 d2 vss vss sg13_hv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm4 n1 d2 vss vss sg13_hv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* output stage
+* output stage, 6 uA so it slews the 1 pF and ea load at over 1 V/us
 xm6 out n1 vss vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmo1 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo2 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -31,11 +31,11 @@ xhg_n hold_g hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 * weak pull-up, it carries current only while hold is high
 xhg_p hold_g vss vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* miller compensation
+* miller compensation, 1 pF and a 20 kOhm zero-nulling resistor
 xrz n1 cz vss rppd w=1u l=80u
 xcc cz out cap_cmim w=26u l=26u
 
-* unity feedback
+* unity feedback, and the loop probe of the loop-gain testbench
 vloop out fb 0
 
 * wiring

@@ -1,6 +1,6 @@
 .subckt cmp inp iref ib out vdd vss
 
-* threshold resistor
+* threshold resistor, 19 of the 20 units of r1, so vth = 0.95 x vso with iref2 at 5 uA
 xr19 iref t18 vss rppd w=1u l=46.45u
 xr18 t18 t17 vss rppd w=1u l=46.45u
 xr17 t17 t16 vss rppd w=1u l=46.45u
@@ -21,18 +21,20 @@ xr3 t3 t2 vss rppd w=1u l=46.45u
 xr2 t2 t1 vss rppd w=1u l=46.45u
 xr1 t1 vss vss rppd w=1u l=46.45u
 
-* hysteresis shunt across the bottom unit
+* hysteresis
+* with the output high, three units in parallel with the bottom one drop the threshold by
+* about 45 mV, so the rising trip stays at vth and the band lies below it
 xrh1 t1 hs vss rppd w=1u l=46.45u
 xrh2 t1 hs vss rppd w=1u l=46.45u
 xrh3 t1 hs vss rppd w=1u l=46.45u
 xmh hs out vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* bias reference and mirrors
+* bias reference and mirrors, 1 uA each
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt tail ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm7 n2 ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair
+* input pair, pmos, w=20u l=4u for offset
 xm1 n1 inp tail vdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xm2 d2 iref tail vdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
@@ -43,7 +45,7 @@ xm4 n1 d2 vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * gain stage
 xm6 n2 n1 vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* output inverters
+* output inverters, the first one long so the gain stage sees little load
 xi1n n3 n2 vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xi1p n3 n2 vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xi2n out n3 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

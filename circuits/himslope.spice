@@ -1,4 +1,3 @@
-* himslope soft-start reference, top level
 .subckt himslope vref ibias en range vso ss_done vddl vdd vss
 xlvl en range done_h rok rst hold range_h range_b ss_done vddl vdd vss lvl
 xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok vb8 vdd vss bias

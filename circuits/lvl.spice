@@ -1,4 +1,3 @@
-* level shifters between the vddl logic and the vdd analog domain, and the ramp reset
 .subckt lvl en range done_h rok rst hold range_h range_b done vddl vdd vss
 
 * en, vddl side complement

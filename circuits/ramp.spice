@@ -1,4 +1,3 @@
-* ramp core: enable switches, capacitor multiplier and current-steering follower
 .subckt ramp x d vb8 rst vso_int vdd vss
 
 * plate switches

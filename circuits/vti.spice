@@ -1,9 +1,11 @@
 .subckt vti vref ib iref1 iref2 iok rok vdd vss
 
-* bias reference
+* bias reference, 1 uA from the bias block
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * op-amp input stage
+* tail 2 uA; pair w=40u l=4u at gm/id 16 (gm/id table), large for offset and flicker
+* loads are two long devices in series, so they add little offset
 xmt tail ib vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmi1 mir fbg tail tail sg13_hv_pmos w=40u l=4u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 xmi2 out1 vref tail tail sg13_hv_pmos w=40u l=4u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
@@ -12,7 +14,8 @@ xml1b mid1 mir vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xml2a out1 mir mid2 vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xml2b mid2 mir vss vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* op-amp output stage
+* op-amp output stage, 2 uA
+* rz of 10 units (120 kOhm) and 3 pF of cc put the zero past the unity-gain frequency
 xm6a gate out1 mid6 vss sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm6b mid6 out1 vss vss sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm7 gate ib vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
@@ -28,7 +31,8 @@ xrz9 rz8 rz9 vss rppd w=1u l=46.45u
 xrz10 rz9 cz vss rppd w=1u l=46.45u
 xcc cz gate cap_cmim w=44.7u l=44.7u
 
-* follower and reference resistor
+* follower and rref
+* 5 uA at gm/id 19 keeps the follower source near vref; rref is 10 units of 12 kOhm
 xmf drain gate fb vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xr1 fb ref1 vss rppd w=1u l=46.45u
 xr2 ref1 ref2 vss rppd w=1u l=46.45u
@@ -41,11 +45,13 @@ xr8 ref7 ref8 vss rppd w=1u l=46.45u
 xr9 ref8 ref9 vss rppd w=1u l=46.45u
 xr10 ref9 vss vss rppd w=1u l=46.45u
 
-* loop probe, 0 V and 0 A outside the loop-gain testbench
+* loop probe for the loop-gain testbench, 0 V and 0 A otherwise
 vprobe fbg fb 0
 iprobe vss fbg 0
 
-* reference mirror, self-biased cascode
+* reference mirror, wide-swing cascode
+* mirror devices w=48u l=8u at gm/id 7 for matching and low flicker; 4 units (48 kOhm)
+* between the gates bias the cascodes, leaving 0.43 V across each mirror device at tt
 xma sa gp vdd vdd sg13_hv_pmos w=48u l=8u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
 xmac gp drain sa sa sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 xrs1 gp rs1 vss rppd w=1u l=46.45u
@@ -59,6 +65,8 @@ xmbc2 iref2 drain sb2 sb2 sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.0
 xmk iok gp vdd vdd sg13_hv_pmos w=4.8u l=8u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 
 * reference ok flag
+* xmk is a tenth of a mirror device (0.5 uA) against the 0.4 uA sink, so iok rises only once
+* iref is above 80% of its value
 xmn1 okb iok vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp1 okb iok vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn2 rok okb vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
