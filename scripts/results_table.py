@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Print the results table of the README from the values of a sign-off run."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt", "slow", "fast"]
+
+
+def rows_of(config):
+    data = tomllib.loads(Path(config).read_text())
+    rows = []
+    include = data.get("include")
+    if include:
+        rows += rows_of(include)
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        text = f">= {row['min']:g}{unit}"
+    else:
+        text = f"<= {row['max']:g}{unit}"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def cell(row, values):
+    if not values:
+        return ""
+    low, high = min(values), max(values)
+    if "min" in row and "max" in row:
+        return f"{low:.4g}" if f"{low:.4g}" == f"{high:.4g}" else f"{low:.4g} to {high:.4g}"
+    return f"{high:.4g}" if "max" in row else f"{low:.4g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", help="configuration, such as signoff/himslope.toml")
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    args = parser.parse_args(argv)
+
+    try:
+        rows = rows_of(args.config)
+        with open(args.values, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except (OSError, tomllib.TOMLDecodeError, csv.Error) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    found = defaultdict(lambda: defaultdict(list))
+    sources = defaultdict(set)
+    for record in records:
+        corner = record["where"].split()[0].rstrip(",")
+        found[record["row"]][corner].append(float(record["value"]))
+        sources[record["row"]].add(record["netlist"])
+
+    print("| Row | Limit | tt | slow | fast | Source |")
+    print("|---|---|---|---|---|---|")
+    for row in rows:
+        name = row["name"]
+        cells = [cell(row, found[name][corner]) for corner in CORNERS]
+        if not any(cells):
+            cells = ["not built"] + [""] * (len(CORNERS) - 1)
+        source = ", ".join(sorted(sources[name])) or "none"
+        print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,3 +5,19 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Capacitor bottom plate driven to -0.83 V at disable
 
 The first ramp core shorted the array's plates with a 4 um switch and discharged X through a second switch to VSS. In the ramp core's development run at tt (ideal 200 nA and 5 uA stand-ins), Y fell to -0.83 V when EN went low after a ramp. Shorting the plates lifts Y, which turns on the 11 mirror units of M4; they pull X down within about 10 ns, far faster than the shorting switch can empty the array, so the array's 2.3 V drags Y below ground. The fix grounds Y through a strong switch and empties X through a long-gate switch (W/L = 1/8), so the array discharges through Y's switch with Y held near ground. The same run then gave a lowest Y of -28 mV and X below 10 mV 2 us after EN fell.
+
+## SS_DONE high while VDD is absent
+
+In the first run of powerup_fast at tt, SS_DONE sat at VDDL for the first 2.3 us while VDD rose through 0.75 V, and the bench flagged SS_DONE before the ramp. The down-shifter was a single VDDL inverter driven from the VDD domain, so with VDD near 0 its input was low and its output high. The fix makes the down-shifter a VDDL NOR of the VDD-side signal and hold, a VDDL-side flag that stays high until VDD is above about 1.1 V.
+
+## VSO lifted by the buffer before VDD can bias it
+
+The same run showed VSO at 0.55 V with VDD at 0.9 V, before the ramp core was released. The bias sinks are alive as soon as IBIAS is, so they pull the buffer's PMOS gates to ground while its input pair cannot yet work, and the Miller capacitor couples the jump of the first-stage output onto VSO. Three clamps were tried in turn. A switch on VSO gated by rst left the first-stage output low in reset, so VSO stepped up by 0.3 V when it opened at release (slow corner). Pulling the first-stage output up from rst made M6 hold VSO, but the slew of that node back through the Miller capacitor dipped VSO by 5 to 7 mV at every release, which the ramp's monotonic check rejects. Pulling it up to VDDL coupled 0.25 V onto VSO while VDDL itself rose. The fix pulls the first-stage output to VDD through a PMOS whose gate is driven low by hold, so M6 holds VSO at ground while VDD is low and nothing in the buffer switches at release. powerup_fast and powerup_slow then gave under 0.1 mV of VSO before release at every corner.
+
+## Hold detector wired backwards, then pumped by its own leak
+
+The first VDD-presence detector had its source-follower diodes drawn with source and drain swapped, so hold fell at 0.5 V of VDD and came back at 4 us. Once the diodes were turned round, the leak from the sense node to ground (W/L = 0.3/150, gate on VDDL) drew the charge for its channel from the sense node as VDDL rose, and lifted that node to 2.5 V with VDD at 0, which cleared hold and let SS_DONE rise. The leak is now W/L = 0.3/10, with a gate area 15 times smaller.
+
+## Timestep too small at the comparator trip, fast corner
+
+ramp_r0 at the fast corner stopped with 'timestep too small' at 2.95 ms, as VSO crossed VTH in the restart. The comparator's output drives its own hysteresis switch and the SS_DONE gating in lvl with no wire between the blocks, so the switching node had almost no capacitance. With the estimated wire loads on done_h (10 fF) and hold (15 fF) in the top level, the run completes at every corner.
