@@ -14,14 +14,14 @@ xnb nb nb 0 0 sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnbuf ibbuf nb 0 0 sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xncmp ibcmp nb 0 0 sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* 5 ua iref, cascoded pmos mirror
-iref pc 0 5u
-rref pc 0 100meg
-cref pc 0 1p
-xpr1 pa pa vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpr2 pc pc pa vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpo1 po pa vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpo2 ref pc po vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* iref from the v-to-i converter, so vth follows the resistor corner as in the circuit
+xnvti ibvti nb 0 0 sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnok ibok nb 0 0 sg13_hv_nmos w=1.6u l=8u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+vref0 vref0 0 0.6
+rvref vref0 vref 5k
+cvref vref 0 1p
+xvti vref ibvti d ref ibok rok vdd 0 vti
+rd d 0 360k
 
 * ramp node: clean 1 ms rise and fall, a 4 ms rise carrying a 1 mv
 * ripple that reverses the input near the trip, then en low at 6.4 ms

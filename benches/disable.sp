@@ -22,5 +22,11 @@ save v(vso) v(en) v(xdut.xramp.y) v(xdut.x)
 tran 20n 40u 0 50n
 let y = v(xdut.xramp.y)
 write disable.raw v(vso) v(en) y
+
+* both plates 10 us after en falls
+meas tran x_10us find v(xdut.x) at=15.005u
+meas tran y_10us find v(xdut.xramp.y) at=15.005u
+let plates = 1e3 * max(abs(x_10us), abs(y_10us))
+echo "plates_10us_mv = $&plates"
 .endc
 .end

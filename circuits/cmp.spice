@@ -23,7 +23,8 @@ xr1 t1 vss vss rppd w=1u l=46.45u
 
 * hysteresis
 * with the output high, three units in parallel with the bottom one drop the threshold by
-* about 45 mV, so the rising trip stays at vth and the band lies below it
+* 45 mV (57 mV of hysteresis with the loop delay), so the rising trip stays at vth and the band
+* lies below it
 xrh1 t1 hs vss rppd w=1u l=46.45u
 xrh2 t1 hs vss rppd w=1u l=46.45u
 xrh3 t1 hs vss rppd w=1u l=46.45u

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by working concrete cases through it at the worst corner, and again later on a second reading. Each finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. Figures are from ``signoff run signoff/himslope.toml`` on the committed tree of 2026-12-23 (himslope, Results), on the schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - RANGE=0 at the fast corner. With the IREF copy in triode and D near VDD, D must fall about 1.9 V at the handoff while M7 keeps following X into R1, which gave 11 mV of overshoot by hand.
+     - serious
+     - The dump PMOS M8 at D takes the IREF that M7 does not, so the copy stays saturated and D moves little.
+     - Rows overshoot_r0 and overshoot_r1 at every corner: worst 1.04 mV (RANGE=0, slow) and 0.31 mV (RANGE=1, slow). The extracted CD is not in yet (layout not built).
+   * - R2
+     - EN falls after a ramp and rises again. With only X switched, Y is dragged to the M5 junction clamp, and the restart steps VSO_INT and shortens the ramp below 0.56 ms.
+     - serious
+     - Y is grounded through a strong switch and X is emptied through a long-gate switch (W/L = 1/8), so Y stays near ground while the array discharges. The VSO_INT switch is W/L = 10/0.45.
+     - ramp_r0 and ramp_r1 restart after 20 us of EN low from the settled state, and the restart gives the same 10-90% time as the fresh start at every corner. Row disable_y: lowest Y -30.6 mV against -300 mV. Row disable_plates: X and Y within 6.6 mV of ground 10 us after EN falls. An operating-point run with EN low, outside CI, gave 122 to 159 Ohm for the VSO_INT switch over the corners.
+   * - R3
+     - The bench bias's source resistance moved ICH by 14 to 22% with the corner, in the same direction as the capacitor corner.
+     - serious
+     - The fixture drives IBIAS with 1 uA, 100 MOhm to VDD and 1 pF, and a plain NMOS diode holds the pin at one VGS. The ratio N+1 = 11 is centred on the typical ramp (0.80 ms).
+     - Rows ramp_time_r0 and ramp_time_r1 at every corner with that fixture: 0.72 to 0.89 ms and 2.85 to 3.54 ms. The model's ICH block run is not built yet.
+   * - R4
+     - VDD ramps with EN high. The comparator decides SS_DONE before VTH exists, and with a slow supply X outruns IREF, so VSO_INT has no ramp.
+     - serious
+     - IREF_OK (a 0.5 uA IREF copy against a 0.4 uA sink) holds the ramp in reset until IREF is up, and SS_DONE is held low while the ramp is in reset. The first power-up runs also showed SS_DONE high and VSO at 0.55 V while VDD was below 1 V, so a VDD-presence flag on the VDDL side (hold) now gates SS_DONE and holds the buffer's gain stage on through start-up (Design failures).
+     - Rows powerup_fast_step, powerup_slow_step: VSO at most 0.09 mV before release; powerup_fast_done, powerup_slow_done: no early SS_DONE, at every corner.
+   * - R5
+     - A clocked sequencer run as cell transistors in the long transients would take the whole CI budget.
+     - serious
+     - The sequencer will run in d_cosim, with EN low acting asynchronously. It is not built yet, and the benches drive EN and RANGE from VDDL-level sources.
+     - ``.ci/run`` prints each bench's run times. In the run above all bench runs took 447 s summed, about one minute of wall time on 8 cores, against the 30-minute budget.
+   * - m1
+     - A hysteresis band centred on VTH puts the rising trip within the spread of the final value, so SS_DONE might never set.
+     - minor
+     - VTH is the rising trip, and the hysteresis shunt lowers the threshold only once the output is high.
+     - Function rows (SS_DONE rises exactly once per ramp, after VSO has passed 90%) at every corner, with vso_final at 1.188 V or more at mean -3 sigma. The comparator bench cmp_dc gives a rising trip of 1.149 to 1.151 V, 54 to 58 mV of hysteresis below it, and one edge on a 4 ms ramp carrying 1 mV of ripple (rows cmp_hysteresis, cmp_edges).
+   * - m2
+     - M4's drain swings with X while M5 sits at one VGS, and DIBL at short L moves the ratio by up to 43%.
+     - minor
+     - M4 and M5 have L = 2 um, M4 is ten separate units of M5, and the ratio is centred on the typical ramp.
+     - Rows ramp_time_r0 and ramp_time_r1.
+   * - m3
+     - With CLK stopped, EN low never reaches the switches through the synchroniser.
+     - minor
+     - EN low resets the ramp core directly in lvl, with no clock in the path.
+     - Row disable_time: 0.69 us at most, with no clock in the benches.
+   * - A1
+     - VDD is up and VDDL is still 0. Both inputs of the EN up-shifter are low, its latch can settle at 'run', and VSO ramps with nothing enabled.
+     - serious
+     - A weak leak on the EN shifter, present only while its output is high, and a capacitive skew settle the latch at EN low when VDDL is absent.
+     - Rows powerup_vddl_hold (VSO at most 3.7 mV while VDDL is absent) and powerup_vddl_ramp (the ramp starts only after VDDL), at every corner.
+   * - A2
+     - At release X jumps to VGS5 on its parasitics, and a follower with 50 times the W/L of M5 drives VSO_INT to about 40 mV at once, a step that asks the buck for inrush.
+     - serious
+     - M7 has the W/L of one M5 unit, so at release it carries about the diode current and VSO_INT starts near 0.
+     - Rows early_slope_r0 and early_slope_r1 (steepest slope from release to 10% over the mean 10-90% slope): 0.82 to 0.89 against 2. The model must include any step at release (listed in signoff/pending).
+   * - A3
+     - The inductor-current row has no load, window or starting output voltage. At the end of a ramp the capacitor current of the output must vanish, and on a restart the output is still up while VSO starts from 0, so the row cannot pass as written or passes with a window that hides a surge.
+     - serious
+     - The model bench must state its load, discharge the output before each restart, judge the rise from release to the handoff, and add a row on peak inductor current.
+     - Not built yet. The rule stands in signoff/pending under inductor_window.
+   * - A4
+     - Only a configuration of kind models exists, which judges schematics. A layout that raises CD from 50 fF to 250 fF would double the overshoot and pass every check.
+     - serious
+     - A configuration of kind analog for the drawn ramp core repeats every binding row on the whole circuit with the extracted core.
+     - Not built yet. The rule stands in signoff/pending under extracted_core.
