@@ -81,6 +81,11 @@ Figures of `signoff run signoff/himslope.toml` (signoff 1.6c, ngspice 45, IHP SG
 | early_slope_r0 | <= 2 | 0.8564 | 0.8889 | 0.824 | schematic |
 | early_slope_r1 | <= 2 | 0.8565 | 0.888 | 0.8219 | schematic |
 | disable_y | >= -300 mV | -30.62 | -29.08 | -29.71 | schematic |
+| disable_plates | <= 10 mV | 5.578 | 4.641 | 6.632 | schematic |
+| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | schematic |
+| ich_spread | <= 1 % | 0.003867 | 0.003832 | 0.009747 | schematic |
+| cmp_hysteresis | 30 to 60 mV | 57.35 | 56.64 | 58.01 | schematic |
+| cmp_edges | 1 to 1 | 1 | 1 | 1 | schematic |
 | powerup_fast_step | <= 50 mV | 0.05047 | 0.08891 | 0.00397 | schematic |
 | powerup_fast_done | <= 0 | 0 | 0 | 0 | schematic |
 | powerup_slow_step | <= 50 mV | 0.04677 | 0.08292 | 0.00397 | schematic |
@@ -88,13 +93,13 @@ Figures of `signoff run signoff/himslope.toml` (signoff 1.6c, ngspice 45, IHP SG
 | powerup_vddl_hold | <= 50 mV | 2.967 | 2.513 | 3.701 | schematic |
 | powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | schematic |
 
-The rows from early_slope_r0 down are the project's own. early_slope is the steepest VSO slope between release and 10% over the mean 10-90% slope, so a step at release shows as a figure well above 1. disable_y is the lowest bottom-plate voltage after EN falls. The powerup rows raise VDD from 0 in 10 us or 5 ms with VDDL and EN already high and judge VSO before the ramp core is released and SS_DONE before VSO has passed 90%. The powerup_vddl rows raise VDD first and VDDL 1 ms later, with EN tied to VDDL.
+The rows from early_slope_r0 down are the project's own. ich_ratio, ich_spread, cmp_hysteresis and cmp_edges come from the block benches bias_dc and cmp_dc, the others from the whole circuit. early_slope is the steepest VSO slope between release and 10% over the mean 10-90% slope, so a step at release shows as a figure well above 1. disable_y is the lowest bottom-plate voltage after EN falls, and disable_plates the larger of |VX| and |VY| 10 us later. The powerup rows raise VDD from 0 in 10 us or 5 ms with VDDL and EN already high and judge VSO before the ramp core is released and SS_DONE before VSO has passed 90%. The powerup_vddl rows raise VDD first and VDDL 1 ms later, with EN tied to VDDL.
 
 The two stretch rows are missed and gate nothing. Their contributors have not been broken down yet.
 
 The noise figure is integrated from .noise over 10 Hz to 100 kHz at each corner. The measurements do not yet include mismatch in the ramp rows, the extracted core or the model, which are listed in signoff/pending.
 
-In the same run the bench runs took 447 s in all, each on one thread of 8 cores, and the whole run took about one minute of wall time, well inside the 30-minute budget of CI. The longest single runs were ramp_r1 (10.5 s) and powerup_slow (10.2 s). `.ci/run` prints this table for each run.
+In the same run the bench runs took 517 s in all, each on one thread of 8 cores, and the whole run took under two minutes of wall time, well inside the 30-minute budget of CI. The longest single runs were ramp_r1 (12.2 s), cmp_dc (11.4 s) and powerup_slow (10.8 s). `.ci/run` prints this table for each run.
 
 ![VSO and SS_DONE, RANGE=0, tt: a fresh start, then a restart after 20 us of EN low](doc/ramp_r0_tt.png)
 
