@@ -1,24 +1,12 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from cases import make_cases as cases
 from himslope import measure
 from himslope.measure import MeasureError
 
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-cases = load_generator()
 
 
 def pwl(t, corners):
@@ -486,3 +474,18 @@ def test_powerup_figures_without_supply_ramp_fails():
     t, vso, done, vdd, en, run = cases.powerup_record()
     with pytest.raises(MeasureError, match="VDD"):
         measure.powerup_figures(t, vso, done, np.full_like(vdd, 3.3), run, en, 1.2)
+
+
+def test_powerup_release_while_vdd_ramps():
+    # run follows vdd while vdd is too low to drive the reset, then the core is held,
+    # and it is released at 1.5 V of vdd, below half of the final supply
+    t = np.arange(0, 500e-6, 0.1e-6)
+    vdd = np.interp(t, [0, 100e-6, 1], [0, 3.3, 3.3])
+    en = np.minimum(vdd, 1.2)
+    release = 45.45e-6
+    run = np.where(t < 20e-6, vdd, np.where(t < release, 0.0, vdd))
+    vso = np.interp(t, [0, release, release + 200e-6, 1], [0, 0, 1.2, 1.2])
+    done = np.where(t > release + 250e-6, 1.2, 0.0)
+    result = measure.powerup_figures(t, vso, done, vdd, run, en, 1.2)
+    assert result["release"] == pytest.approx(release, abs=0.2e-6)
+    assert result["early_done"] == 0

@@ -1,24 +1,14 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from cases import make_cases as cases
 from himslope import rawfile
 from himslope.rawfile import RawFileError
 
 CASES = Path(__file__).resolve().parent / "cases"
 RAMP = ["v(vso)", "v(ss_done)", "v(en)"]
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-cases = load_generator()
 
 
 def test_committed_cases_match_the_generator():
