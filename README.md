@@ -97,7 +97,7 @@ The rows from early_slope_r0 down are the project's own. ich_ratio, ich_spread, 
 
 The two stretch rows are missed and gate nothing. Their contributors have not been broken down yet.
 
-The noise figure is integrated from .noise over 10 Hz to 100 kHz at each corner. The measurements do not yet include mismatch in the ramp rows, the extracted core or the model, which are listed in signoff/pending.
+The noise figure is integrated from .noise over 10 Hz to 100 kHz at each corner. A .noise run of one rppd unit, outside CI, gave 14.11 nV/rtHz against 14.10 nV/rtHz for 4kTR at 12.0 kOhm and 27 C, so the resistors' thermal noise is in the figure. The measurements do not yet include mismatch in the ramp rows, the extracted core or the model, which are listed in signoff/pending.
 
 In the same run the bench runs took 517 s in all, each on one thread of 8 cores, and the whole run took under two minutes of wall time, well inside the 30-minute budget of CI. The longest single runs were ramp_r1 (12.2 s), cmp_dc (11.4 s) and powerup_slow (10.8 s). `.ci/run` prints this table for each run.
 
