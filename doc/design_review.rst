@@ -36,7 +36,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - A clocked sequencer run as cell transistors in the long transients would take the whole CI budget.
      - serious
      - The sequencer will run in d_cosim, with EN low acting asynchronously. It is not built yet, and the benches drive EN and RANGE from VDDL-level sources.
-     - ``.ci/run`` prints each bench's run times. In the run above all bench runs took 447 s summed, about one minute of wall time on 8 cores, against the 30-minute budget.
+     - ``.ci/run`` prints each bench's run times. In the run above all bench runs took 517 s summed, under two minutes of wall time on 8 cores, against the 30-minute budget.
    * - m1
      - A hysteresis band centred on VTH puts the rising trip within the spread of the final value, so SS_DONE might never set.
      - minor
