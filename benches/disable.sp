@@ -12,7 +12,7 @@ ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done vbench 0 fixture
+xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
 xdut vref ibias en range vso ss_done vddl vdd 0 himslope
 
 .control
@@ -20,6 +20,11 @@ set num_threads=1
 * the operating point with en high is the settled state
 save v(vso) v(en) v(xdut.xramp.y) v(xdut.x)
 tran 20n 40u 0 50n
+meas tran x_start find v(xdut.x) at=4u
+if x_start < 1.8
+  echo "disable: x at $&x_start V before en falls, so the run did not start from the settled state"
+  quit 1
+end
 let y = v(xdut.xramp.y)
 write disable.raw v(vso) v(en) y
 

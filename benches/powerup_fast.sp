@@ -13,7 +13,7 @@ ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done vbench 0 fixture
+xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
 xdut vref ibias en range vso ss_done vddl vdd 0 himslope
 
 .control

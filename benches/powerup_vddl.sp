@@ -12,13 +12,13 @@ ren vddl en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done vbench 0 fixture
+xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
 xdut vref ibias en range vso ss_done vddl vdd 0 himslope
 
 .control
 set num_threads=1
 save v(vso) v(xdut.rst) v(xdut.x)
-tran 1u 2.5m 0 2u uic
+tran 1u 2.5m 0 2u
 meas tran vso_max max v(vso) from=20u to=1m
 meas tran x_max max v(xdut.x) from=20u to=1m
 meas tran t90 when v(vso)=1.08 rise=1

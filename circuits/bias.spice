@@ -41,6 +41,7 @@ xmp0d pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.
 xmq0 vbp vcp pref pref sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 
 * charge units, 50 nA each: unit 1 always feeds ich, units 2 to 4 only at range 0
+* cascodes w=8u l=1u, a quarter of the reference cascode, so each unit sees the reference bias
 xmp1 src1 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq1 ich vcp src1 src1 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmp2 src2 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -53,6 +54,7 @@ xmq4 out4 vcp src4 src4 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16
 * range steering
 * a unit that is off is dumped to ground, not opened, so its cascode stays saturated
 * and it cannot spill charge into x when range changes
+* switches at minimum width: they carry 50 nA, and their junctions on ich add leakage at 105 C
 xms2 ich rng_h out2 vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmt2 ich rng_b out2 vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmd2 out2 rng_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -64,6 +66,7 @@ xmt4 ich rng_b out4 vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 xmd4 out4 rng_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * m8 gate bias, 12 units of 50 nA into a stack of eight short nmos, about 1.0 V
+* vb8 is 0.99 to 1.05 V over the corners (bias_dc)
 xmp8 vb8 vbp vdd vdd sg13_hv_pmos w=96u l=4u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
 xmn8a vb8 vb8 stack8a vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn8b stack8a vb8 stack8b vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -74,4 +77,12 @@ xmn8f stack8e vb8 stack8f vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68
 xmn8g stack8f vb8 stack8g vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn8h stack8g vb8 vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+
+* wire loads
+xwvbp vbp vss cparasitic c=40f
+xwvcp vcp vss cparasitic c=25f
+xwvcn vcn vss cparasitic c=15f
+xwib ibias vss cparasitic c=20f
+xwpr pref vss cparasitic c=10f
+xwvb8 vb8 vss cparasitic c=10f
 .ends bias

@@ -22,9 +22,9 @@ xr2 t2 t1 vss rppd w=1u l=46.45u
 xr1 t1 vss vss rppd w=1u l=46.45u
 
 * hysteresis
-* with the output high, three units in parallel with the bottom one drop the threshold by
-* 45 mV (57 mV of hysteresis with the loop delay), so the rising trip stays at vth and the band
-* lies below it
+* with the output high, three units in parallel with the bottom one drop the threshold by about
+* 43 mV, so the rising trip stays at vth and the band lies below it; the 0.8 kOhm of the short
+* 2 um switch is part of that figure
 xrh1 t1 hs vss rppd w=1u l=46.45u
 xrh2 t1 hs vss rppd w=1u l=46.45u
 xrh3 t1 hs vss rppd w=1u l=46.45u
@@ -39,11 +39,12 @@ xm7 n2 ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm1 n1 inp tail vdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xm2 d2 iref tail vdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-* load mirror
+* load mirror, long for offset
 xm3 d2 d2 vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4 n1 d2 vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* gain stage
+* gain stage, 1 uA at the current density of the load mirror, so the first stage balances
+* with no systematic offset
 xm6 n2 n1 vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * output inverters, the first one long so the gain stage sees little load

@@ -20,6 +20,7 @@ xen_cb en_hb vdd cparasitic c=10f
 xen_ci en_hi vss cparasitic c=10f
 
 * ramp reset while en is low or iref is not yet up
+* 1 um devices: rst drives about 0.1 pF of switch gates
 xrs_n1 rst en_hi rs_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_n2 rs_n rok vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_p1 rst en_hi vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -29,7 +30,7 @@ xrs_p2 rst rok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 xirg_n rgl_b range vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xirg_p rgl_b range vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* range up-shifter
+* range up-shifter, sized as the en one; its two inverters give range_b and range_h
 xrg_n1 rg_hb range vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrg_n2 rg_hi rgl_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrg_p1 rg_hb rg_hi vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -40,6 +41,7 @@ xrg_o3 range_h range_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.
 xrg_o4 range_h range_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ss_done held low while the ramp is in reset, where the threshold has no iref yet
+* minimum-size nand: it drives only the down-shifter
 xdg_n1 done_hb done_h dg_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdg_n2 dg_n rst_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdg_p1 done_hb done_h vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -52,6 +54,7 @@ xrb_p rst_b rst vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=
 * the one where the reference is up; it holds the buffer while its loop has no headroom
 * the leak runs from vddl so vdd_sense is defined at vdd = 0, and its gate is kept small because
 * the channel it forms as vddl rises is drawn from vdd_sense
+* the inverter nmos is four times the pmos, so hold falls before vdd_sense reaches mid-supply
 xvp_f vdd vdd vdd_sense vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xvp_k vdd_sense vddl vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xvp_n hold vdd_sense vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -66,6 +69,8 @@ xdn_p2 done done_hb dn_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.6
 
 * wire loads
 xwrs rst vss cparasitic c=20f
+xwen en vss cparasitic c=10f
+xwrg range vss cparasitic c=10f
 xwrh range_h vss cparasitic c=10f
 xwrb range_b vss cparasitic c=10f
 xwdn done vss cparasitic c=10f

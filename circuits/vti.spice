@@ -67,9 +67,18 @@ xmk iok gp vdd vdd sg13_hv_pmos w=4.8u l=8u as=1.632p ad=1.632p ps=10.28u pd=10.
 * reference ok flag
 * xmk is a tenth of a mirror device (0.5 uA) against the 0.4 uA sink, so iok rises only once
 * iref is above 80% of its value
+* inverters at minimum size: they only drive the reset gate in lvl
 xmn1 okb iok vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp1 okb iok vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn2 rok okb vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp2 rok okb vdd vdd sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+
+* wire loads
+xwtail tail vss cparasitic c=10f
+xwout1 out1 vss cparasitic c=5f
+xwgate gate vss cparasitic c=10f
+xwfb fb vss cparasitic c=10f
+xwgp gp vss cparasitic c=30f
+xwdrain drain vss cparasitic c=30f
 .ends vti

@@ -16,12 +16,12 @@ The plan was reviewed before design work began, by working concrete cases throug
      - RANGE=0 at the fast corner. With the IREF copy in triode and D near VDD, D must fall about 1.9 V at the handoff while M7 keeps following X into R1, which gave 11 mV of overshoot by hand.
      - serious
      - The dump PMOS M8 at D takes the IREF that M7 does not, so the copy stays saturated and D moves little.
-     - Rows overshoot_r0 and overshoot_r1 at every corner: worst 1.04 mV (RANGE=0, slow) and 0.31 mV (RANGE=1, slow). The extracted CD is not in yet (layout not built).
+     - Rows overshoot_r0 and overshoot_r1 at every corner: worst 1.04 mV (RANGE=0, slow) and 0.33 mV (RANGE=1, slow). The extracted CD is not in yet (layout not built).
    * - R2
      - EN falls after a ramp and rises again. With only X switched, Y is dragged to the M5 junction clamp, and the restart steps VSO_INT and shortens the ramp below 0.56 ms.
      - serious
      - Y is grounded through a strong switch and X is emptied through a long-gate switch (W/L = 1/8), so Y stays near ground while the array discharges. The VSO_INT switch is W/L = 10/0.45.
-     - ramp_r0 and ramp_r1 restart after 20 us of EN low from the settled state, and the restart gives the same 10-90% time as the fresh start at every corner. Row disable_y: lowest Y -30.6 mV against -300 mV. Row disable_plates: X and Y within 6.6 mV of ground 10 us after EN falls. An operating-point run with EN low, outside CI, gave 122 to 159 Ohm for the VSO_INT switch over the corners.
+     - ramp_r0 and ramp_r1 restart after 20 us of EN low from the settled state, and the restart gives the same 10-90% time as the fresh start at every corner. Row disable_y: lowest Y -30.5 mV against -300 mV. Row disable_plates: X and Y within 6.6 mV of ground 10 us after EN falls. An operating-point run with EN low, outside CI, gave 122 to 159 Ohm for the VSO_INT switch over the corners.
    * - R3
      - The bench bias's source resistance moved ICH by 14 to 22% with the corner, in the same direction as the capacitor corner.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - A clocked sequencer run as cell transistors in the long transients would take the whole CI budget.
      - serious
      - The sequencer will run in d_cosim, with EN low acting asynchronously. It is not built yet, and the benches drive EN and RANGE from VDDL-level sources.
-     - ``.ci/run`` prints each bench's run times. In the run above all bench runs took 517 s summed, under two minutes of wall time on 8 cores, against the 30-minute budget.
+     - ``.ci/run`` prints each bench's run times. In the run above all bench runs took 504 s summed, 67 s of wall time on 8 cores, against the 30-minute budget.
    * - m1
      - A hysteresis band centred on VTH puts the rising trip within the spread of the final value, so SS_DONE might never set.
      - minor

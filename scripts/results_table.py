@@ -67,7 +67,7 @@ def main(argv=None):
         name = row["name"]
         cells = [cell(row, found[name][corner]) for corner in CORNERS]
         if not any(cells):
-            cells = ["not built"] + [""] * (len(CORNERS) - 1)
+            cells = ["no figure"] + [""] * (len(CORNERS) - 1)
         source = ", ".join(sorted(sources[name])) or "none"
         print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
     return 0

@@ -36,7 +36,7 @@ The ramp is current mode. A charge current ICH of 200 nA or 50 nA, divided from 
 | VSO | output | 0 to 1.2 V | reference for the error amplifier, 1 pF and an EA input pair as load |
 | SS_DONE | output | VDDL | high once VSO has passed 95% of its final value |
 
-The sequencer (CLK, RST_N) is not built yet. Until it is, the benches drive EN and RANGE as VDDL-level signals through 1 kOhm, and SS_DONE comes straight from the comparator through the down-shifter, held low while the ramp core is in reset.
+The sequencer (CLK, RST_N) is not built yet. Until it is, the benches drive EN and RANGE as VDDL-level signals through 1 kOhm into 100 fF of pin capacitance, and SS_DONE comes straight from the comparator through the down-shifter, held low while the ramp core is in reset.
 
 ## Circuits and benches
 
@@ -59,47 +59,47 @@ Figures of `signoff run signoff/himslope.toml` (signoff 1.6c, ngspice 45, IHP SG
 |---|---|---|---|---|---|
 | ramp_time_r0 | 0.56 to 1.04 ms | 0.7993 | 0.8856 | 0.72 | schematic |
 | ramp_time_r1 | 2.24 to 4.16 ms | 3.197 | 3.539 | 2.854 | schematic |
-| overshoot_r0 | <= 10 mV | 0.1122 | 1.039 | 0.002604 | schematic |
-| overshoot_r1 | <= 10 mV | 1.161e-05 | 0.3103 | 0.01136 | schematic |
+| overshoot_r0 | <= 10 mV | 0.1122 | 1.036 | 0.002601 | schematic |
+| overshoot_r1 | <= 10 mV | 1.14e-05 | 0.3301 | 0.01136 | schematic |
 | vso_final | 1.164 to 1.236 V | 1.188 to 1.212 |  |  | schematic |
 | noise | <= 250 uVrms | 103.7 | 100.7 | 105.8 | schematic |
 | noise_stretch | <= 100 uVrms (stretch) | 103.7 | 100.7 | 105.8 | schematic |
-| psrr_stretch | >= 40 dB (stretch) | 27.06 | 26.25 | 27.82 | schematic |
-| disable_time | <= 20 us | 0.6394 | 0.6923 | 0.5907 | schematic |
+| psrr_stretch | >= 40 dB (stretch) | 25.45 | 24.51 | 26.32 | schematic |
+| disable_time | <= 20 us | 0.6394 | 0.6923 | 0.5905 | schematic |
 | supply_current | <= 60 uA | 33.74 |  |  | schematic |
 | function_typ | >= 1 | 1 |  |  | schematic |
 | function | >= 1 | 1 | 1 | 1 | schematic |
-| vti_phase_margin | >= 55 deg | 76.53 | 93.71 | 63.13 | schematic |
+| vti_phase_margin | >= 55 deg | 76.08 | 93.18 | 62.75 | schematic |
 | buffer_phase_margin | >= 55 deg | 68.45 | 75.12 | 64.1 | schematic |
-| model_ramp_r0 | <= 5 % | not built |  |  | none |
-| model_ramp_r1 | <= 5 % | not built |  |  | none |
-| inductor_monotonic | >= 1 | not built |  |  | none |
-| logic_bench | <= 0 | not built |  |  | none |
-| flow_violations | <= 0 | not built |  |  | none |
-| flow_setup_slack | >= 0 ns | not built |  |  | none |
-| flow_hold_slack | >= 0 ns | not built |  |  | none |
-| early_slope_r0 | <= 2 | 0.8564 | 0.8889 | 0.824 | schematic |
-| early_slope_r1 | <= 2 | 0.8565 | 0.888 | 0.8219 | schematic |
-| disable_y | >= -300 mV | -30.62 | -29.08 | -29.71 | schematic |
+| model_ramp_r0 | <= 5 % | no figure |  |  | none |
+| model_ramp_r1 | <= 5 % | no figure |  |  | none |
+| inductor_monotonic | >= 1 | no figure |  |  | none |
+| logic_bench | <= 0 | no figure |  |  | none |
+| flow_violations | <= 0 | no figure |  |  | none |
+| flow_setup_slack | >= 0 ns | no figure |  |  | none |
+| flow_hold_slack | >= 0 ns | no figure |  |  | none |
+| early_slope_r0 | <= 2 | 0.8564 | 0.8882 | 0.8235 | schematic |
+| early_slope_r1 | <= 2 | 0.8561 | 0.887 | 0.823 | schematic |
+| disable_y | >= -300 mV | -30.48 | -28.97 | -29.54 | schematic |
 | disable_plates | <= 10 mV | 5.578 | 4.641 | 6.632 | schematic |
 | ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | schematic |
 | ich_spread | <= 1 % | 0.003867 | 0.003832 | 0.009747 | schematic |
 | cmp_hysteresis | 30 to 60 mV | 57.35 | 56.64 | 58.01 | schematic |
 | cmp_edges | 1 to 1 | 1 | 1 | 1 | schematic |
-| powerup_fast_step | <= 50 mV | 0.05047 | 0.08891 | 0.00397 | schematic |
+| powerup_fast_step | <= 50 mV | 0.05047 | 0.08892 | 0.004107 | schematic |
 | powerup_fast_done | <= 0 | 0 | 0 | 0 | schematic |
-| powerup_slow_step | <= 50 mV | 0.04677 | 0.08292 | 0.00397 | schematic |
+| powerup_slow_step | <= 50 mV | 0.04674 | 0.08291 | 0.004107 | schematic |
 | powerup_slow_done | <= 0 | 0 | 0 | 0 | schematic |
 | powerup_vddl_hold | <= 50 mV | 2.967 | 2.513 | 3.701 | schematic |
 | powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | schematic |
 
 The rows from early_slope_r0 down are the project's own. ich_ratio, ich_spread, cmp_hysteresis and cmp_edges come from the block benches bias_dc and cmp_dc, the others from the whole circuit. early_slope is the steepest VSO slope between release and 10% over the mean 10-90% slope, so a step at release shows as a figure well above 1. disable_y is the lowest bottom-plate voltage after EN falls, and disable_plates the larger of |VX| and |VY| 10 us later. The powerup rows raise VDD from 0 in 10 us or 5 ms with VDDL and EN already high and judge VSO before the ramp core is released and SS_DONE before VSO has passed 90%. The powerup_vddl rows raise VDD first and VDDL 1 ms later, with EN tied to VDDL.
 
-The two stretch rows are missed and gate nothing. Their contributors have not been broken down yet.
+The rows marked "no figure" belong to parts not built yet (the model, the sequencer and its flow), whose benches do not exist. The two stretch rows are missed and gate nothing. Their contributors have not been broken down yet.
 
 The noise figure is integrated from .noise over 10 Hz to 100 kHz at each corner. A .noise run of one rppd unit, outside CI, gave 14.11 nV/rtHz against 14.10 nV/rtHz for 4kTR at 12.0 kOhm and 27 C, so the resistors' thermal noise is in the figure. The measurements do not yet include mismatch in the ramp rows, the extracted core or the model, which are listed in signoff/pending.
 
-In the same run the bench runs took 517 s in all, each on one thread of 8 cores, and the whole run took under two minutes of wall time, well inside the 30-minute budget of CI. The longest single runs were ramp_r1 (12.2 s), cmp_dc (11.4 s) and powerup_slow (10.8 s). `.ci/run` prints this table for each run.
+In the same run the bench runs took 504 s in all, each on one thread of 8 cores, and the whole run took 67 s of wall time, well inside the 30-minute budget of CI. The longest single runs were cmp_dc (11.8 s), powerup_slow (10.9 s) and ramp_r1 (10.2 s). `.ci/run` prints this table for each run.
 
 ![VSO and SS_DONE, RANGE=0, tt: a fresh start, then a restart after 20 us of EN low](doc/ramp_r0_tt.png)
 

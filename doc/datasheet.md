@@ -36,7 +36,7 @@ The ramp time is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes V
 |---|---|---|---|
 | VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 to 105 C | 1.188 to 1.212 | V | final |
 | Noise, 10 Hz to 100 kHz, worst corner (fast) | 105.8 | uVrms | noise |
-| Supply rejection at 100 kHz, worst corner (slow) | 26.2 | dB | psrr |
+| Supply rejection at 100 kHz, worst corner (slow) | 24.5 | dB | psrr |
 | VDD current with EN high, tt | 33.7 | uA | supply |
 
 ## Comparator and disable
@@ -46,17 +46,17 @@ The ramp time is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes V
 | SS_DONE rising trip of VSO | 1.150 | 1.149 | 1.151 | V | cmp_dc |
 | SS_DONE falling trip of VSO | 1.093 | 1.093 | 1.093 | V | cmp_dc |
 | EN low to VSO below 50 mV | 0.64 | 0.69 | 0.59 | us | disable |
-| Lowest VY after EN low | -30.6 | -29.1 | -29.7 | mV | disable |
+| Lowest VY after EN low | -30.5 | -29.0 | -29.5 | mV | disable |
 
 ## Loops
 
 | Parameter | tt | slow | fast | Unit | Bench |
 |---|---|---|---|---|---|
-| V-to-I loop phase margin | 76.5 | 93.7 | 63.1 | deg | vti_loop |
-| V-to-I loop unity-gain frequency | 654 | 778 | 555 | kHz | vti_loop |
+| V-to-I loop phase margin | 76.1 | 93.2 | 62.8 | deg | vti_loop |
+| V-to-I loop unity-gain frequency | 653 | 777 | 554 | kHz | vti_loop |
 | Buffer phase margin, worst of 0.1, 0.6 and 1.2 V | 68.4 | 75.1 | 64.1 | deg | buf_loop |
 | Buffer unity-gain frequency at that level | 2.15 | 2.38 | 2.10 | MHz | buf_loop |
-| Buffer falling slew | 1.04 | 1.04 | 1.04 | V/us | cmp_dc |
+| Buffer falling slew | 1.04 | 1.04 | 1.05 | V/us | cmp_dc |
 
 ## Power-up
 

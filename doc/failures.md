@@ -18,6 +18,10 @@ The same run showed VSO at 0.55 V with VDD at 0.9 V, before the ramp core was re
 
 The first VDD-presence detector had its source-follower diodes drawn with source and drain swapped, so hold fell at 0.5 V of VDD and came back at 4 us. Once the diodes were turned round, the leak from the sense node to ground (W/L = 0.3/150, gate on VDDL) drew the charge for its channel from the sense node as VDDL rose, and lifted that node to 2.5 V with VDD at 0, which cleared hold and let SS_DONE rise. The leak is now W/L = 0.3/10, with a gate area 15 times smaller.
 
-## Timestep too small at the comparator trip, fast corner
+## Timestep too small at the comparator trip
 
-ramp_r0 at the fast corner stopped with 'timestep too small' at 2.95 ms, as VSO crossed VTH in the restart. The comparator's output drives its own hysteresis switch and the SS_DONE gating in lvl with no wire between the blocks, so the switching node had almost no capacitance. With the estimated wire loads on done_h (10 fF) and hold (15 fF) in the top level, the run completes at every corner.
+ramp_r0 at the fast corner stopped with 'timestep too small' at 2.95 ms, as VSO crossed VTH in the restart, and ngspice named node en. Estimated wire loads on done_h (10 fF) and hold (15 fF) in the top level let that run complete, but powerup_vddl at the slow corner later stopped the same way at its comparator trip. The cause was in the benches: EN was driven through 1 kOhm into nothing but gate capacitance, a node with a time constant of picoseconds that the comparator's regenerative edge disturbs. The fixture now puts the pins' 100 fF on EN and RANGE. powerup_vddl then still stopped at the arrival of VDDL, at the slow and fast corners, because it began from uic with every node at 0 V rather than from a solved state. It now starts from its operating point with both supplies at 0, and every bench completes at every corner.
+
+## SS_DONE spikes beyond its rails
+
+The first plot of ramp_r0 at tt showed SS_DONE spiking to 1.4 V when EN fell and to -0.15 V at its rising edge, with no load on the pin. The down-shifter's gates swing the full VDD, and their gate-drain capacitance couples that swing onto the 1.2 V output. The benches now load SS_DONE with 20 fF for the sequencer input and its wire, which brings the spikes to 1.28 V and -0.08 V. They are not removed, and no row judges them yet.
