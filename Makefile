@@ -1,31 +1,43 @@
 PYTHON ?= python3
 CONFIG := signoff/himslope.toml
+VENV := build/venv
+VPY := $(VENV)/bin/python
+# signoff's post scripts call python3, which must be the project's environment
+WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all gmid test ramp plots signoff sim clean
+.PHONY: all venv gmid test ramp plots signoff sim clean
 
 all: gmid test
 
+# project environment: numpy, spicelib, matplotlib and pytest, with the project itself
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
 gmid: build/gmid/sg13_hv_nmos.csv
 
-build/gmid/sg13_hv_nmos.csv: scripts/gmid.py
-	$(PYTHON) scripts/gmid.py --out build/gmid
+build/gmid/sg13_hv_nmos.csv: scripts/gmid.py | venv
+	$(VPY) scripts/gmid.py --out build/gmid
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VPY) -m pytest -q tests
 
 # whole-circuit ramp at typical, with its figures and a plot of VSO and SS_DONE
-ramp:
-	signoff sim $(CONFIG) ramp_r0 --corner tt
-	$(PYTHON) scripts/plot_ramp.py build/signoff/himslope.sim.ramp_r0/spec/ramp_r0/tt/ramp.raw doc/ramp_r0_tt.png
+ramp: venv
+	$(WITH_VENV) signoff sim $(CONFIG) ramp_r0 --corner tt
+	$(VPY) scripts/plot_ramp.py build/signoff/himslope.sim.ramp_r0/spec/ramp_r0/tt/ramp.raw doc/ramp_r0_tt.png
 
 # one bench at one corner: make sim BENCH=final CORNER=slow
 BENCH ?= ramp_r0
 CORNER ?= tt
-sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+sim: venv
+	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
-	signoff run $(CONFIG)
+signoff: venv
+	$(WITH_VENV) signoff run $(CONFIG)
 
 clean:
 	rm -rf build
