@@ -7,9 +7,13 @@ import pytest
 
 from himslope import measure, post, rawfile
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(autouse=True)
+def ngspice_present():
+    # these tests must fail, not skip, on a machine without the simulator
+    assert shutil.which("ngspice") is not None, "ngspice is not on PATH"
 
 
 def simulate(folder, deck):
