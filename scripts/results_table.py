@@ -43,31 +43,40 @@ def cell(row, values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", help="configuration, such as signoff/himslope.toml")
-    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("values", nargs="+", metavar="VIEW=CSV",
+                        help="a view's name and the spec/values.csv of its sign-off run, such as schematic=build/...")
     args = parser.parse_args(argv)
 
+    views = []
     try:
         rows = rows_of(args.config)
-        with open(args.values, newline="") as handle:
-            records = list(csv.DictReader(handle))
+        for item in args.values:
+            view, separator, path = item.partition("=")
+            if not separator or not view or not path:
+                print(f"error: expected VIEW=CSV, got {item}", file=sys.stderr)
+                return 1
+            with open(path, newline="") as handle:
+                views.append((view, list(csv.DictReader(handle))))
     except (OSError, tomllib.TOMLDecodeError, csv.Error) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    found = defaultdict(lambda: defaultdict(list))
+    found = defaultdict(lambda: defaultdict(lambda: defaultdict(list)))
     sources = defaultdict(set)
-    for record in records:
-        corner = record["where"].split()[0].rstrip(",")
-        found[record["row"]][corner].append(float(record["value"]))
-        sources[record["row"]].add(record["netlist"])
+    for view, records in views:
+        for record in records:
+            corner = record["where"].split()[0].rstrip(",")
+            found[view][record["row"]][corner].append(float(record["value"]))
+            sources[record["row"]].add(record["netlist"])
 
-    print("| Row | Limit | tt | slow | fast | Source |")
-    print("|---|---|---|---|---|---|")
+    heads = [f"{view} {corner}" for view, _ in views for corner in CORNERS]
+    print("| Row | Limit | " + " | ".join(heads) + " | Source |")
+    print("|---|---|" + "---|" * len(heads) + "---|")
     for row in rows:
         name = row["name"]
-        cells = [cell(row, found[name][corner]) for corner in CORNERS]
+        cells = [cell(row, found[view][name][corner]) for view, _ in views for corner in CORNERS]
         if not any(cells):
-            cells = ["no figure"] + [""] * (len(CORNERS) - 1)
+            cells = ["no figure"] + [""] * (len(cells) - 1)
         source = ", ".join(sorted(sources[name])) or "none"
         print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
     return 0
