@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the project's environment
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv gmid test ramp plots signoff sim clean
+.PHONY: all venv gmid test ramp plots signoff sim layout layout_png clean
 
 all: gmid test
 
@@ -35,6 +35,13 @@ BENCH ?= ramp_r0
 CORNER ?= tt
 sim: venv
 	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ramp core drawn from circuits/ramp.spice with the kit's PCells
+layout: venv
+	$(VPY) scripts/ramp_layout.py --out build/gds/ramp.gds
+
+layout_png: venv
+	$(VPY) scripts/ramp_layout.py --out build/gds/ramp.gds --png doc/ramp_layout.png
 
 signoff: venv
 	$(WITH_VENV) signoff run $(CONFIG)

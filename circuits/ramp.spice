@@ -68,10 +68,4 @@ xr1r r1n17 r1n18 vss rppd w=1u l=46.45u
 xr1s r1n18 r1n19 vss rppd w=1u l=46.45u
 xr1t r1n19 vss vss rppd w=1u l=46.45u
 
-* wire loads
-xwx x vss cparasitic c=40f
-xwy y vss cparasitic c=60f
-xwd d vss cparasitic c=20f
-xwv vso_int vss cparasitic c=30f
-xwr rst vss cparasitic c=15f
 .ends ramp
