@@ -43,7 +43,7 @@ layout: venv
 layout_png: venv
 	$(VPY) scripts/ramp_layout.py --out build/gds/ramp.gds --png doc/ramp_layout.png
 
-signoff: venv
+signoff: venv layout
 	$(WITH_VENV) signoff run $(CONFIG)
 
 clean:

@@ -16,7 +16,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - RANGE=0 at the fast corner. With the IREF copy in triode and D near VDD, D must fall about 1.9 V at the handoff while M7 keeps following X into R1, which gave 11 mV of overshoot by hand.
      - serious
      - The dump PMOS M8 at D takes the IREF that M7 does not, so the copy stays saturated and D moves little.
-     - Rows overshoot_r0 and overshoot_r1 at every corner: worst 1.04 mV (RANGE=0, slow) and 0.33 mV (RANGE=1, slow). The extracted CD is not in yet (layout not built).
+     - Rows overshoot_r0 and overshoot_r1 at every corner: worst 1.04 mV (RANGE=0, slow) and 0.33 mV (RANGE=1, slow). The drawn core adds 16 fF on D in its extraction, and with it the whole circuit gives 0.87 mV (RANGE=0) and 0.26 mV (RANGE=1) at slow (``signoff sim signoff/himslope.toml ramp_r0 --corner slow``, and ramp_r1).
    * - R2
      - EN falls after a ramp and rises again. With only X switched, Y is dragged to the M5 junction clamp, and the restart steps VSO_INT and shortens the ramp below 0.56 ms.
      - serious
@@ -70,5 +70,30 @@ The plan was reviewed before design work began, by working concrete cases throug
    * - A4
      - Only a configuration of kind models exists, which judges schematics. A layout that raises CD from 50 fF to 250 fF would double the overshoot and pass every check.
      - serious
-     - A configuration of kind analog for the drawn ramp core repeats every binding row on the whole circuit with the extracted core.
-     - Not built yet. The rule stands in signoff/pending under extracted_core.
+     - signoff/ramp.toml (kind analog) holds the drawn core to DRC, LVS and its own rows, and in signoff/himslope.toml the ramp cell takes its layout through the ramp_layout variable, so every row of the specification runs on the extracted core. ``-D ramp_layout=`` runs the schematic view.
+     - ``signoff run signoff/ramp.toml -j 2 --out build/ramp_run`` ends SIGNOFF PASS. ramp_r0, ramp_r1, disable and final meet their rows at slow and fast on the extracted core (datasheet, Ramp core layout). The two-view run of the whole configuration is not done yet.
+   * - L1
+     - The first DRC run of the drawn core failed NW.e1 at the M8 row: the row's NWell enclosed the NWell tie strip by 0.4 um, against 0.62 um inside ThickGateOx.
+     - minor
+     - The row's NWell and ThickGateOx reach 0.8 um beyond the tie strip.
+     - DRC of ``signoff run signoff/ramp.toml``: no violation.
+   * - L2
+     - The layout script's first rule for the ends of R1 looked only at the nets already placed at the top, so every internal node of the chain landed in both the upper and the lower channel.
+     - minor
+     - Each unit puts its shared end on the side where that net already is, above or below. The script stops when a local net reaches two channels.
+     - ``make layout`` and LVS of ``signoff run signoff/ramp.toml``.
+   * - L3
+     - The estimated wire loads of the ramp schematic are ideal capacitors, which LVS refuses in a drawn cell.
+     - minor
+     - They are removed from circuits/ramp.spice. The extraction carries the wire loads of the drawn core, and the schematic view runs without them.
+     - LVS of ``signoff run signoff/ramp.toml``.
+   * - L4
+     - The extraction puts 212 fF on Y (most of it bottom plate to substrate) against the 60 fF estimated, which lifts X ahead of Y at release (finding A2).
+     - minor
+     - None needed so far. M7 still starts near the diode current.
+     - Rows early_slope_r0 on the extracted core: 0.86, 0.89 and 0.82 at tt, slow and fast (``signoff sim signoff/himslope.toml ramp_r0 --corner tt``, slow, fast).
+   * - L5
+     - A slip in the layout script that drops the bottom-plate straps of the array on the X spine.
+     - serious
+     - The planted fault cap_bottom_on_x (signoff/faults/cap_bottom_on_x.patch) keeps the check honest.
+     - faults of ``signoff run signoff/ramp.toml``: LVS fails on the patched copy (Y keeps no capacitor).

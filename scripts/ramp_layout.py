@@ -523,12 +523,15 @@ def picture(gds, png):
     from matplotlib.collections import PolyCollection
 
     cell = gdstk.read_gds(gds).top_level()[0]
-    shown = [(ACTIV, "#2e8b57"), (POLY, "#c03030"), (METAL1, "#3060c0"), (METAL2, "#a040c0"),
-             (METAL3, "#d08020"), ((36, 0), "#808080"), (TOPMETAL1, "#c0a000"), ((128, 0), "#e06060")]
+    shown = [(ACTIV, "#2e8b57", "Activ"), (POLY, "#c03030", "GatPoly"), ((128, 0), "#e06060", "PolyRes"),
+             (METAL1, "#3060c0", "Metal1"), (METAL2, "#a040c0", "Metal2"), (METAL3, "#d08020", "Metal3"),
+             ((36, 0), "#808080", "MIM"), (TOPMETAL1, "#c0a000", "TopMetal1")]
     figure, axes = plt.subplots(figsize=(6, 7), dpi=100)
-    for layer, color in shown:
+    for layer, color, name in shown:
         polygons = [polygon.points for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
-        axes.add_collection(PolyCollection(polygons, facecolors=color, edgecolors="none", alpha=0.45))
+        axes.add_collection(PolyCollection(polygons, facecolors=color, edgecolors="none", alpha=0.45,
+                                           label=name))
+    axes.legend(loc="lower right", fontsize=7, framealpha=0.9)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)

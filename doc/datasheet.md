@@ -62,6 +62,46 @@ The ramp time is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes V
 
 With VDDL and EN high, VSO stays under 0.1 mV until the ramp core is released while VDD rises from 0 in 10 us or in 5 ms, and SS_DONE stays low until VSO has passed 90%, at every corner (powerup_fast, powerup_slow). With VDD up and VDDL absent, VSO stays under 3.7 mV and the ramp starts only once VDDL arrives (powerup_vddl).
 
+## Ramp core layout
+
+![Ramp core layout: capacitor array with its dummy ring at the top, R1 below it, then the M8 row, the switch row and the M4/M5/M7 array, with the routing spines on the left](ramp_layout.png)
+
+The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units. Every row has a substrate tie strip along it (an NWell tie for M8).
+
+| Parameter | Value | Unit | Run |
+|---|---|---|---|
+| Area (ramp.area_um2) | 41588 | um2 | `signoff run signoff/ramp.toml -j 2 --out build/ramp_run` |
+| Size | 152.4 x 272.8 | um | `make layout` |
+| Capacitance on X, Y, D, VSO_INT in the extraction | 145, 212, 16, 24 | fF | `signoff extract signoff/ramp.toml`, sum of the Cw elements of each net |
+
+Most of the 212 fF on Y is the bottom plates' capacitance to the substrate.
+
+The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so VSO_INT settles at 1.205, 1.312 and 1.103 V at tt, slow and fast, and the ramp time follows the same spread.
+
+| Parameter | tt | slow | fast | Unit | Run |
+|---|---|---|---|---|---|
+| 10-90% time of VSO_INT, core alone, 200 nA (core_ramp_time) | 0.827 | 0.984 | 0.697 | ms | `signoff run signoff/ramp.toml -j 2 --out build/ramp_run` |
+
+Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp). It includes the off-current of the X switch, the junctions on X and M4 at the rest voltage of Y. At tt and slow it is 0.61 pA and 0.24 pA (`signoff sim signoff/ramp.toml ramp_leak --corner tt`, and `--corner slow`).
+
+| Parameter | fast (105 C) | Unit | Run |
+|---|---|---|---|
+| Leakage at X | 193 | pA | `signoff run signoff/ramp.toml -j 2 --out build/ramp_run`, ramp_leak at fast |
+| Leakage at X over ICH, RANGE=0 (200 nA) | 0.097 | % | same run |
+| Leakage at X over ICH, RANGE=1 (50 nA, row core_leak_x, at most 1%) | 0.387 | % | same run |
+
+With the extracted core in place of the ramp schematic and the other blocks as schematics, the whole circuit gives the following figures (each from `signoff sim signoff/himslope.toml BENCH --corner CORNER`).
+
+| Parameter | tt | slow | fast | Unit | Bench |
+|---|---|---|---|---|---|
+| 10-90% time, RANGE=0 | 0.803 | 0.889 | 0.724 | ms | ramp_r0 |
+| 10-90% time, RANGE=1 | | 3.554 | 2.869 | ms | ramp_r1 |
+| Overshoot, RANGE=0 | 0.06 | 0.87 | 0.004 | mV | ramp_r0 |
+| Overshoot, RANGE=1 | | 0.26 | 0.012 | mV | ramp_r1 |
+| EN low to VSO below 50 mV | | 0.69 | 0.59 | us | disable |
+| Lowest VY after EN low | | -32.3 | -30.8 | mV | disable |
+| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples, -40 to 105 C | | 1.187 to 1.212 | 1.188 to 1.212 | V | final |
+
 ## Not yet characterised
 
-The layout of the ramp core is not drawn, so its area, the hot leakage at the capacitor node against the charge current and every figure on the extracted core are still missing. The Verilog-A model does not exist yet.
+The Verilog-A model does not exist yet. The leakage at Y is not separated from the leakage at X by the benches.

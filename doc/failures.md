@@ -25,3 +25,11 @@ ramp_r0 at the fast corner stopped with 'timestep too small' at 2.95 ms, as VSO 
 ## SS_DONE spikes beyond its rails
 
 The first plot of ramp_r0 at tt showed SS_DONE spiking to 1.4 V when EN fell and to -0.15 V at its rising edge, with no load on the pin. The down-shifter's gates swing the full VDD, and their gate-drain capacitance couples that swing onto the 1.2 V output. The benches now load SS_DONE with 20 fF for the sequencer input and its wire, which brings the spikes to 1.28 V and -0.08 V. They are not removed, and no row judges them yet.
+
+## NWell tie of the M8 row too near the well edge
+
+The first DRC run of the drawn ramp core reported NW.e1 at the M8 row. The row's NWell ended 0.4 um below the NWell tie strip, and the deck asks for 0.62 um inside ThickGateOx. The NWell and ThickGateOx of the row now reach 0.8 um beyond the strip, and DRC is clean.
+
+## R1 chain split between two channels
+
+The first drawing of R1 put each unit's first net at the top unless that net was already at the top, so the second unit put r1n1 at its top while the first had it at its bottom. The layout script's own check stopped with every internal node of R1 in two channels. Each unit now puts its shared end on the side where the net already is, and LVS matches.
