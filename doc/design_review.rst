@@ -16,7 +16,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - RANGE=0 at the fast corner. With the IREF copy in triode and D near VDD, D must fall about 1.9 V at the handoff while M7 keeps following X into R1, which gave 11 mV of overshoot by hand.
      - serious
      - The dump PMOS M8 at D takes the IREF that M7 does not, so the copy stays saturated and D moves little.
-     - Rows overshoot_r0 and overshoot_r1 at every corner: worst 1.04 mV (RANGE=0, slow) and 0.33 mV (RANGE=1, slow). The drawn core adds 16 fF on D in its extraction, and with it the whole circuit gives 0.87 mV (RANGE=0) and 0.26 mV (RANGE=1) at slow (``signoff sim signoff/himslope.toml ramp_r0 --corner slow``, and ramp_r1).
+     - Rows overshoot_r0 and overshoot_r1 at every corner: worst 1.04 mV (RANGE=0, slow) and 0.33 mV (RANGE=1, slow). The drawn core adds 16 fF on D in its extraction, and with it the whole circuit gives 0.86 mV (RANGE=0) and 0.27 mV (RANGE=1) at slow (``signoff sim signoff/himslope.toml ramp_r0 --corner slow``, and ramp_r1).
    * - R2
      - EN falls after a ramp and rises again. With only X switched, Y is dragged to the M5 junction clamp, and the restart steps VSO_INT and shortens the ramp below 0.56 ms.
      - serious
@@ -88,12 +88,12 @@ The plan was reviewed before design work began, by working concrete cases throug
      - They are removed from circuits/ramp.spice. The extraction carries the wire loads of the drawn core, and the schematic view runs without them.
      - LVS of ``signoff run signoff/ramp.toml``.
    * - L4
-     - The extraction puts 212 fF on Y (most of it bottom plate to substrate) against the 60 fF estimated, which lifts X ahead of Y at release (finding A2).
+     - The extraction puts 208 fF on Y (most of it bottom plate to substrate) against the 60 fF estimated, which lifts X ahead of Y at release (finding A2).
      - minor
      - None needed so far. M7 still starts near the diode current.
      - Rows early_slope_r0 on the extracted core: 0.86, 0.89 and 0.82 at tt, slow and fast (``signoff sim signoff/himslope.toml ramp_r0 --corner tt``, slow, fast).
    * - L5
      - A slip in the layout script that drops the bottom-plate straps of the array on the X spine.
-     - serious
+     - test
      - The planted fault cap_bottom_on_x (signoff/faults/cap_bottom_on_x.patch) keeps the check honest.
      - faults of ``signoff run signoff/ramp.toml``: LVS fails on the patched copy (Y keeps no capacitor).

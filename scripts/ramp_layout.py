@@ -72,7 +72,10 @@ def read_netlist(path):
     return ports, devices
 
 
-# pcells, each made in a process of its own
+# pcells
+
+# The kit's pcell import writes fixed helper files under /tmp and deletes them, so each device
+# is made in a process of its own, one at a time, and kept in build/gds/pcells.
 
 def klayout_python():
     probe = subprocess.run([sys.executable, "-c", "import klayout.db"], capture_output=True)
@@ -181,8 +184,7 @@ def place_mos(top, pcells, device, x, terminals):
     top.add(gdstk.Reference(cell, (x, 0)))
     drain, gate, source, body = device["nets"]
 
-    stripes = [box for box in layer_boxes(cell, METAL1)]
-    for index, (x0, y0, x1, y1) in enumerate(stripes):
+    for index, (x0, _, x1, y1) in enumerate(layer_boxes(cell, METAL1)):
         net = drain if index % 2 == 0 else source
         terminals.append(Terminal(net, x + (x0 + x1) / 2, y1, "up"))
 
@@ -196,7 +198,7 @@ def place_mos(top, pcells, device, x, terminals):
          x + (last[0] + last[2]) / 2 + 0.18, -0.20)
     terminals.append(Terminal(gate, center, -0.56, "down", 0.2))
 
-    (x0, y0), (x1, y1) = cell.bounding_box()
+    (x0, _), (x1, y1) = cell.bounding_box()
     return x + x1 - min(x0, 0), body, y1
 
 
@@ -220,13 +222,13 @@ def place_resistor(top, pcells, device, x, terminals, seen):
     return x + x1 - x0, y1
 
 
-def tap_strip(top, pcells, kind, x0, x1, y, net, spines, spine_marks):
-    length = snap(x1 - x0)
-    cell = pcells.get(kind, w=f"{length:.3f}u", l="1u")
+def tap_strip(top, pcells, kind, x0, x1, y, anchors, marks):
+    cell = pcells.get(kind, w=f"{snap(x1 - x0):.3f}u", l="1u")
     top.add(gdstk.Reference(cell, (x0, y - 0.5)))
-    rect(top, METAL1, spines.x[net], y - 0.2, x0 + 0.5, y + 0.2)
-    via(top, spines.x[net], y, METAL1, METAL3)
-    spine_marks.setdefault(net, []).append(y)
+    for anchor in anchors:
+        rect(top, METAL1, anchor, y - 0.2, x0 + 0.5 if anchor < x0 else x1 - 0.5, y + 0.2)
+        via(top, anchor, y, METAL1, METAL3)
+        marks.setdefault(snap(anchor), []).append(y)
 
 
 def centroid_rows(groups, per_row):
@@ -269,17 +271,18 @@ class Spines:
             raise SystemExit(f"local nets in more than one channel: {split}")
 
 
-def route_channel(top, terminals, base, side, spines, spine_marks):
+def route_channel(top, terminals, base, side, anchors, marks, local):
     """Tracks of one channel, nearest track first; returns the outer edge of the channel."""
     spans = {}
     for terminal in terminals:
         low, high = spans.get(terminal.net, (terminal.x, terminal.x))
         spans[terminal.net] = (min(low, terminal.x), max(high, terminal.x))
+    for net, points in anchors.items():
+        points = list(points) + list(spans.get(net, ()))
+        spans[net] = (min(points), max(points))
     for net in spans:
-        if net in spines.x:
-            spans[net] = (spines.x[net], spans[net][1])
-        else:
-            spines.local[net] = spines.local.get(net, 0) + 1
+        if net not in anchors:
+            local[net] = local.get(net, 0) + 1
 
     tracks, track_of = [], {}
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
@@ -296,16 +299,20 @@ def route_channel(top, terminals, base, side, spines, spine_marks):
     level = {net: base + sign * (0.8 + track_of[net] * TRACK_PITCH) for net in spans}
     for net, (low, high) in spans.items():
         hwire(top, METAL2, low - 0.2, high + 0.2, level[net], 0.3)
-        if net in spines.x:
-            via(top, spines.x[net], level[net], METAL2, METAL3)
-            spine_marks.setdefault(net, []).append(level[net])
+        for anchor in anchors.get(net, ()):
+            via(top, anchor, level[net], METAL2, METAL3)
+            marks.setdefault(snap(anchor), []).append(level[net])
     for terminal in terminals:
         vwire(top, METAL1, terminal.x, terminal.y, level[terminal.net] + sign * 0.2, terminal.width)
         via(top, terminal.x, level[terminal.net], METAL1, METAL2)
     return base + sign * (0.8 + len(tracks) * TRACK_PITCH + 0.4)
 
 
-def mos_row(top, pcells, devices, y, spines, spine_marks, well=False):
+def spine_anchors(terminals, spines):
+    return {t.net: [spines.x[t.net]] for t in terminals if t.net in spines.x}
+
+
+def mos_row(top, pcells, devices, y, spines, marks, well=False):
     row = pcells.library.new_cell(f"row{len(top.references)}")
     terminals, bodies, x, height = [], set(), 0.0, 0.0
     for device in devices:
@@ -314,70 +321,80 @@ def mos_row(top, pcells, devices, y, spines, spine_marks, well=False):
         height = max(height, device_height)
         x = snap(end + DEVICE_GAP)
     width = x - DEVICE_GAP
-
-    gate_terminals = [terminal for terminal in terminals if terminal.side == "down"]
-    sd_terminals = [terminal for terminal in terminals if terminal.side == "up"]
-    marks = {}
-    lower = route_channel(row, gate_terminals, -0.56, "down", spines, marks)
-    upper = route_channel(row, sd_terminals, height, "up", spines, marks)
-    strip = lower - 0.9
-    bottom = strip - 0.5 - (1.0 if well else 0)
-
     if len(bodies) != 1:
         raise SystemExit(f"one body net per row, found {sorted(bodies)}")
     body = bodies.pop()
+
+    gates = [terminal for terminal in terminals if terminal.side == "down"]
+    drains = [terminal for terminal in terminals if terminal.side == "up"]
+    crossings = {}
+    lower = route_channel(row, gates, -0.56, "down", spine_anchors(gates, spines), crossings, spines.local)
+    upper = route_channel(row, drains, height, "up", spine_anchors(drains, spines), crossings, spines.local)
+    strip = lower - 0.9
+    tap_strip(row, pcells, "ntap1" if well else "ptap1", 0, width, strip, [spines.x[body]], crossings)
     rect(row, THICKOX, -0.8, strip - 1.3, width + 0.8, height + 0.8)
     if well:
         rect(row, NWELL, -0.8, strip - 1.3, width + 0.8, height + 0.8)
-    shift = y - bottom
-    tap_strip(row, pcells, "ntap1" if well else "ptap1", 0, width, strip, body, spines, marks)
+
+    shift = y - (strip - 0.5 - (1.0 if well else 0))
     top.add(gdstk.Reference(row, (0, shift)))
-    add_marks(spine_marks, marks, shift)
-    return upper + shift + ROW_GAP
+    add_marks(marks, crossings, shift)
+    return upper + shift + ROW_GAP, width
 
 
-def add_marks(spine_marks, marks, shift):
-    for net, levels in marks.items():
-        spine_marks.setdefault(net, []).extend(level + shift for level in levels)
+def add_marks(marks, crossings, shift):
+    for x, levels in crossings.items():
+        marks.setdefault(x, []).extend(level + shift for level in levels)
 
 
-def resistor_row(top, pcells, devices, y, spines, spine_marks):
+def resistor_row(top, pcells, devices, x, clear, spines, marks):
+    """R1 beside the transistor rows; its upper channel clears them and reaches the spines."""
     row = pcells.library.new_cell("resistors")
-    terminals, seen, x, height = [], {"up": set(), "down": set()}, 0.0, 0.0
+    start, terminals, seen, height = x, [], {"up": set(), "down": set()}, 0.0
     for device in devices:
         end, device_height = place_resistor(row, pcells, device, x, terminals, seen)
         height = max(height, device_height)
         x = snap(end + DEVICE_GAP)
-    width = x - DEVICE_GAP
     bodies = {device["nets"][2] for device in devices}
     if len(bodies) != 1:
         raise SystemExit(f"one substrate net for the resistors, found {sorted(bodies)}")
     body = bodies.pop()
 
-    marks = {}
+    # risers on the right carry the lower channel's shared nets up
     down = [terminal for terminal in terminals if terminal.side == "down"]
     up = [terminal for terminal in terminals if terminal.side == "up"]
-    lower = route_channel(row, down, min(t.y for t in down), "down", spines, marks)
-    upper = route_channel(row, up, max(t.y for t in up), "up", spines, marks)
-    tap_strip(row, pcells, "ptap1", 0, width, lower - 0.9, body, spines, marks)
-    tap_strip(row, pcells, "ptap1", 0, width, upper + 0.9, body, spines, marks)
-    shift = y - (lower - 1.4)
+    shared = [body] + [net for net in dict.fromkeys(t.net for t in down) if net in spines.x and net != body]
+    riser = {net: x + 0.5 + index * SPINE_PITCH for index, net in enumerate(shared)}
+    lower_anchors = {net: [riser[net]] for net in shared if net in {t.net for t in down}}
+    upper_anchors = spine_anchors(up, spines)
+    for net in shared[1:]:
+        upper_anchors[net] = [spines.x[net], riser[net]]
+
+    crossings = {}
+    lower = route_channel(row, down, min(t.y for t in down), "down", lower_anchors, crossings, spines.local)
+    upper = route_channel(row, up, max(t.y for t in up), "up", upper_anchors, crossings, spines.local)
+    tap_strip(row, pcells, "ptap1", start, x - DEVICE_GAP, lower - 0.9, [riser[body]], crossings)
+    tap_strip(row, pcells, "ptap1", start, x - DEVICE_GAP, upper + 0.9, [spines.x[body], riser[body]], crossings)
+    for net, position in riser.items():
+        levels = crossings[snap(position)]
+        vwire(row, METAL3, position, min(levels) - 0.3, max(levels) + 0.3, 0.4)
+
+    shift = max(clear - max(t.y for t in up), 1.4 - lower)
     top.add(gdstk.Reference(row, (0, shift)))
-    add_marks(spine_marks, marks, shift)
+    risers = {snap(position) for position in riser.values()}
+    add_marks(marks, {x: levels for x, levels in crossings.items() if x not in risers}, shift)
     return upper + 1.4 + shift + ROW_GAP
 
 
-# capacitor array
-
-def cap_array(top, pcells, devices, y, spines, spine_marks):
+def cap_array(top, pcells, devices, ground, y, spines, spine_marks):
     array = pcells.library.new_cell("caps")
     count = len(devices)
     tops = {device["nets"][0] for device in devices}
     bottoms = {device["nets"][1] for device in devices}
-    if len(tops) != 1 or len(bottoms) != 1:
-        raise SystemExit("the capacitor units must share their plates")
+    sizes = {(device["params"]["w"], device["params"]["l"]) for device in devices}
+    if len(tops) != 1 or len(bottoms) != 1 or len(sizes) != 1:
+        raise SystemExit("the capacitor units must be of one size and share their plates")
     top_net, bottom_net = tops.pop(), bottoms.pop()
-    ground = "vss"
 
     columns = max(d for d in range(1, count + 1) if count % d == 0 and d <= math.sqrt(count))
     columns = count // columns
@@ -427,7 +444,7 @@ def cap_array(top, pcells, devices, y, spines, spine_marks):
     x, y0 = origin(0, 0)
     rect(array, METAL5, spines.x[ground], y0 + length / 2 - 2.5, x - 0.6, y0 + length / 2 - 1.5)
     via(array, spines.x[ground], y0 + length / 2 - 2.0, METAL3, METAL5)
-    marks = [(ground, y0 + length / 2 - 2.0)]
+    marks = [(spines.x[ground], y0 + length / 2 - 2.0)]
 
     right = origin(0, total_columns - 2)[0] + width
     for row in range(1, total_rows - 1):
@@ -441,7 +458,7 @@ def cap_array(top, pcells, devices, y, spines, spine_marks):
             rect(array, TOPMETAL1, x + width / 2 - 1, strap, x + width / 2 + 1, y0 + 1.0)
         topvia(array, spines.x[top_net], strap)
         via(array, spines.x[top_net], strap, METAL3, METAL5)
-        marks.append((top_net, strap))
+        marks.append((spines.x[top_net], strap))
 
         # bottom plates, on Metal4 under the rim above the row
         rim = y0 + length + 0.3
@@ -451,12 +468,12 @@ def cap_array(top, pcells, devices, y, spines, spine_marks):
             for step in range(8):
                 square(array, VIA4, x + width * (step + 0.5) / 8, rim, 0.19)
         via(array, spines.x[bottom_net], rim, METAL3, METAL4)
-        marks.append((bottom_net, rim))
+        marks.append((spines.x[bottom_net], rim))
 
     shift = y + 3.0
     top.add(gdstk.Reference(array, (0, shift)))
-    for net, level in marks:
-        spine_marks.setdefault(net, []).append(level + shift)
+    for x, level in marks:
+        spine_marks.setdefault(snap(x), []).append(level + shift)
     return total_rows * pitch_y + shift
 
 
@@ -477,6 +494,10 @@ def draw(netlist, out):
     matched = [d for d in mos if d["name"].startswith(MATCHED)]
     pmos = [d for d in mos if "pmos" in d["model"]]
     switches = [d for d in mos if d not in matched and d not in pmos]
+    grounds = {d["nets"][3] for d in mos if d not in pmos}
+    if len(grounds) != 1:
+        raise SystemExit(f"the nmos devices must share one substrate net, not {sorted(grounds)}")
+    ground = grounds.pop()
 
     kinds = [caps, resistors, matched, pmos, switches]
     shared = [net for device in devices for net in device["nets"]
@@ -488,23 +509,26 @@ def draw(netlist, out):
     groups = {}
     for device in matched:
         groups.setdefault(re.match(r"x[a-z]+\d+", device["name"]).group(0), []).append(device)
-    y = 0.0
+    y, widths = 0.0, []
     for row in centroid_rows(list(groups.values()), 16):
         pattern = next(unit for unit in row if unit)
         dummy = {"name": "dummy", "model": pattern["model"], "params": pattern["params"],
-                 "nets": ["vss", "vss", "vss", "vss"]}
+                 "nets": [ground] * 4}
         units = [dummy] + [unit or dummy for unit in row] + [dummy]
-        y = mos_row(top, pcells, units, y, spines, spine_marks)
+        y, width = mos_row(top, pcells, units, y, spines, spine_marks)
+        widths.append(width)
 
-    y = mos_row(top, pcells, switches, y, spines, spine_marks)
-    y = mos_row(top, pcells, pmos, y + 2.0, spines, spine_marks, well=True) + 2.0
-    y = resistor_row(top, pcells, resistors, y, spines, spine_marks)
-    cap_array(top, pcells, caps, y, spines, spine_marks)
+    y, width = mos_row(top, pcells, switches, y, spines, spine_marks)
+    widths.append(width)
+    y, width = mos_row(top, pcells, pmos, y + 2.0, spines, spine_marks, well=True)
+    widths.append(width)
+    y = max(y + 2.0, resistor_row(top, pcells, resistors, max(widths) + 3.0, y + 2.0, spines, spine_marks))
+    cap_array(top, pcells, caps, ground, y, spines, spine_marks)
     spines.check()
 
     # spines and port labels
     for net, x in spines.x.items():
-        levels = spine_marks.get(net, [])
+        levels = spine_marks.get(snap(x), [])
         low, high = (min(levels), max(levels)) if levels else (-3.0, -1.0)
         vwire(top, METAL3, x, low - 0.5, high + 0.5, 0.4)
         if net in ports:
@@ -526,12 +550,12 @@ def picture(gds, png):
     shown = [(ACTIV, "#2e8b57", "Activ"), (POLY, "#c03030", "GatPoly"), ((128, 0), "#e06060", "PolyRes"),
              (METAL1, "#3060c0", "Metal1"), (METAL2, "#a040c0", "Metal2"), (METAL3, "#d08020", "Metal3"),
              ((36, 0), "#808080", "MIM"), (TOPMETAL1, "#c0a000", "TopMetal1")]
-    figure, axes = plt.subplots(figsize=(6, 7), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 7), dpi=100)
     for layer, color, name in shown:
         polygons = [polygon.points for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
         axes.add_collection(PolyCollection(polygons, facecolors=color, edgecolors="none", alpha=0.45,
                                            label=name))
-    axes.legend(loc="lower right", fontsize=7, framealpha=0.9)
+    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=8, frameon=False)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)

@@ -64,17 +64,17 @@ With VDDL and EN high, VSO stays under 0.1 mV until the ramp core is released wh
 
 ## Ramp core layout
 
-![Ramp core layout: capacitor array with its dummy ring at the top, R1 below it, then the M8 row, the switch row and the M4/M5/M7 array, with the routing spines on the left](ramp_layout.png)
+![Ramp core layout: the capacitor array with its dummy ring at the top, below it the M4/M5/M7 array, the switch row and the M8 row on the left and R1 on the right, with the routing spines at the left edge](ramp_layout.png)
 
-The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units. Every row has a substrate tie strip along it (an NWell tie for M8).
+The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units beside the transistor rows. Every row has a substrate tie strip along it (an NWell tie for M8).
 
 | Parameter | Value | Unit | Run |
 |---|---|---|---|
-| Area (ramp.area_um2) | 41588 | um2 | `signoff run signoff/ramp.toml -j 2 --out build/ramp_run` |
-| Size | 152.4 x 272.8 | um | `make layout` |
-| Capacitance on X, Y, D, VSO_INT in the extraction | 145, 212, 16, 24 | fF | `signoff extract signoff/ramp.toml`, sum of the Cw elements of each net |
+| Area (ramp.area_um2) | 33858 | um2 | `signoff run signoff/ramp.toml -j 2 --out build/ramp_run` |
+| Size | 152.4 x 222.1 | um | `make layout` |
+| Capacitance on X, Y, D, VSO_INT in the extraction | 142, 208, 16, 29 | fF | `signoff extract signoff/ramp.toml`, sum of the Cw elements of each net |
 
-Most of the 212 fF on Y is the bottom plates' capacitance to the substrate.
+Most of the 208 fF on Y is the bottom plates' capacitance to the substrate.
 
 The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so VSO_INT settles at 1.205, 1.312 and 1.103 V at tt, slow and fast, and the ramp time follows the same spread.
 
@@ -96,11 +96,11 @@ With the extracted core in place of the ramp schematic and the other blocks as s
 |---|---|---|---|---|---|
 | 10-90% time, RANGE=0 | 0.803 | 0.889 | 0.724 | ms | ramp_r0 |
 | 10-90% time, RANGE=1 | | 3.554 | 2.869 | ms | ramp_r1 |
-| Overshoot, RANGE=0 | 0.06 | 0.87 | 0.004 | mV | ramp_r0 |
-| Overshoot, RANGE=1 | | 0.26 | 0.012 | mV | ramp_r1 |
+| Overshoot, RANGE=0 | 0.06 | 0.86 | 0.004 | mV | ramp_r0 |
+| Overshoot, RANGE=1 | | 0.27 | 0.012 | mV | ramp_r1 |
 | EN low to VSO below 50 mV | | 0.69 | 0.59 | us | disable |
-| Lowest VY after EN low | | -32.3 | -30.8 | mV | disable |
-| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples, -40 to 105 C | | 1.187 to 1.212 | 1.188 to 1.212 | V | final |
+| Lowest VY after EN low | | -32.1 | -30.5 | mV | disable |
+| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples, -40 to 105 C | | 1.188 to 1.211 | 1.189 to 1.211 | V | final |
 
 ## Not yet characterised
 
