@@ -45,6 +45,13 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    number = re.match(r"[-+0-9.e]+", text).group(0)
+    suffix = text[len(number):len(number) + 1]
+    return float(number) * scale[suffix] if suffix else float(number) * 1e6
+
+
 # netlist
 
 def read_netlist(path):
@@ -396,11 +403,10 @@ def cap_array(top, pcells, devices, ground, y, spines, spine_marks):
         raise SystemExit("the capacitor units must be of one size and share their plates")
     top_net, bottom_net = tops.pop(), bottoms.pop()
 
-    columns = max(d for d in range(1, count + 1) if count % d == 0 and d <= math.sqrt(count))
-    columns = count // columns
-    rows = count // columns
-    width = float(devices[0]["params"]["w"].rstrip("u"))
-    length = float(devices[0]["params"]["l"].rstrip("u"))
+    rows = max(d for d in range(1, count + 1) if count % d == 0 and d <= math.sqrt(count))
+    columns = count // rows
+    width = microns(devices[0]["params"]["w"])
+    length = microns(devices[0]["params"]["l"])
     cell = pcells.get("cmim", w=devices[0]["params"]["w"], l=devices[0]["params"]["l"])
     pitch_x, pitch_y = width + CAP_COLUMN_GAP, length + CAP_ROW_GAP
     total_rows, total_columns = rows + 2, columns + 2
@@ -488,7 +494,7 @@ def draw(netlist, out):
     caps = [d for d in devices if d["model"] == "cap_cmim"]
     resistors = [d for d in devices if d["model"] == "rppd"]
     mos = [d for d in devices if d["model"].startswith("sg13_hv_")]
-    unknown = [d["name"] for d in devices if d not in caps + resistors + mos and d["model"] != "cparasitic"]
+    unknown = [d["name"] for d in devices if d not in caps + resistors + mos]
     if unknown:
         raise SystemExit(f"no placement for {unknown}")
     matched = [d for d in mos if d["name"].startswith(MATCHED)]
