@@ -3,8 +3,8 @@ ramp core alone at range 0: 200 nA of charge current and 5 uA of reference curre
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* charge current, a cascoded source that runs out of headroom near vdd; 10 GOhm is
-* well below the bias bank's own output resistance (ich_spread)
+* charge current from a cascoded source that runs out of headroom near vdd
+* 10 GOhm is well below the output resistance that the bias bank's ich_spread row implies
 bich vbench x i = 200n * (1 - exp(-max(v(vbench, x), 0) / 0.1))
 rich vbench x 10g
 cwx x 0 10f

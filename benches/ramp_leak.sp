@@ -38,8 +38,8 @@ dc vx 0.2 $top 0.05
 let leak = -i(vx)
 let worst = vecmax(leak)
 let least = vecmin(leak)
-* cold leakage is down at the level of the solver's gmin and may read slightly negative;
-* a nanoamp out of x is a wiring fault
+* cold leakage is down at the level of the solver's gmin and can read slightly negative,
+* while a nanoamp out of x would be a wiring fault
 if least < -1n
   echo "ramp_leak: x sources $&least A at some point of the sweep, so it is no leakage"
   quit 1

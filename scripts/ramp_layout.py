@@ -279,7 +279,7 @@ class Spines:
 
 
 def route_channel(top, terminals, base, side, anchors, marks, local):
-    """Tracks of one channel, nearest track first; returns the outer edge of the channel."""
+    """Tracks of one channel, nearest track first. Returns the outer edge of the channel."""
     spans = {}
     for terminal in terminals:
         low, high = spans.get(terminal.net, (terminal.x, terminal.x))
@@ -355,7 +355,7 @@ def add_marks(marks, crossings, shift):
 
 
 def resistor_row(top, pcells, devices, x, clear, spines, marks):
-    """R1 beside the transistor rows; its upper channel clears them and reaches the spines."""
+    """R1 beside the transistor rows, with its upper channel above them to reach the spines."""
     row = pcells.library.new_cell("resistors")
     start, terminals, seen, height = x, [], {"up": set(), "down": set()}, 0.0
     for device in devices:
