@@ -26,8 +26,9 @@ vin src 0 0.6
 rin src inp 240k
 cin inp 0 1p
 
-* buffer and its load
-xbuf inp vso ibbuf 0 vdd 0 buf
+* buffer with its feedback through the loop probe, and its load
+xbuf inp vso fb ibbuf 0 vdd 0 buf
+vloop vso fb dc 0 ac 0
 iprobe 0 vso dc 0 ac 0
 cload vso 0 1p
 xea vso vdd 0 ea_load
@@ -50,16 +51,16 @@ foreach millivolts 100 600 1200
   end
 
   * tian: voltage injection, then current injection
-  alter @v.xbuf.vloop[acmag] = 1
+  alter @vloop[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 20 1 1g
   set voltage_run = $curplot
   let vv = v(vso)
-  let iv = i(v.xbuf.vloop)
-  alter @v.xbuf.vloop[acmag] = 0
+  let iv = i(vloop)
+  alter @vloop[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 20 1 1g
-  let tloop = -1/(1-1/(2*({$voltage_run}.iv*v(vso)-{$voltage_run}.vv*i(v.xbuf.vloop))+{$voltage_run}.vv+i(v.xbuf.vloop)))
+  let tloop = -1/(1-1/(2*({$voltage_run}.iv*v(vso)-{$voltage_run}.vv*i(vloop))+{$voltage_run}.vv+i(vloop)))
   let tdb = db(tloop)
   let tph = 180/pi*cph(tloop)
 

@@ -20,7 +20,7 @@ xnok ibok nb 0 0 sg13_hv_nmos w=1.6u l=8u as=0.54p ad=0.54p ps=3.88u pd=3.88u
 vref0 vref0 0 0.6
 rvref vref0 vref 5k
 cvref vref 0 1p
-xvti vref ibvti d ref ibok rok vdd 0 vti
+xvti vref ibvti d ref ibok rok vti_fb vti_fb vdd 0 vti
 rd d 0 360k
 
 * ramp node: clean 1 ms rise and fall, a 4 ms rise carrying a 1 mv
@@ -31,7 +31,7 @@ rin src inp 240k
 cin inp 0 1p
 
 * buffer, its load and the comparator
-xbuf inp vso ibbuf 0 vdd_buf 0 buf
+xbuf inp vso vso ibbuf 0 vdd_buf 0 buf
 cload vso 0 1p
 xea vso vdd 0 ea_load
 xcmp vso ref ibcmp done vdd_cmp 0 cmp

@@ -1,7 +1,28 @@
 himslope v-to-i loop gain in the settled state
 .include benches/ea_load.inc
 .include benches/fixture.inc
-.include circuits/himslope.spice
+
+* the whole circuit with the v-to-i feedback pins apart, otherwise as circuits/himslope.spice
+.subckt himslope_open vref ibias en range vso ss_done fb fbg vddl vdd vss
+xlvl en range done_h rok rst hold range_h range_b ss_done vddl vdd vss lvl
+xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok vb8 vdd vss bias
+xvti vref ib_vti d iref2 ib_iok rok fb fbg vdd vss vti
+xramp x d vb8 rst vso_int vdd vss ramp
+xbuf vso_int vso vso ib_buf hold vdd vss buf
+xcmp vso iref2 ib_cmp done_h vdd vss cmp
+
+* wire loads between blocks
+xwx x vss cparasitic c=10f
+xwd d vss cparasitic c=15f
+xwi vso_int vss cparasitic c=10f
+xwo vso vss cparasitic c=20f
+xwr iref2 vss cparasitic c=15f
+xwb1 ib_vti vss cparasitic c=10f
+xwb2 ib_buf vss cparasitic c=10f
+xwb3 ib_cmp vss cparasitic c=10f
+xwdh done_h vss cparasitic c=10f
+xwrs hold vss cparasitic c=15f
+.ends himslope_open
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -13,28 +34,32 @@ vrange range0 0 0
 rrange range0 range 1k
 
 xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
-xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+xdut vref ibias en range vso ss_done fb fbg vddl vdd 0 himslope_open
+
+* loop probe between the follower's source and the op-amp input
+vprobe fbg fb dc 0 ac 0
+iprobe 0 fbg dc 0 ac 0
 
 .control
 set num_threads=1
 op
-let error = abs(v(xdut.xvti.fb)-v(vref))
+let error = abs(v(fb)-v(vref))
 if error > 0.005
   echo "vti_loop: rref sits $&error V off vref, so the loop is not closed"
   quit 1
 end
 
-* tian: voltage injection, then current injection at the follower's source
-alter @v.xdut.xvti.vprobe[acmag] = 1
-alter @i.xdut.xvti.iprobe[acmag] = 0
+* tian: voltage injection, then current injection at the op-amp input
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
 ac dec 20 1 1g
 set voltage_run = $curplot
-let vv = v(xdut.xvti.fbg)
-let iv = i(v.xdut.xvti.vprobe)
-alter @v.xdut.xvti.vprobe[acmag] = 0
-alter @i.xdut.xvti.iprobe[acmag] = 1
+let vv = v(fbg)
+let iv = i(vprobe)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
 ac dec 20 1 1g
-let tloop = -1/(1-1/(2*({$voltage_run}.iv*v(xdut.xvti.fbg)-{$voltage_run}.vv*i(v.xdut.xvti.vprobe))+{$voltage_run}.vv+i(v.xdut.xvti.vprobe)))
+let tloop = -1/(1-1/(2*({$voltage_run}.iv*v(fbg)-{$voltage_run}.vv*i(vprobe))+{$voltage_run}.vv+i(vprobe)))
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 write vti_loop.raw frequency tloop

@@ -1,4 +1,4 @@
-.subckt buf inp out ib hold vdd vss
+.subckt buf inp out fb ib hold vdd vss
 
 * bias reference and mirrors, 1 uA in, 2 uA tail, 6 uA output source
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -35,9 +35,6 @@ xhg_p hold_g vss vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd
 * miller compensation, 1 pF and a 20 kOhm zero-nulling resistor
 xrz n1 cz vss rppd w=1u l=80u
 xcc cz out cap_cmim w=26u l=26u
-
-* unity feedback, and the loop probe of the loop-gain testbench
-vloop out fb 0
 
 * wiring
 xc1 tail vss cparasitic c=5f

@@ -1,9 +1,9 @@
 .subckt himslope vref ibias en range vso ss_done vddl vdd vss
 xlvl en range done_h rok rst hold range_h range_b ss_done vddl vdd vss lvl
 xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok vb8 vdd vss bias
-xvti vref ib_vti d iref2 ib_iok rok vdd vss vti
+xvti vref ib_vti d iref2 ib_iok rok vti_fb vti_fb vdd vss vti
 xramp x d vb8 rst vso_int vdd vss ramp
-xbuf vso_int vso ib_buf hold vdd vss buf
+xbuf vso_int vso vso ib_buf hold vdd vss buf
 xcmp vso iref2 ib_cmp done_h vdd vss cmp
 
 * wire loads between blocks

@@ -1,4 +1,4 @@
-.subckt vti vref ib iref1 iref2 iok rok vdd vss
+.subckt vti vref ib iref1 iref2 iok rok fb fbg vdd vss
 
 * bias reference, 1 uA from the bias block
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -44,10 +44,6 @@ xr7 ref6 ref7 vss rppd w=1u l=46.45u
 xr8 ref7 ref8 vss rppd w=1u l=46.45u
 xr9 ref8 ref9 vss rppd w=1u l=46.45u
 xr10 ref9 vss vss rppd w=1u l=46.45u
-
-* loop probe for the loop-gain testbench, 0 V and 0 A otherwise
-vprobe fbg fb 0
-iprobe vss fbg 0
 
 * reference mirror, wide-swing cascode
 * mirror devices w=48u l=8u at gm/id 7 for matching and low flicker; 4 units (48 kOhm)
