@@ -17,9 +17,10 @@ $(VENV)/.installed: pyproject.toml
 	$(VPY) -m pip install -q --disable-pip-version-check -e ".[test]"
 	touch $@
 
-gmid: build/gmid/sg13_hv_nmos.csv
+# gm/id tables at tt 27 C, ss -40 C and ff 105 C, for every length in circuits/
+gmid: build/gmid/ff/sg13_hv_pmos.csv
 
-build/gmid/sg13_hv_nmos.csv: scripts/gmid.py | venv
+build/gmid/ff/sg13_hv_pmos.csv: scripts/gmid.py $(wildcard circuits/*.spice) | venv
 	$(VPY) scripts/gmid.py --out build/gmid
 
 test: venv

@@ -16,8 +16,10 @@ xen_p2 en_hi en_hb vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u p
 xen_k1 en_hi vdd en_k vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xen_k2 en_k vdd vss vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * skew the latch toward en low as vdd rises from 0
-xen_cb en_hb vdd cparasitic c=10f
-xen_ci en_hi vss cparasitic c=10f
+* mim of 2.5 um square, 9.8 fF at tt: with none the latch comes up in run at tt and slow
+* when vdd rises before vddl, and half the area still comes up in reset at every corner
+xen_cb en_hb vdd cap_cmim w=2.5u l=2.5u
+xen_ci en_hi vss cap_cmim w=2.5u l=2.5u
 
 * ramp reset while en is low or iref is not yet up
 * 1 um devices: rst drives about 0.1 pF of switch gates
@@ -62,10 +64,20 @@ xvp_p hold vdd_sense vddl vddl sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.
 
 * ss_done down-shifter, a vddl nor of done_hb and hold; the gates take the full vdd swing
 * without it the output inverter sees done_hb at 0 V while vdd is absent and drives ss_done high
-xdn_n1 done done_hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdn_n2 done hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_n1 dn done_hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn_n2 dn hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdn_p1 dn_p hold vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdn_p2 done done_hb dn_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn_p2 dn done_hb dn_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ss_done driver, two vddl inverters
+* the nor's drains see the 3.3 V gate swing through their gate-drain capacitance, so they drive
+* only an inner node and the pin is driven from gates that swing vddl alone
+* the first inverter is long so its edge is slower than the output's, and the output stage
+* absorbs the charge of its own gate-drain capacitance instead of passing it to the pin
+xdo_n1 dnb dn vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdo_p1 dnb dn vddl vddl sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdo_n2 done dnb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdo_p2 done dnb vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
 xwrs rst vss cparasitic c=20f
@@ -74,4 +86,6 @@ xwrg range vss cparasitic c=10f
 xwrh range_h vss cparasitic c=10f
 xwrb range_b vss cparasitic c=10f
 xwdn done vss cparasitic c=10f
+xwdi dn vss cparasitic c=3f
+xwdb dnb vss cparasitic c=3f
 .ends lvl

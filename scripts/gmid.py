@@ -3,34 +3,32 @@
 
 import argparse
 import csv
+import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-LENGTHS_UM = [0.45, 1.0, 2.0, 4.0, 8.0]
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+CORNERS = {"tt": ("mos_tt", 27.0), "ss": ("mos_ss", -40.0), "ff": ("mos_ff", 105.0)}
 WIDTH_UM = 10.0
 VDS = 1.0
+INSTANCE = re.compile(r"^x\S+\s+(?:\S+\s+){4}(sg13_hv_[np]mos)\s.*?\bl=([0-9.]+)u", re.I)
 
-DECK = """gm/ID sweep {device} l={length}u
-.lib cornerMOShv.lib mos_tt
-.temp {temp}
-vd d 0 {vds}
-vg g 0 0
-x1 d g 0 0 {device} w={width}u l={length}u
-.control
-set num_threads=1
-save all @n.x1.n{device}[gm] @n.x1.n{device}[gds] @n.x1.n{device}[cgg]
-dc vg 0 {vmax} {step}
-let id = abs(i(vd))
-let gm = @n.x1.n{device}[gm]
-let gds = @n.x1.n{device}[gds]
-let cgg = @n.x1.n{device}[cgg]
-wrdata {out} id gm gds cgg
-.endc
-.end
-"""
+
+def lengths_in_use(folder):
+    found = {device: set() for device in DEVICES}
+    for path in sorted(Path(folder).glob("*.spice")):
+        for line in path.read_text().splitlines():
+            match = INSTANCE.match(line)
+            if match:
+                found[match.group(1).lower()].add(float(match.group(2)))
+    for device, lengths in found.items():
+        if not lengths:
+            sys.exit(f"gmid: no {device} found in {folder}")
+    return {device: sorted(lengths) for device, lengths in found.items()}
 
 
 def spiceinit(pdk_root):
@@ -41,60 +39,95 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def sweep(device, length, temp, workdir):
+def deck(device, lengths, library, temp):
     sign = -1.0 if device.endswith("pmos") else 1.0
-    deck = DECK.format(device=device, length=length, width=WIDTH_UM, temp=temp,
-                       vds=sign * VDS, vmax=sign * 2.0, step=sign * 0.005, out="sweep.txt")
-    (workdir / "sweep.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir,
-                            capture_output=True, text=True, timeout=300)
+    lines = [f"gm/ID sweep {device}, {library}, {temp:g} C", f".lib cornerMOShv.lib {library}",
+             f".temp {temp:g}", "vg g 0 0"]
+    vectors = []
+
+    # one device a length, each with its own drain source, all on the swept gate
+    for index, length in enumerate(lengths):
+        diffusion = WIDTH_UM * 0.34
+        lines.append(f"vd{index} d{index} 0 {sign * VDS}")
+        lines.append(f"x{index} d{index} g 0 0 {device} w={WIDTH_UM}u l={length}u "
+                     f"as={diffusion:.3f}p ad={diffusion:.3f}p ps={2 * WIDTH_UM + 0.68:.2f}u "
+                     f"pd={2 * WIDTH_UM + 0.68:.2f}u")
+        model = f"@n.x{index}.n{device}"
+        vectors += [f"abs(i(vd{index}))", f"{model}[gm]", f"{model}[gds]", f"{model}[cgg]"]
+
+    saves = " ".join(f"@n.x{index}.n{device}[{name}]" for index in range(len(lengths))
+                     for name in ("gm", "gds", "cgg"))
+    lines += [".control", "set num_threads=1", f"save all {saves}",
+              f"dc vg 0 {sign * 2.0} {sign * 0.005}", "wrdata sweep.txt " + " ".join(vectors),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(device, lengths, library, temp, workdir):
+    (workdir / "sweep.sp").write_text(deck(device, lengths, library, temp))
     data = workdir / "sweep.txt"
+    data.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir,
+                            capture_output=True, text=True, timeout=600)
     if result.returncode != 0 or not data.exists():
-        sys.exit(f"gmid: ngspice failed for {device} l={length}u\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        sys.exit(f"gmid: ngspice failed for {device} at {library}\n"
+                 f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+    # wrdata writes the sweep value before each vector
     rows = []
+    columns = 8 * len(lengths)
     for line in data.read_text().splitlines():
         fields = [float(value) for value in line.split()]
-        if len(fields) != 8:
-            sys.exit(f"gmid: unparsed line in {device} l={length}u: {line!r}")
-        vgs, drain_current, gm, gds, cgg = abs(fields[0]), fields[1], fields[3], fields[5], abs(fields[7])
-        if drain_current <= 0 or gm <= 0:
-            continue
-        rows.append({
-            "l_um": length,
-            "vgs_v": round(vgs, 4),
-            "id_per_w_a_um": drain_current / WIDTH_UM,
-            "gm_id_per_v": gm / drain_current,
-            "gm_gds": gm / gds if gds > 0 else float("inf"),
-            "ft_hz": gm / (2 * 3.141592653589793 * cgg) if cgg > 0 else 0.0,
-        })
-    data.unlink()
+        if len(fields) != columns:
+            sys.exit(f"gmid: unparsed line for {device} at {library}: {line[:80]!r}")
+        vgs = abs(fields[0])
+        for index, length in enumerate(lengths):
+            drain_current, gm, gds, cgg = (fields[8 * index + 1], fields[8 * index + 3],
+                                           fields[8 * index + 5], abs(fields[8 * index + 7]))
+            if drain_current <= 0 or gm <= 0:
+                continue
+            rows.append({
+                "l_um": length,
+                "vgs_v": round(vgs, 4),
+                "id_per_w_a_um": drain_current / WIDTH_UM,
+                "gm_id_per_v": gm / drain_current,
+                "gm_gds": gm / gds if gds > 0 else float("inf"),
+                "ft_hz": gm / (2 * math.pi * cgg) if cgg > 0 else 0.0,
+            })
+    rows.sort(key=lambda row: (row["l_um"], row["vgs_v"]))
     return rows
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gmid")
-    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--circuits", default="circuits")
+    parser.add_argument("--corners", default=",".join(CORNERS))
     args = parser.parse_args()
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
+    lengths = lengths_in_use(args.circuits)
 
-    for device in ("sg13_hv_nmos", "sg13_hv_pmos"):
-        rows = []
-        with tempfile.TemporaryDirectory() as tmp:
-            workdir = Path(tmp)
-            (workdir / ".spiceinit").write_text(spiceinit(pdk_root))
-            for length in LENGTHS_UM:
-                rows += sweep(device, length, args.temp, workdir)
-        if not rows:
-            sys.exit(f"gmid: no rows for {device}")
-        path = out / f"{device}.csv"
-        with path.open("w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-            writer.writeheader()
-            writer.writerows(rows)
-        print(f"{path}: {len(rows)} rows, W = {WIDTH_UM} um, |VDS| = {VDS} V, tt, {args.temp:g} C")
+    for corner in args.corners.split(","):
+        if corner not in CORNERS:
+            sys.exit(f"gmid: unknown corner {corner!r}")
+        library, temp = CORNERS[corner]
+        folder = Path(args.out) / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        for device in DEVICES:
+            with tempfile.TemporaryDirectory() as tmp:
+                workdir = Path(tmp)
+                (workdir / ".spiceinit").write_text(spiceinit(pdk_root))
+                rows = sweep(device, lengths[device], library, temp, workdir)
+            if not rows:
+                sys.exit(f"gmid: no rows for {device} at {corner}")
+            path = folder / f"{device}.csv"
+            with path.open("w", newline="") as handle:
+                writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+                writer.writeheader()
+                writer.writerows(rows)
+            listed = ", ".join(f"{length:g}" for length in lengths[device])
+            print(f"{path}: {len(rows)} rows, L = {listed} um, W = {WIDTH_UM:g} um, "
+                  f"|VDS| = {VDS:g} V, {corner}, {temp:g} C")
 
 
 if __name__ == "__main__":

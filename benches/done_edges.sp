@@ -1,0 +1,50 @@
+himslope ss_done edges: en low from the settled state, then a ramp at range 0
+.include benches/ea_load.inc
+.include benches/fixture.inc
+.include circuits/himslope.spice
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vddl vddl 0 {vddl}
+vref0 vref0 0 0.6
+ven en0 0 pwl(0 {vddl} 5u {vddl} 5.01u 0 25u 0 25.01u {vddl})
+ren en0 en 1k
+vrange range0 0 0
+rrange range0 range 1k
+
+xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
+xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+
+.control
+set num_threads=1
+* the operating point with en high is the settled state, with ss_done high
+save v(ss_done) v(vso) v(vddl) v(xdut.xlvl.dn)
+tran 1u 1.3m 0 2u
+let logic = v(vddl)[0]
+let half = logic/2
+let t_fall = -1
+let t_rise = -1
+meas tran t_fall when v(ss_done)=half fall=1
+meas tran t_rise when v(ss_done)=half rise=1 from=25u
+if t_fall < 0 | t_rise < 0
+  echo "done_edges: ss_done has no falling and rising edge"
+  quit 1
+end
+meas tran done_max max v(ss_done)
+meas tran done_min min v(ss_done)
+let over = 1e3 * (done_max - logic)
+let under = -1e3 * done_min
+let excursion = 0
+if over > excursion
+  let excursion = over
+end
+if under > excursion
+  let excursion = under
+end
+meas tran inner_max max v(xdut.xlvl.dn)
+meas tran inner_min min v(xdut.xlvl.dn)
+echo "ss_done_over_mv = $&over"
+echo "ss_done_under_mv = $&under"
+echo "ss_done_excursion_mv = $&excursion"
+.endc
+.end
