@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the project's environment
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv gmid test ramp plots signoff sim clean
+.PHONY: all venv gmid delay test ramp plots signoff sim crossings clean
 
 all: gmid test
 
@@ -23,6 +23,12 @@ gmid: build/gmid/ff/sg13_hv_pmos.csv
 build/gmid/ff/sg13_hv_pmos.csv: scripts/gmid.py $(wildcard circuits/*.spice) | venv
 	$(VPY) scripts/gmid.py --out build/gmid
 
+# delay and output slew against load for the logic cells of lvl and cmp, at the same corners
+delay: build/delay/ff.csv
+
+build/delay/ff.csv: scripts/delay.py scripts/gmid.py circuits/lvl.spice circuits/cmp.spice | venv
+	$(VPY) scripts/delay.py --out build/delay
+
 test: venv
 	$(VPY) -m pytest -q tests
 
@@ -39,6 +45,16 @@ sim: venv
 
 signoff: venv
 	$(WITH_VENV) signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := bias_dc vti_loop buf_loop cmp_dc ramp_r0 disable done_edges powerup_fast powerup_vddl
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,sf,fs,ss_bcs,ff_wcs
+# the table is written even when a run stops, and the target then fails
+crossings: venv
+	$(WITH_VENV) signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 2 --out build/crossings; status=$$?; \
+	$(VPY) scripts/crossings_table.py benches/crossings.toml build/crossings/spec \
+		> build/crossings/table.md && cat build/crossings/table.md && exit $$status
 
 clean:
 	rm -rf build

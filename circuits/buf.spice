@@ -5,7 +5,7 @@ xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt1 tail ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt2 tail ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair, w=40u l=4u at gm/id 16 (gm/id table)
+* input pair, w=40u l=4u at gm/id 16 (gm/id table, l=4u, tt)
 xm1 n1 inp tail vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xm2 d2 fb tail vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
@@ -14,7 +14,8 @@ xm3 d2 d2 vss vss sg13_hv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm4 n1 d2 vss vss sg13_hv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * output stage, 6 uA so it slews the 1 pF and ea load at over 1 V/us
-* m6 w=20u l=1u runs at gm/id 17, so its gate needs only 0.66 V and the second pole sits high
+* m6 w=20u l=1u runs at gm/id 17, so its gate needs only 0.66 V (0.75 V at ss) and the second pole
+* sits high (gm/id table, l=1u, tt and ss)
 xm6 out n1 vss vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmo1 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo2 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u

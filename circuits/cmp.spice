@@ -48,10 +48,14 @@ xm4 n1 d2 vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm6 n2 n1 vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * output inverters, the first one long so the gain stage sees little load
+* the second is long too: a 0.2 ns 3.3 V edge on done_h, through the hysteresis switch and the
+* lvl gates, stopped ngspice on timestep errors at the trip at several corners
+* the first takes 0.65 ns into the second's gate (5 fF), the second 0.85 ns with 0.64 ns edges into
+* done_h (20 fF) (delay table, ss)
 xi1n n3 n2 vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xi1p n3 n2 vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xi2n out n3 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xi2p out n3 vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xi2n out n3 vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi2p out n3 vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wiring
 xc1 tail vss cparasitic c=5f

@@ -16,10 +16,12 @@ xen_p2 en_hi en_hb vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u p
 xen_k1 en_hi vdd en_k vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xen_k2 en_k vdd vss vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * skew the latch toward en low as vdd rises from 0
-* mim of 2.5 um square, 9.8 fF at tt: with none the latch comes up in run at tt and slow
-* when vdd rises before vddl, and half the area still comes up in reset at every corner
-xen_cb en_hb vdd cap_cmim w=2.5u l=2.5u
-xen_ci en_hi vss cap_cmim w=2.5u l=2.5u
+* mos capacitors of 2 um square, each in inversion only while its node leans toward run
+* with none the latch comes up in run at tt and slow when vdd rises before vddl, and half the
+* area still holds reset at every corner while vddl is absent
+* a mim in their place stopped powerup_vddl at tt on a timestep error at the latch's flip
+xen_cb vdd en_hb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xen_ci vss en_hi vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ramp reset while en is low or iref is not yet up
 * 1 um devices: rst drives about 0.1 pF of switch gates
@@ -43,7 +45,7 @@ xrg_o3 range_h range_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.
 xrg_o4 range_h range_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ss_done held low while the ramp is in reset, where the threshold has no iref yet
-* minimum-size nand: it drives only the down-shifter
+* minimum-size nand: it drives only the down-shifter, 0.4 ns into 20 fF (delay table, ss)
 xdg_n1 done_hb done_h dg_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdg_n2 dg_n rst_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdg_p1 done_hb done_h vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,12 +72,12 @@ xdn_p1 dn_p hold vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u 
 xdn_p2 dn done_hb dn_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ss_done driver, two vddl inverters
-* the nor's drains see the 3.3 V gate swing through their gate-drain capacitance, so they drive
-* only an inner node and the pin is driven from gates that swing vddl alone
-* the first inverter is long so its edge is slower than the output's, and the output stage
-* absorbs the charge of its own gate-drain capacitance instead of passing it to the pin
-xdo_n1 dnb dn vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdo_p1 dnb dn vddl vddl sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the nor's drains pick up its 3.3 V gate swing, so the nor drives only an inner node
+* the first inverter is long, so its edge is slower than the output stage's, which then absorbs
+* its own gate-drain charge instead of passing it to the pin
+* 15 ns of delay and 1.5 ns edges into 20 fF (delay table, ss)
+xdo_n1 dnb dn vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdo_p1 dnb dn vddl vddl sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdo_n2 done dnb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdo_p2 done dnb vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

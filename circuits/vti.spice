@@ -4,7 +4,7 @@
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * op-amp input stage
-* tail 2 uA; pair w=40u l=4u at gm/id 16 (gm/id table), large for offset and flicker
+* tail 2 uA; pair w=40u l=4u at gm/id 16 (gm/id table, l=4u, tt), large for offset and flicker
 * loads are two long devices in series, so they add little offset
 xmt tail ib vdd vdd sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmi1 mir fbg tail tail sg13_hv_pmos w=40u l=4u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
@@ -32,7 +32,8 @@ xrz10 rz9 cz vss rppd w=1u l=46.45u
 xcc cz gate cap_cmim w=44.7u l=44.7u
 
 * follower and rref
-* 5 uA at gm/id 19 keeps the follower source near vref; rref is 10 units of 12 kOhm
+* 5 uA at gm/id 18 (gm/id table, l=1u, tt) keeps the follower source near vref
+* rref is 10 units of 12 kOhm
 xmf drain gate fb vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xr1 fb ref1 vss rppd w=1u l=46.45u
 xr2 ref1 ref2 vss rppd w=1u l=46.45u
@@ -46,7 +47,7 @@ xr9 ref8 ref9 vss rppd w=1u l=46.45u
 xr10 ref9 vss vss rppd w=1u l=46.45u
 
 * reference mirror, wide-swing cascode
-* mirror devices w=48u l=8u at gm/id 7 for matching and low flicker; 4 units (48 kOhm)
+* mirror devices w=48u l=8u at gm/id 7 (gm/id table, l=8u, tt) for matching and low flicker; 4 units (48 kOhm)
 * between the gates bias the cascodes, leaving 0.43 V across each mirror device at tt
 xma sa gp vdd vdd sg13_hv_pmos w=48u l=8u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
 xmac gp drain sa sa sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u

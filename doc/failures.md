@@ -24,4 +24,19 @@ ramp_r0 at the fast corner stopped with 'timestep too small' at 2.95 ms, as VSO 
 
 ## SS_DONE spikes beyond its rails
 
-The first plot of ramp_r0 at tt showed SS_DONE spiking to 1.4 V when EN fell and to -0.15 V at its rising edge, with no load on the pin. The down-shifter's gates swing the full VDD, and their gate-drain capacitance couples that swing onto the 1.2 V output. The benches now load SS_DONE with 20 fF for the sequencer input and its wire, which brings the spikes to 1.28 V and -0.08 V. They are not removed, and no row judges them yet.
+The first plot of ramp_r0 at tt showed SS_DONE spiking to 1.4 V when EN fell and to -0.15 V at its rising edge, with no load on the pin. The down-shifter's gates swing the full VDD, and their gate-drain capacitance couples that swing onto the 1.2 V output. The benches now load SS_DONE with 20 fF for the sequencer input and its wire, which brings the spikes to 1.28 V and -0.08 V.
+
+The bench done_edges (EN low from the settled state, then a RANGE=0 ramp) measured them at 88, 79 and 108 mV beyond a rail at tt, slow and fast. The down-shifter's NOR now drives an inner node, and two VDDL inverters drive the pin. With a short first inverter the pin still rose 65 to 72 mV above VDDL, because the output stage's own gate-drain capacitance passed on the 0.3 ns edge of its input before the stage could answer it. The first inverter is now long (L = 4 um), so its edge is slower than the output stage's, and the row ss_done_excursion holds SS_DONE within 50 mV of its rails.
+
+## Timestep errors after the SS_DONE and skew-capacitor repairs
+
+Each change to lvl and cmp in the repairs of SS_DONE and of the EN latch's skew moved ngspice's 'timestep too small' from one run to another. Every stop came at a regenerative edge, either the comparator trip or the EN latch's flip as VDDL arrives, and named node en or vref, which the benches drive through 1 kOhm and 5 kOhm and which do not switch.
+
+| lvl and cmp | Runs that stopped |
+|---|---|
+| SS_DONE driver with a 0.5/4 and 2/4 um first inverter, MIM skew | powerup_fast at ss_bcs (comparator trip, 0.93 ms) |
+| 1/4 and 4/4 um first inverter, MIM skew | powerup_vddl at tt (latch flip, 1.006 ms) |
+| 1/4 and 4/4 um, MOS skew | powerup_slow at slow (trip, 3.94 ms), ramp_r0 at ss_bcs and powerup_fast at fs (trips) |
+| 1/4 and 4/4 um, MOS skew, comparator output inverter at L = 2 um | powerup_vddl at ss_bcs (trip, 1.92 ms) |
+
+The lvl and cmp of the sign-off run before the repairs completed both of these runs that were tried with them (powerup_fast and powerup_vddl at ss_bcs), but they do not meet the repairs' row and rule. With the last set every bench completes at tt, slow and fast and at six of the seven crossings, and the circuit is committed so. The stopped run completes with the transient option trtol=1 (default 7), which cost 23% more time on ramp_r0 at tt (10.4 s against 8.4 s), so the stops are taken as ngspice's. The option is global to the sign-off configuration and is not set yet.
