@@ -78,7 +78,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - vti brings its feedback out as two pins (fb at the follower's source, fbg at the op-amp input) and buf as out and fb. himslope.spice joins each pair, and the loop benches instantiate the blocks with the pair apart and their own probe between. vti_loop holds a copy of the top level with only the vti pair apart, and tests/test_benches.py keeps that copy equal to circuits/himslope.spice and circuits/ free of sources.
      - Rows vti_phase_margin and buffer_phase_margin give the same figures before and after (``signoff sim signoff/himslope.toml vti_loop buf_loop --corner tt,slow,fast``): 76.08, 93.18 and 62.75 deg for the V-to-I loop and 68.45, 75.12 and 64.10 deg for the buffer at tt, slow and fast.
    * - C2
-     - The EN latch's skew capacitors were cparasitic, the kit's wire-load estimate, while the latch's reset with VDDL absent rests on them. A run with both removed (powerup_vddl outside CI) brought the latch up in run at tt and slow, and VSO ramped to 187 mV with nothing enabled.
+     - The EN latch's skew capacitors were cparasitic, the kit's wire-load estimate, while the latch's reset with VDDL absent rests on them. powerup_vddl's deck from ``signoff sim``, rerun in ngspice at tt, slow and fast with both capacitors removed, brought the latch up in run at tt and slow, and VSO ramped to 187 mV with nothing enabled.
      - serious
      - Two MOS capacitors of W/L = 2/2 um, a PMOS from en_hb to VDD and an NMOS from en_hi to VSS, each in inversion only while its node leans toward run. Half the area still held reset at every corner while VDDL was absent (en_hi at most 1.44 V, against 0.97 to 1.09 V as drawn). A 9.8 fF MIM was tried first and stopped powerup_vddl at tt on a timestep error (Design failures).
      - Rows powerup_fast_step, powerup_fast_done, powerup_slow_step, powerup_slow_done, powerup_vddl_hold and powerup_vddl_ramp at every corner, and at the crossings: VSO at most 0.09 mV before release and 3.7 mV while VDDL is absent.
@@ -86,7 +86,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - SS_DONE rose up to 108 mV above VDDL (fast) and fell 85 mV below VSS (tt) at its edges, because the down-shifter's output devices took the full VDD swing on their gates.
      - serious
      - The NOR drives an inner node, and two VDDL inverters drive the pin. The first is long (W/L = 1/4 and 4/4 um), so the output stage answers its own gate-drain charge. The comparator's output inverter is long as well (L = 2 um), after which the timestep errors at the comparator trip that the first versions met are gone at tt, slow and fast (Design failures).
-     - Row ss_done_excursion (done_edges) at most 50 mV beyond VSS or VDDL: 88, 79 and 108 mV before, 16.2, 17.0 and 10.4 mV after at tt, slow and fast.
+     - Row ss_done_excursion (done_edges) at most 50 mV beyond VSS or VDDL, from ``signoff sim signoff/himslope.toml done_edges --corner tt,slow,fast``: 88, 79 and 108 mV before, 16.2, 17.0 and 10.4 mV after at tt, slow and fast.
    * - C4
      - The gm/ID tables were built at tt and 27 C for L up to 8 um, while the circuits use 10, 20 and 150 um and are judged at ss and ff, and the delay tables of the logic cells did not exist.
      - minor

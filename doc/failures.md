@@ -26,7 +26,7 @@ ramp_r0 at the fast corner stopped with 'timestep too small' at 2.95 ms, as VSO 
 
 The first plot of ramp_r0 at tt showed SS_DONE spiking to 1.4 V when EN fell and to -0.15 V at its rising edge, with no load on the pin. The down-shifter's gates swing the full VDD, and their gate-drain capacitance couples that swing onto the 1.2 V output. The benches now load SS_DONE with 20 fF for the sequencer input and its wire, which brings the spikes to 1.28 V and -0.08 V.
 
-The bench done_edges (EN low from the settled state, then a RANGE=0 ramp) measured them at 88, 79 and 108 mV beyond a rail at tt, slow and fast. The down-shifter's NOR now drives an inner node, and two VDDL inverters drive the pin. With a short first inverter the pin still rose 65 to 72 mV above VDDL, because the output stage's own gate-drain capacitance passed on the 0.3 ns edge of its input before the stage could answer it. The first inverter is now long (L = 4 um), so its edge is slower than the output stage's, and the row ss_done_excursion holds SS_DONE within 50 mV of its rails.
+The bench done_edges (EN low from the settled state, then a RANGE=0 ramp) measured them at 88, 79 and 108 mV beyond a rail at tt, slow and fast. The down-shifter's NOR now drives an inner node, and two VDDL inverters drive the pin. With a short first inverter the pin still rose 47 to 72 mV above VDDL, because the output stage's own gate-drain capacitance passed on the 0.3 ns edge of its input before the stage could answer it. The first inverter is now long (L = 4 um), so its edge is slower than the output stage's. done_edges then gives 16.2, 17.0 and 10.4 mV at tt, slow and fast, and the row ss_done_excursion holds SS_DONE within 50 mV of its rails.
 
 ## Timestep errors after the SS_DONE and skew-capacitor repairs
 
