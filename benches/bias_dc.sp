@@ -22,8 +22,9 @@ xl1 ib_vti ib_vti ib_vti_top vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.6
 vbuf ib_buf 0 2.4
 vcmp ib_cmp 0 2.4
 vok ib_iok 0 3.0
+vrst ib_rst 0 1.5
 
-xbias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok vb8 vdd 0 bias
+xbias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd 0 bias
 
 .control
 set num_threads=1
@@ -31,7 +32,8 @@ set num_threads=1
 op
 let value = v(vdd)
 set vdd_v = $&value
-let value = v(vdd) - 0.55
+* x reaches vdd - 0.40 at the handoff at the slow corner (ramp_mc_r0)
+let value = v(vdd) - 0.40
 set x_top = $&value
 let value = i(vx) * 1e9
 set ich_r0 = $&value

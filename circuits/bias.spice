@@ -1,4 +1,4 @@
-.subckt bias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok vb8 vdd vss
+.subckt bias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd vss
 
 * ibias pin
 * plain diode, so the pin sits at one vgs (0.69 V at tt) and the 100 MOhm source term stays small;
@@ -18,8 +18,14 @@ xmc3 ib_cmp vcn tail3 vss sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10
 xmn4 tail4 ibias vss vss sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 xmc4 ib_iok vcn tail4 vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* 200 nA into the pmos reference, 1 of 5 fingers
-xmn5 tail5 ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 200 nA into the pmos reference, five copies of the pin diode in series
+* a single 2u/8u finger put about 2% on ich; the stack has 25 times its area at the pin
+* diode's current density
+xmn5a tail5 ibias s5a vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+xmn5b s5a ibias s5b vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+xmn5c s5b ibias s5c vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+xmn5d s5c ibias s5d vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+xmn5e s5d ibias vss vss sg13_hv_nmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 xmc5 vbp vcn tail5 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pmos cascode bias, 200 nA into a w/l = 1 diode (vsg 0.75 V)
@@ -64,6 +70,10 @@ xmd3 out3 rng_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 xms4 ich rng_h out4 vdd sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmt4 ich rng_b out4 vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmd4 out4 rng_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* 50 nA into the reset timer in lvl, one more charge unit
+xmp9 src9 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmq9 ib_rst vcp src9 src9 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * m8 gate bias, 12 units of 50 nA into a stack of eight short nmos, about 1.0 V
 * vb8 is 0.99 to 1.05 V over the corners (bias_dc)

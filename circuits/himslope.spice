@@ -1,6 +1,6 @@
 .subckt himslope vref ibias en range vso ss_done vddl vdd vss
-xlvl en range done_h rok rst hold range_h range_b ss_done vddl vdd vss lvl
-xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok vb8 vdd vss bias
+xlvl en range done_h rok ib_rst rst hold range_h range_b ss_done vddl vdd vss lvl
+xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd vss bias
 xvti vref ib_vti d iref2 ib_iok rok vdd vss vti
 xramp x d vb8 rst vso_int vdd vss ramp
 xbuf vso_int vso ib_buf hold vdd vss buf
@@ -17,4 +17,5 @@ xwb2 ib_buf vss cparasitic c=10f
 xwb3 ib_cmp vss cparasitic c=10f
 xwdh done_h vss cparasitic c=10f
 xwrs hold vss cparasitic c=15f
+xwtm ib_rst vss cparasitic c=10f
 .ends himslope

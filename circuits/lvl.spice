@@ -1,4 +1,4 @@
-.subckt lvl en range done_h rok rst hold range_h range_b done vddl vdd vss
+.subckt lvl en range done_h rok tmr rst hold range_h range_b done vddl vdd vss
 
 * en, vddl side complement
 xien_n enl_b en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -19,12 +19,30 @@ xen_k2 en_k vdd vss vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1
 xen_cb en_hb vdd cparasitic c=10f
 xen_ci en_hi vss cparasitic c=10f
 
-* ramp reset while en is low or iref is not yet up
-* 1 um devices: rst drives about 0.1 pF of switch gates
-xrs_n1 rst en_hi rs_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reset request while en is low or iref is not yet up
+xrs_n1 rq en_hi rs_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_n2 rs_n rok vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrs_p1 rst en_hi vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrs_p2 rst rok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_p1 rq en_hi vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_p2 rq rok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrq_n rq_b rq vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrq_p rq_b rq vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* reset hold
+* the reset lasts until about 10 us after the request ends, whatever its width, so the array
+* is empty before the next ramp. The request empties the timer at once, and the 50 nA on tmr
+* then charges 0.36 pF toward the threshold of a long inverter.
+xht_c tmr vss cap_cmim w=15.5u l=15.5u
+xht_k tmr rq vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_n1 emp_b tmr vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p1 emp_b tmr vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xht_n2 emp emp_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p2 emp emp_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* reset out, 2 um devices: rst drives about 0.1 pF of switch gates
+xrt_n1 rst rq_b rt_n vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt_n2 rt_n emp vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt_p1 rst rq_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt_p2 rst emp vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * range, vddl side complement
 xirg_n rgl_b range vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -69,6 +87,8 @@ xdn_p2 done done_hb dn_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.6
 
 * wire loads
 xwrs rst vss cparasitic c=20f
+xwrq rq vss cparasitic c=5f
+xwtm tmr vss cparasitic c=5f
 xwen en vss cparasitic c=10f
 xwrg range vss cparasitic c=10f
 xwrh range_h vss cparasitic c=10f

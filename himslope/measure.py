@@ -296,6 +296,88 @@ def _one_ramp(t, vso, done, release, end, threshold, v_target, tolerance, v_rele
     }
 
 
+def restart_figures(t, vso, done, rst, vddl, v_target=1.2, fraction=0.9, guard=20e-6):
+    """Figures of a record in which the ramp core is reset and released several times.
+
+    A segment runs from a fall of rst to its next rise or the end of the
+    record, and it is complete once vso passes fraction of v_final, the
+    settled value at the end of the record. The early slope of every segment
+    is taken over the mean 10-90% slope of the complete ones. Overshoot is the
+    peak of the complete segments up to guard before the next reset, so the
+    disturbance that causes that reset is not counted as overshoot.
+    """
+    t, vso = _waveform(t, vso, "vso")
+    _, done = _waveform(t, done, "done")
+    _, rst = _waveform(t, rst, "rst")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    level = 0.5 * (float(rst.max()) + float(rst.min()))
+    releases = _crossings(t, rst, level, "fall")
+    resets = _crossings(t, rst, level, "rise")
+    if releases.size == 0:
+        raise MeasureError("rst never falls, so the record holds no ramp")
+    v_final = settled(t, vso, t[-1] - 0.02 * (t[-1] - t[0]), t[-1])
+    if abs(v_final - v_target) > 0.03 * v_target:
+        raise MeasureError(f"vso settles at {v_final:.4f} V at the end of the record")
+
+    segments = []
+    for release in releases:
+        later = resets[resets > release]
+        end = float(later[0]) if later.size else float(t[-1])
+        segments.append((float(release), end))
+
+    slopes = []
+    for release, end in segments:
+        if _value_at(t, vso, end) >= fraction * v_final:
+            v_release = _value_at(t, vso, release)
+            slopes.append(0.8 * (v_final - v_release) / t1090(t, vso, release, v_release, v_final))
+    if not slopes:
+        raise MeasureError("no segment of the record runs to the end of its ramp")
+    mean_slope = float(np.mean(slopes))
+
+    steepest = 0.0
+    worst_release = 0.0
+    done_errors = 0
+    for release, end in segments:
+        v_release = _value_at(t, vso, release)
+        worst_release = max(worst_release, v_release)
+        low = v_release + 0.1 * (v_final - v_release)
+        _, values = _window(t, vso, release, end)
+        t10 = crossing(t, vso, low, "rise", release) if values.max() >= low else end
+        width = 0.8 * (v_final - v_release) / mean_slope / 100
+        steepest = max(steepest, _early_slope(t, vso, release, min(t10, end), width) / mean_slope)
+        rises = _crossings(*_window(t, done, release, end), vddl / 2, "rise")
+        complete = values.max() >= fraction * v_final
+        if complete:
+            passed = crossing(t, vso, fraction * v_final, "rise", release)
+            early = np.any(_window(t, done, release, passed)[1] >= vddl / 2)
+            done_errors += int(rises.size != 1 or early)
+        else:
+            done_errors += int(rises.size)
+    held = _crossings(t, done, vddl / 2, "rise").size - sum(
+        _crossings(*_window(t, done, release, end), vddl / 2, "rise").size for release, end in segments)
+    done_errors += abs(int(held))
+
+    peak = -math.inf
+    for release, end in segments:
+        stop = end if end == float(t[-1]) else end - guard
+        if stop > release and _value_at(t, vso, stop) >= fraction * v_final:
+            peak = max(peak, overshoot(t, vso, v_final, release, stop))
+    if peak == -math.inf:
+        raise MeasureError("no complete segment to judge the overshoot on")
+    return {"segments": len(segments), "complete": len(slopes), "slope_early": steepest,
+            "overshoot": peak, "done_errors": done_errors, "v_release": worst_release}
+
+
+def release_step(t, vso, rst, after, delay=5e-6):
+    """Release time, where rst first falls through half its swing after a given time, and the rise of vso over delay from there."""
+    t, vso = _waveform(t, vso, "vso")
+    _, rst = _waveform(t, rst, "rst")
+    level = 0.5 * (float(rst.max()) + float(rst.min()))
+    release = crossing(t, rst, level, "fall", after)
+    return release, _value_at(t, vso, release + delay) - _value_at(t, vso, release)
+
+
 def disable_figures(t, vso, en, vddl, vy=None, v_off=0.05):
     """Disable time and the lowest vy after the first EN fall.
 

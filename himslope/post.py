@@ -56,6 +56,36 @@ def ramp(folder, args):
     return figures
 
 
+def start(folder, args):
+    vddl = _vddl(args)
+    plot = read(folder / "start.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(rst)"])
+    ramps = measure.ramp_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(en)"], vddl)
+    if len(ramps) != 1:
+        raise PostError(f"start.raw holds {len(ramps)} ramps, a fresh start holds exactly one")
+    record = ramps[0]
+    if not record["works"]:
+        _note(f"the ramp fails: {record['reason']}")
+    _, step = measure.release_step(plot.axis, plot["v(vso)"], plot["v(rst)"], record["release"])
+    return [("t1090_ms", record["t1090"] * 1e3),
+            ("rise_5us_mv", step * 1e3),
+            ("slope_early", record["slope_early"]),
+            ("works", record["works"])]
+
+
+def restart(folder, args):
+    vddl = _vddl(args)
+    plot = read(folder / "restart.raw", ["v(vso)", "v(ss_done)", "v(rst)"])
+    result = measure.restart_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(rst)"], vddl)
+    if args.releases is not None and result["segments"] != args.releases:
+        raise PostError(f"the record holds {result['segments']} releases of the ramp core, "
+                        f"the bench makes {args.releases}")
+    return [("slope_early", result["slope_early"]),
+            ("overshoot_mv", result["overshoot"] * 1e3),
+            ("done_errors", result["done_errors"]),
+            ("vso_release_mv", result["v_release"] * 1e3),
+            ("releases", result["segments"])]
+
+
 def disable(folder, args):
     vddl = _vddl(args)
     plot = read(folder / "disable.raw", ["v(vso)", "v(en)"], optional=["v(y)"])
@@ -98,7 +128,7 @@ def powerup(folder, args):
             ("early_done", result["early_done"])]
 
 
-KINDS = {"ramp": ramp, "disable": disable, "noise": noise, "loop": loop, "powerup": powerup}
+KINDS = {"ramp": ramp, "start": start, "restart": restart, "disable": disable, "noise": noise, "loop": loop, "powerup": powerup}
 
 
 def main(argv=None):
@@ -110,6 +140,8 @@ def main(argv=None):
     parser.add_argument("--name", help="raw file name without .raw, for kind loop")
     parser.add_argument("--run", default="v(run)",
                         help="vector that rises when the ramp core is released, for kind powerup")
+    parser.add_argument("--releases", type=int,
+                        help="releases of the ramp core that the record must hold, for kind restart")
     args = parser.parse_args(argv)
 
     try:

@@ -1,0 +1,25 @@
+himslope fresh start at range 0, for the mismatch rows
+.include benches/ea_load.inc
+.include benches/fixture.inc
+.include circuits/himslope.spice
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vddl vddl 0 {vddl}
+vref0 vref0 0 0.6
+ven en0 0 pwl(0 0 20u 0 20.01u {vddl})
+ren en0 en 1k
+vrange range0 0 0
+rrange range0 range 1k
+
+xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
+xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+
+.control
+set num_threads=1
+save v(vso) v(ss_done) v(en) v(xdut.rst)
+tran 1u 1.6m 0 1u
+let rst = v(xdut.rst)
+write start.raw v(vso) v(ss_done) v(en) rst
+.endc
+.end

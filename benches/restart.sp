@@ -1,0 +1,32 @@
+himslope restarts after short en low pulses, mid-ramp and from the settled state, range 0
+.include benches/ea_load.inc
+.include benches/fixture.inc
+.include circuits/himslope.spice
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vddl vddl 0 {vddl}
+vref0 vref0 0 0.6
+* en low for 200 ns, 50 ns and 1 us mid-ramp, then the same widths after settling
+ven en0 0 pwl(0 0 20u 0 20.01u {vddl}
++ 400u {vddl} 400.01u 0 400.2u 0 400.21u {vddl}
++ 800u {vddl} 800.01u 0 800.05u 0 800.06u {vddl}
++ 1200u {vddl} 1200.01u 0 1201u 0 1201.01u {vddl}
++ 2500u {vddl} 2500.01u 0 2500.2u 0 2500.21u {vddl}
++ 3800u {vddl} 3800.01u 0 3800.05u 0 3800.06u {vddl}
++ 5100u {vddl} 5100.01u 0 5101u 0 5101.01u {vddl})
+ren en0 en 1k
+vrange range0 0 0
+rrange range0 range 1k
+
+xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
+xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+
+.control
+set num_threads=1
+save v(vso) v(ss_done) v(en) v(xdut.rst)
+tran 1u 6.4m 0 1u
+let rst = v(xdut.rst)
+write restart.raw v(vso) v(ss_done) v(en) rst
+.endc
+.end
