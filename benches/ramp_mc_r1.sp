@@ -15,6 +15,10 @@ rrange range0 range 1k
 xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
 xdut vref ibias en range vso ss_done vddl vdd 0 himslope
 
+* tighter truncation error: with the default, about one mismatch sample in 30 stopped with
+* 'timestep too small' as the SS_DONE comparator began to switch
+.option trtol=1
+
 .control
 set num_threads=1
 save v(vso) v(ss_done) v(en) v(xdut.rst)

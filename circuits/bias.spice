@@ -39,22 +39,23 @@ xmn7a vcn vcn stack7 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd
 xmn7b stack7 vcn vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pmos reference, four units of 50 nA, each as the charge units below
-* w=8u l=4u runs at gm/id 21 (gm/id table), near weak inversion but long enough to match
-xmp0a pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp0b pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp0c pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp0d pref vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* w=8u l=16u: at l=4u (gm/id 21) the units put 1.9% on the range 1 ramp time at -40 C, from
+* a mismatch run of the bias pmos alone
+xmp0a pref vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp0b pref vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp0c pref vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp0d pref vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq0 vbp vcp pref pref sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 
 * charge units, 50 nA each: unit 1 always feeds ich, units 2 to 4 only at range 0
 * cascodes w=8u l=1u, a quarter of the reference cascode, so each unit sees the reference bias
-xmp1 src1 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp1 src1 vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq1 ich vcp src1 src1 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp2 src2 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp2 src2 vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq2 out2 vcp src2 src2 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp3 src3 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp3 src3 vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq3 out3 vcp src3 src3 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmp4 src4 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp4 src4 vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq4 out4 vcp src4 src4 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * range steering
@@ -72,12 +73,12 @@ xmt4 ich rng_b out4 vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1
 xmd4 out4 rng_h vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * 50 nA into the reset timer in lvl, one more charge unit
-xmp9 src9 vbp vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmp9 src9 vbp vdd vdd sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmq9 ib_rst vcp src9 src9 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * m8 gate bias, 12 units of 50 nA into a stack of eight short nmos, about 1.0 V
 * vb8 is 0.99 to 1.05 V over the corners (bias_dc)
-xmp8 vb8 vbp vdd vdd sg13_hv_pmos w=96u l=4u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
+xmp8 vb8 vbp vdd vdd sg13_hv_pmos w=96u l=16u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
 xmn8a vb8 vb8 stack8a vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn8b stack8a vb8 stack8b vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn8c stack8b vb8 stack8c vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u

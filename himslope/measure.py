@@ -326,9 +326,12 @@ def restart_figures(t, vso, done, rst, vddl, v_target=1.2, fraction=0.9, guard=2
         end = float(later[0]) if later.size else float(t[-1])
         segments.append((float(release), end))
 
+    def complete(release, end):
+        return _window(t, vso, release, end)[1].max() >= fraction * v_final
+
     slopes = []
     for release, end in segments:
-        if _value_at(t, vso, end) >= fraction * v_final:
+        if complete(release, end):
             v_release = _value_at(t, vso, release)
             slopes.append(0.8 * (v_final - v_release) / t1090(t, vso, release, v_release, v_final))
     if not slopes:
@@ -347,8 +350,7 @@ def restart_figures(t, vso, done, rst, vddl, v_target=1.2, fraction=0.9, guard=2
         width = 0.8 * (v_final - v_release) / mean_slope / 100
         steepest = max(steepest, _early_slope(t, vso, release, min(t10, end), width) / mean_slope)
         rises = _crossings(*_window(t, done, release, end), vddl / 2, "rise")
-        complete = values.max() >= fraction * v_final
-        if complete:
+        if complete(release, end):
             passed = crossing(t, vso, fraction * v_final, "rise", release)
             early = np.any(_window(t, done, release, passed)[1] >= vddl / 2)
             done_errors += int(rises.size != 1 or early)
@@ -361,7 +363,7 @@ def restart_figures(t, vso, done, rst, vddl, v_target=1.2, fraction=0.9, guard=2
     peak = -math.inf
     for release, end in segments:
         stop = end if end == float(t[-1]) else end - guard
-        if stop > release and _value_at(t, vso, stop) >= fraction * v_final:
+        if stop > release and complete(release, stop):
             peak = max(peak, overshoot(t, vso, v_final, release, stop))
     if peak == -math.inf:
         raise MeasureError("no complete segment to judge the overshoot on")

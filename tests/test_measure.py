@@ -489,3 +489,70 @@ def test_powerup_release_while_vdd_ramps():
     result = measure.powerup_figures(t, vso, done, vdd, run, en, 1.2)
     assert result["release"] == pytest.approx(release, abs=0.2e-6)
     assert result["early_done"] == 0
+
+
+# release step
+
+def test_release_step_rises_from_the_rst_fall():
+    t = np.arange(0, 100e-6, 0.13e-6)
+    rst = pwl(t, [(0, 3.3), (30e-6, 3.3), (30.01e-6, 0), (100e-6, 0)])
+    vso = pwl(t, [(0, 0.003), (30.005e-6, 0.003), (100e-6, 0.003 + 70e-6 * 100)])
+    release, rise = measure.release_step(t, vso, rst, 10e-6)
+    assert release == pytest.approx(30.005e-6, abs=0.1e-6)
+    assert rise == pytest.approx(5e-6 * 100, rel=0.02)
+
+
+def test_release_step_without_release_fails():
+    t = np.arange(0, 100e-6, 0.13e-6)
+    rst = pwl(t, [(0, 3.3), (100e-6, 0.2)])
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        measure.release_step(t, np.zeros_like(t), rst, 60e-6)
+
+
+# restarts
+
+def restart_record(step=0.0):
+    """A ramp of 1.2 V in 1 ms cut at 0.4 ms, then a full ramp and one after settling."""
+    t = np.arange(0, 4.5e-3, 0.9e-6)
+    resets = [(0.4e-3, 0.41e-3), (2.5e-3, 2.51e-3)]
+    rst = np.where(t < 10e-6, 3.3, 0.0)
+    for start, stop in resets:
+        rst = np.where((t >= start) & (t < stop), 3.3, rst)
+    releases = [10e-6] + [stop for _, stop in resets]
+    vso = np.zeros_like(t)
+    done = np.zeros_like(t)
+    for number, release in enumerate(releases):
+        end = resets[number][0] if number < len(resets) else t[-1] + 1
+        inside = (t >= release) & (t < end)
+        ramp = np.clip((t - release) / 1e-3, 0, 1) * 1.2
+        if number > 0:
+            ramp = np.where(t - release < 1e-6, ramp, ramp + step)
+        vso = np.where(inside, np.minimum(ramp, 1.2), vso)
+        done = np.where(inside & (ramp >= 1.14), 1.2, done)
+    return t, vso, done, rst
+
+
+def test_restart_figures_on_clean_restarts():
+    result = measure.restart_figures(*restart_record(), 1.2)
+    assert result["segments"] == 3
+    assert result["complete"] == 2
+    assert result["slope_early"] == pytest.approx(1.0, rel=0.02)
+    assert result["overshoot"] == pytest.approx(0.0, abs=1e-9)
+    assert result["done_errors"] == 0
+
+
+def test_restart_figures_see_a_step_at_release():
+    result = measure.restart_figures(*restart_record(step=0.2), 1.2)
+    assert result["slope_early"] > 10
+
+
+def test_restart_figures_count_a_stray_done_edge():
+    t, vso, done, rst = restart_record()
+    done = np.where((t > 0.2e-3) & (t < 0.25e-3), 1.2, done)
+    assert measure.restart_figures(t, vso, done, rst, 1.2)["done_errors"] == 1
+
+
+def test_restart_figures_need_a_settled_end():
+    t, vso, done, rst = restart_record()
+    with pytest.raises(MeasureError, match="settles at"):
+        measure.restart_figures(t, vso * 0.5, done, rst, 1.2)

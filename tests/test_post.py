@@ -5,8 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from cases import make_cases as cases
 from himslope import post
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -178,3 +180,58 @@ def test_command_line_fails_on_a_truncated_file():
 def test_command_line_rejects_an_unknown_kind():
     result = command("psrr", "--dir", CASES / "good")
     assert result.returncode != 0 and result.stdout == ""
+
+
+def start_record(ramps=1):
+    t = np.arange(0, 1.3e-3 * ramps, 0.7e-6)
+    en = np.zeros_like(t)
+    rst = np.full_like(t, 3.3)
+    vso = np.full_like(t, 0.003)
+    done = np.zeros_like(t)
+    for number in range(ramps):
+        start = 20e-6 + 1.3e-3 * number
+        release = start + 11e-6
+        stop = t[-1] + 1 if number == ramps - 1 else start + 1.25e-3
+        inside = (t >= start) & (t < stop)
+        en = np.where(inside, 1.2, en)
+        rst = np.where(inside & (t >= release), 0.0, rst)
+        ramp = 0.003 + np.clip((t - release) / 1e-3, 0, 1) * 1.197
+        vso = np.where(inside, ramp, vso)
+        done = np.where(inside & (ramp >= 1.14), 1.2, done)
+    return t, vso, done, en, rst
+
+
+def write_raw(folder, name, names, columns):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_bytes(cases.transient(names, columns))
+
+
+def test_start_prints_one_ramp_and_its_release_step(capsys, tmp_path):
+    write_raw(tmp_path, "start.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(rst)"], list(start_record()))
+    code, out, err = run(capsys, "start", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 0, err
+    found = dict(figures(out))
+    assert list(found) == ["t1090_ms", "rise_5us_mv", "slope_early", "works"]
+    assert found["t1090_ms"] == pytest.approx(0.8, rel=1e-2)
+    assert found["rise_5us_mv"] == pytest.approx(1.197 * 5, rel=2e-2)
+    assert found["works"] == 1
+
+
+def test_start_refuses_two_ramps(capsys, tmp_path):
+    write_raw(tmp_path, "start.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(rst)"], list(start_record(2)))
+    code, out, err = run(capsys, "start", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 1
+    assert "exactly one" in err
+
+
+def test_restart_checks_the_number_of_releases(capsys, tmp_path):
+    t, vso, done, en, rst = start_record(2)
+    write_raw(tmp_path, "restart.raw", ["v(vso)", "v(ss_done)", "v(rst)"], [t, vso, done, rst])
+    code, out, err = run(capsys, "restart", "--dir", tmp_path, "--vddl", "1.2", "--releases", "2")
+    assert code == 0, err
+    found = dict(figures(out))
+    assert found["releases"] == 2
+    assert found["done_errors"] == 0
+    code, out, err = run(capsys, "restart", "--dir", tmp_path, "--vddl", "1.2", "--releases", "3")
+    assert code == 1
+    assert "the bench makes 3" in err
