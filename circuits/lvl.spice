@@ -89,6 +89,8 @@ xdn_p2 done done_hb dn_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.6
 xwrs rst vss cparasitic c=20f
 xwrq rq vss cparasitic c=5f
 xwtm tmr vss cparasitic c=5f
+xwem emp_b vss cparasitic c=5f
+xwep emp vss cparasitic c=5f
 xwen en vss cparasitic c=10f
 xwrg range vss cparasitic c=10f
 xwrh range_h vss cparasitic c=10f

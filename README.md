@@ -95,9 +95,13 @@ Figures of `signoff run signoff/himslope.toml` (signoff 1.6c, ngspice 45, IHP SG
 
 The rows from early_slope_r0 down are the project's own. ich_ratio, ich_spread, cmp_hysteresis and cmp_edges come from the block benches bias_dc and cmp_dc, the others from the whole circuit. early_slope is the steepest VSO slope between release and 10% over the mean 10-90% slope, so a step at release shows as a figure well above 1. disable_y is the lowest bottom-plate voltage after EN falls, and disable_plates the larger of |VX| and |VY| 10 us later. The powerup rows raise VDD from 0 in 10 us or 5 ms with VDDL and EN already high and judge VSO before the ramp core is released and SS_DONE before VSO has passed 90%. The powerup_vddl rows raise VDD first and VDDL 1 ms later, with EN tied to VDDL.
 
+The mismatch rows run the fresh-start benches ramp_mc_r0 and ramp_mc_r1, which print each figure once, over 30 fixed-seed samples. ramp_mc_r0 and ramp_mc_r1 hold mean -/+ 3 sigma of the 10-90% time to the specification's windows at slow and fast, and the stretch rows ramp_sigma_r0 and ramp_sigma_r1 hold sigma/mean to 3% at tt at -40, 27 and 105 C. release_step_r0 and release_step_r1 judge the rise of VSO in the first 5 us after the ramp core is released, at every corner and every sample. The benches restart (EN low for 50 ns, 200 ns and 1 us, mid-ramp and after settling) and iref_drop (VREF taken to 0 for about 2 us, so that IREF_OK drops) drive the top level through the fixture, and their rows judge the early slope, the overshoot and the SS_DONE edges of every restart.
+
+The reset is held for about 11 us after EN low or IREF_OK low ends, whatever its width, so every ramp starts from an empty array. A fresh start therefore begins about 11 us after EN rises.
+
 The rows marked "no figure" belong to parts not built yet (the model, the sequencer and its flow), whose benches do not exist. The two stretch rows are missed and gate nothing. Their contributors have not been broken down yet.
 
-The noise figure is integrated from .noise over 10 Hz to 100 kHz at each corner. A .noise run of one rppd unit, outside CI, gave 14.11 nV/rtHz against 14.10 nV/rtHz for 4kTR at 12.0 kOhm and 27 C, so the resistors' thermal noise is in the figure. The measurements do not yet include mismatch in the ramp rows, the extracted core or the model, which are listed in signoff/pending.
+The noise figure is integrated from .noise over 10 Hz to 100 kHz at each corner. A .noise run of one rppd unit, outside CI, gave 14.11 nV/rtHz against 14.10 nV/rtHz for 4kTR at 12.0 kOhm and 27 C, so the resistors' thermal noise is in the figure. The measurements do not yet include the extracted core or the model, which are listed in signoff/pending.
 
 In the same run the bench runs took 504 s in all, each on one thread of 8 cores, and the whole run took 67 s of wall time, well inside the 30-minute budget of CI. The longest single runs were cmp_dc (11.8 s), powerup_slow (10.9 s) and ramp_r1 (10.2 s). `.ci/run` prints this table for each run.
 
