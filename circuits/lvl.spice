@@ -1,4 +1,4 @@
-.subckt lvl en range done_h rok tmr rst hold range_h range_b done vddl vdd vss
+.subckt lvl en range done_h rok ibt rst hold range_h range_b done vddl vdd vss
 
 * en, vddl side complement
 xien_n enl_b en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -28,15 +28,21 @@ xrq_n rq_b rq vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 xrq_p rq_b rq vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset hold
-* the reset lasts until about 10 us after the request ends, whatever its width, so the array
-* is empty before the next ramp. The request empties the timer at once, and the 50 nA on tmr
-* then charges 0.36 pF toward the threshold of a long inverter.
+* the reset lasts until about 12 us after the request ends, whatever its width, so the array
+* is empty before the next ramp. The request precharges the timer to vdd, and a 50 nA sink
+* then discharges 0.36 pF toward the threshold of a long inverter.
+* the timer rests at ground while the ramp runs, where gmin stepping also pulls it, so the
+* operating point with en high converges. A timer that rested at vdd made it fail.
+xht_d ibt ibt vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_s tmr ibt vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p tmr rq_b vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xht_c tmr vss cap_cmim w=15.5u l=15.5u
-xht_k tmr rq vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xht_n1 emp_b tmr vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xht_p1 emp_b tmr vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xht_n2 emp emp_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xht_p2 emp emp_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xht_n1 exp tmr vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p1 exp tmr vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xht_n2 emp_b exp vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p2 emp_b exp vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xht_n3 emp emp_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p3 emp emp_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset out, 2 um devices: rst drives about 0.1 pF of switch gates
 xrt_n1 rst rq_b rt_n vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -89,6 +95,7 @@ xdn_p2 done done_hb dn_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.6
 xwrs rst vss cparasitic c=20f
 xwrq rq vss cparasitic c=5f
 xwtm tmr vss cparasitic c=5f
+xwex exp vss cparasitic c=5f
 xwem emp_b vss cparasitic c=5f
 xwep emp vss cparasitic c=5f
 xwen en vss cparasitic c=10f
