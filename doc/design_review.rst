@@ -76,14 +76,14 @@ The plan was reviewed before design work began, by working concrete cases throug
      - A fixed-seed mismatch run at tt (30 samples, fresh start) gave a 10-90% time sigma of 9.5% at -40 C and RANGE=0, so mean +3 sigma reached 1.05 ms, and the slow corner would put about 3% of parts past 1.04 ms. M5 (W/L = 4/2 at gm/ID 28) alone put about 6% on the ratio N+1.
      - serious
      - Contributors found by runs with mismatch on one device group at a time (Design failures). M5 and the ten M4 units are W/L = 8/10, xmn5 is five copies of the pin diode in series, and the bias bank's PMOS reference and charge units are W/L = 8/16. N = 10 is kept and centres RANGE=0 on 0.823 ms at tt.
-     - Rows ramp_mc_r0 and ramp_mc_r1 (mean -/+ 3 sigma of 30 samples at slow and fast against the specification's windows), stretch rows ramp_sigma_r0 and ramp_sigma_r1 (sigma/mean at tt at -40, 27 and 105 C, at most 3%). FIGURES_R6
+     - Rows ramp_mc_r0 and ramp_mc_r1 (mean -/+ 3 sigma of 30 samples at slow and fast against the specification's windows), stretch rows ramp_sigma_r0 and ramp_sigma_r1 (sigma/mean at tt at -40, 27 and 105 C, at most 3%). In ``signoff run signoff/himslope.toml --only spec,faults -j 2 --out build/final_spec``: mean -/+ 3 sigma 0.817 to 0.959 ms (slow) and 0.717 to 0.797 ms (fast) at RANGE=0, 3.224 to 3.859 ms and 2.826 to 3.160 ms at RANGE=1; sigma/mean at tt 2.69%, 2.19% and 1.76% at RANGE=0 and 3.01% (missed by 0.01%), 2.38% and 1.86% at RANGE=1, at -40, 27 and 105 C.
    * - R7
      - EN low for 200 ns mid-ramp or after settling. The reset lasted only as long as EN low, the array was partly emptied, and VSO stepped back up by 170 to 570 mV within about 1 us, with SS_DONE rising three times in one record.
      - serious
-     - The reset path in lvl holds rst until about 11 us after the request (EN low or IREF_OK low) ends, whatever its width, from a 0.36 pF timer charged by a 50 nA bias unit. The hold is in the analog path, so the sequencer is not the only guard.
-     - Bench restart (EN low for 50 ns, 200 ns and 1 us, mid-ramp and after settling) with rows restart_slope, restart_overshoot and restart_done, and bench iref_drop (VREF to 0 for about 2 us mid-ramp and after settling) with rows iref_restart_slope, iref_restart_overshoot and iref_restart_done, at every corner. The planted fault reset_hold_bypassed is caught by restart_slope. FIGURES_R7
+     - The reset path in lvl holds rst until 13.2 to 13.5 us after the request (EN low or IREF_OK low) ends, whatever its width, from a 0.36 pF timer that the request precharges and a 50 nA sink discharges. The hold is in the analog path, so the sequencer is not the only guard.
+     - Bench restart (EN low for 50 ns, 200 ns and 1 us, mid-ramp and after settling) with rows restart_slope, restart_overshoot and restart_done, and bench iref_drop (VREF to 0 for about 2 us mid-ramp and after settling) with rows iref_restart_slope, iref_restart_overshoot and iref_restart_done, at every corner. The planted fault reset_hold_bypassed is caught by restart_slope. Same run: early slope at most 1.18 (slow), overshoot at most 1.53 mV (fast), no wrong SS_DONE edge, at every corner on both benches. With the fault planted, restart_slope reads 9.5 (tt), 35.3 (slow) and 8.2 (fast), VSO is 1.1 V at some releases, and 2 or 3 releases have wrong SS_DONE edges.
    * - A5
      - The larger M4 and M5 put about 1.3 pF on Y. At release X leads Y by VGS5 x C_Y / C (65 mV at tt, from a trace of ramp_mc_r0), and with M7 at 4/2 the early slope at slow and RANGE=0 reached 2.49.
      - serious
      - M7 is W/L = 2/4, sized at -40 C against that lead. X then reaches VDD - 0.40 V at the slow corner's handoff, and bias_dc sweeps X that far for ich_spread.
-     - Rows release_step_r0 and release_step_r1 (rise of VSO in the first 5 us after release, at most 15 mV and 3.75 mV, every corner, every one of 30 mismatch samples), early_slope_r0 and early_slope_r1, and ich_spread. FIGURES_A5
+     - Rows release_step_r0 and release_step_r1 (rise of VSO in the first 5 us after release, at most 15 mV and 3.75 mV, every corner, every one of 30 mismatch samples), early_slope_r0 and early_slope_r1, and ich_spread. Same run: rise at most 1.68 mV (RANGE=0) and 0.66 mV (RANGE=1) over 30 samples at tt, and at most 1.75 mV and 0.70 mV over the 30 samples of ramp_mc_r0 and ramp_mc_r1 at slow and fast; early_slope at most 1.17 (slow); ich_spread at most 0.0086%.

@@ -97,7 +97,7 @@ The rows from early_slope_r0 down are the project's own. ich_ratio, ich_spread, 
 
 The mismatch rows run the fresh-start benches ramp_mc_r0 and ramp_mc_r1, which print each figure once, over 30 fixed-seed samples. ramp_mc_r0 and ramp_mc_r1 hold mean -/+ 3 sigma of the 10-90% time to the specification's windows at slow and fast, and the stretch rows ramp_sigma_r0 and ramp_sigma_r1 hold sigma/mean to 3% at tt at -40, 27 and 105 C. release_step_r0 and release_step_r1 judge the rise of VSO in the first 5 us after the ramp core is released, at every corner and every sample. The benches restart (EN low for 50 ns, 200 ns and 1 us, mid-ramp and after settling) and iref_drop (VREF taken to 0 for about 2 us, so that IREF_OK drops) drive the top level through the fixture, and their rows judge the early slope, the overshoot and the SS_DONE edges of every restart.
 
-The reset is held for about 11 us after EN low or IREF_OK low ends, whatever its width, so every ramp starts from an empty array. A fresh start therefore begins about 11 us after EN rises.
+The reset is held for 13.2 to 13.5 us after EN low or IREF_OK low ends, whatever its width, so every ramp starts from an empty array. A fresh start therefore begins that long after EN rises.
 
 The rows marked "no figure" belong to parts not built yet (the model, the sequencer and its flow), whose benches do not exist. The two stretch rows are missed and gate nothing. Their contributors have not been broken down yet.
 

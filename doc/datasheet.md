@@ -21,14 +21,25 @@ Every figure below is from the schematic with junction areas and estimated wire 
 
 | Parameter | tt | slow | fast | Unit | Bench |
 |---|---|---|---|---|---|
-| 10-90% time, RANGE=0 | 0.799 | 0.886 | 0.720 | ms | ramp_r0 |
-| 10-90% time, RANGE=1 | 3.197 | 3.539 | 2.854 | ms | ramp_r1 |
-| Overshoot, RANGE=0 | 0.11 | 1.04 | 0.003 | mV | ramp_r0 |
-| Charge current ICH, RANGE=0 | 203.2 | 201.3 | 205.7 | nA | bias_dc |
-| Charge current ICH, RANGE=1 | 50.80 | 50.32 | 51.42 | nA | bias_dc |
+| 10-90% time, RANGE=0 | 0.823 | 0.891 | 0.759 | ms | ramp_r0 |
+| 10-90% time, RANGE=1 | 3.287 | 3.557 | 3.003 | ms | ramp_r1 |
+| Overshoot, RANGE=0 | 0.02 | 0.59 | 0.001 | mV | ramp_r0 |
+| Charge current ICH, RANGE=0 | 207.0 | 205.7 | 209.0 | nA | bias_dc |
+| Charge current ICH, RANGE=1 | 51.75 | 51.42 | 52.25 | nA | bias_dc |
 | Capacitor multiplication N+1 | 11 | 11 | 11 | | by unit count |
 
+| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma | | 0.817 to 0.959 | 0.717 to 0.797 | ms | ramp_mc_r0 |
+| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma | | 3.224 to 3.859 | 2.826 to 3.160 | ms | ramp_mc_r1 |
+| Sigma/mean of the 10-90% time at tt, RANGE=0, at -40, 27 and 105 C | 2.69, 2.19, 1.76 | | | % | ramp_mc_r0 |
+| Sigma/mean of the 10-90% time at tt, RANGE=1, at -40, 27 and 105 C | 3.01, 2.38, 1.86 | | | % | ramp_mc_r1 |
+| VSO rise in the first 5 us after release, RANGE=0, largest of 30 samples | 1.68 | 1.75 | 1.45 | mV | ramp_mc_r0 |
+| VSO rise in the first 5 us after release, RANGE=1, largest of 30 samples | 0.66 | 0.58 | 0.70 | mV | ramp_mc_r1 |
+
 The ramp time is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes VSO from 10% to 90%. The restart after 20 us of EN low gives the same 10-90% time as the fresh start at every corner.
+
+## Restart
+
+A reset request (EN low or IREF_OK low) of any width holds the ramp core in reset until 13.2 to 13.5 us after the request ends, so every ramp starts from an empty array. A fresh start also begins that long after EN rises. The figures come from the restart bench at tt, slow and fast, with EN low for 50 ns, 200 ns and 1 us, in `signoff run signoff/himslope.toml --only spec,faults -j 2 --out build/final_spec`.
 
 ## Settled output
 
@@ -46,7 +57,7 @@ The ramp time is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes V
 | SS_DONE rising trip of VSO | 1.150 | 1.149 | 1.151 | V | cmp_dc |
 | SS_DONE falling trip of VSO | 1.093 | 1.093 | 1.093 | V | cmp_dc |
 | EN low to VSO below 50 mV | 0.64 | 0.69 | 0.59 | us | disable |
-| Lowest VY after EN low | -30.5 | -29.0 | -29.5 | mV | disable |
+| Lowest VY after EN low | -14.2 | -11.9 | -16.1 | mV | disable |
 
 ## Loops
 

@@ -30,7 +30,7 @@ The first plot of ramp_r0 at tt showed SS_DONE spiking to 1.4 V when EN fell and
 
 A fixed-seed mismatch run of the ramp at tt (30 samples, fresh start) gave a 10-90% time sigma of 7.5% at 27 C, 9.5% at -40 C and 5.9% at 105 C at RANGE=0, and 9.7% at -40 C at RANGE=1, so mean +3 sigma at -40 C reached 1.05 ms against 1.04 ms. The multiplier diode M5 (W/L = 4/2) and the mirror units of M4 ran at gm/ID 28 with 2.5 mV of VT sigma each, which alone puts about 6% on the ratio N+1, and the 200 nA copy xmn5 (2/8) in the bias bank added about 2%. M5 and every M4 unit are now W/L = 8/10, ten times the area at the same inversion level, and xmn5 is five copies of the pin diode xmn0 in series, which keeps its current density and has 25 times its old area. A first run of ramp_mc_r0 at tt and -40 C with these sizes gave 3.05% (29 samples).
 
-The remaining contributors were then found by runs with mismatch on one group of devices only (mm_ok=0 on all the others), 12 fixed-seed samples each of ramp_mc_r1 at tt and -40 C. The ramp core's M4 and M5 gave 1.82%, the bias bank's PMOS reference and charge units 1.85%, its NMOS pin diode and xmn5 stack 1.14%, and everything else 0.28%. The PMOS reference, charge units, timer unit and xmp8 are now W/L = 8/16, which leaves the nominal ramp unchanged (0.891 ms and 3.557 ms at slow) and the charge current flat to 0.0024% with X up to VDD - 0.40 V at slow (bias_dc). Longer M4 and M5 units at the same area (4/20 and 3/30) would lower gm/ID as well, but they raised the early slope at slow and RANGE=0 to 2.8 and 4.6, so 8/10 was kept.
+The remaining contributors were then found by runs with mismatch on one group of devices only (mm_ok=0 on all the others), 12 fixed-seed samples each of ramp_mc_r1 at tt and -40 C. The ramp core's M4 and M5 gave 1.82%, the bias bank's PMOS reference and charge units 1.85%, its NMOS pin diode and xmn5 stack 1.14%, and everything else 0.28%. The PMOS reference, charge units, timer unit and xmp8 are now W/L = 8/16, which leaves the nominal ramp unchanged (0.891 ms and 3.557 ms at slow) and the charge current flat to 0.0024% with X up to VDD - 0.40 V at slow (bias_dc). Longer M4 and M5 units at the same area (4/20 and 3/30) would lower gm/ID as well, but they raised the early slope at slow and RANGE=0 to 2.8 and 4.6, so 8/10 was kept. In `signoff run signoff/himslope.toml --only spec,faults -j 2 --out build/final_spec`, sigma/mean at tt and -40 C is 2.69% at RANGE=0 and 3.01% at RANGE=1, and mean +3 sigma at the slow corner is 0.959 ms and 3.859 ms.
 
 ## Release step with the larger mirror
 
@@ -38,16 +38,20 @@ With M4 and M5 at 8/10 and the follower M7 still at 4/2, ramp_mc_r0 at the slow 
 
 ## Restart from a partly emptied array
 
-With EN low for 200 ns, mid-ramp or after settling, VSO fell to near 0 or to 0.63 V and then stepped back up by 170 to 570 mV within about 1 us, and SS_DONE rose three times in one record. The reset lasted only as long as EN was low, while the array needs about 2 us to empty through the X switch, so the ramp restarted from wherever X had been left. The reset path in lvl now holds rst high until about 11 us after the request (EN low or IREF_OK low) ends, whatever its width. The request empties a 0.36 pF timer capacitor at once, and a 50 nA unit of the bias bank then charges it to the threshold of a long inverter. A fresh start now begins about 11 us after EN rises. The planted fault reset_hold_bypassed, which wires the reset gate around the timer, brings the old behaviour back and is caught by the restart rows.
+With EN low for 200 ns, mid-ramp or after settling, VSO fell to near 0 or to 0.63 V and then stepped back up by 170 to 570 mV within about 1 us, and SS_DONE rose three times in one record. The reset lasted only as long as EN was low, while the array needs about 2 us to empty through the X switch, so the ramp restarted from wherever X had been left. The reset path in lvl now holds rst high until 13.2 to 13.5 us after the request (EN low or IREF_OK low) ends, whatever its width. The request precharges a 0.36 pF timer capacitor to VDD at once, and a 50 nA sink, mirrored from a unit of the bias bank, then discharges it to the threshold of a long inverter. A fresh start now begins that long after EN rises. The planted fault reset_hold_bypassed, which wires the reset gate around the timer, brings the old behaviour back and is caught by the restart rows.
 
 ## Reset latch set by the comparator edge
 
-The first reset hold was a set-reset latch cleared by the request and set once the timer had expired. In ramp_r0 at tt, rst rose at 3.073 ms with no request, as VSO crossed the SS_DONE threshold, and the ramp restarted from 0. The same deck with a different output step did not show it, so the solver is thought to have landed in the latch's other state at a 2 us time step, which was not proven. The hold was redrawn without a bistable element: the timer is emptied by the request and rst is the NAND of the inverted request and the timer's threshold inverter.
+The first reset hold was a set-reset latch cleared by the request and set once the timer had expired. In ramp_r0 at tt, rst rose at 3.073 ms with no request, as VSO crossed the SS_DONE threshold, and the ramp restarted from 0. The same deck with a different output step did not show it, so the solver is thought to have landed in the latch's other state at a 2 us time step, which was not proven. The hold was redrawn without a bistable element, so rst is the NAND of the inverted request and the timer's threshold inverter.
 
 ## Timestep too small at the SS_DONE trip over mismatch
 
-About one mismatch sample in 30 of ramp_mc_r0 and ramp_mc_r1 stopped with 'timestep too small' (tt at -40 C sample 6, fast sample 18, slow sample 26 of RANGE=1), each as the comparator's gain stage began to switch, with ngspice naming ibias, vref or en. No cause was found. The same decks completed with trtol=1, with rshunt=1e12, with another maximum step or with the trapezoidal method, and gave the same ramp time within 0.1%. The new benches set trtol=1. The older benches can meet the same stop once they run over mismatch.
+About one mismatch sample in 30 of ramp_mc_r0 and ramp_mc_r1 stopped with 'timestep too small' (tt at -40 C sample 6, fast sample 18, slow sample 26 of RANGE=1), each as the comparator's gain stage began to switch, with ngspice naming ibias, vref or en. No cause was found. The same decks completed with trtol=1, with rshunt=1e12, with another maximum step or with the trapezoidal method, and gave the same ramp time within 0.1%. The new benches set trtol=1. The older benches can meet the same stop once they run over mismatch. A first full run after the bias PMOS were lengthened also stopped ramp_r0 at the slow corner at 30.4 us, while the reset timer crossed its threshold, with ngspice naming vso. That deck completed with trtol=1, and also with 5 fF wire loads on the timer's two inverter outputs, which the layout will have anyway, so those loads are now in lvl.
 
 ## VSO rises while VREF collapses
 
 In iref_drop with VREF stepped from 0.6 V to 0 in 10 ns from the settled state, VSO first rose 62 mV above its settled value at tt before the reset pulled it down. With 1 us edges the rise is 8.3 mV at tt and 11.6 mV at fast. The cause has not been analysed. The bench now uses 1 us edges, and its overshoot row judges each ramp up to 20 us before the next drop, so the rise is not covered by any row. It stands in signoff/pending as vref_collapse.
+
+## Operating point lost with EN high
+
+With that first latch-free hold, whose timer was emptied by the request and charged by 50 nA, the operating point with EN high failed at tt in disable and in 6 of 90 samples of final, after gmin and source stepping. disable then started from X at 3 mV and stopped on its settled-state check. While the ramp runs, that timer rested at VDD, fed only by the current source, and gmin stepping pulls such a node toward ground, so rst flipped during the stepping and X jumped with it. The timer is now precharged to VDD by the request and discharged by a 50 nA sink, so it rests at ground while the ramp runs, where gmin stepping also pulls it. disable at tt and 12 samples of final at tt at each of -40, 27 and 105 C then found their operating points.
