@@ -1,4 +1,4 @@
-.subckt lvl en range done_h rok rst hold range_h range_b done vddl vdd vss
+.subckt lvl en range done_h rok ibt rst hold range_h range_b done vddl vdd vss
 
 * en, vddl side complement
 xien_n enl_b en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -23,12 +23,36 @@ xen_k2 en_k vdd vss vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1
 xen_cb vdd en_hb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xen_ci vss en_hi vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ramp reset while en is low or iref is not yet up
-* 1 um devices: rst drives about 0.1 pF of switch gates
-xrs_n1 rst en_hi rs_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reset request while en is low or iref is not yet up
+xrs_n1 rq en_hi rs_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_n2 rs_n rok vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrs_p1 rst en_hi vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrs_p2 rst rok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_p1 rq en_hi vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_p2 rq rok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrq_n rq_b rq vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrq_p rq_b rq vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* reset hold
+* the reset lasts until about 12 us after the request ends, whatever its width, so the array
+* is empty before the next ramp. The request precharges the timer to vdd, and a 50 nA sink
+* then discharges 0.36 pF toward the threshold of a long inverter.
+* the timer rests at ground while the ramp runs, where gmin stepping also pulls it, so the
+* operating point with en high converges. A timer that rested at vdd made it fail.
+xht_d ibt ibt vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_s tmr ibt vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p tmr rq_b vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_c tmr vss cap_cmim w=15.5u l=15.5u
+xht_n1 exp tmr vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p1 exp tmr vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xht_n2 emp_b exp vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p2 emp_b exp vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xht_n3 emp emp_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xht_p3 emp emp_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* reset out, 2 um devices: rst drives about 0.1 pF of switch gates
+xrt_n1 rst rq_b rt_n vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt_n2 rt_n emp vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt_p1 rst rq_b vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrt_p2 rst emp vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * range, vddl side complement
 xirg_n rgl_b range vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -83,6 +107,11 @@ xdo_p2 done dnb vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u p
 
 * wire loads
 xwrs rst vss cparasitic c=20f
+xwrq rq vss cparasitic c=5f
+xwtm tmr vss cparasitic c=5f
+xwex exp vss cparasitic c=5f
+xwem emp_b vss cparasitic c=5f
+xwep emp vss cparasitic c=5f
 xwen en vss cparasitic c=10f
 xwrg range vss cparasitic c=10f
 xwrh range_h vss cparasitic c=10f
