@@ -46,7 +46,7 @@ The first reset hold was a set-reset latch cleared by the request and set once t
 
 ## Timestep too small at the SS_DONE trip over mismatch
 
-About one mismatch sample in 30 of ramp_mc_r0 and ramp_mc_r1 stopped with 'timestep too small' (tt at -40 C sample 6, fast sample 18, slow sample 26 of RANGE=1), each as the comparator's gain stage began to switch, with ngspice naming ibias, vref or en. No cause was found. The same decks completed with trtol=1, with rshunt=1e12, with another maximum step or with the trapezoidal method, and gave the same ramp time within 0.1%. The new benches set trtol=1. The older benches can meet the same stop once they run over mismatch. A first full run after the bias PMOS were lengthened also stopped ramp_r0 at the slow corner at 30.4 us, while the reset timer crossed its threshold, with ngspice naming vso. That deck completed with trtol=1, and also with 5 fF wire loads on the timer's two inverter outputs, which the layout will have anyway, so those loads are now in lvl.
+About one mismatch sample in 30 of ramp_mc_r0 and ramp_mc_r1 stopped with 'timestep too small' (tt at -40 C sample 6, fast sample 18, slow sample 26 of RANGE=1), each as the comparator's gain stage began to switch, with ngspice naming ibias, vref or en. No cause was found. The same decks completed with trtol=1, with rshunt=1e12, with another maximum step or with the trapezoidal method, and gave the same ramp time within 0.1%. The new benches set trtol=1. The older benches can meet the same stop once they run over mismatch. trtol=1 does not remove it: `signoff sim signoff/himslope.toml ramp_mc_r0 --corner fast --samples 30 -j 2 --out build/chk_r0_fast`, which also ran the fast corner at -40 C, stopped the same way in sample 1 there (ngspice named vref), a combination that no row runs. A first full run after the bias PMOS were lengthened also stopped ramp_r0 at the slow corner at 30.4 us, while the reset timer crossed its threshold, with ngspice naming vso. That deck completed with trtol=1, and also with 5 fF wire loads on the timer's two inverter outputs, which the layout will have anyway, so those loads are now in lvl.
 
 ## VSO rises while VREF collapses
 
