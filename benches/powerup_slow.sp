@@ -16,6 +16,10 @@ rrange range0 range 1k
 xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
 xdut vref ibias en range vso ss_done vddl vdd 0 himslope
 
+* tighter truncation error: with the default, runs at some corners and crossings stopped with
+* 'timestep too small' at the comparator's trip or the EN latch's flip
+.option trtol=1
+
 .control
 set num_threads=1
 save v(vso) v(ss_done) v(vdd) v(en) v(xdut.rst)

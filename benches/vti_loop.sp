@@ -4,8 +4,8 @@ himslope v-to-i loop gain in the settled state
 
 * the whole circuit with the v-to-i feedback pins apart, otherwise as circuits/himslope.spice
 .subckt himslope_open vref ibias en range vso ss_done fb fbg vddl vdd vss
-xlvl en range done_h rok rst hold range_h range_b ss_done vddl vdd vss lvl
-xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok vb8 vdd vss bias
+xlvl en range done_h rok ib_rst rst hold range_h range_b ss_done vddl vdd vss lvl
+xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd vss bias
 xvti vref ib_vti d iref2 ib_iok rok fb fbg vdd vss vti
 xramp x d vb8 rst vso_int vdd vss ramp
 xbuf vso_int vso vso ib_buf hold vdd vss buf
@@ -22,6 +22,7 @@ xwb2 ib_buf vss cparasitic c=10f
 xwb3 ib_cmp vss cparasitic c=10f
 xwdh done_h vss cparasitic c=10f
 xwrs hold vss cparasitic c=15f
+xwtm ib_rst vss cparasitic c=10f
 .ends himslope_open
 
 vdd vdd 0 {vdd}

@@ -121,7 +121,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - No run covered the crossings of the specification's ranges: slow process cold at 3.6 V, fast and slow process hot at 3.0 V, sf and fs, and slow and fast transistors against the other passives.
      - minor
      - ``make crossings`` runs the shortest bench of each block at seven crossings from benches/crossings.toml, outside signoff/ so CI does not run it, and judges every row that those benches feed.
-     - doc/crossings.md: every row met wherever the bench ran to the end. powerup_vddl at ss_bcs stops on a timestep error at the comparator trip and completes with trtol=1, and stands in signoff/pending as crossing_powerup_vddl_ss_bcs.
+     - doc/crossings.md: every row met wherever the bench ran to the end. powerup_vddl at ss_bcs first stopped on a timestep error at the comparator trip. The benches with a comparator trip or a latch flip now set trtol=1, and every bench then completes at every crossing.
    * - R6
      - A fixed-seed mismatch run at tt (30 samples, fresh start) gave a 10-90% time sigma of 9.5% at -40 C and RANGE=0, so mean +3 sigma reached 1.05 ms, and the slow corner would put about 3% of parts past 1.04 ms. M5 (W/L = 4/2 at gm/ID 28) alone put about 6% on the ratio N+1.
      - serious
@@ -137,3 +137,8 @@ The plan was reviewed before design work began, by working concrete cases throug
      - serious
      - M7 is W/L = 2/4, sized at -40 C against that lead. X then reaches VDD - 0.40 V at the slow corner's handoff, and bias_dc sweeps X that far for ich_spread.
      - Rows release_step_r0 and release_step_r1 (rise of VSO in the first 5 us after release, at most 15 mV and 3.75 mV, every corner, every one of 30 mismatch samples), early_slope_r0 and early_slope_r1, and ich_spread. Same run: rise at most 1.68 mV (RANGE=0) and 0.66 mV (RANGE=1) over 30 samples at tt, and at most 1.75 mV and 0.70 mV over the 30 samples of ramp_mc_r0 and ramp_mc_r1 at slow and fast; early_slope at most 1.17 (slow); ich_spread at most 0.0086%.
+   * - V1
+     - VREF falls from 0.6 V to 0 in 1 us from the settled state (iref_drop). VSO rises 8.3 mV (tt) to 11.6 mV (fast) above its settled value for about 0.3 us before the reset pulls it to 0.
+     - minor
+     - None. The V-to-I loop cannot follow an edge of 0.6 V/us, so the edge couples through the op-amp's input pair and IREF briefly rises by 0.6% before it falls with VREF (Design failures). The event is a collapsing reference, and a pulse of 0.3 us is far beyond the bandwidth of the buck's loop.
+     - A traced run of iref_drop at tt outside CI. The rows of iref_drop judge each restart up to 20 us before the next drop.

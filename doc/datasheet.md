@@ -115,4 +115,4 @@ With the extracted core in place of the ramp schematic and the other blocks as s
 
 ## Not yet characterised
 
-The Verilog-A model does not exist yet. The leakage at Y is not separated from the leakage at X by the benches.
+The Verilog-A model does not exist yet. The leakage at Y is not measured on its own, because Y is internal to the drawn core and a DC bench cannot hold it. Every leakage path at Y pulls it toward ground, where M5 is off. During a ramp such a leakage is supplied by the capacitor and makes the ramp faster by N times its ratio to ICH, so its effect is inside the ramp rows at the fast corner on the extracted core.

@@ -73,8 +73,12 @@ About one mismatch sample in 30 of ramp_mc_r0 and ramp_mc_r1 stopped with 'times
 
 ## VSO rises while VREF collapses
 
-In iref_drop with VREF stepped from 0.6 V to 0 in 10 ns from the settled state, VSO first rose 62 mV above its settled value at tt before the reset pulled it down. With 1 us edges the rise is 8.3 mV at tt and 11.6 mV at fast. The cause has not been analysed. The bench now uses 1 us edges, and its overshoot row judges each ramp up to 20 us before the next drop, so the rise is not covered by any row. It stands in signoff/pending as vref_collapse.
+In iref_drop with VREF stepped from 0.6 V to 0 in 10 ns from the settled state, VSO first rose 62 mV above its settled value at tt before the reset pulled it down. With 1 us edges the rise is 8.3 mV at tt and 11.6 mV at fast. A trace of the settled-state drop at tt (the deck of `signoff sim signoff/himslope.toml iref_drop --corner tt -D ramp_layout=`, rerun with VSO_INT, D, the IREF copy and rst saved) shows the cause. As VREF starts to fall, VSO_INT rises from 1.2000 V to 1.2075 V and the comparator's IREF copy by the same 0.6%, within about 0.1 us, then both fall with VREF, and rst rises 1.2 us after the edge began. The V-to-I loop cannot follow an edge of 0.6 V/us, so the fall of VREF couples through the op-amp's input pair onto its output before the loop answers, and IREF briefly rises. It is the response to a collapsing reference, not to an operating condition, and the pulse is about 0.3 us wide, far shorter than anything a buck loop with a crossover of tens of kHz follows, so no change was made (design review, V1). The bench keeps 1 us edges, and its overshoot row judges each ramp up to 20 us before the next drop.
 
 ## Operating point lost with EN high
 
 With that first latch-free hold, whose timer was emptied by the request and charged by 50 nA, the operating point with EN high failed at tt in disable and in 6 of 90 samples of final, after gmin and source stepping. disable then started from X at 3 mV and stopped on its settled-state check. While the ramp runs, that timer rested at VDD, fed only by the current source, and gmin stepping pulls such a node toward ground, so rst flipped during the stepping and X jumped with it. The timer is now precharged to VDD by the request and discharged by a 50 nA sink, so it rests at ground while the ramp runs, where gmin stepping also pulls it. disable at tt and 12 samples of final at tt at each of -40, 27 and 105 C then found their operating points.
+
+## Ramp-time spread at RANGE=1 and -40 C
+
+The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in the mismatch helper's run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
