@@ -45,65 +45,74 @@ The sequencer (CLK, RST_N) is not built yet. Until it is, the benches drive EN a
 | circuits/ | one subcircuit a file: bias, vti, ramp, buf, cmp, lvl, and the top level himslope.spice that the benches include |
 | benches/ | ngspice decks, one a bench, with the bench fixture (fixture.inc) and the error-amplifier input pair (ea_load.inc) |
 | himslope/ | measurement code that reads the benches' raw files and prints their figures |
-| scripts/ | gm/ID tables (gmid.py), the ramp plot, the bench times and the results table |
-| signoff/ | the sign-off configuration, the locked limits of the specification and the pending list |
+| scripts/ | gm/ID and delay tables (gmid.py, delay.py), the ramp core's layout (ramp_layout.py), the ramp plot, the bench times, and the results and crossings tables |
+| signoff/ | the sign-off configurations of the whole circuit (himslope.toml) and of the drawn ramp core (ramp.toml), the locked limits they include, the planted faults and the pending list |
 | doc/ | design review, design failures and plots |
 
 Devices are sized from gm/ID tables that `make gmid` builds from ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos (build/gmid/). Every MOS carries its junction areas, wire loads are the kit's cparasitic, and matched devices are separate instances.
 
+The ramp core is drawn by scripts/ramp_layout.py from the kit's PCells, with the sizes and unit counts read from circuits/ramp.spice, so its schematic carries no wire loads. signoff/ramp.toml holds the drawn core to the kit's DRC, LVS and a block bench of the core alone. In signoff/himslope.toml the ramp cell takes its layout from the [vars] entry ramp_layout, so every row runs with the extracted core and the other blocks as schematics, and `-D ramp_layout=` runs the same rows on the schematic.
+
 ## Results
 
-Figures of `signoff run signoff/himslope.toml` (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0) on the committed tree of 2026-12-23, written by `python3 scripts/results_table.py signoff/himslope.toml build/signoff/himslope/spec/values.csv`. Every figure comes from the schematic. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C. vso_final is the range of mean -/+ 3 sigma over 30 fixed-seed mismatch samples at tt, at -40, 27 and 105 C. A ramp row holds the worse of the fresh start and the restart.
+Figures of the `.ci/run` of 2026-12-23 on a clean clone (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), written by `python3 scripts/results_table.py signoff/himslope.toml extracted=build/signoff/himslope/spec/values.csv schematic=build/signoff/himslope-schematic/spec/values.csv`. The extracted columns run the drawn ramp core's extraction with the other blocks as schematics, and the schematic columns run every block as schematic. The Source column names what signoff reports for the row. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C. A row with samples holds mean -/+ 3 sigma or the statistic named in its limit over 30 fixed-seed mismatch samples. A ramp row holds the worse of the fresh start and the restart.
 
-| Row | Limit | tt | slow | fast | Source |
-|---|---|---|---|---|---|
-| ramp_time_r0 | 0.56 to 1.04 ms | 0.7993 | 0.8856 | 0.72 | schematic |
-| ramp_time_r1 | 2.24 to 4.16 ms | 3.197 | 3.539 | 2.854 | schematic |
-| overshoot_r0 | <= 10 mV | 0.1122 | 1.036 | 0.002601 | schematic |
-| overshoot_r1 | <= 10 mV | 1.14e-05 | 0.3301 | 0.01136 | schematic |
-| vso_final | 1.164 to 1.236 V | 1.188 to 1.212 |  |  | schematic |
-| noise | <= 250 uVrms | 103.7 | 100.7 | 105.8 | schematic |
-| noise_stretch | <= 100 uVrms (stretch) | 103.7 | 100.7 | 105.8 | schematic |
-| psrr_stretch | >= 40 dB (stretch) | 25.45 | 24.51 | 26.32 | schematic |
-| disable_time | <= 20 us | 0.6394 | 0.6923 | 0.5905 | schematic |
-| supply_current | <= 60 uA | 33.74 |  |  | schematic |
-| function_typ | >= 1 | 1 |  |  | schematic |
-| function | >= 1 | 1 | 1 | 1 | schematic |
-| vti_phase_margin | >= 55 deg | 76.08 | 93.18 | 62.75 | schematic |
-| buffer_phase_margin | >= 55 deg | 68.45 | 75.12 | 64.1 | schematic |
-| model_ramp_r0 | <= 5 % | no figure |  |  | none |
-| model_ramp_r1 | <= 5 % | no figure |  |  | none |
-| inductor_monotonic | >= 1 | no figure |  |  | none |
-| logic_bench | <= 0 | no figure |  |  | none |
-| flow_violations | <= 0 | no figure |  |  | none |
-| flow_setup_slack | >= 0 ns | no figure |  |  | none |
-| flow_hold_slack | >= 0 ns | no figure |  |  | none |
-| early_slope_r0 | <= 2 | 0.8564 | 0.8882 | 0.8235 | schematic |
-| early_slope_r1 | <= 2 | 0.8561 | 0.887 | 0.823 | schematic |
-| disable_y | >= -300 mV | -30.48 | -28.97 | -29.54 | schematic |
-| disable_plates | <= 10 mV | 5.578 | 4.641 | 6.632 | schematic |
-| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | schematic |
-| ich_spread | <= 1 % | 0.003867 | 0.003832 | 0.009747 | schematic |
-| cmp_hysteresis | 30 to 60 mV | 57.35 | 56.64 | 58.01 | schematic |
-| cmp_edges | 1 to 1 | 1 | 1 | 1 | schematic |
-| powerup_fast_step | <= 50 mV | 0.05047 | 0.08892 | 0.004107 | schematic |
-| powerup_fast_done | <= 0 | 0 | 0 | 0 | schematic |
-| powerup_slow_step | <= 50 mV | 0.04674 | 0.08291 | 0.004107 | schematic |
-| powerup_slow_done | <= 0 | 0 | 0 | 0 | schematic |
-| powerup_vddl_hold | <= 50 mV | 2.967 | 2.513 | 3.701 | schematic |
-| powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | schematic |
+| Row | Limit | extracted tt | extracted slow | extracted fast | schematic tt | schematic slow | schematic fast | Source |
+|---|---|---|---|---|---|---|---|---|
+| ramp_time_r0 | 0.56 to 1.04 ms | 0.8267 | 0.895 | 0.7627 | 0.8229 | 0.8912 | 0.7588 | schematic |
+| ramp_time_r1 | 2.24 to 4.16 ms | 3.301 | 3.571 | 3.018 | 3.286 | 3.556 | 3.002 | schematic |
+| overshoot_r0 | <= 10 mV | 0.02087 | 0.5808 | 0.0007482 | 0.0153 | 0.4133 | 0.0007208 | schematic |
+| overshoot_r1 | <= 10 mV | 0.003667 | 0.1289 | 0.03538 | 0.002542 | 0.07104 | 0.03211 | schematic |
+| vso_final | 1.164 to 1.236 V | 1.191 to 1.211 |  |  | 1.191 to 1.211 |  |  | schematic |
+| noise | <= 250 uVrms | 103.7 | 100.7 | 103.6 | 103.7 | 100.7 | 103.6 | schematic |
+| noise_stretch | <= 100 uVrms (stretch) | 103.7 | 100.7 | 103.6 | 103.7 | 100.7 | 103.6 | schematic |
+| psrr_stretch | >= 40 dB (stretch) | 25.18 | 24.14 | 26.05 | 25.46 | 24.44 | 26.35 | schematic |
+| disable_time | <= 20 us | 0.639 | 0.6924 | 0.5903 | 0.6387 | 0.6922 | 0.5902 | schematic |
+| supply_current | <= 60 uA | 33.8 |  |  | 33.8 |  |  | schematic |
+| function_typ | >= 1 | 1 |  |  | 1 |  |  | schematic |
+| function | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| vti_phase_margin | >= 55 deg | 76.09 | 93.18 | 62.75 | 76.09 | 93.18 | 62.75 | schematic |
+| buffer_phase_margin | >= 55 deg | 68.45 | 75.12 | 64.1 | 68.45 | 75.12 | 64.1 | schematic |
+| model_ramp_r0 | <= 5 % | no figure |  |  |  |  |  | none |
+| model_ramp_r1 | <= 5 % | no figure |  |  |  |  |  | none |
+| inductor_monotonic | >= 1 | no figure |  |  |  |  |  | none |
+| logic_bench | <= 0 | no figure |  |  |  |  |  | none |
+| flow_violations | <= 0 | no figure |  |  |  |  |  | none |
+| flow_setup_slack | >= 0 ns | no figure |  |  |  |  |  | none |
+| flow_hold_slack | >= 0 ns | no figure |  |  |  |  |  | none |
+| early_slope_r0 | <= 2 | 0.8469 | 1.431 | 0.7593 | 0.7819 | 1.086 | 0.7605 | schematic |
+| early_slope_r1 | <= 2 | 0.7802 | 0.798 | 0.76 | 0.7806 | 0.7976 | 0.7613 | schematic |
+| disable_y | >= -300 mV | -14.59 | -12.53 | -16.26 | -14.3 | -11.98 | -16.15 | schematic |
+| disable_plates | <= 10 mV | 5.686 | 4.743 | 6.749 | 5.686 | 4.743 | 6.75 | schematic |
+| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | 4 | 4 | 4 | schematic |
+| ich_spread | <= 1 % | 0.002433 | 0.002424 | 0.008561 | 0.002433 | 0.002424 | 0.008561 | schematic |
+| cmp_hysteresis | 30 to 60 mV | 57.37 | 56.65 | 58.01 | 57.37 | 56.65 | 58.01 | schematic |
+| cmp_edges | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| powerup_fast_step | <= 50 mV | 0.06466 | 0.1168 | 0.004445 | 0.07113 | 0.1278 | 0.004445 | schematic |
+| powerup_fast_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| powerup_slow_step | <= 50 mV | 0.06154 | 0.1092 | 0.004445 | 0.0636 | 0.1122 | 0.004445 | schematic |
+| powerup_slow_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| powerup_vddl_hold | <= 50 mV | 2.967 | 2.513 | 3.701 | 2.967 | 2.513 | 3.701 | schematic |
+| powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| ss_done_excursion | <= 50 mV | 17.43 | 19.77 | 10.91 | 17.4 | 19.83 | 10.91 | schematic |
+| ramp_mc_r0 | 0.56 to 1.04 ms |  | 0.8191 to 0.9762 | 0.7189 to 0.8094 |  | 0.785 to 0.9986 | 0.6976 to 0.8203 | schematic |
+| ramp_mc_r1 | 2.24 to 4.16 ms |  | 3.197 to 3.968 | 2.816 to 3.228 |  | 3.082 to 4.033 | 2.744 to 3.258 | schematic |
+| ramp_sigma_r0 | <= 0.03 (stretch) | 0.02955 |  |  | 0.04041 |  |  | schematic |
+| ramp_sigma_r1 | <= 0.03 (stretch) | 0.03629 |  |  | 0.04503 |  |  | schematic |
+| release_step_r0 | <= 15 mV | 1.437 | 0.9898 | 1.482 | 1.937 | 2.284 | 1.585 | schematic |
+| release_step_r1 | <= 3.75 mV | 0.6321 | 0.5655 | 0.6573 | 0.7377 | 0.666 | 0.7641 | schematic |
+| restart_slope | <= 2 | 0.8471 | 1.429 | 0.7598 | 0.7803 | 1.087 | 0.7601 | schematic |
+| restart_overshoot | <= 10 mV | 0.01221 | 0.7672 | 1.573 | 0.01323 | 0.7503 | 1.535 | schematic |
+| restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| iref_restart_slope | <= 2 | 0.8471 | 1.429 | 0.7605 | 0.7805 | 1.087 | 0.76 | schematic |
+| iref_restart_overshoot | <= 10 mV | 0.0005905 | 0.5675 | 0.2526 | 0.0007406 | 0.3952 | 0.2478 | schematic |
+| iref_restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 
-The rows from early_slope_r0 down are the project's own. ich_ratio, ich_spread, cmp_hysteresis and cmp_edges come from the block benches bias_dc and cmp_dc, the others from the whole circuit. early_slope is the steepest VSO slope between release and 10% over the mean 10-90% slope, so a step at release shows as a figure well above 1. disable_y is the lowest bottom-plate voltage after EN falls, and disable_plates the larger of |VX| and |VY| 10 us later. The powerup rows raise VDD from 0 in 10 us or 5 ms with VDDL and EN already high and judge VSO before the ramp core is released and SS_DONE before VSO has passed 90%. The powerup_vddl rows raise VDD first and VDDL 1 ms later, with EN tied to VDDL.
+The rows from early_slope_r0 down are the project's own. early_slope is the steepest VSO slope between release and 10% over the mean 10-90% slope. The mismatch rows run the fresh-start benches ramp_mc_r0 and ramp_mc_r1, and release_step judges the rise of VSO in the first 5 us after release. The benches restart (EN low for 50 ns, 200 ns and 1 us) and iref_drop (VREF taken to 0 so that IREF_OK drops) judge every restart. The reset is held for 13.2 to 13.5 us after EN low or IREF_OK low ends, whatever its width, so every ramp starts from an empty array.
 
-The mismatch rows run the fresh-start benches ramp_mc_r0 and ramp_mc_r1, which print each figure once, over 30 fixed-seed samples. ramp_mc_r0 and ramp_mc_r1 hold mean -/+ 3 sigma of the 10-90% time to the specification's windows at slow and fast, and the stretch rows ramp_sigma_r0 and ramp_sigma_r1 hold sigma/mean to 3% at tt at -40, 27 and 105 C. release_step_r0 and release_step_r1 judge the rise of VSO in the first 5 us after the ramp core is released, at every corner and every sample. The benches restart (EN low for 50 ns, 200 ns and 1 us, mid-ramp and after settling) and iref_drop (VREF taken to 0 for about 2 us, so that IREF_OK drops) drive the top level through the fixture, and their rows judge the early slope, the overshoot and the SS_DONE edges of every restart.
+The rows marked "no figure" belong to the model, the sequencer and its flow, which are not built yet and stand in signoff/pending. The stretch rows gate nothing. noise_stretch and psrr_stretch are missed, and ramp_sigma_r1 is missed at -40 C (3.63% with the extracted core, doc/failures.md). Both views end SIGNOFF OPEN with only those pending rows failing, and signoff/ramp.toml ends SIGNOFF PASS (core area 54031 um2). The planted faults reset_hold_bypassed (himslope.toml) and cap_bottom_on_x (ramp.toml) are caught.
 
-The reset is held for 13.2 to 13.5 us after EN low or IREF_OK low ends, whatever its width, so every ramp starts from an empty array. A fresh start therefore begins that long after EN rises.
-
-The rows marked "no figure" belong to parts not built yet (the model, the sequencer and its flow), whose benches do not exist. The two stretch rows are missed and gate nothing. Their contributors have not been broken down yet.
-
-The noise figure is integrated from .noise over 10 Hz to 100 kHz at each corner. A .noise run of one rppd unit, outside CI, gave 14.11 nV/rtHz against 14.10 nV/rtHz for 4kTR at 12.0 kOhm and 27 C, so the resistors' thermal noise is in the figure. The measurements do not yet include the extracted core or the model, which are listed in signoff/pending.
-
-In the same run the bench runs took 504 s in all, each on one thread of 8 cores, and the whole run took 67 s of wall time, well inside the 30-minute budget of CI. The longest single runs were cmp_dc (11.8 s), powerup_slow (10.9 s) and ramp_r1 (10.2 s). `.ci/run` prints this table for each run.
+The whole `.ci/run` took about 25 minutes on 8 cores: 809 s for the extracted view, 633 s for the schematic view and 7 s for the ramp core. The longest single runs were restart (84 s) and iref_drop (41 s). `.ci/run` prints the bench times of each run.
 
 ![VSO and SS_DONE, RANGE=0, tt: a fresh start, then a restart after 20 us of EN low](doc/ramp_r0_tt.png)
 
@@ -117,8 +126,10 @@ The tests, which `.ci/run` calls, are the measurement code's pytest suite:
 
     make test
 
-`.ci/run` installs the Python packages, builds the gm/ID tables, runs the tests, then runs `signoff run` whole on each configuration in signoff/ and prints the time of each bench. One bench at one corner runs with `make sim BENCH=final CORNER=slow`.
+Both make targets build the project's Python environment under build/venv first. `.ci/run` builds the gm/ID tables, runs the tests, draws the ramp core, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/, signoff/himslope.toml once with the extracted core and once with the ramp as schematic, and prints the time of each bench. One bench at one corner runs with `make sim BENCH=final CORNER=slow`.
+
+Outside CI, `make layout` writes build/gds/ramp.gds (and `make layout_png` the picture in doc/), `make delay` builds the delay tables of the logic gates in lvl and cmp, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, spicelib (its RawRead reads the raw files), matplotlib and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is signed off. The run above ends SIGNOFF OPEN, because the model, the sequencer and its flow, the layout of the ramp core and the planted faults are not built yet and stand in signoff/pending.
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, spicelib (its RawRead reads the raw files), matplotlib, gdstk, klayout (the kit's PCells) and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is signed off. signoff/ramp.toml ends SIGNOFF PASS. signoff/himslope.toml ends SIGNOFF OPEN in both views, because the model, the sequencer and its flow, and their two planted faults are not built yet and stand in signoff/pending.

@@ -77,15 +77,15 @@ With VDDL and EN high, VSO stays under 0.1 mV until the ramp core is released wh
 
 ![Ramp core layout: the capacitor array with its dummy ring at the top, below it the M4/M5/M7 array, the switch row and the M8 row on the left and R1 on the right, with the routing spines at the left edge](ramp_layout.png)
 
-The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units beside the transistor rows. Every row has a substrate tie strip along it (an NWell tie for M8).
+The figures of the core alone and of its leakage below come from the earlier drawing with the smaller M4 and M5 and were not rerun separately. The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units beside the transistor rows. Every row has a substrate tie strip along it (an NWell tie for M8).
 
 | Parameter | Value | Unit | Run |
 |---|---|---|---|
-| Area (ramp.area_um2) | 33858 | um2 | `signoff run signoff/ramp.toml -j 2 --out build/ramp_run` |
-| Size | 152.4 x 222.1 | um | `make layout` |
-| Capacitance on X, Y, D, VSO_INT in the extraction | 142, 208, 16, 29 | fF | `signoff extract signoff/ramp.toml`, sum of the Cw elements of each net |
+| Area (ramp.area_um2) | 54031 | um2 | `.ci/run`, `signoff run signoff/ramp.toml` |
+| Size | 239.0 x 226.1 | um | `make layout` |
+| Capacitance on X, Y, D, VSO_INT in the extraction | 164, 314, 27, 54 | fF | `signoff extract signoff/ramp.toml`, sum of the Cw elements of each net |
 
-Most of the 208 fF on Y is the bottom plates' capacitance to the substrate.
+Most of the 314 fF on Y is the bottom plates' capacitance to the substrate.
 
 The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so VSO_INT settles at 1.205, 1.312 and 1.103 V at tt, slow and fast, and the ramp time follows the same spread.
 
@@ -101,7 +101,7 @@ Hot leakage at X is the largest current that the released core draws at X with n
 | Leakage at X over ICH, RANGE=0 (200 nA) | 0.097 | % | same run |
 | Leakage at X over ICH, RANGE=1 (50 nA, row core_leak_x, at most 1%) | 0.387 | % | same run |
 
-With the extracted core in place of the ramp schematic and the other blocks as schematics, the whole circuit gives the following figures (each from `signoff sim signoff/himslope.toml BENCH --corner CORNER`).
+The whole circuit's figures with the extracted core are in the extracted columns of the README's results table (`.ci/run`). The table below is from an earlier drawing with the smaller M4 and M5 (`signoff sim signoff/himslope.toml BENCH --corner CORNER`).
 
 | Parameter | tt | slow | fast | Unit | Bench |
 |---|---|---|---|---|---|
