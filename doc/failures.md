@@ -81,4 +81,4 @@ With that first latch-free hold, whose timer was emptied by the request and char
 
 ## Ramp-time spread at RANGE=1 and -40 C
 
-The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in the mismatch helper's run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
+The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in the mismatch helper's run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. The clean-clone `.ci/run` of 2026-12-23 read 3.63% with the extracted core. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
