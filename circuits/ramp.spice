@@ -26,10 +26,12 @@ xc14 x y cap_cmim w=20.4u l=20.4u
 xc15 x y cap_cmim w=20.4u l=20.4u
 xc16 x y cap_cmim w=20.4u l=20.4u
 
-* multiplier diode: 15.6 nA at range 0, gm/id 28, vgs 0.48 V (gm/id table, l=2u)
+* multiplier diode: 17 nA at range 0, weak inversion
+* w/l = 8/10, ten times the area of a 4/2 unit, so the ratio n+1 spreads under 2% over mismatch
+* (a 4/2 unit alone put about 6% on it)
 xm5 y y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* multiplier mirror: 10 units of m5, so the array acts as 11 x 10 pF and range 0 centres on 0.80 ms
-* at tt (12 units gave 0.87 ms); l=2u keeps dibl off the ratio
+* multiplier mirror: 10 units of m5, so the array acts as 11 x 10 pF and range 0 sits at 0.82 ms
+* at tt (9 units would give about 0.75 ms); l=10u keeps dibl off the ratio
 xm4a x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4b x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4c x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -41,7 +43,8 @@ xm4h x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4i x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4j x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* follower: same w/l as m5, so at release it carries about the diode current and vso_int stays near 0
+* follower: w/l = 2/4, a quarter of m5's, because x leads y by about 65 mV at release (the
+* capacitance on y couples x up); it still carries all of iref at the slow handoff with x at vdd - 0.4 V
 xm7 d x vso_int vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dump: takes the iref that m7 does not, holding d near 1.9 V; well tied to d against body effect
 xm8 vss vb8 d d sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
