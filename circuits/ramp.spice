@@ -26,7 +26,7 @@ xc14 x y cap_cmim w=20.4u l=20.4u
 xc15 x y cap_cmim w=20.4u l=20.4u
 xc16 x y cap_cmim w=20.4u l=20.4u
 
-* multiplier diode: 17 nA at range 0, weak inversion
+* multiplier diode: ich/11, about 19 nA at range 0, weak inversion
 * w/l = 8/10, ten times the area of a 4/2 unit, so the ratio n+1 spreads under 2% over mismatch
 * (a 4/2 unit alone put about 6% on it)
 xm5 y y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
