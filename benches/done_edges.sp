@@ -22,7 +22,7 @@ xdut vref ibias en range vso ss_done vddl vdd 0 himslope
 .control
 set num_threads=1
 * the operating point with en high is the settled state, with ss_done high
-save v(ss_done) v(vso) v(vddl) v(xdut.xlvl.dn)
+save v(ss_done) v(vso) v(vddl)
 tran 1u 1.3m 0 2u
 let logic = v(vddl)[0]
 let half = logic/2
@@ -34,8 +34,14 @@ if t_fall < 0 | t_rise < 0
   echo "done_edges: ss_done has no falling and rising edge"
   quit 1
 end
+let done_max = -1
+let done_min = 1e3
 meas tran done_max max v(ss_done)
 meas tran done_min min v(ss_done)
+if done_max < 0 | done_min > 1e2
+  echo "done_edges: the extremes of ss_done were not measured"
+  quit 1
+end
 let over = 1e3 * (done_max - logic)
 let under = -1e3 * done_min
 let excursion = 0
@@ -45,8 +51,6 @@ end
 if under > excursion
   let excursion = under
 end
-meas tran inner_max max v(xdut.xlvl.dn)
-meas tran inner_min min v(xdut.xlvl.dn)
 echo "ss_done_over_mv = $&over"
 echo "ss_done_under_mv = $&under"
 echo "ss_done_excursion_mv = $&excursion"

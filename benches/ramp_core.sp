@@ -43,9 +43,17 @@ xdut x d vb8 rst vso_int vdd 0 ramp
 set num_threads=1
 save v(vso_int) v(x)
 tran 1u 2.2m 0 2u
+* sentinels that no measured value can take, so a failed measure stops the bench
+let v_release = -1e3
+let v_final = -1e3
+let v_pp = -1
 meas tran v_release find v(vso_int) at=20.05u
 meas tran v_final avg v(vso_int) from=2.1m to=2.2m
 meas tran v_pp pp v(vso_int) from=2.1m to=2.2m
+if v_release < -1e2 | v_final < -1e2 | v_pp < 0
+  echo "ramp_core: a measure of vso_int failed"
+  quit 1
+end
 * r1 follows the resistor corner by about 9% here, because the bench's iref does not track it
 if abs(v_final - 1.2) > 0.18
   echo "ramp_core: vso_int settles at $&v_final V, not the iref x r1 value"

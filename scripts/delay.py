@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Build delay and output-slew tables against load for the logic cells of lvl and cmp."""
 
-import argparse
 import csv
-import os
 import subprocess
 import sys
 import tempfile
@@ -12,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
-from gmid import spiceinit  # noqa: E402
+from gmid import spiceinit, table_arguments  # noqa: E402
 
 CORNERS = {
     "tt": {"mos": "mos_tt", "cap": "cap_typ", "temp": 27.0, "vdd": 3.3, "vddl": 1.2},
@@ -154,19 +152,11 @@ def simulate(name, lines, corner, pdk_root):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/delay")
-    parser.add_argument("--circuits", default="circuits")
-    parser.add_argument("--corners", default=",".join(CORNERS))
-    args = parser.parse_args()
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    args, pdk_root, corners = table_arguments("delay", __doc__, "build/delay", CORNERS)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    for corner in args.corners.split(","):
-        if corner not in CORNERS:
-            sys.exit(f"delay: unknown corner {corner!r}")
-
+    for corner in corners:
         # two ngspice runs at a time
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = [pool.submit(simulate, name, instance_lines(args.circuits, block, names), corner,

@@ -98,18 +98,27 @@ def sweep(device, lengths, library, temp, workdir):
     return rows
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gmid")
+def table_arguments(tool, description, out, corners):
+    """Command line of a sizing-table script: output folder, circuits folder and corners.
+
+    Returns the arguments, the kit root and the corners asked for, each one checked."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=out)
     parser.add_argument("--circuits", default="circuits")
-    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--corners", default=",".join(corners))
     args = parser.parse_args()
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    chosen = args.corners.split(",")
+    for corner in chosen:
+        if corner not in corners:
+            sys.exit(f"{tool}: unknown corner {corner!r}")
+    return args, os.environ.get("PDK_ROOT", "/opt/pdk"), chosen
+
+
+def main():
+    args, pdk_root, corners = table_arguments("gmid", __doc__, "build/gmid", CORNERS)
     lengths = lengths_in_use(args.circuits)
 
-    for corner in args.corners.split(","):
-        if corner not in CORNERS:
-            sys.exit(f"gmid: unknown corner {corner!r}")
+    for corner in corners:
         library, temp = CORNERS[corner]
         folder = Path(args.out) / corner
         folder.mkdir(parents=True, exist_ok=True)

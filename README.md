@@ -110,7 +110,7 @@ Figures of the `.ci/run` of 2026-12-23 on a clean clone (signoff 1.6c, ngspice 4
 
 The rows from early_slope_r0 down are the project's own. early_slope is the steepest VSO slope between release and 10% over the mean 10-90% slope. The mismatch rows run the fresh-start benches ramp_mc_r0 and ramp_mc_r1, and release_step judges the rise of VSO in the first 5 us after release. The benches restart (EN low for 50 ns, 200 ns and 1 us) and iref_drop (VREF taken to 0 so that IREF_OK drops) judge every restart. The reset is held for 13.2 to 13.5 us after EN low or IREF_OK low ends, whatever its width, so every ramp starts from an empty array.
 
-The rows marked "no figure" belong to the model, the sequencer and its flow, which are not built yet and stand in signoff/pending. The stretch rows gate nothing. noise_stretch and psrr_stretch are missed, and ramp_sigma_r1 is missed at -40 C (3.63% with the extracted core, doc/failures.md). Both views end SIGNOFF OPEN with only those pending rows failing, and signoff/ramp.toml ends SIGNOFF PASS (core area 54031 um2). The planted faults reset_hold_bypassed (himslope.toml) and cap_bottom_on_x (ramp.toml) are caught.
+The rows marked "no figure" belong to the model, the sequencer and its flow, which are not built yet and stand in signoff/pending. The stretch rows gate nothing, and each missed one stands in signoff/pending with its best figure. noise_stretch and psrr_stretch are missed in both views. ramp_sigma_r1 is missed in both views (3.63% with the extracted core, 4.50% on the schematic), and ramp_sigma_r0 is met with the extracted core (2.95%) but missed on the schematic (4.04%): the two views draw different mismatch samples, and a 30-sample sigma is known to about 13% (doc/failures.md). Both views end SIGNOFF OPEN with only those pending rows failing, and signoff/ramp.toml ends SIGNOFF PASS (core area 54031 um2). The planted faults reset_hold_bypassed (himslope.toml) and cap_bottom_on_x (ramp.toml) are caught.
 
 The whole `.ci/run` took about 25 minutes on 8 cores: 809 s for the extracted view, 633 s for the schematic view and 7 s for the ramp core. The longest single runs were restart (84 s) and iref_drop (41 s). `.ci/run` prints the bench times of each run.
 

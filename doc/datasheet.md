@@ -91,27 +91,17 @@ The core alone is fed 200 nA of charge current and 5 uA of reference current by 
 
 | Parameter | tt | slow | fast | Unit | Run |
 |---|---|---|---|---|---|
-| 10-90% time of VSO_INT, core alone, 200 nA (core_ramp_time) | 0.827 | 0.984 | 0.697 | ms | `signoff run signoff/ramp.toml -j 2 --out build/ramp_run` |
+| 10-90% time of VSO_INT, core alone, 200 nA (core_ramp_time) | 0.868 | 1.006 | 0.750 | ms | clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed, `signoff run signoff/ramp.toml` |
 
-Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp). It includes the off-current of the X switch, the junctions on X and M4 at the rest voltage of Y. At tt and slow it is 0.61 pA and 0.24 pA (`signoff sim signoff/ramp.toml ramp_leak --corner tt`, and `--corner slow`).
+Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp). It includes the off-current of the X switch, the junctions on X and M4 at the rest voltage of Y. At tt and slow it is 0.56 pA and 0.33 pA (`signoff sim signoff/ramp.toml ramp_leak --corner tt`, and `--corner slow`, on the extracted core of 2026-12-23).
 
 | Parameter | fast (105 C) | Unit | Run |
 |---|---|---|---|
-| Leakage at X | 193 | pA | `signoff run signoff/ramp.toml -j 2 --out build/ramp_run`, ramp_leak at fast |
-| Leakage at X over ICH, RANGE=0 (200 nA) | 0.097 | % | same run |
-| Leakage at X over ICH, RANGE=1 (50 nA, row core_leak_x, at most 1%) | 0.387 | % | same run |
+| Leakage at X | 155 | pA | clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed, `signoff run signoff/ramp.toml`, ramp_leak at fast |
+| Leakage at X over ICH, RANGE=0 (200 nA) | 0.078 | % | same run |
+| Leakage at X over ICH, RANGE=1 (50 nA, row core_leak_x, at most 1%) | 0.311 | % | same run |
 
-The whole circuit's figures with the extracted core are in the extracted columns of the README's results table (`.ci/run`). The table below is from an earlier drawing with the smaller M4 and M5 (`signoff sim signoff/himslope.toml BENCH --corner CORNER`).
-
-| Parameter | tt | slow | fast | Unit | Bench |
-|---|---|---|---|---|---|
-| 10-90% time, RANGE=0 | 0.803 | 0.889 | 0.724 | ms | ramp_r0 |
-| 10-90% time, RANGE=1 | | 3.554 | 2.869 | ms | ramp_r1 |
-| Overshoot, RANGE=0 | 0.06 | 0.86 | 0.004 | mV | ramp_r0 |
-| Overshoot, RANGE=1 | | 0.27 | 0.012 | mV | ramp_r1 |
-| EN low to VSO below 50 mV | | 0.69 | 0.59 | us | disable |
-| Lowest VY after EN low | | -32.1 | -30.5 | mV | disable |
-| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples, -40 to 105 C | | 1.188 to 1.211 | 1.189 to 1.211 | V | final |
+The whole circuit's figures, on the schematic and with the extracted core, are in the two columns of the README's results table, from the clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed.
 
 ## Not yet characterised
 
