@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the project's environment
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings clean
+.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings characterise clean
 
 all: gmid test
 
@@ -62,6 +62,10 @@ crossings: venv
 		--samples 0 -j 2 --out build/crossings; status=$$?; \
 	$(VPY) scripts/crossings_table.py benches/crossings.toml build/crossings/spec \
 		> build/crossings/table.md && cat build/crossings/table.md && exit $$status
+
+# noise and supply rejection by device and block, loop gains: datasheet tables and plots, outside CI
+characterise: venv
+	$(WITH_VENV) $(VPY) scripts/characterise.py --out build/characterise
 
 clean:
 	rm -rf build

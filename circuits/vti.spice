@@ -47,19 +47,20 @@ xr9 ref8 ref9 vss rppd w=1u l=46.45u
 xr10 ref9 vss vss rppd w=1u l=46.45u
 
 * reference mirror, wide-swing cascode
-* mirror devices w=48u l=8u at gm/id 7 (gm/id table, l=8u, tt) for matching and low flicker; 4 units (48 kOhm)
-* between the gates bias the cascodes, leaving 0.43 V across each mirror device at tt
-xma sa gp vdd vdd sg13_hv_pmos w=48u l=8u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
+* mirror devices w=48u l=16u at gm/id 5.4 (gm/id table, l=16u, tt): xma and xmb1 set most of the output
+* noise, and the lower gm and larger area cut it by 13% against l=8u; 4 units (48 kOhm) between the
+* gates bias the cascodes, leaving 0.54 V across each mirror device at tt
+xma sa gp vdd vdd sg13_hv_pmos w=48u l=16u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
 xmac gp drain sa sa sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 xrs1 gp rs1 vss rppd w=1u l=46.45u
 xrs2 rs1 rs2 vss rppd w=1u l=46.45u
 xrs3 rs2 rs3 vss rppd w=1u l=46.45u
 xrs4 rs3 drain vss rppd w=1u l=46.45u
-xmb1 sb1 gp vdd vdd sg13_hv_pmos w=48u l=8u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
+xmb1 sb1 gp vdd vdd sg13_hv_pmos w=48u l=16u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
 xmbc1 iref1 drain sb1 sb1 sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-xmb2 sb2 gp vdd vdd sg13_hv_pmos w=48u l=8u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
+xmb2 sb2 gp vdd vdd sg13_hv_pmos w=48u l=16u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
 xmbc2 iref2 drain sb2 sb2 sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
-xmk iok gp vdd vdd sg13_hv_pmos w=4.8u l=8u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xmk iok gp vdd vdd sg13_hv_pmos w=4.8u l=16u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 
 * reference ok flag
 * xmk is a tenth of a mirror device (0.5 uA) against the 0.4 uA sink, so iok rises only once

@@ -82,3 +82,7 @@ With that first latch-free hold, whose timer was emptied by the request and char
 ## Ramp-time spread at RANGE=1 and -40 C
 
 The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in the mismatch helper's run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. The clean-clone `.ci/run` of 2026-12-23 read 3.63% with the extracted core. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
+
+## Output noise over the stretch aim
+
+The stretch row noise_stretch (at most 100 uVrms from 10 Hz to 100 kHz) read 103.7 uVrms at tt and fast in the clean-clone `.ci/run` of 2026-12-23. A device breakdown of the same noise (`make characterise`, benches/noise_contrib.sp) put 74% of the summed power in the V-to-I converter's reference mirror xma and its copy into R1, xmb1 (W/L = 48/8 at gm/ID 7), mostly channel thermal noise and then flicker and induced gate noise. The mirror devices (xma, xmb1, xmb2, and xmk in proportion) are now L = 16 um at the same width, gm/ID 5.4, which lowers their gm and doubles their area. `signoff sim signoff/himslope.toml noise vti_loop final --corner C -D ramp_layout=` then read 90.3, 86.4 and 91.9 uVrms at tt, slow and fast, with the V-to-I phase margin unchanged (76.1, 93.2, 62.8 degrees). The mirror's source-drain voltage rose with its VGS (0.54 V at tt), so its headroom is unchanged, and ramp_r0 and powerup_slow at slow and iref_drop at fast still meet their rows.
