@@ -86,3 +86,11 @@ The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read
 ## Output noise over the stretch aim
 
 The stretch row noise_stretch (at most 100 uVrms from 10 Hz to 100 kHz) read 103.7 uVrms at tt and fast in the clean-clone `.ci/run` of 2026-12-23. A device breakdown of the same noise (`make characterise`, benches/noise_contrib.sp) put 74% of the summed power in the V-to-I converter's reference mirror xma and its copy into R1, xmb1 (W/L = 48/8 at gm/ID 7), mostly channel thermal noise and then flicker and induced gate noise. The mirror devices (xma, xmb1, xmb2, and xmk in proportion) are now L = 16 um at the same width, gm/ID 5.4, which lowers their gm and doubles their area. `signoff sim signoff/himslope.toml noise vti_loop final --corner C -D ramp_layout=` then read 90.3, 86.4 and 91.9 uVrms at tt, slow and fast, with the V-to-I phase margin unchanged (76.1, 93.2, 62.8 degrees). The mirror's source-drain voltage rose with its VGS (0.54 V at tt), so its headroom is unchanged, and ramp_r0 and powerup_slow at slow and iref_drop at fast still meet their rows.
+
+## Supply rejection under the stretch aim
+
+The stretch row psrr_stretch (at least 40 dB at 100 kHz) read 24.1 to 26.4 dB over the corners in both views of the clean-clone `.ci/run` of 2026-12-23. `make characterise` drives each block's supply alone (benches/psrr_paths.sp is generated from circuits/himslope.spice with one supply pin for each block). At tt the buffer's supply reaches VSO at -30.8 dB, the V-to-I converter's at -34.5 dB and the bias bank's at -45.1 dB, and they add to -25.5 dB. Inside the buffer, its bias and output current sources cancel, and all that is left comes through the input pair, whose wells sit on VDD: the drain junction of xm1 couples the ripple into the high-impedance first-stage output. Inside the V-to-I converter, the ripple that the reference mirror's diode side and its copy into R1 each pass on (about 6 V/V each at 100 kHz) cancels to within 0.3%, and the rest sets its -34.5 dB.
+
+Attempt 1 tied the buffer's input pair wells to the tail, as in the V-to-I op-amp. The buffer's path fell to -83 dB and the sum rose to about 32 dB at tt, short of 40 dB because of the V-to-I path. Without the body effect, though, the pair's source falls to 0.84 V with 0.1 V at the input, so xm1 leaves saturation and the buffer holds VSO at 15 mV (buf_loop stops at its 100 mV operating point). The change was not kept. A well held at a filtered copy of VDD would keep the body effect, and the V-to-I path needs a reference that does not follow VDD. Both are changes of the architecture that this stretch row alone does not justify, so the row stays missed.
+
+Attempt 2 gave the multiplier diode twice the area: M5 is two units of W/L = 8/10 and M4 twenty, which keeps N+1 = 11. At RANGE=1 and -40 C each diode unit runs near 2 nA, deep in weak inversion, where the ratio's spread is that of the diode's VT times a gm/ID near its limit. Over 100 fixed-seed samples at tt and -40 C (`signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 100 -D ramp_layout=`), sigma over mean fell from 3.52% with one diode unit to 2.61%, and the VSO rise in the first 5 us after release stayed at 0.69 mV at most. The drawn core grew from 54031 to 60013 um2 and still passes DRC, LVS and core_ramp_time in `signoff run signoff/ramp.toml`.
