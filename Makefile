@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the project's environment
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings clean
+.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings logic_test flow clean
 
 all: gmid test
 
@@ -62,6 +62,14 @@ crossings: venv
 		--samples 0 -j 2 --out build/crossings; status=$$?; \
 	$(VPY) scripts/crossings_table.py benches/crossings.toml build/crossings/spec \
 		> build/crossings/table.md && cat build/crossings/table.md && exit $$status
+
+# sequencer testbench in Icarus
+logic_test:
+	SIGNOFF_DIR=build/logic scripts/logic_bench.sh
+
+# sequencer through the stock OpenROAD flow, under build/flow
+flow:
+	scripts/flow.sh
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ module ss_seq (
     output logic ss_done
 );
 
-    // EN low clears every flop with no clock, so a stopped CLK cannot hold the ramp on
+    // EN low clears every flop without a clock, to stop the ramp even with CLK stopped
     logic clear_n;
     assign clear_n = rst_n & en;
 
@@ -41,8 +41,8 @@ module ss_seq (
     assign ready_seen = ready_sync[1];
 
     // core state
-    // ready is low for about 13.5 us after every release, so only a fall after it was
-    // seen high marks a restart that the ramp core made by itself
+    // ready is also low for about 13.5 us after every release. Only a fall after it was
+    // seen high marks a restart made by the ramp core alone
     logic core_up;
     logic core_restart;
 
@@ -56,6 +56,8 @@ module ss_seq (
     assign core_restart = core_up && !ready_seen;
 
     // range capture
+    // RANGE enters range_held without a synchroniser. It is a strap, static around a
+    // release, and the 10 us period leaves a marginal capture ample time to settle
     logic range_held;
 
     always_ff @(posedge clk or negedge clear_n) begin
@@ -68,8 +70,8 @@ module ss_seq (
     assign ramp_range = ramp_en ? range_held : range_sel;
 
     // ss_done filter
-    // arming needs cmp low while the core runs, so a comparator that sits high from
-    // power-up cannot flag a ramp that has not happened
+    // arming needs cmp seen low while the core runs. A comparator that sits high from
+    // power-up then cannot flag a ramp that has not happened
     logic       armed;
     logic [1:0] high_count;
 

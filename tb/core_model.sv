@@ -1,6 +1,5 @@
 `timescale 1ns/1ps
 
-// behavioural ramp core: hold-until-empty timer, VSO ramp and SS_DONE comparator
 module core_model #(
     parameter real HOLD_NS = 13500.0,
     parameter real RAMP_R0_NS = 1.0e6,

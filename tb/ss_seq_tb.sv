@@ -53,7 +53,7 @@ module ss_seq_tb;
         .cmp(cmp)
     );
 
-    // 100 kHz; rising edges at 8.3 us + k x 10 us while the clock runs
+    // 100 kHz, rising edges at 8.3 us + k x 10 us
     initial begin
         #3300;
         forever begin
@@ -142,7 +142,7 @@ module ss_seq_tb;
 
     // ramp steps
 
-    // EN rises half a cycle from the edge; ramp_en must rise on the second edge
+    // EN rises mid-cycle, and ramp_en must follow on the second edge
     task automatic start_ramp(logic range_value);
         real enabled_ns;
         range_sel = range_value;
@@ -190,7 +190,7 @@ module ss_seq_tb;
 
     // cases
 
-    // flops start unknown; RST_N alone must clear every output, with and without CLK
+    // flops start unknown, and RST_N alone must clear every output with and without CLK
     task automatic case_reset();
         begin_case("reset");
         range_sel = 1'b1;
@@ -445,7 +445,7 @@ module ss_seq_tb;
         end_case();
     endtask
 
-    // a VDD dip with the logic up: ss_done and its arming clear, RANGE is taken again
+    // a VDD dip with the logic up clears ss_done and its arming and takes RANGE again
     task automatic case_core_restart();
         begin_case("core_restart");
         full_ramp(1'b0);
