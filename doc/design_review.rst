@@ -50,8 +50,8 @@ The plan was reviewed before design work began, by working concrete cases throug
    * - m3
      - With CLK stopped, EN low never reaches the switches through the synchroniser.
      - minor
-     - EN low resets the ramp core directly in lvl, with no clock in the path.
-     - Row disable_time: 0.69 us at most, with no clock in the benches.
+     - EN low resets the ramp core directly in lvl, with no clock in the path. In the sequencer, EN low clears every flop asynchronously, as RST_N low does, so ramp_en and SS_DONE fall with CLK stopped. Only the release passes the two-flop synchroniser.
+     - Row disable_time: 0.69 us at most, with no clock in the benches. Row logic_bench, case en_low_clock_stopped (EN low after the ramp and mid-ramp with CLK stopped): ramp_en and SS_DONE are low 1 ns after EN falls, the ramp stays off until CLK runs again, and ramp_en then rises on the second edge. The bench had no failure in ``signoff run signoff/himslope.toml --only spec,faults -j 2 --out build/seq_run``.
    * - A1
      - VDD is up and VDDL is still 0. Both inputs of the EN up-shifter are low, its latch can settle at 'run', and VSO ramps with nothing enabled.
      - serious
@@ -142,3 +142,8 @@ The plan was reviewed before design work began, by working concrete cases throug
      - minor
      - None. The V-to-I loop cannot follow an edge of 0.6 V/us, so the edge couples through the op-amp's input pair and IREF briefly rises by 0.6% before it falls with VREF (Design failures). The event is a collapsing reference, and a pulse of 0.3 us is far beyond the bandwidth of the buck's loop.
      - A traced run of iref_drop at tt outside CI. The rows of iref_drop judge each restart up to 20 us before the next drop.
+   * - B3
+     - VDD dips for 100 us after a finished ramp while VDDL, CLK, RST_N and EN stay up. hold and IREF_OK reset the core and VSO ramps again from 0, but the sequencer sees no EN edge, so SS_DONE stays high and the old RANGE is reused. A buck that hands over on SS_DONE then starts with no soft start.
+     - serious
+     - The sequencer takes the core's state as the input ready, through a two-flop synchroniser. Once ready has been seen high, ready low with ramp_en high clears SS_DONE, its arming and the filter count, and ramp_range follows RANGE until the core is released again, where RANGE is held anew. The down-shifted ready from lvl and a powerup bench that cycles VDD with the logic up belong to the d_cosim benches, which are still open (signoff/pending, logic).
+     - Row logic_bench, case core_restart, on the testbench's behavioural core: a 100 us dip after the ramp with RANGE changed before it, a 41 us dip after the second ramp, and a 15 us dip mid-ramp. SS_DONE is low 35 us into the first dip and 41 us into the second, RANGE is taken at each restart and held from then on, and SS_DONE is low 49 us and high 61 us after the comparator of each new ramp rises. Same run as m3, with no failure.

@@ -82,3 +82,13 @@ With that first latch-free hold, whose timer was emptied by the request and char
 ## Ramp-time spread at RANGE=1 and -40 C
 
 The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in the mismatch helper's run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. The clean-clone `.ci/run` of 2026-12-23 read 3.63% with the extracted core. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
+
+## Unknown-output monitor firing on known outputs
+
+The first run of the sequencer's testbench (tb/ss_seq_tb.sv) reported an unknown output at every edge of ramp_en, ramp_range and ss_done from the second case on, while the printed values were all 0 or 1. Icarus 13 returns 1 from $isunknown for a concatenation even when every bit is known, and 0 for the same signals one at a time. The monitor now tests the reduction XOR of the three outputs against x, which is x exactly when a bit is x or z, and every case passes.
+
+## Density markers on the sequencer block
+
+The first flow run of ss_seq (scripts/flow.sh with the flow's own `make drc`) gave 15 DRC violations and no routing violation. Every marker was a global density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), because a block of 45 cells in a 97.5 um square with its supply ring cannot reach the densities that the rules set for a filled die. The bench now runs the kit's own deck with its main and extra rules and without the density rules, which are met on the assembled die after fill. That deck finds no marker, and the density rules stay with the chip's assembly.
+
+The same run stopped in the final report, because this OpenSTA has scenes in place of corners and report_worst_slack takes no -corner option. flow/slack.tcl now reports the worst slack of each path group with report_checks -scenes slow (setup) and -scenes fast (hold).
