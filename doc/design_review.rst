@@ -147,3 +147,8 @@ The plan was reviewed before design work began, by working concrete cases throug
      - serious
      - The sequencer takes the core's state as the input ready, through a two-flop synchroniser. Once ready has been seen high, ready low with ramp_en high clears SS_DONE, its arming and the filter count, and ramp_range follows RANGE until the core is released again, where RANGE is held anew. The down-shifted ready from lvl and a powerup bench that cycles VDD with the logic up belong to the d_cosim benches, which are still open (signoff/pending, logic).
      - Row logic_bench, case core_restart, on the testbench's behavioural core: a 100 us dip after the ramp with RANGE changed before it, a 41 us dip after the second ramp, and a 15 us dip mid-ramp. SS_DONE is low 35 us into the first dip and 41 us into the second, RANGE is taken at each restart and held from then on, and SS_DONE is low 49 us and high 61 us after the comparator of each new ramp rises. Same run as m3, with no failure.
+   * - S1
+     - A slip in the SS_DONE filter that sets SS_DONE at a count of 2, so three clocks of cmp high are enough.
+     - test
+     - The planted fault done_after_three_clocks (signoff/faults/done_after_three_clocks.patch) keeps the check honest.
+     - faults of ``signoff run signoff/himslope.toml --only spec,faults -j 2 --out build/seq_run``: logic_bench reads 21 failures on the patched copy.

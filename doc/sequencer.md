@@ -65,3 +65,12 @@ The planted fault done_after_three_clocks (signoff/faults/) sets SS_DONE after t
 ## Physical flow
 
 `make flow` takes ss_seq through the stock OpenROAD flow of ihp-sg13g2 (scripts/flow.sh, settings in flow/) and writes under build/flow. Synthesis reads the RTL with slang. Timing runs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on cells and nets, and the inputs and outputs have 20% of the period as budget. The kit's KLayout deck then checks the final GDS with its main and extra rules, without the density rules, which belong to the filled die. The bench prints the sum of routing and DRC violations, the worst setup slack at the slow corner and the worst hold slack at the fast one.
+
+| Figure | Row | Limit | Value |
+|---|---|---|---|
+| routing and DRC violations | flow_violations | at most 0 | 0 |
+| worst setup slack, slow | flow_setup_slack | at least 0 ns | 5999.5 ns |
+| worst hold slack, fast | flow_hold_slack | at least 0 ns | 0.12 ns |
+| testbench failures | logic_bench | at most 0 | 0 |
+
+These figures are from `signoff run signoff/himslope.toml --only spec,faults -j 2 --out build/seq_run`. The worst setup path runs from RANGE through the output multiplexer to ramp_range, between the two 2000 ns budgets, and the worst hold path is the second stage of the ready synchroniser. The flow with its DRC run took 73 s of that run, on one thread. The die is 97.5 um square, with 12 flops and 33 other cells after the flow's buffering, and 805 fill cells.
