@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the project's environment
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings characterise clean
+.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings characterise logic_test flow clean
 
 all: gmid test
 
@@ -66,6 +66,14 @@ crossings: venv
 # noise and supply rejection by device and block, loop gains: datasheet tables and plots, outside CI
 characterise: venv
 	$(WITH_VENV) $(VPY) scripts/characterise.py --out build/characterise
+
+# sequencer testbench in Icarus
+logic_test:
+	SIGNOFF_DIR=build/logic scripts/logic_bench.sh
+
+# sequencer through the stock OpenROAD flow, under build/flow
+flow:
+	scripts/flow.sh
 
 clean:
 	rm -rf build
