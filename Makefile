@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the project's environment
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings clean
+.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings model model_plots model_grid clean
 
 all: gmid test
 
@@ -62,6 +62,28 @@ crossings: venv
 		--samples 0 -j 2 --out build/crossings; status=$$?; \
 	$(VPY) scripts/crossings_table.py benches/crossings.toml build/crossings/spec \
 		> build/crossings/table.md && cat build/crossings/table.md && exit $$status
+
+# verilog-a model, compiled alone; the model bench compiles its own copy into each run folder
+model:
+	mkdir -p build/model
+	openvaf model/himslope.va -o build/model/himslope.osdi
+
+# model bench at typical with the extracted core, and the plots of its run
+MODEL_RUN := build/model_tt
+model_plots: venv layout
+	$(WITH_VENV) signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	$(VPY) scripts/plot_model.py $(MODEL_RUN)/spec/model/tt --ramps doc/model_ramps.png --buck doc/model_buck.png
+
+# the model alone over supply and temperature at typical process, with the buck's restarts;
+# the table in doc/model_grid.md is written even when a point fails, and the target then fails
+GRID_VDD := 3.0,3.3,3.6
+GRID_TEMP := -40,27,105
+GRID_COMMAND := signoff sim benches/model/grid.toml model_grid --corner tt --at vdd=$(GRID_VDD) --at temp=$(GRID_TEMP) -j 2 --out build/model_grid
+model_grid: venv layout
+	$(WITH_VENV) $(GRID_COMMAND); status=$$?; \
+	$(VPY) scripts/model_grid_table.py build/model_grid/spec doc/model_grid.md --command "make model_grid ($(GRID_COMMAND))" \
+		--vdd $(GRID_VDD) --temp $(GRID_TEMP) || status=1; \
+	grep -q "Every point passed" doc/model_grid.md || status=1; exit $$status
 
 clean:
 	rm -rf build

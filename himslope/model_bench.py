@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, model
 from .rawfile import RawFileError, read
 
@@ -219,7 +221,7 @@ def main(argv=None):
         figures["buck_fc_khz"] = loop["buck_fc_hz"] / 1e3
         figures["buck_pm_deg"] = loop["buck_pm_deg"]
         runner.run("buck", "buck.sp", MODEL=card, HOLD=HOLD)
-        plot = read(folder / "buck.raw", ["v(vso)", "v(en)", "v(out)", "v(il)"])
+        plot = read(folder / "buck.raw", ["v(vso)", "v(en)", "v(range)", "v(out)", "v(il)"])
         buck = model.inductor_windows(plot.axis, plot["v(il)"], plot["v(vso)"], plot["v(en)"],
                                       plot["v(out)"], vddl, HOLD)
         for number, window in enumerate(buck["windows"], start=1):
@@ -228,6 +230,12 @@ def main(argv=None):
                       f"falls {window['dip'] * 1e3:.2f} mA before the handoff", file=sys.stderr)
         figures["il_monotonic"] = buck["monotonic"]
         figures["il_dip_ma"] = buck["dip"] * 1e3
+        for name, slow in (("r0", False), ("r1", True)):
+            dips = [window["dip"] for window in buck["windows"]
+                    if (np.interp(window["start"], plot.axis, plot["v(range)"]) > vddl / 2) == slow]
+            if not dips:
+                raise BenchError(f"the buck record holds no start at {name}")
+            figures[f"il_dip_{name}_ma"] = max(dips) * 1e3
         figures["il_peak_a"] = buck["peak"]
         figures["starts"] = len(buck["windows"])
         figures["vout_release_mv"] = buck["v_out"] * 1e3

@@ -58,7 +58,7 @@ module himslope_model(en, range, vso, vddl, vdd, vss);
     parameter real fv15 = 1.2;
     parameter real vfinal = 1.2;
 
-    // buffer and driven noise
+    // buffer and output noise
     parameter real voffset = 0.0;
     parameter real vfloor = 0.0;
     parameter real tbuf = 75e-9 from (0:inf);
@@ -93,8 +93,8 @@ module himslope_model(en, range, vso, vddl, vdd, vss);
         I(hold, vss) <+ ddt(1e-12 * V(hold, vss));
         reset = 0.5 * (1 + tanh((V(hold, vss) - 0.5) / 0.02));
 
-        // ramp node: the array with its multiplier above the foot, the parasitics below it;
-        // ileak is the leakage that the multiplier adds to the charge current
+        // ramp node: the array with its multiplier above the knee, the parasitics below it;
+        // ileak is the part of the charge current that does not scale with ich
         ich = ich_r0 * (1 - slow) + ich_r1 * slow;
         xoff = xoff_r0 * (1 - slow) + xoff_r1 * slow;
         cmul = ratio * c - cfoot;
@@ -102,6 +102,7 @@ module himslope_model(en, range, vso, vddl, vdd, vss);
         I(x, vss) <+ ddt(cfoot * V(x, vss) + cmul * xsoft * softplus((V(x, vss) - xoff) / xsoft));
         I(x, vss) <+ -(ich + ileak) * 0.5 * (1 - tanh((V(x, vss) - top) / 0.05));
         I(x, vss) <+ grst * reset * V(x, vss);
+        // 1 pS holds x to a finite value in an operating point once the source has run out
         I(x, vss) <+ 1e-12 * V(x, vss);
 
         // follower from x to vso_int, held at ground in reset
@@ -125,8 +126,8 @@ module himslope_model(en, range, vso, vddl, vdd, vss);
         else follow = fv15;
         target = min(follow, vfinal) * (1 - reset);
 
-        // buffer: one pole, its offset, the floor that its driven stage cannot pull below,
-        // and the driven noise as a current into rout
+        // buffer: one pole, its offset, the floor that its output stage cannot pull below,
+        // and the output noise as a current into rout
         I(buffered, vss) <+ V(buffered, vss) - target;
         I(buffered, vss) <+ ddt(tbuf * V(buffered, vss));
         driven = V(buffered, vss) + voffset;

@@ -160,3 +160,16 @@ def test_inductor_windows_need_a_settled_end():
     t, il, vso, en, out = buck_record()
     with pytest.raises(MeasureError):
         model.inductor_windows(t, il, vso, np.zeros_like(en), out, 1.2, 13.3e-6)
+
+
+def test_render_fills_every_placeholder():
+    from himslope import model_bench
+    assert model_bench.render("a @ONE@ b {vdd} @TWO@", {"ONE": 1, "TWO": "x"}) == "a 1 b {vdd} x"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.render("@MISSING@", {})
+
+
+def test_model_card_continues_every_parameter():
+    from himslope import model_bench
+    card = model_bench.model_card({"ratio": 11.2, "c": 1e-11})
+    assert card.splitlines() == [".model hsmodel himslope_model", "+ ratio=11.2", "+ c=1e-11"]

@@ -35,8 +35,8 @@ xbuck vso enb out out il buck
 .control
 pre_osdi @OSDI@
 set num_threads=1
-save v(vso) v(en) v(out) v(il)
+save v(vso) v(en) v(range) v(out) v(il)
 tran 1u 17m 0 1u
-write buck.raw v(vso) v(en) v(out) v(il)
+write buck.raw v(vso) v(en) v(range) v(out) v(il)
 .endc
 .end

@@ -82,3 +82,19 @@ With that first latch-free hold, whose timer was emptied by the request and char
 ## Ramp-time spread at RANGE=1 and -40 C
 
 The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in the mismatch helper's run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. The clean-clone `.ci/run` of 2026-12-23 read 3.63% with the extracted core. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
+
+## Buck controller wound up through its dead zone at start
+
+The first record of the averaged buck held the compensation node at 0 V while EN was low, and the current command starts only above 0.5 V. At each start the amplifier integrated through that dead zone while VSO rose, and the inductor current then jumped to 186 mA within a few microseconds and fell back. The compensation node and the zero capacitor are now held at the zero-current level (0.5 V) while the controller is off, so the first error after a start asks for current at once.
+
+## Release step turned into an inductor-current dip by a fast buck loop
+
+With a 24 kHz crossover (phase margin 66 deg) the buck followed VSO closely enough that the release step of the ramp (VSO rises about 6 mV in 5 us at tt, then continues at 0.45 V/ms) came through as a current pulse of the output capacitor. Replaying the transistors' VSO of the model bench at tt into the buck gave a dip of 5.8 mA after release at RANGE=0, and 23.7 mA once the controller was enabled at the release. The compensation now crosses over at 5.9 kHz with 86 deg of phase margin (zero at 1.6 kHz, pole at 60 kHz), which averages the step over the loop's time constant. The same replay then gave no dip at RANGE=0, and the model's record gives none at RANGE=0 at any corner.
+
+## Inductor current dips after release at RANGE=1 (open)
+
+The model bench at tt, slow and fast gives il_monotonic = 0, with every RANGE=1 start dipping after release, by 1.6 to 2.7 mA at tt, 0.3 mA at slow and 4.6 mA at fast (schematic and extracted core). VSO rests at 2.5 mV (slow) to 3.7 mV (fast) while the core is in reset. With VSO_INT at ground, the buffer's first-stage output n1 can rise no higher than the input pair's tail, 1.30 V at tt (a transient with EN low, outside CI), so M6 carries the 6 uA of the output sources with 3 mV across it. The enabled buck therefore sees a reference step of that size at release, and its output capacitor takes a pulse of a few mA. At RANGE=1 the ramp's own charging current grows only to a few mA in the first 100 us, so the pulse decays faster than the ramp current rises. At the fast corner the follower also starts at about 2 mV of VSO_INT within 8 us of release and then creeps for about 80 us. With the floor set to 0 in the model card and nothing else changed, the dip is gone at tt and slow and falls to 1.8 mA at fast. The fix needs VSO at ground in reset (the buffer's output sources off, or a pull-down on VSO, while rst is high) and a follower start without the early step at 105 C, both in circuits/ (buf and ramp), which are outside the model work. The row inductor_monotonic stands in signoff/pending until then.
+
+## Follower curve of the model scaled before the handoff
+
+In the first run at the slow corner the model's VSO rose to 1.242 V and then fell back to 1.200 V. The bench had read R1 as VSO_INT/IREF with X at VDD - 0.3 V and 5 uA, where M7 at -40 C had not yet taken all of IREF, so R1 was read 3.5% low and the scaled IREF was too large. The model also held 15 follower points against its 16 parameters, so its last segment ran to a default value. R1 is now read with 1 uA, the bench checks that the curve's top matches the whole circuit's settled VSO_INT within 0.5%, and it refuses a curve that does not have exactly 16 points.
