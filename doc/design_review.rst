@@ -65,8 +65,8 @@ The plan was reviewed before design work began, by working concrete cases throug
    * - A3
      - The inductor-current row has no load, window or starting output voltage. At the end of a ramp the capacitor current of the output must vanish, and on a restart the output is still up while VSO starts from 0, so the row cannot pass as written or passes with a window that hides a surge.
      - serious
-     - The model bench must state its load, discharge the output before each restart, judge the rise from release to the handoff, and add a row on peak inductor current.
-     - Not built yet. The rule stands in signoff/pending under inductor_window.
+     - The model bench drives an averaged buck (benches/model/buck.inc) with a stated load of 3.3 Ohm (1.0 A at 3.3 V). Its output is held at ground through 10 Ohm while the controller is off, and EN stays low for 500 us before each restart, so every start begins below 20 mV (the bench fails otherwise). The controller is enabled at the ramp core's release, and the inductor current is judged from that release to the handoff, where VSO first passes 95% of its settled value (the rising trip of SS_DONE). The row inductor_peak bounds the peak current of the whole record at 1.13 A (doc/model_grid.md).
+     - Rows inductor_monotonic and inductor_peak on the model bench at tt, slow and fast in both views (``signoff sim signoff/himslope.toml model --corner tt,slow,fast -D ramp_layout=``, the same at slow and fast with the extracted core, and ``make model_plots`` at tt). inductor_peak: at most 1.035 A. inductor_monotonic is met at RANGE=0 and missed at RANGE=1 (finding M2), so it stands in signoff/pending.
    * - A4
      - Only a configuration of kind models exists, which judges schematics. A layout that raises CD from 50 fF to 250 fF would double the overshoot and pass every check.
      - serious
@@ -142,3 +142,18 @@ The plan was reviewed before design work began, by working concrete cases throug
      - minor
      - None. The V-to-I loop cannot follow an edge of 0.6 V/us, so the edge couples through the op-amp's input pair and IREF briefly rises by 0.6% before it falls with VREF (Design failures). The event is a collapsing reference, and a pulse of 0.3 us is far beyond the bandwidth of the buck's loop.
      - A traced run of iref_drop at tt outside CI. The rows of iref_drop judge each restart up to 20 us before the next drop.
+   * - M1
+     - The averaged buck with a 24 kHz crossover (66 deg) follows VSO closely, so the release step of the ramp (about 6 mV in 5 us at tt) comes through as a pulse of the output capacitor's current. The transistors' VSO of the model bench at tt, replayed into the buck, gave a dip of the inductor current of 5.8 mA after release at RANGE=0.
+     - serious
+     - The type II network crosses over at 5.9 kHz with 86 deg of phase margin (zero at 1.6 kHz, pole at 60 kHz), and the controller is enabled at the release. The same replay then gave no dip (Design failures).
+     - Figure il_dip_r0_ma of the model bench: 0 mA at tt, slow and fast in both views (``signoff sim signoff/himslope.toml model --corner tt,slow,fast -D ramp_layout=``, the same at slow and fast with the extracted core, and ``make model_plots`` at tt).
+   * - M2
+     - VSO rests at 2.5 to 3.7 mV while the core is in reset, because the buffer's first stage cannot lift M6's gate above the input pair's tail with the input at ground. The buck sees that floor as a reference step at release, and at RANGE=1 the ramp's charging current grows too slowly to cover the decay of the resulting pulse. At the fast corner the follower also starts about 2 mV above its foot and then creeps.
+     - serious
+     - Open. VSO must be held at ground in reset (the buffer's output sources off, or a pull-down on VSO, while rst is high), and the follower's start at 105 C needs a look. Both are in circuits/ (buf and ramp). With the floor set to 0 in the model card alone, the dip is gone at tt and slow and falls to 1.8 mA at fast (Design failures).
+     - Row inductor_monotonic, figure il_dip_r1_ma: 2.67, 0.32 and 4.63 on the schematic and 1.62, 0.45 and 4.56 with the extracted core mA at tt, slow and fast (``signoff sim signoff/himslope.toml model --corner tt,slow,fast -D ramp_layout=``, the same at slow and fast with the extracted core, and ``make model_plots`` at tt). Listed in signoff/pending.
+   * - M3
+     - A slip in the bias bank that loses a charge unit moves ICH by 25% at RANGE=0, and the model, which takes ICH from the same bank, follows it, so the model rows cannot see it.
+     - test
+     - The planted fault ich_unit_lost (signoff/faults/ich_unit_lost.patch) steers unit 4 onto unit 3's output. It sits in the bias cell, outside the drawn core, so it acts in both views.
+     - ``signoff run signoff/himslope.toml --only faults -j 2 --out build/f1`` stopped after its 60-minute limit while the clean reference run of the whole specification was still going, so the patch was applied to a copy of the project. There ``signoff sim signoff/himslope.toml bias_dc --corner tt,slow,fast -D ramp_layout=`` gives ich_ratio 3.00 at every corner against 3.96 to 4.04, and the model bench at tt follows with ICH 155 nA and a 10-90% time of 1.095 ms (model within 0.17%).

@@ -77,7 +77,7 @@ def model_card(parameters):
     return "\n".join(lines)
 
 
-def block_runs(runner, netlist, vddl):
+def block_runs(runner, netlist):
     """Parameters of the model from the bias bank, the ramp core, the buffer and the settled circuit."""
     figures = {}
     bias = runner.run("bias", "bias.sp", ["ich_r0_na", "ich_r1_na", "headroom_v"])
@@ -198,7 +198,7 @@ def main(argv=None):
             raise BenchError(f"openvaf failed: {compiled.stdout}{compiled.stderr}")
 
         runner = Runner(folder, os.environ["SIGNOFF_HEADER"], netlist, osdi)
-        parameters, figures = block_runs(runner, netlist, vddl)
+        parameters, figures = block_runs(runner, netlist)
         card = model_card(parameters)
         (folder / "model_card.sp").write_text(card + "\n")
 

@@ -93,7 +93,7 @@ With a 24 kHz crossover (phase margin 66 deg) the buck followed VSO closely enou
 
 ## Inductor current dips after release at RANGE=1 (open)
 
-The model bench at tt, slow and fast gives il_monotonic = 0, with every RANGE=1 start dipping after release, by 1.6 to 2.7 mA at tt, 0.3 mA at slow and 4.6 mA at fast (schematic and extracted core). VSO rests at 2.5 mV (slow) to 3.7 mV (fast) while the core is in reset. With VSO_INT at ground, the buffer's first-stage output n1 can rise no higher than the input pair's tail, 1.30 V at tt (a transient with EN low, outside CI), so M6 carries the 6 uA of the output sources with 3 mV across it. The enabled buck therefore sees a reference step of that size at release, and its output capacitor takes a pulse of a few mA. At RANGE=1 the ramp's own charging current grows only to a few mA in the first 100 us, so the pulse decays faster than the ramp current rises. At the fast corner the follower also starts at about 2 mV of VSO_INT within 8 us of release and then creeps for about 80 us. With the floor set to 0 in the model card and nothing else changed, the dip is gone at tt and slow and falls to 1.8 mA at fast. The fix needs VSO at ground in reset (the buffer's output sources off, or a pull-down on VSO, while rst is high) and a follower start without the early step at 105 C, both in circuits/ (buf and ramp), which are outside the model work. The row inductor_monotonic stands in signoff/pending until then.
+The model bench at tt, slow and fast gives il_monotonic = 0, with every RANGE=1 start dipping after release, by 1.6 to 2.7 mA at tt, 0.3 to 0.45 mA at slow and 4.6 mA at fast (schematic and extracted core). VSO rests at 2.5 mV (slow) to 3.7 mV (fast) while the core is in reset. With VSO_INT at ground, the buffer's first-stage output n1 can rise no higher than the input pair's tail, 1.30 V at tt (a transient with EN low, outside CI), so M6 carries the 6 uA of the output sources with 3 mV across it. The enabled buck therefore sees a reference step of that size at release, and its output capacitor takes a pulse of a few mA. At RANGE=1 the ramp's own charging current grows only to a few mA in the first 100 us, so the pulse decays faster than the ramp current rises. At the fast corner the follower also starts at about 2 mV of VSO_INT within 8 us of release and then creeps for about 80 us. With the floor set to 0 in the model card and nothing else changed, the dip is gone at tt and slow and falls to 1.8 mA at fast. The fix needs VSO at ground in reset (the buffer's output sources off, or a pull-down on VSO, while rst is high) and a follower start without the early step at 105 C, both in circuits/ (buf and ramp), which are outside the model work. The row inductor_monotonic stands in signoff/pending until then.
 
 ## Follower curve of the model scaled before the handoff
 

@@ -21,23 +21,23 @@ EN low fills a reset timer, and EN high empties it at a fixed rate, so the core 
 
 ## Parameters
 
-Each parameter is printed by the model bench under the name in the last column. The typical values are from `signoff sim signoff/himslope.toml model --corner tt --out build/model_tt` with the extracted ramp core.
+Each parameter is printed by the model bench under the name in the last column. The typical values are from `make model_plots` (`signoff sim signoff/himslope.toml model --corner tt --out build/model_tt`, extracted ramp core).
 
 | Parameter | Meaning | Block run | tt | Printed as |
 |---|---|---|---|---|
-| ich_r0, ich_r1 | charge current at RANGE=0 and RANGE=1 | bias bank with the bench bias source, X at 1.2 V | @ICH0@ nA, @ICH1@ nA | ich_r0_na, ich_r1_na |
-| headroom | VDD - VX where ICH has fallen to half | bias bank, X swept to VDD | @HEAD@ mV | headroom_v |
-| c | array capacitance between X and Y | the array's cap_cmim devices from the netlist, AC at 1 kHz | @C@ pF | c_pf |
-| ratio | multiplication N+1 | ramp core charged with ich_r0 and ich_r1, slope of X between 10% and 90% of VSO_INT | @RATIO@ | ratio |
-| ileak | charge current that does not scale with ICH | same two runs | @LEAK@ nA | ileak_na |
-| cfoot | capacitance on X before M5 conducts | ramp core, rise of X from 50 to 250 mV | @CFOOT@ pF | cfoot_pf |
-| xoff_r0, xoff_r1, xsoft | knee of the charge curve and its width | ramp core, the line through the ramp and the charge at the knee | @XOFF0@ V, @XOFF1@ V, @XSOFT@ mV | xoff_r0_v, xoff_r1_v, xsoft_mv |
+| ich_r0, ich_r1 | charge current at RANGE=0 and RANGE=1 | bias bank with the bench bias source, X at 1.2 V | 207.0 nA, 51.75 nA | ich_r0_na, ich_r1_na |
+| headroom | VDD - VX where ICH has fallen to half | bias bank, X swept to VDD | 27.9 mV | headroom_v |
+| c | array capacitance between X and Y | the array's cap_cmim devices from the netlist, AC at 1 kHz | 10.04 pF | c_pf |
+| ratio | multiplication N+1 | ramp core charged with ich_r0 and ich_r1, slope of X between 10% and 90% of VSO_INT | 11.21 | ratio |
+| ileak | charge current that does not scale with ICH | same two runs | 0.28 nA | ileak_na |
+| cfoot | capacitance on X before M5 conducts | ramp core, rise of X from 50 to 250 mV | 1.38 pF | cfoot_pf |
+| xoff_r0, xoff_r1, xsoft | knee of the charge curve and its width | ramp core, the line through the ramp and the charge at the knee | 0.561 V, 0.499 V, 4.64 mV | xoff_r0_v, xoff_r1_v, xsoft_mv |
 | fx0 to fx15, fv0 to fv15 | follower curve | ramp core with X forced, IREF scaled to the settled circuit | | model_card.sp of the run |
-| vfinal | IREF x R1 | same sweep, checked against the whole circuit within 0.5% | @VFINAL@ V | vfinal_int_v |
-| voffset | VSO - VSO_INT, settled | whole circuit, operating point with EN high | @VOFF@ mV | voffset_mv |
-| vfloor | VSO in reset | whole circuit, 40 us with EN low | @FLOOR@ mV | vso_floor_v |
-| tbuf | buffer pole, 1/(2 pi f3dB) | buffer alone at unity gain, 0.6 V, VSO load | f3dB @F3DB@ MHz | buffer_f3db_mhz |
-| noise_white, noise_flicker, noise_exponent | output noise density | whole circuit, .noise after the ramp, fitted from 10 Hz to 100 kHz | @NW@ nV/sqrt(Hz), @NF@ uV, @NE@ | noise_white_nv, noise_flicker_uv, noise_exponent |
+| vfinal | IREF x R1 | same sweep, checked against the whole circuit within 0.5% | 1.200 V | vfinal_int_v |
+| voffset | VSO - VSO_INT, settled | whole circuit, operating point with EN high | -0.19 mV | voffset_mv |
+| vfloor | VSO in reset | whole circuit, 40 us with EN low | 2.97 mV | vso_floor_v |
+| tbuf | buffer pole, 1/(2 pi f3dB) | buffer alone at unity gain, 0.6 V, VSO load | f3dB 3.32 MHz | buffer_f3db_mhz |
+| noise_white, noise_flicker, noise_exponent | output noise density | whole circuit, .noise after the ramp, fitted from 10 Hz to 100 kHz | 303 nV/sqrt(Hz), 20.4 uV, 1.14 | noise_white_nv, noise_flicker_uv, noise_exponent |
 
 The bench derives ratio and ileak together from the two ranges' slopes of X, since a current that does not scale with ICH weighs four times as much at RANGE=1. At 105 C it is about 0.9 nA, most of it leakage that the multiplier passes on to X.
 
@@ -55,6 +55,24 @@ The bench runs in $SIGNOFF_DIR of each corner, with the kit models of that corne
 | vn_uvrms, vn_model_uvrms | VSO noise from 10 Hz to 100 kHz, transistors and model | |
 | buck_fc_khz, buck_pm_deg | crossover and phase margin of the buck's loop | |
 
+## Results of the model bench
+
+| Figure | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| 10-90% time, RANGE=0, transistors | 0.8229 (0.8267) | 0.8912 (0.8950) | 0.7587 (0.7626) | ms |
+| 10-90% time, RANGE=0, model | 0.8223 (0.8261) | 0.8907 (0.8945) | 0.7573 (0.7611) | ms |
+| 10-90% time, RANGE=1, transistors | 3.2856 (3.3010) | 3.5559 (3.5711) | 3.0009 (3.0164) | ms |
+| 10-90% time, RANGE=1, model | 3.2759 (3.2913) | 3.5480 (3.5631) | 2.9874 (3.0029) | ms |
+| err_r0_pct | 0.08 (0.08) | 0.05 (0.05) | 0.19 (0.20) | % |
+| err_r1_pct | 0.30 (0.30) | 0.22 (0.22) | 0.45 (0.45) | % |
+| N+1 (ratio) | 11.16 (11.21) | 11.19 (11.24) | 11.14 (11.19) | |
+| Noise 10 Hz to 100 kHz, transistors and model | 103.7 and 103.7 | 100.7 and 100.8 | 103.6 and 103.5 | uVrms |
+| Peak inductor current | 1.031 (1.031) | 1.035 (1.035) | 0.998 (0.998) | A |
+| Largest dip after release, RANGE=0 | 0 (0) | 0 (0) | 0 (0) | mA |
+| Largest dip after release, RANGE=1 | 2.67 (1.62) | 0.32 (0.45) | 4.63 (4.56) | mA |
+
+The first figure of each cell is the schematic view and the one in parentheses the extracted ramp core, from `signoff sim signoff/himslope.toml model --corner tt,slow,fast -j 2 -D ramp_layout= --out build/final_sch`, `signoff sim signoff/himslope.toml model --corner slow,fast -j 2 --out build/final_ext` and `make model_plots` (tt). Each corner took 26 to 30 s of CPU time. The RANGE=1 dip fails inductor_monotonic at every corner (Design failures).
+
 ## Averaged buck
 
 benches/model/buck.inc is an averaged current-mode buck with no switching. The duty cycle is VOUT/VIN plus a correction that closes an inner current loop with a time constant of 1.6 us, and the inductor current never goes negative (diode emulation).
@@ -70,7 +88,7 @@ benches/model/buck.inc is an averaged current-mode buck with no switching. The d
 | Error amplifier | 0.5 mA/V, limited to 50 uA, reference VSO |
 | Current sense | 4 A/V above 0.5 V of the compensation node |
 | Type II network | 1.2 kOhm and 82 nF, 2.2 nF |
-| Crossover, phase margin | @FC@ kHz, @PM@ deg (buck_loop, full load) |
+| Crossover, phase margin | 5.9 kHz, 86 deg (buck_loop, full load) |
 | Output discharge | 10 Ohm while the controller is off |
 
 The crossover is low for a 500 kHz buck on purpose. A 24 kHz loop turned the 6 mV release step of VSO into a dip of the inductor current (Design failures).
@@ -87,4 +105,20 @@ Both plots come from `make model_plots` (the model bench at tt with the extracte
 
 ## Grid
 
-`make model_grid` runs the model alone, with its block runs, at VDD 3.0, 3.3 and 3.6 V and -40, 27 and 105 C at typical process (benches/model/grid.toml), both ranges and the buck record at each point. The section below is written by that target, failed points included, and the target fails when a point fails.
+`make model_grid` runs the model alone, with its block runs, at VDD 3.0, 3.3 and 3.6 V and -40, 27 and 105 C at typical process (benches/model/grid.toml), both ranges and the buck record at each point, with the extracted ramp core when build/gds/ramp.gds exists. The section below is written by that target, failed points included, and the target fails when a point fails.
+
+## Results
+
+Written by `make model_grid (signoff sim benches/model/grid.toml model_grid --corner tt --at vdd=3.0,3.3,3.6 --at temp=-40,27,105 -j 2 --out build/model_grid)`, process tt, VDDL 1.2 V. 7 of 9 points failed.
+
+| VDD (V) | T (C) | ICH r0 (nA) | N+1 | C (pF) | leak (nA) | VSO_INT final (V) | 10-90% r0 (ms) | 10-90% r1 (ms) | noise (uVrms) | starts | il monotonic | dip r0 (mA) | dip r1 (mA) | peak il (A) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 3.0 | -40 | 206.0 | 11.251 | 10.038 | 0.30 | 1.2000 | 0.8111 | 3.2304 | 95.7 | 5 | 0 | 0.00 | 0.27 | 1.037 | inductor current not monotonic |
+| 3.0 | 27 | 206.3 | 11.210 | 10.040 | 0.25 | 1.2000 | 0.8288 | 3.3034 | 103.7 | 5 | 0 | 0.00 | 2.22 | 1.030 | inductor current not monotonic |
+| 3.0 | 105 | 207.0 | 11.184 | 10.043 | 0.36 | 1.1972 | 0.8540 | 3.3984 | 111.2 | 5 | 0 | 0.00 | 5.83 | 1.010 | inductor current not monotonic |
+| 3.3 | -40 | 206.6 | 11.251 | 10.038 | 0.33 | 1.2000 | 0.8085 | 3.2184 | 95.7 | 5 | 1 | 0.00 | 0.08 | 1.037 | passed |
+| 3.3 | 27 | 207.0 | 11.209 | 10.040 | 0.28 | 1.2000 | 0.8261 | 3.2913 | 103.7 | 5 | 0 | 0.00 | 1.62 | 1.031 | inductor current not monotonic |
+| 3.3 | 105 | 207.7 | 11.184 | 10.043 | 0.39 | 1.1985 | 0.8521 | 3.3882 | 112.0 | 5 | 0 | 0.00 | 5.16 | 1.011 | inductor current not monotonic |
+| 3.6 | -40 | 207.5 | 11.251 | 10.038 | 0.36 | 1.2000 | 0.8052 | 3.2033 | 95.7 | 5 | 1 | 0.00 | 0.02 | 1.037 | passed |
+| 3.6 | 27 | 207.9 | 11.209 | 10.040 | 0.31 | 1.2000 | 0.8227 | 3.2753 | 103.6 | 5 | 0 | 0.00 | 1.19 | 1.031 | inductor current not monotonic |
+| 3.6 | 105 | 208.6 | 11.184 | 10.043 | 0.43 | 1.1988 | 0.8485 | 3.3722 | 112.2 | 5 | 0 | 0.00 | 4.81 | 1.011 | inductor current not monotonic |
