@@ -6,10 +6,11 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * ibias from the bench source, the rest of the fixture left idle
-xfix vref0 vref ibias vso ss_done 0 0 vbench 0 fixture
+xfix vref0 vref ibias vso done ready 0 0 vbench 0 fixture
 vref0 vref0 0 0.6
 rvso vso 0 1meg
-rdone ss_done 0 1meg
+rdone done 0 1meg
+rready ready 0 1meg
 
 * range as the up-shifter drives it
 vrh rng_h 0 0

@@ -1,7 +1,9 @@
-himslope ss_done edges: en low from the settled state, then a ramp at range 0
+himslope done and ready edges: en low from the settled state, then a ramp at range 0
 .include benches/ea_load.inc
 .include benches/fixture.inc
 .include circuits/himslope.spice
+
+* no sequencer here: the down-shifters' own edges are judged, with en driving the analog top
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -12,8 +14,8 @@ ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
-xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+xfix vref0 vref ibias vso done ready en range vbench 0 fixture
+xdut vref ibias en range vso done ready vddl vdd 0 himslope
 
 * tighter truncation error: with the default, runs at some corners and crossings stopped with
 * 'timestep too small' at the comparator's trip or the EN latch's flip
@@ -21,25 +23,27 @@ xdut vref ibias en range vso ss_done vddl vdd 0 himslope
 
 .control
 set num_threads=1
-* the operating point with en high is the settled state, with ss_done high
-save v(ss_done) v(vso) v(vddl)
+* the operating point with en high is the settled state, with done and ready high
+save v(done) v(ready) v(vso) v(vddl)
 tran 1u 1.3m 0 2u
 let logic = v(vddl)[0]
 let half = logic/2
+
+* done falls with en and rises at the end of the ramp
 let t_fall = -1
 let t_rise = -1
-meas tran t_fall when v(ss_done)=half fall=1
-meas tran t_rise when v(ss_done)=half rise=1 from=25u
+meas tran t_fall when v(done)=half fall=1
+meas tran t_rise when v(done)=half rise=1 from=25u
 if t_fall < 0 | t_rise < 0
-  echo "done_edges: ss_done has no falling and rising edge"
+  echo "done_edges: done has no falling and rising edge"
   quit 1
 end
 let done_max = -1
 let done_min = 1e3
-meas tran done_max max v(ss_done)
-meas tran done_min min v(ss_done)
+meas tran done_max max v(done)
+meas tran done_min min v(done)
 if done_max < 0 | done_min > 1e2
-  echo "done_edges: the extremes of ss_done were not measured"
+  echo "done_edges: the extremes of done were not measured"
   quit 1
 end
 let over = 1e3 * (done_max - logic)
@@ -54,5 +58,37 @@ end
 echo "ss_done_over_mv = $&over"
 echo "ss_done_under_mv = $&under"
 echo "ss_done_excursion_mv = $&excursion"
+
+* ready falls with en and rises at the end of the reset hold
+let t_fall = -1
+let t_rise = -1
+meas tran t_fall when v(ready)=half fall=1
+meas tran t_rise when v(ready)=half rise=1 from=25u
+if t_fall < 0 | t_rise < 0
+  echo "done_edges: ready has no falling and rising edge"
+  quit 1
+end
+let ready_max = -1
+let ready_min = 1e3
+meas tran ready_max max v(ready)
+meas tran ready_min min v(ready)
+if ready_max < 0 | ready_min > 1e2
+  echo "done_edges: the extremes of ready were not measured"
+  quit 1
+end
+let over = 1e3 * (ready_max - logic)
+let under = -1e3 * ready_min
+let excursion = 0
+if over > excursion
+  let excursion = over
+end
+if under > excursion
+  let excursion = under
+end
+let hold_us = 1e6 * (t_rise - 25.005e-6)
+echo "ready_over_mv = $&over"
+echo "ready_under_mv = $&under"
+echo "ready_excursion_mv = $&excursion"
+echo "ready_hold_us = $&hold_us"
 .endc
 .end

@@ -1,5 +1,5 @@
 * vbench supplies the bench's own parts, so the ip's vdd current can be read alone
-.subckt fixture vref0 vref ibias vso ss_done en range vbench vss
+.subckt fixture vref0 vref ibias vso done ready en range vbench vss
 rvref vref0 vref 5k
 cvref vref vss 1p
 * 1 uA that falls away as the source runs out of headroom, as a cascoded pmos source does;
@@ -9,10 +9,12 @@ rib vbench ibias 100meg
 cib ibias vss 1p
 cload vso vss 1p
 xea vso vbench vss ea_load
-* sequencer input and its wire
-cdone ss_done vss 20f
 
-* en and range pins, driven through 1 kOhm by the decks
+* sequencer inputs and their wires
+cdone done vss 20f
+cready ready vss 20f
+
+* en and range inputs of the level shifters, driven through 1 kOhm by the decks or by the sequencer
 cen en vss 100f
 crange range vss 100f
 .ends fixture

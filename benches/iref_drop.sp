@@ -3,6 +3,9 @@ himslope restarts after vref drops for 2 us, mid-ramp and from the settled state
 .include benches/fixture.inc
 .include circuits/himslope.spice
 
+* no sequencer here, as in restart: en drives the analog top directly, so the reset hold alone
+* times each restart. ss_done is the comparator's down-shifted output, done.
+
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vddl vddl 0 {vddl}
@@ -14,8 +17,8 @@ ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
-xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+xfix vref0 vref ibias vso ss_done ready en range vbench 0 fixture
+xdut vref ibias en range vso ss_done ready vddl vdd 0 himslope
 
 * tighter truncation error: with the default, about one mismatch sample in 30 stopped with
 * 'timestep too small' as the SS_DONE comparator began to switch

@@ -1,6 +1,7 @@
-himslope power-up with en high, vdd from 0 in 10 us
+himslope power-up with en high, vdd from 0 in 10 us, through the sequencer
 .include benches/ea_load.inc
 .include benches/fixture.inc
+.include benches/sequencer.inc
 .include circuits/himslope.spice
 
 vdd vdd 0 pwl(0 0 5u 0 {5u+10u} {vdd})
@@ -8,13 +9,18 @@ vbench vbench 0 pwl(0 0 5u 0 {5u+10u} {vdd})
 * vddl and en are up before vdd starts
 vddl vddl 0 pwl(0 0 1u {vddl})
 vref0 vref0 0 0.6
+
+* logic pins
+vrst rst0 0 pwl(0 0 2u 0 2.01u {vddl})
+rrst rst0 rst_n 1k
 ven en0 0 pwl(0 0 1u {vddl})
 ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
-xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+xseq rst_n en range ss_done ramp_en ramp_range done ready vddl 0 sequencer
+xfix vref0 vref ibias vso done ready ramp_en ramp_range vbench 0 fixture
+xdut vref ibias ramp_en ramp_range vso done ready vddl vdd 0 himslope
 
 * tighter truncation error: with the default, runs at some corners and crossings stopped with
 * 'timestep too small' at the comparator's trip or the EN latch's flip

@@ -1,19 +1,27 @@
-himslope power-up with vdd first and vddl 1 ms later
+himslope power-up with vdd first and vddl 1 ms later, through the sequencer
 .include benches/ea_load.inc
 .include benches/fixture.inc
+.include benches/sequencer.inc
 .include circuits/himslope.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vbench vbench 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 1m 0 1.01m {vddl})
 vref0 vref0 0 0.6
-* en is driven from the vddl domain, so it is high only once vddl is there
+
+* logic pins
+* en and rst_n are driven from the vddl domain, so they are high only once vddl is there.
+* Until vddl passes half its value the bridges read every logic input low and the logic sits in
+* reset, and its outputs, which follow vddl, stay at 0. The rows judge the analog side, which
+* sees only those outputs.
+rrst vddl rst_n 1k
 ren vddl en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
-xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+xseq rst_n en range ss_done ramp_en ramp_range done ready vddl 0 sequencer
+xfix vref0 vref ibias vso done ready ramp_en ramp_range vbench 0 fixture
+xdut vref ibias ramp_en ramp_range vso done ready vddl vdd 0 himslope
 
 * tighter truncation error: with the default, runs at some corners and crossings stopped with
 * 'timestep too small' at the comparator's trip or the EN latch's flip

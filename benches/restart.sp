@@ -3,6 +3,10 @@ himslope restarts after short en low pulses, mid-ramp and from the settled state
 .include benches/fixture.inc
 .include circuits/himslope.spice
 
+* no sequencer here: en drives the analog top directly. The sequencer stretches every en low
+* pulse past the 13.5 us hold, so through it this bench would pass with the analog hold removed.
+* ss_done is the comparator's down-shifted output, done.
+
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vddl vddl 0 {vddl}
@@ -19,8 +23,8 @@ ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
-xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+xfix vref0 vref ibias vso ss_done ready en range vbench 0 fixture
+xdut vref ibias en range vso ss_done ready vddl vdd 0 himslope
 
 * tighter truncation error: with the default, about one mismatch sample in 30 stopped with
 * 'timestep too small' as the SS_DONE comparator began to switch

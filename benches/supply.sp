@@ -12,8 +12,8 @@ ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
-xdut vref ibias en range vso ss_done vddl vdd 0 himslope
+xfix vref0 vref ibias vso done ready en range vbench 0 fixture
+xdut vref ibias en range vso done ready vddl vdd 0 himslope
 
 .control
 set num_threads=1

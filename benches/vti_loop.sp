@@ -3,8 +3,8 @@ himslope v-to-i loop gain in the settled state
 .include benches/fixture.inc
 
 * the whole circuit with the v-to-i feedback pins apart, otherwise as circuits/himslope.spice
-.subckt himslope_open vref ibias en range vso ss_done fb fbg vddl vdd vss
-xlvl en range done_h rok ib_rst rst hold range_h range_b ss_done vddl vdd vss lvl
+.subckt himslope_open vref ibias en range vso done ready fb fbg vddl vdd vss
+xlvl en range done_h rok ib_rst rst hold range_h range_b done ready vso vddl vdd vss lvl
 xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd vss bias
 xvti vref ib_vti d iref2 ib_iok rok fb fbg vdd vss vti
 xramp x d vb8 rst vso_int vdd vss ramp
@@ -34,8 +34,8 @@ ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
-xdut vref ibias en range vso ss_done fb fbg vddl vdd 0 himslope_open
+xfix vref0 vref ibias vso done ready en range vbench 0 fixture
+xdut vref ibias en range vso done ready fb fbg vddl vdd 0 himslope_open
 
 * loop probe between the follower's source and the op-amp input
 vprobe fbg fb dc 0 ac 0

@@ -1,5 +1,5 @@
-.subckt himslope vref ibias en range vso ss_done vddl vdd vss
-xlvl en range done_h rok ib_rst rst hold range_h range_b ss_done vddl vdd vss lvl
+.subckt himslope vref ibias en range vso done ready vddl vdd vss
+xlvl en range done_h rok ib_rst rst hold range_h range_b done ready vso vddl vdd vss lvl
 xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd vss bias
 xvti vref ib_vti d iref2 ib_iok rok vti_fb vti_fb vdd vss vti
 xramp x d vb8 rst vso_int vdd vss ramp

@@ -1,4 +1,4 @@
-.subckt lvl en range done_h rok ibt rst hold range_h range_b done vddl vdd vss
+.subckt lvl en range done_h rok ibt rst hold range_h range_b done ready vso vddl vdd vss
 
 * en, vddl side complement
 xien_n enl_b en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -88,6 +88,12 @@ xvp_k vdd_sense vddl vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u 
 xvp_n hold vdd_sense vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xvp_p hold vdd_sense vddl vddl sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* vso clamp while hold is high
+* below about 0.8 v of vdd the buffer's output sources, gated from a bias line that the sinks pull
+* low, outrun m6, whose gate the hold pulls only to vdd, and vso rose to 0.34 v at tt with vdd at
+* 0.7 v. The clamp opens with the buffer's own hold, when m6 already holds vso at ground.
+xvc vso hold vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * ss_done down-shifter, a vddl nor of done_hb and hold; the gates take the full vdd swing
 * without it the output inverter sees done_hb at 0 V while vdd is absent and drives ss_done high
 xdn_n1 dn done_hb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -105,6 +111,20 @@ xdo_p1 dnb dn vddl vddl sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xdo_n2 done dnb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdo_p2 done dnb vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* core state down-shifter, a vddl nor of rst and hold built as the ss_done one
+* ready is low while the core is held in reset, and while vdd is absent, where hold is high
+xrd_n1 ready_nor rst vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrd_n2 ready_nor hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrd_p1 ready_p hold vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrd_p2 ready_nor rst ready_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ready driver, two vddl inverters as in the ss_done driver, so the 3.3 V swing that the nor's
+* drains pick up from rst stays off the flop input
+xro_n1 ready_b ready_nor vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xro_p1 ready_b ready_nor vddl vddl sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xro_n2 ready ready_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xro_p2 ready ready_b vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * wire loads
 xwrs rst vss cparasitic c=20f
 xwrq rq vss cparasitic c=5f
@@ -119,4 +139,7 @@ xwrb range_b vss cparasitic c=10f
 xwdn done vss cparasitic c=10f
 xwdi dn vss cparasitic c=3f
 xwdb dnb vss cparasitic c=3f
+xwry ready vss cparasitic c=10f
+xwyn ready_nor vss cparasitic c=3f
+xwyb ready_b vss cparasitic c=3f
 .ends lvl

@@ -262,6 +262,7 @@ def _one_ramp(t, vso, done, release, end, threshold, v_target, tolerance, v_rele
     t10 = crossing(t, vso, v_release + 0.1 * swing, "rise", release)
     t90 = crossing(t, vso, v_release + 0.9 * swing, "rise", release)
     peak = overshoot(t, vso, v_final, release, end)
+    fall = rising_fall(t, vso, t10, end, v_final)
     steepest = _early_slope(t, vso, release, t10, 0.01 * rise_time)
     mean_slope = 0.8 * swing / rise_time
 
@@ -290,10 +291,90 @@ def _one_ramp(t, vso, done, release, end, threshold, v_target, tolerance, v_rele
         "t1090": rise_time,
         "overshoot": peak,
         "slope_early": steepest / mean_slope,
+        "fall": fall,
         "done_edges": int(done_rises.size),
         "works": 0 if reasons else 1,
         "reason": "; ".join(reasons),
     }
+
+
+def rising_fall(t, v, start, stop, v_final):
+    """Largest fall of v below its running maximum from start until v first reaches v_final.
+
+    Past that point a fall is the settling of an overshoot, which the overshoot figure covers.
+    Ramps take it from their 10% crossing, after the dip of about 2 mV that the release
+    itself makes.
+    """
+    t, v = _waveform(t, v)
+    times, values = _window(t, v, start, stop)
+    reached = np.flatnonzero(values >= v_final)
+    if reached.size:
+        values = values[:reached[0] + 1]
+    return float(np.max(np.maximum.accumulate(values) - values))
+
+
+def release_delays(t, en, ramp_en, vddl):
+    """Time from every EN rise to the next rise of the sequencer's ramp_en, both through vddl/2."""
+    t, en = _waveform(t, en, "en")
+    _, ramp_en = _waveform(t, ramp_en, "ramp_en")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    rises = _crossings(t, en, vddl / 2, "rise")
+    if rises.size == 0:
+        raise MeasureError("EN never rises")
+    starts = _crossings(t, ramp_en, vddl / 2, "rise")
+    delays = []
+    for rise in rises:
+        later = starts[starts >= rise]
+        if later.size == 0:
+            raise MeasureError(f"ramp_en does not rise after the EN rise at {rise:g} s")
+        delays.append(float(later[0] - rise))
+    return delays
+
+
+def dip_figures(t, vso, done, vdd, run, vddl, fraction=0.9, v_off=0.05):
+    """Figures of a VDD dip after a finished ramp, with the logic and EN kept up.
+
+    The dip starts where VDD falls through fraction of its final value. The ramp
+    core is released again where run last rises through half of VDD between the
+    end of the lowest VDD and vso passing fraction of its final value. The
+    step is the VSO peak from the lowest VDD to that release. done_cleared is 1
+    when SS_DONE falls between the dip's start and the release, early_done is 1
+    when it is high again anywhere from that fall to VSO passing fraction of its
+    final value, and done_after is 1 when SS_DONE is high at the end of the record.
+    """
+    t, vso = _waveform(t, vso, "vso")
+    _, done = _waveform(t, done, "done")
+    _, vdd = _waveform(t, vdd, "vdd")
+    _, run = _waveform(t, run, "run")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    vdd_final = float(vdd[-1])
+    if vdd_final <= 0 or abs(vdd[0] - vdd_final) > 0.01 * vdd_final:
+        raise MeasureError(f"VDD does not start and end at the same level ({vdd[0]:.3g} V, {vdd_final:.3g} V)")
+
+    start = crossing(t, vdd, fraction * vdd_final, "fall")
+    times, values = _window(t, vdd, start)
+    if values.min() > 0.1 * vdd_final:
+        raise MeasureError(f"VDD dips only to {values.min():.3g} V")
+    lowest = float(times[np.flatnonzero(values <= values.min() + 1e-6)[-1]])
+    span = t[-1] - lowest
+    v_final = settled(t, vso, t[-1] - 0.05 * span, t[-1])
+    if v_final < v_off:
+        raise MeasureError(f"vso settles at {v_final * 1e3:.1f} mV after the dip, there is no ramp")
+    passed = crossing(t, vso, fraction * v_final, "rise", lowest)
+    release = last_release(t, run - vdd / 2, lowest, passed)
+    step = float(_window(t, vso, lowest, release)[1].max())
+    v_release = _value_at(t, vso, release)
+    threshold = vddl / 2
+    times, values = _window(t, done, start, passed)
+    low = np.flatnonzero(values < threshold)
+    cleared = int(low.size > 0 and times[low[0]] <= release)
+    early = int(np.any(values[low[0]:] >= threshold)) if low.size else 1
+    after = int(done[-1] >= threshold)
+    return {"start": start, "release": release, "vso_step": step, "v_final": v_final,
+            "t1090": t1090(t, vso, release, v_release, v_final),
+            "done_cleared": cleared, "early_done": early, "done_after": after}
 
 
 def restart_figures(t, vso, done, rst, vddl, v_target=1.2, fraction=0.9, guard=20e-6):
@@ -407,13 +488,23 @@ def disable_figures(t, vso, en, vddl, vy=None, v_off=0.05):
     return {"t_off": float(off - fall), "vy_min": vy_min}
 
 
+def last_release(t, margin, start, stop):
+    """Last rise of margin (run less half of VDD) through 0 between start and stop."""
+    found = _crossings(*_window(t, margin, start, stop), 0.0, "rise")
+    if found.size == 0:
+        raise MeasureError(f"no rise crossing of run through half of VDD from {start:g} to {stop:g} s")
+    return float(found[-1])
+
+
 def powerup_figures(t, vso, done, vdd, run, en, vddl, fraction=0.9, v_off=0.05):
     """Power-up figures with EN high while VDD ramps from 0.
 
-    The ramp core is released where run first rises through half of VDD
-    at that instant, so a release while VDD is still ramping is found too.
-    Returns vso_peak_before_release in volts and early_done, 1 when ss_done
-    is high before vso passes fraction of its final value.
+    The ramp core is released where run last rises through half of VDD at that
+    instant before vso passes fraction of its final value, so a release while
+    VDD is still ramping is found, and run following VDD while VDD is too low
+    to drive the reset is not taken for one. Returns vso_peak_before_release in
+    volts and early_done, 1 when ss_done is high before vso passes fraction of
+    its final value.
     """
     t, vso = _waveform(t, vso, "vso")
     _, done = _waveform(t, done, "done")
@@ -428,14 +519,13 @@ def powerup_figures(t, vso, done, vdd, run, en, vddl, fraction=0.9, v_off=0.05):
     if vdd_final <= 0 or vdd[0] > 0.1 * vdd_final:
         raise MeasureError(f"VDD does not ramp up from 0 (from {vdd[0]:.3g} V to {vdd_final:.3g} V)")
 
-    release = crossing(t, run - vdd / 2, 0.0, "rise")
-    peak = float(_window(t, vso, t[0], release)[1].max())
-
     span = t[-1] - t[0]
     v_final = settled(t, vso, t[-1] - 0.05 * span, t[-1])
     if v_final < v_off:
         raise MeasureError(f"vso settles at {v_final * 1e3:.1f} mV, there is no ramp to judge")
     passed = crossing(t, vso, fraction * v_final, "rise")
+    release = last_release(t, run - vdd / 2, t[0], passed)
+    peak = float(_window(t, vso, t[0], release)[1].max())
     _, done_before = _window(t, done, t[0], passed)
     early = int(np.any(done_before >= vddl / 2))
     return {"release": release, "vso_peak_before_release": peak, "v_final": v_final,

@@ -39,9 +39,18 @@ def _note(text):
     print(f"note: {text}", file=sys.stderr)
 
 
+def _release_delays(plot, vddl):
+    # benches through the sequencer record its ramp_en, which rises two clocks after EN
+    ramp_en = plot.get("v(ramp_en)")
+    if ramp_en is None:
+        return []
+    delays = measure.release_delays(plot.axis, plot["v(en)"], ramp_en, vddl)
+    return [("release_us", delay * 1e6) for delay in delays]
+
+
 def ramp(folder, args):
     vddl = _vddl(args)
-    plot = read(folder / "ramp.raw", ["v(vso)", "v(ss_done)", "v(en)"])
+    plot = read(folder / "ramp.raw", ["v(vso)", "v(ss_done)", "v(en)"], optional=["v(ramp_en)"])
     ramps = measure.ramp_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(en)"], vddl)
 
     figures = []
@@ -53,7 +62,35 @@ def ramp(folder, args):
             _note(f"ramp {number} fails: {record['reason']}")
     figures.append(("works", int(all(record["works"] for record in ramps))))
     figures.append(("ramps", len(ramps)))
-    return figures
+    return figures + _release_delays(plot, vddl)
+
+
+def range_change(folder, args):
+    vddl = _vddl(args)
+    plot = read(folder / "ramp.raw", ["v(vso)", "v(ss_done)", "v(en)"], optional=["v(ramp_en)"])
+    ramps = measure.ramp_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(en)"], vddl)
+    if len(ramps) != 2:
+        raise PostError(f"ramp.raw holds {len(ramps)} ramps, the bench makes 2")
+    for number, record in enumerate(ramps, start=1):
+        if not record["works"]:
+            _note(f"ramp {number} fails: {record['reason']}")
+    return [("t1090_first_ms", ramps[0]["t1090"] * 1e3),
+            ("t1090_second_ms", ramps[1]["t1090"] * 1e3),
+            ("fall_mv", max(record["fall"] for record in ramps) * 1e3),
+            ("overshoot_mv", max(record["overshoot"] for record in ramps) * 1e3),
+            ("works", int(all(record["works"] for record in ramps)))] + _release_delays(plot, vddl)
+
+
+def dip(folder, args):
+    vddl = _vddl(args)
+    plot = read(folder / "dip.raw", ["v(vso)", "v(ss_done)", "v(vdd)", args.run])
+    result = measure.dip_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(vdd)"],
+                                 plot[args.run.lower()], vddl)
+    return [("vso_step_mv", result["vso_step"] * 1e3),
+            ("done_cleared", result["done_cleared"]),
+            ("early_done", result["early_done"]),
+            ("done_after", result["done_after"]),
+            ("t1090_ms", result["t1090"] * 1e3)]
 
 
 def start(folder, args):
@@ -128,7 +165,8 @@ def powerup(folder, args):
             ("early_done", result["early_done"])]
 
 
-KINDS = {"ramp": ramp, "start": start, "restart": restart, "disable": disable, "noise": noise, "loop": loop, "powerup": powerup}
+KINDS = {"ramp": ramp, "start": start, "restart": restart, "disable": disable, "noise": noise, "loop": loop,
+         "powerup": powerup, "range": range_change, "dip": dip}
 
 
 def main(argv=None):
@@ -139,7 +177,7 @@ def main(argv=None):
     parser.add_argument("--vddl", type=float, help="logic supply in volts (default: $SIGNOFF_VDDL)")
     parser.add_argument("--name", help="raw file name without .raw, for kind loop")
     parser.add_argument("--run", default="v(run)",
-                        help="vector that rises when the ramp core is released, for kind powerup")
+                        help="vector that rises when the ramp core is released, for kinds powerup and dip")
     parser.add_argument("--releases", type=int,
                         help="releases of the ramp core that the record must hold, for kind restart")
     args = parser.parse_args(argv)

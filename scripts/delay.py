@@ -37,6 +37,8 @@ CELLS = {
                   ("done_hb", "vdd"), {"rst_b": "vdd"}),
     "done_shifter": ("lvl", ["xdn_n1", "xdn_n2", "xdn_p1", "xdn_p2", "xdo_n1", "xdo_p1", "xdo_n2",
                              "xdo_p2"], ("done_hb", "vdd"), ("done", "vddl"), {"hold": "vss"}),
+    "ready_shifter": ("lvl", ["xrd_n1", "xrd_n2", "xrd_p1", "xrd_p2", "xro_n1", "xro_p1", "xro_n2",
+                              "xro_p2"], ("rst", "vdd"), ("ready", "vddl"), {"hold": "vss"}),
     "cmp_inverter1": ("cmp", ["xi1n", "xi1p"], ("n2", "vdd"), ("n3", "vdd"), {}),
     "cmp_inverter2": ("cmp", ["xi2n", "xi2p"], ("n3", "vdd"), ("out", "vdd"), {}),
 }

@@ -491,6 +491,22 @@ def test_powerup_release_while_vdd_ramps():
     assert result["early_done"] == 0
 
 
+def test_powerup_run_following_a_low_vdd_is_no_release():
+    # rst sits a little above an absent vdd, so run - vdd/2 rises through 0 as vdd starts, long
+    # before the reset is driven; vso bumps while vdd is low and that bump is before the release
+    t = np.arange(0, 500e-6, 0.1e-6)
+    vdd = np.interp(t, [0, 5e-6, 105e-6, 1], [0, 0, 3.3, 3.3])
+    en = np.full_like(t, 1.2)
+    release = 145.45e-6
+    run = np.where(t < 5e-6, -1e-3, np.where(t < 30e-6, vdd, np.where(t < release, 0.0, vdd)))
+    vso = np.interp(t, [0, 10e-6, 12e-6, 14e-6, 20e-6, release, release + 200e-6, 1],
+                    [0, 0, 0.3, 0.3, 0, 0, 1.2, 1.2])
+    done = np.where(t > release + 250e-6, 1.2, 0.0)
+    result = measure.powerup_figures(t, vso, done, vdd, run, en, 1.2)
+    assert result["release"] == pytest.approx(release, abs=0.2e-6)
+    assert result["vso_peak_before_release"] == pytest.approx(0.3, abs=1e-6)
+
+
 # release step
 
 def test_release_step_rises_from_the_rst_fall():
@@ -556,3 +572,89 @@ def test_restart_figures_need_a_settled_end():
     t, vso, done, rst = restart_record()
     with pytest.raises(MeasureError, match="settles at"):
         measure.restart_figures(t, vso * 0.5, done, rst, 1.2)
+
+
+# rising fall and release delay
+
+def test_rising_fall_sees_a_dip_before_the_final_value():
+    t = np.arange(0, 2e-3, 1.1e-6)
+    v = pwl(t, [(0, 0), (0.5e-3, 0.6), (0.505e-3, 0.6), (0.51e-3, 0.595), (0.52e-3, 0.595), (1.2e-3, 1.2),
+                (1.3e-3, 1.205), (1.4e-3, 1.2), (1, 1.2)])
+    assert measure.rising_fall(t, v, 0, t[-1], 1.2) == pytest.approx(0.005, abs=1e-5)
+
+
+def test_rising_fall_leaves_out_the_settling_of_an_overshoot():
+    t = np.arange(0, 2e-3, 1.1e-6)
+    v = pwl(t, [(0, 0), (1.2e-3, 1.2), (1.3e-3, 1.208), (1.4e-3, 1.2), (1, 1.2)])
+    assert measure.rising_fall(t, v, 0, t[-1], 1.2) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ramp_figures_carry_the_fall():
+    t, vso, done, en = cases.ramp_record()
+    ramps = measure.ramp_figures(t, vso, done, en, 1.2)
+    assert [record["fall"] for record in ramps] == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_release_delays_from_each_en_rise():
+    t = np.arange(0, 1e-3, 0.3e-6)
+    en = pwl(t, [(0, 0), (20e-6, 0), (20.01e-6, 1.2), (500e-6, 1.2), (500.01e-6, 0), (520e-6, 0),
+                 (520.01e-6, 1.2), (1, 1.2)])
+    ramp_en = pwl(t, [(0, 0), (35e-6, 0), (35.01e-6, 1.2), (500e-6, 1.2), (500.01e-6, 0), (538e-6, 0),
+                      (538.01e-6, 1.2), (1, 1.2)])
+    assert measure.release_delays(t, en, ramp_en, 1.2) == pytest.approx([15e-6, 18e-6], abs=0.01e-6)
+
+
+def test_release_delays_without_ramp_en_fail():
+    t = np.arange(0, 1e-3, 0.3e-6)
+    en = pwl(t, [(0, 0), (20e-6, 0), (20.01e-6, 1.2), (1, 1.2)])
+    with pytest.raises(MeasureError, match="ramp_en does not rise"):
+        measure.release_delays(t, en, np.zeros_like(t), 1.2)
+
+
+# vdd dip
+
+def dip_record(cleared=True, early=False, left=0.0):
+    t = np.arange(0, 6e-3, 0.9e-6)
+    vdd = pwl(t, [(0, 3.3), (1.4e-3, 3.3), (1.41e-3, 0), (1.51e-3, 0), (1.52e-3, 3.3), (1, 3.3)])
+    release = 1.5403e-3
+    rst = pwl(t, [(0, 0), (1.401e-3, 0), (1.402e-3, 3.0), (1.41e-3, 0), (1.51e-3, 0), (1.52e-3, 3.3),
+                  (release - 0.1e-6, 3.3), (release + 0.1e-6, 0), (1, 0)])
+    run = vdd - rst
+    vso = pwl(t, [(0, 1.2), (1.403e-3, 1.2), (1.42e-3, left), (1.512e-3, left), (1.514e-3, left + 0.02),
+                  (1.516e-3, left + 0.02), (1.52e-3, left), (release, left), (release + 4e-3, 1.2), (1, 1.2)])
+    corners = [(0, 1.2)]
+    if cleared:
+        corners += [(1.403e-3, 1.2), (1.4031e-3, 0)]
+        if early:
+            corners += [(release + 1e-3, 0), (release + 1.0001e-3, 1.2), (release + 1.1e-3, 1.2),
+                        (release + 1.1001e-3, 0)]
+        corners += [(release + 3.8e-3, 0), (release + 3.8001e-3, 1.2)]
+    corners += [(1, 1.2)]
+    return t, vso, pwl(t, corners), vdd, run
+
+
+def test_dip_figures_on_a_clean_restart():
+    t, vso, done, vdd, run = dip_record()
+    result = measure.dip_figures(t, vso, done, vdd, run, 1.2)
+    assert result["release"] == pytest.approx(1.5403e-3, abs=0.2e-6)
+    assert result["vso_step"] == pytest.approx(0.02, abs=1e-6)
+    assert (result["done_cleared"], result["early_done"], result["done_after"]) == (1, 0, 1)
+    assert result["t1090"] == pytest.approx(3.2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("cleared, early, flags", [(False, False, (0, 1, 1)), (True, True, (1, 1, 1))])
+def test_dip_figures_flag_done(cleared, early, flags):
+    t, vso, done, vdd, run = dip_record(cleared=cleared, early=early)
+    result = measure.dip_figures(t, vso, done, vdd, run, 1.2)
+    assert (result["done_cleared"], result["early_done"], result["done_after"]) == flags
+
+
+def test_dip_figures_see_a_charge_left_on_vso():
+    t, vso, done, vdd, run = dip_record(left=0.3)
+    assert measure.dip_figures(t, vso, done, vdd, run, 1.2)["vso_step"] == pytest.approx(0.32, abs=1e-6)
+
+
+def test_dip_figures_without_a_dip_fail():
+    t, vso, done, vdd, run = dip_record()
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        measure.dip_figures(t, vso, done, np.full_like(vdd, 3.3), run, 1.2)

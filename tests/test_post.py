@@ -235,3 +235,38 @@ def test_restart_checks_the_number_of_releases(capsys, tmp_path):
     code, out, err = run(capsys, "restart", "--dir", tmp_path, "--vddl", "1.2", "--releases", "3")
     assert code == 1
     assert "the bench makes 3" in err
+
+
+def test_ramp_prints_the_release_delays(capsys, tmp_path):
+    t, vso, done, en = cases.ramp_record()
+    ramp_en = np.interp(t - 15e-6, t, en, left=0.0)
+    write_raw(tmp_path, "ramp.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(ramp_en)"], [t, vso, done, en, ramp_en])
+    code, out, err = run(capsys, "ramp", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 0, err
+    found = figures(out)
+    assert [name for name, _ in found[-2:]] == ["release_us", "release_us"]
+    assert [value for _, value in found[-2:]] == pytest.approx([15.0, 15.0], abs=0.05)
+
+
+def test_range_prints_both_ramps(capsys, tmp_path):
+    write_raw(tmp_path, "ramp.raw", ["v(vso)", "v(ss_done)", "v(en)"], list(cases.ramp_record()))
+    code, out, err = run(capsys, "range", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 0, err
+    assert_figures(out, [("t1090_first_ms", 0.96 / 1.205), ("t1090_second_ms", 3.2), ("fall_mv", 0.0),
+                         ("overshoot_mv", 5.0), ("works", 1)])
+
+
+def test_range_refuses_one_ramp(capsys, tmp_path):
+    write_raw(tmp_path, "ramp.raw", ["v(vso)", "v(ss_done)", "v(en)"], list(start_record()[:4]))
+    code, out, err = run(capsys, "range", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 1
+    assert "the bench makes 2" in err
+
+
+def test_dip_prints_its_figures(capsys, tmp_path):
+    from test_measure import dip_record
+    write_raw(tmp_path, "dip.raw", ["v(vso)", "v(ss_done)", "v(vdd)", "run"], list(dip_record()))
+    code, out, err = run(capsys, "dip", "--dir", tmp_path, "--vddl", "1.2", "--run", "run")
+    assert code == 0, err
+    assert_figures(out, [("vso_step_mv", 20.0), ("done_cleared", 1), ("early_done", 0), ("done_after", 1),
+                         ("t1090_ms", 3.2)], rel=1e-3)

@@ -1,0 +1,35 @@
+himslope range changed mid-ramp in both directions, through the sequencer
+.include benches/ea_load.inc
+.include benches/fixture.inc
+.include benches/sequencer.inc
+.include circuits/himslope.spice
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vddl vddl 0 {vddl}
+vref0 vref0 0 0.6
+
+* logic pins
+* a ramp at range 0 with range raised at 0.5 ms, then after 20 us of en low a ramp at range 1
+* with range lowered at 3.5 ms. The logic holds the range captured at each release.
+vrst rst0 0 pwl(0 0 2u 0 2.01u {vddl})
+rrst rst0 rst_n 1k
+ven en0 0 pwl(0 0 20u 0 20.01u {vddl} 1.5m {vddl} 1.50001m 0 1.52m 0 1.52001m {vddl})
+ren en0 en 1k
+vrange range0 0 pwl(0 0 0.5m 0 0.50001m {vddl} 3.5m {vddl} 3.50001m 0)
+rrange range0 range 1k
+
+xseq rst_n en range ss_done ramp_en ramp_range done ready vddl 0 sequencer
+xfix vref0 vref ibias vso done ready ramp_en ramp_range vbench 0 fixture
+xdut vref ibias ramp_en ramp_range vso done ready vddl vdd 0 himslope
+
+* tighter truncation error, as in the ramp benches
+.option trtol=1
+
+.control
+set num_threads=1
+save v(vso) v(ss_done) v(en) v(ramp_en)
+tran 1u 8m 0 2u
+write ramp.raw v(vso) v(ss_done) v(en) v(ramp_en)
+.endc
+.end
