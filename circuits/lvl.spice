@@ -118,8 +118,9 @@ xrd_n2 ready_nor hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.6
 xrd_p1 ready_p hold vddl vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrd_p2 ready_nor rst ready_p vddl sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ready driver, two vddl inverters as in the ss_done driver, so the 3.3 V swing that the nor's
+* ready driver, two vddl inverters as in the ss_done driver, so the 3.3 v swing that the nor's
 * drains pick up from rst stays off the flop input
+* 15 ns of delay and 1.5 ns edges into 20 fF (delay table, ss)
 xro_n1 ready_b ready_nor vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xro_p1 ready_b ready_nor vddl vddl sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xro_n2 ready ready_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
