@@ -35,8 +35,8 @@ The plan was reviewed before design work began, by working concrete cases throug
    * - R5
      - A clocked sequencer run as cell transistors in the long transients would take the whole CI budget.
      - serious
-     - The sequencer will run in d_cosim, with EN low acting asynchronously. It is not built yet, and the benches drive EN and RANGE from VDDL-level sources.
-     - ``.ci/run`` prints each bench's run times. In the run above all bench runs took 504 s summed, 67 s of wall time on 8 cores, against the 30-minute budget.
+     - The sequencer runs in d_cosim (Icarus) in the ramp, mismatch, disable and power-up benches, with EN low acting asynchronously. CLK comes from a smooth source with no breakpoints and no pin capacitance, because a pulse source cost ten times the ramp's timepoints (Design failures).
+     - ``.ci/run`` prints each bench's run times. In the run above all bench runs took 504 s summed, 67 s of wall time on 8 cores, against the 30-minute budget. With the sequencer, ramp_r0 at tt took 4439 timepoints against 4054 without it.
    * - m1
      - A hysteresis band centred on VTH puts the rising trip within the spread of the final value, so SS_DONE might never set.
      - minor
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - With CLK stopped, EN low never reaches the switches through the synchroniser.
      - minor
      - EN low resets the ramp core directly in lvl, with no clock in the path.
-     - Row disable_time: 0.69 us at most, with no clock in the benches.
+     - Row disable_time: 0.69 us at most (slow) with EN through the sequencer, whose clear is asynchronous, so the fall does not wait for a clock edge.
    * - A1
      - VDD is up and VDDL is still 0. Both inputs of the EN up-shifter are low, its latch can settle at 'run', and VSO ramps with nothing enabled.
      - serious
@@ -142,3 +142,23 @@ The plan was reviewed before design work began, by working concrete cases throug
      - minor
      - None. The V-to-I loop cannot follow an edge of 0.6 V/us, so the edge couples through the op-amp's input pair and IREF briefly rises by 0.6% before it falls with VREF (Design failures). The event is a collapsing reference, and a pulse of 0.3 us is far beyond the bandwidth of the buck's loop.
      - A traced run of iref_drop at tt outside CI. The rows of iref_drop judge each restart up to 20 us before the next drop.
+   * - B2
+     - With the sequencer in d_cosim, a 200 ns EN low clears its flops, and its synchronised release comes 10 to 20 us later, when the array is already empty, so the restart bench passes with the analog hold deleted.
+     - serious
+     - restart keeps driving the analog top directly, and iref_drop drops IREF_OK mid-ramp and after settling with no logic in the path. Both decks say why.
+     - Rows restart_slope, restart_overshoot, restart_done and iref_restart_slope, iref_restart_overshoot, iref_restart_done at every corner, and the planted fault reset_hold_bypassed, caught by restart_slope.
+   * - B3
+     - With VDDL, CLK, RST_N and EN up after a finished ramp, VDD dips for 100 us. The core resets and VSO ramps again from 0, but the sequencer sees no EN edge, so SS_DONE stays high and the old RANGE is reused.
+     - serious
+     - lvl brings the core's state to the logic as ready, a VDDL NOR of rst and hold with the SS_DONE driver's two inverters, so ready is low in reset and while VDD is absent. The sequencer clears SS_DONE and its arming on ready low with ramp_en high, and captures RANGE again at that release. The new bench vdd_dip raises RANGE after the first ramp and cycles VDD.
+     - Rows vdd_dip_step, vdd_dip_done_cleared, vdd_dip_early_done, vdd_dip_done_after and vdd_dip_range at every corner: VSO at most 12.0 mV (fast) before the release after the dip, SS_DONE low during the dip and not high again before 90%, and a second ramp of 3.29, 3.56 and 3.00 ms at tt, slow and fast, so at RANGE=1. Row ready_excursion (done_edges): 16.9, 19.9 and 10.9 mV beyond the rails. The planted fault done_kept_through_core_restart (the clear on ready removed, rebuilt with ``make logic``) is aimed at vdd_dip_done_cleared. Figures from ``signoff sim signoff/himslope.toml vdd_dip range_change --corner tt,slow,fast -D ramp_layout= -j 2 --out build/final_new`` and the done_edges run of the next row.
+   * - C6
+     - The power-up rows took the release as the first rise of run through half of VDD, which came as VDD began to rise, and missed VSO at 0.34 V with VDD at 0.72 V (tt), in the tree before the sequencer as well.
+     - serious
+     - The release is the last rise of run before VSO passes 90%. An NMOS clamp (W/L = 2/0.45 um) in lvl, gated by hold, holds VSO while VDD is below about 1.1 V and opens with the buffer's own hold (Design failures).
+     - Rows powerup_fast_step and powerup_slow_step: 9.2, 6.6 and 12.0 mV and 10.9, 9.1 and 13.7 mV at tt, slow and fast, from ``signoff sim signoff/himslope.toml ramp_r0 ramp_r1 ramp_mc_r0 ramp_mc_r1 disable powerup_fast powerup_slow powerup_vddl done_edges --corner tt,slow,fast -D ramp_layout= -j 2 --out build/final_schematic``.
+   * - C7
+     - RANGE changed mid-ramp. The multiplier's ratio holds only in steady state, and the first landing measured a 40 mV fall of VSO.
+     - serious
+     - The sequencer holds RANGE from the release on. The new bench range_change raises RANGE during a RANGE=0 ramp and lowers it during a RANGE=1 ramp.
+     - Rows range_change_fall (fall below the running maximum from 10% to the final value, at most 1 mV): 0.27, 0.23 and 0.31 mV at tt, slow and fast, at the comparator trip. range_change_overshoot: at most 0.40 mV (slow). range_change_held_r0 and range_change_held_r1: 0.82 to 0.89 ms and 3.00 to 3.56 ms, each ramp at the range of its start. Same run as B3.

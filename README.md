@@ -18,8 +18,15 @@ The ramp is current mode. A charge current ICH of 200 nA or 50 nA, divided from 
                  | rok                   |               |     | done_h
                  v                       |               |     v
               +--------------------------------------------------------------+
- EN, RANGE -->| lvl: up-shifters, reset, start-up hold, SS_DONE down-shifter |--> SS_DONE
-  (VDDL)      +--------------------------------------------------------------+
+              | lvl: up-shifters, reset, start-up hold, done and ready       |
+              | down-shifters, VSO clamp                                     |
+              +--------------------------------------------------------------+
+                 ^ en, range                                      | done, ready
+                 |                                                v
+              +--------------------------------------------------------------+
+ EN, RANGE,   | ss_seq (rtl/ss_seq.sv, VDDL): release synchroniser,          |--> SS_DONE
+ CLK, RST_N ->| RANGE capture, SS_DONE filter                                |
+              +--------------------------------------------------------------+
                  RANGE goes from lvl to bias as a VDD-level pair (range_h, range_b)
 ```
 
@@ -34,9 +41,12 @@ The ramp is current mode. A charge current ICH of 200 nA or 50 nA, divided from 
 | EN | input | VDDL | high starts a ramp, low resets it and pulls VSO to 0 |
 | RANGE | input | VDDL | 0 gives 1 ms, 1 gives 4 ms |
 | VSO | output | 0 to 1.2 V | reference for the error amplifier, 1 pF and an EA input pair as load |
-| SS_DONE | output | VDDL | high once VSO has passed 95% of its final value |
+| SS_DONE | output | VDDL | high once VSO has passed 95% of its final value, from the sequencer |
+| CLK, RST_N | input | VDDL | sequencer clock (100 kHz) and asynchronous reset, active low |
 
-The sequencer (CLK, RST_N) is not built yet. Until it is, the benches drive EN and RANGE as VDDL-level signals through 1 kOhm into 100 fF of pin capacitance, and SS_DONE comes straight from the comparator through the down-shifter, held low while the ramp core is in reset.
+The analog top (circuits/himslope.spice) has the pins `vref ibias en range vso done ready vddl vdd vss`, in that order. Its en and range are the sequencer's ramp_en and ramp_range, done is the comparator's down-shifted output, and ready is high while the ramp core is released and VDD is up. The sequencer releases the ramp on the second CLK edge after EN rises, clears everything at once on EN or RST_N low, holds RANGE from the release on, and raises SS_DONE once done, seen low since the release, has been high for four clocks. ready low with ramp_en high (a restart that only the analog side makes, such as a VDD dip) clears SS_DONE and captures RANGE again.
+
+In the benches the sequencer runs in d_cosim (Icarus) from benches/sequencer.inc, which `make logic` compiles for. Bridges read the logic inputs at VDDL/2 and drive ramp_en, ramp_range and SS_DONE with a standard cell's delay and edges (0.5 ns, 0.44 and 0.33 ns) through 100 Ohm. The benches restart and iref_drop, and the block and loop benches, drive the analog top directly.
 
 ## Circuits and benches
 
@@ -128,7 +138,7 @@ The tests, which `.ci/run` calls, are the measurement code's pytest suite:
 
 Both make targets build the project's Python environment under build/venv first. `.ci/run` builds the gm/ID tables, runs the tests, draws the ramp core, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/, signoff/himslope.toml once with the extracted core and once with the ramp as schematic, and prints the time of each bench. One bench at one corner runs with `make sim BENCH=final CORNER=slow`.
 
-Outside CI, `make layout` writes build/gds/ramp.gds (and `make layout_png` the picture in doc/), `make delay` builds the delay tables of the logic gates in lvl and cmp, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
+`make logic` compiles the sequencer and its one-vector wrapper (benches/ss_seq_cosim.sv) into build/logic/ss_seq_cosim.vvp, which every bench through the sequencer loads, and `make sim` and `.ci/run` call it. Outside CI, `make layout` writes build/gds/ramp.gds (and `make layout_png` the picture in doc/), `make delay` builds the delay tables of the logic gates in lvl and cmp, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
 ## Tools
 

@@ -82,3 +82,19 @@ With that first latch-free hold, whose timer was emptied by the request and char
 ## Ramp-time spread at RANGE=1 and -40 C
 
 The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in the mismatch helper's run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. The clean-clone `.ci/run` of 2026-12-23 read 3.63% with the extracted core. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
+
+## Power-up release found at the start of the VDD ramp
+
+powerup_fast and powerup_slow judged VSO before the ramp core's release, which the measurement took as the first rise of run (VDD less rst) through half of VDD. With VDD at 0, rst sits a fraction of a millivolt above it, so run less VDD/2 crossed 0 from below as soon as VDD began to rise, about 20 us before the real release, and the window held only the first microsecond. The rows read 0.07 mV at tt while VSO reached 0.34 V at 7.1 us, with VDD at 0.72 V, in the tree before the sequencer as well as with it (`signoff sim signoff/himslope.toml powerup_fast --corner tt -D ramp_layout=` on both trees). The release is now the last rise of run through half of VDD before VSO passes 90% of its final value, so run following a VDD too low to drive the reset is not taken for one, and the VDD-dip bench finds its release the same way. With that rule powerup_fast read 342 mV and powerup_slow 212 mV at tt, against 50 mV. The figures under 0.1 mV in the entry on the buffer hold above came from the empty window.
+
+## VSO lifted while VDD passes 0.7 V
+
+VSO rose with VDD during a power-up with EN high, to 0.34 V at VDD = 0.72 V (tt), and fell to 1 mV by 0.8 V. A VDD return after a 100 us dip with VDDL up did the same, 169 mV at tt (vdd_dip). Below about 0.8 V the buffer's six output sources, whose gate line the bias sinks pull low, outrun M6, whose gate the start-up hold pulls only to VDD. An NMOS clamp of W/L = 2/0.45 um from VSO to ground in lvl, gated by hold, now holds VSO while VDD is below about 1.1 V. It opens together with the buffer's own hold, when M6 already holds VSO at ground, so it leaves no step. The clamp tried earlier stepped VSO up on opening because it left the first-stage output low, which the hold now pulls to VDD. `signoff sim signoff/himslope.toml powerup_fast vdd_dip --corner tt,slow,fast -D ramp_layout= -j 2` then gave 9.2, 6.6 and 12.0 mV before release on powerup_fast and 9.1, 6.6 and 12.0 mV on vdd_dip at tt, slow and fast. With VDDL absent hold is low and the clamp is open, so a VDD ramp ahead of VDDL is not held by it, and powerup_vddl judges VSO only from 20 us on.
+
+## Clock edges set the run time
+
+The first benches through the sequencer fed CLK from a pulse source with 1 ns edges through 1 kOhm into 100 fF. ngspice stops at every corner of a pulse and restarts with a tenth of the edge as its step, so each clock period cost about 45 timepoints more than the ramp needs. ramp_r0 at tt took 40145 timepoints and 102 s, against 4054 and 15 s with EN driving the top directly, on a loaded machine. A smooth source, VDDL/2 x (1 + tanh(1000 sin(2 pi 100 kHz t))), has 3 ns edges and sets no breakpoints, but with the pin capacitor it took 58903 timepoints, because the truncation error of that capacitor follows the edges. With no capacitance on CLK the run took 4439 timepoints and 22 s. The bridge then reads CLK at the ramp's own timepoints, so each edge reaches the logic up to one timestep late, and every deck through the sequencer keeps its maximum step at 2.5 us or less, half a clock phase, so no phase is missed. ramp_r1's maximum step went from 5 us to 2.5 us for that.
+
+## Release dip read as a fall of VSO
+
+The first range_change run read a fall of 1.75 mV at tt against the 1 mV row. It was not the RANGE change: at every release VSO steps from the buffer's 3 mV in reset to 1.2 mV before the ramp starts, a dip that the ramp's own function check allows up to 2 mV. The fall is now taken from the ramp's 10% crossing, and range_change then read 0.25 and 0.27 mV, both at the comparator's trip near 1.15 V.
