@@ -89,7 +89,7 @@ powerup_fast and powerup_slow judged VSO before the ramp core's release, which t
 
 ## VSO lifted while VDD passes 0.7 V
 
-VSO rose with VDD during a power-up with EN high, to 0.34 V at VDD = 0.72 V (tt), and fell to 1 mV by 0.8 V. A VDD return after a 100 us dip with VDDL up did the same, 169 mV at tt (vdd_dip). Below about 0.8 V the buffer's six output sources, whose gate line the bias sinks pull low, outrun M6, whose gate the start-up hold pulls only to VDD. An NMOS clamp of W/L = 2/0.45 um from VSO to ground in lvl, gated by hold, now holds VSO while VDD is below about 1.1 V. It opens together with the buffer's own hold, when M6 already holds VSO at ground, so it leaves no step. The clamp tried earlier stepped VSO up on opening because it left the first-stage output low, which the hold now pulls to VDD. `signoff sim signoff/himslope.toml powerup_fast vdd_dip --corner tt,slow,fast -D ramp_layout= -j 2` then gave 9.2, 6.6 and 12.0 mV before release on powerup_fast and 9.1, 6.6 and 12.0 mV on vdd_dip at tt, slow and fast. With VDDL absent hold is low and the clamp is open, so a VDD ramp ahead of VDDL is not held by it, and powerup_vddl judges VSO only from 20 us on.
+VSO rose with VDD during a power-up with EN high, to 0.34 V at VDD = 0.72 V (tt), and fell to 1 mV by 0.8 V. A VDD return after a 100 us dip with VDDL up did the same, 169 mV at tt (vdd_dip). Below about 0.8 V the buffer's six output sources, whose gate line the bias sinks pull low, outrun M6, whose gate the start-up hold pulls only to VDD. An NMOS clamp of W/L = 2/0.45 um from VSO to ground in lvl, gated by hold, now holds VSO while VDD is below about 1.1 V. It opens together with the buffer's own hold, when M6 already holds VSO at ground, so it leaves no step. The clamp tried earlier stepped VSO up on opening because it left the first-stage output low, which the hold now pulls to VDD. `signoff sim signoff/himslope.toml powerup_fast vdd_dip --corner tt,slow,fast -D ramp_layout= -j 2` then gave 9.2, 6.6 and 12.0 mV before release on powerup_fast and 9.1, 6.6 and 12.0 mV on vdd_dip at tt, slow and fast. With VDDL absent hold is low and the clamp is open, so a VDD ramp ahead of VDDL is not held by it, and powerup_vddl judges VSO only from 20 us on. Its deck at tt (`signoff sim signoff/himslope.toml powerup_vddl --corner tt -D ramp_layout=`), rerun in ngspice with the VSO window opened from 0, gave 0.57 V at 3.6 us, during the 10 us VDD ramp. That case is open.
 
 ## Clock edges set the run time
 
