@@ -65,14 +65,12 @@ def psrr_deck(ports, blocks, split_file, deck):
     """Deck that drives each block's supply alone with 1 V of ac and prints the gain to VSO."""
     supplies = "\n".join(f"vsup_{block} sup_{block} 0 dc {{vdd}} ac 0" for block in blocks)
     nodes = {"vref": "vref", "ibias": "ibias", "en": "en", "range": "range", "vso": "vso",
-             "ss_done": "ss_done", "done": "ss_done", "ready": "ready", "vddl": "vddl", "vdd": "vdd",
-             "vss": "0"}
+             "done": "done", "ready": "ready", "vddl": "vddl", "vdd": "vdd", "vss": "0"}
     missing = [port for port in ports if port not in nodes]
     if missing:
         sys.exit(f"characterise: unknown top pins {missing}")
     instance = "xdut " + " ".join(nodes[port] for port in ports) + " " + \
         " ".join(f"sup_{block}" for block in blocks) + " himslope_split"
-    loads = "cready ready 0 20f" if "ready" in ports else ""
     runs = []
     for block in blocks:
         runs.append(f"alter @vsup_{block}[acmag] = 1\n"
@@ -96,9 +94,8 @@ ven en0 0 {{vddl}}
 ren en0 en 1k
 vrange range0 0 0
 rrange range0 range 1k
-{loads}
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
+xfix vref0 vref ibias vso done ready en range vbench 0 fixture
 {instance}
 
 .control

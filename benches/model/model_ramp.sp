@@ -12,7 +12,7 @@ ren en0 en 1k
 vrange range0 0 @RANGE@
 rrange range0 range 1k
 
-xfix vref0 vref ibias vso ss_done en range vbench 0 fixture
+xfix vref0 vref ibias vso ss_done 0 en range vbench 0 fixture
 rbias ibias 0 1meg
 nmodel en range vso vddl vdd 0 hsmodel
 @MODEL@
