@@ -52,10 +52,14 @@ In the benches the sequencer runs in d_cosim (Icarus) from benches/sequencer.inc
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: bias, vti, ramp, buf, cmp, lvl, and the top level himslope.spice that the benches include |
-| benches/ | ngspice decks, one a bench, with the bench fixture (fixture.inc) and the error-amplifier input pair (ea_load.inc) |
-| himslope/ | measurement code that reads the benches' raw files and prints their figures |
-| scripts/ | gm/ID and delay tables (gmid.py, delay.py), the ramp core's layout (ramp_layout.py), the ramp plot, the bench times, and the results and crossings tables |
+| circuits/ | one subcircuit a file: bias, vti, ramp, buf, cmp, lvl, and the analog top level himslope.spice that the benches include |
+| rtl/ | the sequencer, ss_seq.sv, in SystemVerilog |
+| tb/ | the sequencer's self-checking Icarus testbench and the behavioural core around it |
+| flow/ | the settings and constraints of the sequencer's OpenROAD flow |
+| model/ | the Verilog-A model of the ramp, himslope.va |
+| benches/ | ngspice decks, one a bench, with the bench fixture (fixture.inc), the error-amplifier input pair (ea_load.inc), the sequencer in d_cosim (sequencer.inc) and the model bench's decks and averaged buck (benches/model/) |
+| himslope/ | measurement code that reads the benches' raw files and prints their figures, and the model bench |
+| scripts/ | gm/ID and delay tables (gmid.py, delay.py), the ramp core's layout (ramp_layout.py), the logic and flow benches, the characterisation of noise and supply rejection, the plots, the bench times, and the results, crossings and model-grid tables |
 | signoff/ | the sign-off configurations of the whole circuit (himslope.toml) and of the drawn ramp core (ramp.toml), the locked limits they include, the planted faults and the pending list |
 | doc/ | design review, design failures and plots |
 
@@ -138,8 +142,10 @@ The tests, which `.ci/run` calls, are the measurement code's pytest suite:
 
 Both make targets build the project's Python environment under build/venv first. `.ci/run` builds the gm/ID tables, runs the tests, draws the ramp core, prints signoff/pending, then runs `signoff run` whole on each configuration in signoff/, signoff/himslope.toml once with the extracted core and once with the ramp as schematic, and prints the time of each bench. One bench at one corner runs with `make sim BENCH=final CORNER=slow`.
 
+`make logic_test` runs the sequencer's testbench in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow of ihp-sg13g2 (both also run in CI as the command benches logic and flow). `make model` compiles the Verilog-A model with OpenVAF, `make model_plots` draws the model against the transistors and the inductor current (doc/model_ramps.png, doc/model_buck.png), and `make model_grid` runs the model over VDD 3.0, 3.3 and 3.6 V and -40, 27 and 105 C into the averaged buck and writes doc/model_grid.md, failures too. `make characterise` breaks the noise and the supply rejection down by device and block and draws doc/noise_spectrum.png and doc/loop_gain.png.
+
 `make logic` compiles the sequencer and its one-vector wrapper (benches/ss_seq_cosim.sv) into build/logic/ss_seq_cosim.vvp, which every bench through the sequencer loads, and `make sim` and `.ci/run` call it. Outside CI, `make layout` writes build/gds/ramp.gds (and `make layout_png` the picture in doc/), `make delay` builds the delay tables of the logic gates in lvl and cmp, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, spicelib (its RawRead reads the raw files), matplotlib, gdstk, klayout (the kit's PCells) and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is signed off. signoff/ramp.toml ends SIGNOFF PASS. signoff/himslope.toml ends SIGNOFF OPEN in both views, because the model, the sequencer and its flow, and their two planted faults are not built yet and stand in signoff/pending.
+The project needs ngspice 45 (with its d_cosim code model and the Icarus loader ivlng) and the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, OpenVAF, yosys with slang, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, Python 3.11 with numpy, spicelib (its RawRead reads the raw files), matplotlib, gdstk, klayout (the kit's PCells) and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is signed off. signoff/ramp.toml ends SIGNOFF PASS. signoff/himslope.toml ends SIGNOFF OPEN in both views, because the model, the sequencer and its flow, and their two planted faults are not built yet and stand in signoff/pending.
