@@ -158,10 +158,10 @@ The plan was reviewed before design work began, by working concrete cases throug
      - The type II network crosses over at 5.9 kHz with 86 deg of phase margin (zero at 1.6 kHz, pole at 60 kHz), and the controller is enabled at the release. The same replay then gave no dip (Design failures).
      - Figure il_dip_r0_ma of the model bench: 0 mA at tt, slow and fast in both views (``signoff sim signoff/himslope.toml model --corner tt,slow,fast -D ramp_layout=``, the same at slow and fast with the extracted core, and ``make model_plots`` at tt).
    * - M2
-     - VSO rests at 2.5 to 3.7 mV while the core is in reset, because the buffer's first stage cannot lift M6's gate above the input pair's tail with the input at ground. The buck sees that floor as a reference step at release, and at RANGE=1 the ramp's charging current grows too slowly to cover the decay of the resulting pulse. At the fast corner the follower also starts about 2 mV above its foot and then creeps.
+     - VSO rests at 2.5 to 3.7 mV while the core is in reset, because the buffer's first stage cannot lift M6's gate above the input pair's tail with the input at ground. The buck sees that floor as a reference step at release, and at RANGE=1 the ramp's charging current grows too slowly to cover the decay of the resulting pulse. Under the floor lies a second step: X passes the knee of the array with M7 already conducting, so VSO_INT jumps by about 3 mV (tt) to 7 mV (slow) at RANGE=1 and 19 mV at RANGE=0 and slow, 5 to 10 us after the release.
      - serious
-     - Open. VSO must be held at ground in reset (the buffer's output sources off, or a pull-down on VSO, while rst is high), and the follower's start at 105 C needs a look. Both are in circuits/ (buf and ramp). With the floor set to 0 in the model card alone, the dip is gone at tt and slow and falls to 1.8 mA at fast (Design failures).
-     - Row inductor_monotonic, figure il_dip_r1_ma: 2.67, 0.32 and 4.63 on the schematic and 1.62, 0.45 and 4.56 with the extracted core mA at tt, slow and fast (``signoff sim signoff/himslope.toml model --corner tt,slow,fast -D ramp_layout=``, the same at slow and fast with the extracted core, and ``make model_plots`` at tt). Listed in signoff/pending.
+     - Open. A wider M6 (200/0.45) lowers the floor to 0.3 mV but passes the jump of VSO_INT on, so early_slope_r0 at slow rises from 1.98 to 2.24 and the dip at slow grows. A weaker M7 (1/4 and 1.5/4) moves the jump but does not remove it, and costs the settled value at fast. Gating the output sources in reset only moves the step to the release. None was kept (Design failures). The jump belongs to the ramp core, where X leads Y at the knee.
+     - Row inductor_monotonic, figure il_dip_r1_ma on the schematic: 1.27, 2.33 and 4.65 mA at tt, slow and fast (``signoff sim signoff/himslope.toml model --corner tt -D ramp_layout= --out build/base_tt``, then slow and fast). With the extracted core: 1.39, 1.59 and 4.59 mA (the same without ``-D ramp_layout=``). The transistors' VSO replayed into the buck (``python3 scripts/start_replay.py build/base_tt/spec/model/tt``) gives 1.58, 1.39 and 4.54 mA. Listed in signoff/pending.
    * - M3
      - A slip in the bias bank that loses a charge unit moves ICH by 25% at RANGE=0, and the model, which takes ICH from the same bank, follows it, so the model rows cannot see it.
      - test

@@ -45,7 +45,7 @@ The sequencer (CLK, RST_N) is not built yet. Until it is, the benches drive EN a
 | circuits/ | one subcircuit a file: bias, vti, ramp, buf, cmp, lvl, and the top level himslope.spice that the benches include |
 | benches/ | ngspice decks, one a bench, with the bench fixture (fixture.inc) and the error-amplifier input pair (ea_load.inc) |
 | himslope/ | measurement code that reads the benches' raw files and prints their figures |
-| scripts/ | gm/ID and delay tables (gmid.py, delay.py), the ramp core's layout (ramp_layout.py), the ramp plot, the bench times, and the results and crossings tables |
+| scripts/ | gm/ID and delay tables (gmid.py, delay.py), the ramp core's layout (ramp_layout.py), the ramp plot, the bench times, the results and crossings tables, and the replay of a model bench's transistor start into the buck (start_replay.py) |
 | signoff/ | the sign-off configurations of the whole circuit (himslope.toml) and of the drawn ramp core (ramp.toml), the locked limits they include, the planted faults and the pending list |
 | doc/ | design review, design failures and plots |
 

@@ -120,6 +120,20 @@ With a 24 kHz crossover (phase margin 66 deg) the buck followed VSO closely enou
 
 The model bench at tt, slow and fast gives il_monotonic = 0, with every RANGE=1 start dipping after release, by 1.6 to 2.7 mA at tt, 0.3 to 0.45 mA at slow and 4.6 mA at fast (schematic and extracted core). VSO rests at 2.5 mV (slow) to 3.7 mV (fast) while the core is in reset. With VSO_INT at ground, the buffer's first-stage output n1 can rise no higher than the input pair's tail, 1.30 V at tt (a transient with EN low, outside CI), so M6 carries the 6 uA of the output sources with 3 mV across it. The enabled buck therefore sees a reference step of that size at release, and its output capacitor takes a pulse of a few mA. At RANGE=1 the ramp's own charging current grows only to a few mA in the first 100 us, so the pulse decays faster than the ramp current rises. At the fast corner the follower also starts at about 2 mV of VSO_INT within 8 us of release and then creeps for about 80 us. With the floor set to 0 in the model card and nothing else changed, the dip is gone at tt and slow and falls to 1.8 mA at fast. The fix needs VSO at ground in reset (the buffer's output sources off, or a pull-down on VSO, while rst is high) and a follower start without the early step at 105 C, both in circuits/ (buf and ramp), which are outside the model work. The row inductor_monotonic stands in signoff/pending until then.
 
+On the current tree, with two diode units in the core, the schematic figures are 1.27, 2.33 and 4.65 mA at tt, slow and fast (`signoff sim signoff/himslope.toml model --corner tt -D ramp_layout= --out build/base_tt`, then slow and fast). With the extracted core (`make layout`, then `signoff sim signoff/himslope.toml model --corner tt,slow -j 2 --out build/ext_base`, and fast) they are 1.39, 1.59 and 4.59 mA. `python3 scripts/start_replay.py build/base_tt/spec/model/tt` reruns the whole circuit's RANGE=1 deck of that run and drives the buck with its VSO, the controller enabled at the fall of rst. It gives 1.58, 1.39 and 4.54 mA, so the model and the transistors agree on the dip at tt and fast.
+
+Gating the buffer's output sources with rst was worked by hand and not simulated. It holds VSO at ground in reset, but VSO_INT stays below 1 mV for 5 to 20 us after the release (the foot of X), so the buffer returns to its floor and the step only comes later.
+
+Attempt 1 widened M6 from W/L = 20/1 to 200/0.45. The floor fell to 0.25, 0.22 and 0.29 mV, buffer_phase_margin rose to 74.3, 81.5 and 69.0 deg, and the settled offset moved from -0.20 to -0.37 mV at tt and -0.65 mV at fast (`signoff sim signoff/himslope.toml model buf_loop --corner C -D ramp_layout= --out build/a1_C`). At fast, noise (91.8 uVrms), psrr (26.3 dB), disable (0.62 us), ramp_r0 and ramp_r1 were unchanged (`signoff sim signoff/himslope.toml noise psrr disable ramp_r0 ramp_r1 --corner fast -D ramp_layout= --out build/a1_reg_fast`). il_dip_r1_ma read 0, 3.18 and 1.26 mA, and start_replay.py on the same runs 0.56, 3.01 and 0.03 mA. At slow, early_slope_r0 rose from 1.98 to 2.24 against its limit of 2 (`signoff sim signoff/himslope.toml ramp_r0 ramp_r1 --corner slow -D ramp_layout= --out build/a1_reg_slow`). M6 at 60/0.45 (floor 0.44 mV at slow) gave an early slope of 2.22 and a dip of 3.15 mA at slow. Neither size was kept.
+
+The floor had hidden the follower's own start. After the release X runs up the foot at ICH over about 1.9 pF (26 mV/us at RANGE=1, about 100 mV/us at RANGE=0) and passes the knee, where the diode M5 takes over, roughly 70 mV above Y (from the currents of M5 and M7 there), and M7 already conducts at that point. The run deck of `signoff sim signoff/himslope.toml ramp_r0 --corner slow -D ramp_layout=`, rerun to 80 us with VSO_INT and X saved, shows VSO_INT rising from 0.03 to 19 mV between 5 and 10 us after the release while X stops at 0.71 V, and 0.48 mV/us after that. At RANGE=1 the jump is about 3 mV at tt and 7 mV at slow. Without the floor the buffer passes the jump on, which steepens the early slope and hands the buck a larger step than the floor did. Driving the buck with VSO_INT plus the settled offset (start_replay.py --floorless) gives 2.86 mA at slow on the committed tree. early_slope_r0 at slow read 1.09 in the clean-clone run before M4 and M5 were doubled and reads 1.98 now, which fits a lead of X over Y that grew with the gate area on Y.
+
+Attempt 2 added a weaker follower to attempt 1 (M7 W/L = 1/4 from 2/4), so that M7 starts later against the knee. il_dip_r1_ma read 1.50 mA at tt and 0 at slow, the replay at slow 1.09 mA, and the 10-90% time at slow rose from 0.891 to 0.951 ms. At fast the model bench stopped, because the follower settled at 1.1838 V against the whole circuit's 1.1925 V, so M7 no longer carried all of IREF near the top of X. Attempt 3 took M7 W/L = 1.5/4 and gave 1.45 mA at slow and 1.20 mA at fast, with VSO_INT settling at 1.1969 V at fast. Neither was kept, and each was run on a copy of the tree (`signoff sim signoff/himslope.toml model --corner C -D ramp_layout=`).
+
+The model's follower curve is a straight line from X = 0 to its first point at 0.2% of the top, so the model spreads the follower's start over the whole foot. With that first level at 0.05% or 0.01%, set in the model card of attempt 1 and the buck rerun, il_dip_r1_ma at tt rises from 0 to 2.8 and 5.6 mA. The model's figure for this row therefore depends on that level as much as on the circuit, and the replay of the transistors is the better judge of a change at the start. The model's floor also has a 1 mV soft corner, so floors below about 1 mV look alike in it.
+
+The row stays open. It needs a follower that leaves the foot without a jump, which is a matter of the ramp core (the lead of X over Y at the knee), and then a buffer that leaves its floor without a step. M7 alone cannot give it, because each halving of its W/L gains only about 20 mV at the knee and costs the handoff near the top of X.
+
 ## Follower curve of the model scaled before the handoff
 
 In the first run at the slow corner the model's VSO rose to 1.242 V and then fell back to 1.200 V. The bench had read R1 as VSO_INT/IREF with X at VDD - 0.3 V and 5 uA, where M7 at -40 C had not yet taken all of IREF, so R1 was read 3.5% low and the scaled IREF was too large. The model also held 15 follower points against its 16 parameters, so its last segment ran to a default value. R1 is now read with 1 uA, the bench checks that the curve's top matches the whole circuit's settled VSO_INT within 0.5%, and it refuses a curve that does not have exactly 16 points.
