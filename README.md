@@ -59,7 +59,7 @@ In the benches the sequencer runs in d_cosim (Icarus) from benches/sequencer.inc
 | model/ | the Verilog-A model of the ramp, himslope.va |
 | benches/ | ngspice decks, one a bench, with the bench fixture (fixture.inc), the error-amplifier input pair (ea_load.inc), the sequencer in d_cosim (sequencer.inc) and the model bench's decks and averaged buck (benches/model/) |
 | himslope/ | measurement code that reads the benches' raw files and prints their figures, and the model bench |
-| scripts/ | gm/ID and delay tables (gmid.py, delay.py), the ramp core's layout (ramp_layout.py), the logic and flow benches, the characterisation of noise and supply rejection, the plots, the bench times, and the results, crossings and model-grid tables |
+| scripts/ | gm/ID and delay tables (gmid.py, delay.py), the ramp core's layout (ramp_layout.py), the logic and flow benches, the characterisation of noise and supply rejection, the plots, the bench times, the results, crossings and model-grid tables, and the replay of a model bench's transistor start into the buck (start_replay.py) |
 | signoff/ | the sign-off configurations of the whole circuit (himslope.toml) and of the drawn ramp core (ramp.toml), the locked limits they include, the planted faults and the pending list |
 | doc/ | design review, design failures and plots |
 
