@@ -27,12 +27,11 @@ xc15 x y cap_cmim w=20.4u l=20.4u
 xc16 x y cap_cmim w=20.4u l=20.4u
 
 * multiplier diode: ich/11, about 19 nA at range 0, weak inversion
-* two units of w/l = 8/10: at -40 c and range 1 the diode runs near 2 nA a unit, where its vt
-* spread sets most of the ramp-time spread, so it gets twice the area of one unit
-xm5a y y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm5b y y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* multiplier mirror: 20 units, ten for each diode unit, so the array acts as 11 x 10 pF and range 0
-* sits at 0.82 ms at tt; l=10u keeps dibl off the ratio
+* w/l = 8/10, ten times the area of a 4/2 unit, so the ratio n+1 spreads under 2% over mismatch
+* (a 4/2 unit alone put about 6% on it)
+xm5 y y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* multiplier mirror: 10 units of m5, so the array acts as 11 x 10 pF and range 0 sits at 0.82 ms
+* at tt (9 units would give about 0.75 ms); l=10u keeps dibl off the ratio
 xm4a x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4b x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4c x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -43,18 +42,8 @@ xm4g x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4h x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4i x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4j x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4k x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4l x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4m x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4n x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4o x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4p x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4q x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4r x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4s x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm4t x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* follower: w/l = 2/4, a quarter of one m5 unit's, because x leads y by about 65 mV at release (the
+* follower: w/l = 2/4, a quarter of m5's, because x leads y by about 65 mV at release (the
 * capacitance on y couples x up); it still carries all of iref at the slow handoff with x at vdd - 0.4 V
 xm7 d x vso_int vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dump: takes the iref that m7 does not, holding d near 1.9 V; well tied to d against body effect

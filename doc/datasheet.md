@@ -77,7 +77,7 @@ With VDDL and EN high, VSO stays under 0.1 mV until the ramp core is released wh
 
 ![Ramp core layout: the capacitor array with its dummy ring at the top, below it the M4/M5/M7 array, the switch row and the M8 row on the left and R1 on the right, with the routing spines at the left edge](ramp_layout.png)
 
-The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share two rows of units in common centroid with a dummy at each row end, and R1 is a row of 20 rppd units beside the transistor rows. Every row has a substrate tie strip along it (an NWell tie for M8).
+The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units beside the transistor rows. Every row has a substrate tie strip along it (an NWell tie for M8).
 
 | Parameter | Value | Unit | Run |
 |---|---|---|---|

@@ -83,7 +83,7 @@ With that first latch-free hold, whose timer was emptied by the request and char
 
 The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in a run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. The clean-clone `.ci/run` of 2026-12-23 read 3.63% with the extracted core. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
 
-Attempt 2 gave the multiplier diode twice the area: M5 is two units of W/L = 8/10 and M4 twenty, which keeps N+1 = 11. At RANGE=1 and -40 C each diode unit runs near 2 nA, deep in weak inversion, where the ratio's spread is that of the diode's VT times a gm/ID near its limit. Over 100 fixed-seed samples at tt and -40 C (`signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 100 -D ramp_layout=`), sigma over mean fell from 3.52% with one diode unit to 2.61%, and the VSO rise in the first 5 us after release stayed at 0.69 mV at most. The drawn core grew from 54031 to 60013 um2 and still passes DRC, LVS and core_ramp_time in `signoff run signoff/ramp.toml`.
+Attempt 2 gave the multiplier diode twice the area: M5 is two units of W/L = 8/10 and M4 twenty, which keeps N+1 = 11. At RANGE=1 and -40 C each diode unit runs near 2 nA, deep in weak inversion, where the ratio's spread is that of the diode's VT times a gm/ID near its limit. Over 100 fixed-seed samples at tt and -40 C (`signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 100 -D ramp_layout=`), sigma over mean fell from 3.52% with one diode unit to 2.61%, and the VSO rise in the first 5 us after release stayed at 0.69 mV at most. The drawn core grew from 54031 to 60013 um2 and still passes DRC, LVS and core_ramp_time in `signoff run signoff/ramp.toml`. It was not kept. The larger gate area on Y lets X lead Y further at the knee, where the follower already conducts, and early_slope_r0 at the slow corner rose from 1.08 to 1.98 against its limit of 2 (`signoff sim signoff/himslope.toml ramp_r0 --corner slow -D ramp_layout=`, both trees side by side). The same lead sets the follower's start that the averaged buck turns into an inductor-current dip (Inductor current dips after release at RANGE=1). M5 is one unit again, and the row stays a missed stretch aim with two attempts recorded.
 
 ## Output noise over the stretch aim
 
