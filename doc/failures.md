@@ -153,3 +153,7 @@ The first benches through the sequencer fed CLK from a pulse source with 1 ns ed
 ## Release dip read as a fall of VSO
 
 The first range_change run read a fall of 1.75 mV at tt against the 1 mV row. It was not the RANGE change: at every release VSO steps from the buffer's 3 mV in reset to 1.2 mV before the ramp starts, a dip that the ramp's own function check allows up to 2 mV. The fall is now taken from the ramp's 10% crossing, and range_change then read 0.25 and 0.27 mV, both at the comparator's trip near 1.15 V.
+
+## Timestep too small at node ready over mismatch
+
+The first clean-clone `.ci/run` with the sequencer in the benches stopped ramp_mc_r0 at the slow corner, sample 10, with the extracted core, at 1.13 ms, as the comparator tripped, with ngspice naming the new node ready. It is the stop of the entry "Timestep too small at the SS_DONE trip over mismatch" at a new node. The same deck completed with rshunt=1e12, with 5 fF in place of 3 fF on the two inner nodes of the ready driver, and with the trapezoidal method. Since the stop has now named five different nodes, the configuration's [spice] options carry rshunt=1e12 for every bench, which loads each node with 1 pA a volt.
