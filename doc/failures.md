@@ -95,7 +95,6 @@ The stretch row psrr_stretch (at least 40 dB at 100 kHz) read 24.1 to 26.4 dB ov
 
 Attempt 1 tied the buffer's input pair wells to the tail, as in the V-to-I op-amp. The buffer's path fell to -83 dB and the sum rose to about 32 dB at tt, short of 40 dB because of the V-to-I path. Without the body effect, though, the pair's source falls to 0.84 V with 0.1 V at the input, so xm1 leaves saturation and the buffer holds VSO at 15 mV (buf_loop stops at its 100 mV operating point). The change was not kept. A well held at a filtered copy of VDD would keep the body effect, and the V-to-I path needs a reference that does not follow VDD. Both are changes of the architecture that this stretch row alone does not justify, so the row stays missed.
 
-
 ## Unknown-output monitor firing on known outputs
 
 The first run of the sequencer's testbench (tb/ss_seq_tb.sv) reported an unknown output at every edge of ramp_en, ramp_range and ss_done from the second case on, while the printed values were all 0 or 1. Icarus 13 returns 1 from $isunknown for a concatenation even when every bit is known, and 0 for the same signals one at a time. The monitor now tests the reduction XOR of the three outputs against x, which is x exactly when a bit is x or z, and every case passes.
@@ -106,7 +105,6 @@ The first flow run of ss_seq (scripts/flow.sh with the flow's own `make drc`) ga
 
 The same run stopped in the final report, because this OpenSTA has scenes in place of corners and report_worst_slack takes no -corner option. flow/slack.tcl now reports the worst slack of each path group with report_checks -scenes slow (setup) and -scenes fast (hold).
 
-The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read 3.01% in the mismatch helper's run of the whole configuration. One attempt doubled the width of the bias bank's PMOS reference, charge and timer units (W/L = 16/16, xmp8 in proportion). `signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -D ramp_layout=` gave 4.42% with the wider units and 4.50% with the committed ones, so that group is not what sets the spread with this draw, and the change was not kept. The two draws of the same 30-sample row differ by half, so a 30-sample sigma is only known to about 15%, and the row stays a stretch aim. The clean-clone `.ci/run` of 2026-12-23 read 3.63% with the extracted core. More area on M4 and M5 would lower the spread, but the release step grows with the capacitance on Y (design review, A5).
 
 ## Buck controller wound up through its dead zone at start
 
