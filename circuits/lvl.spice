@@ -141,6 +141,6 @@ xwdn done vss cparasitic c=10f
 xwdi dn vss cparasitic c=3f
 xwdb dnb vss cparasitic c=3f
 xwry ready vss cparasitic c=10f
-xwyn ready_nor vss cparasitic c=3f
-xwyb ready_b vss cparasitic c=3f
+xwyn ready_nor vss cparasitic c=5f
+xwyb ready_b vss cparasitic c=5f
 .ends lvl

@@ -154,4 +154,4 @@ The first range_change run read a fall of 1.75 mV at tt against the 1 mV row. It
 
 ## Timestep too small at node ready over mismatch
 
-The first clean-clone `.ci/run` with the sequencer in the benches stopped ramp_mc_r0 at the slow corner, sample 10, with the extracted core, at 1.13 ms, as the comparator tripped, with ngspice naming the new node ready. It is the stop of the entry "Timestep too small at the SS_DONE trip over mismatch" at a new node. The same deck completed with rshunt=1e12, with 5 fF in place of 3 fF on the two inner nodes of the ready driver, and with the trapezoidal method. Since the stop has now named five different nodes, the configuration's [spice] options carry rshunt=1e12 for every bench, which loads each node with 1 pA a volt.
+The first clean-clone `.ci/run` with the sequencer in the benches stopped ramp_mc_r0 at the slow corner, sample 10, with the extracted core, at 1.13 ms, as the comparator tripped, with ngspice naming the new node ready. It is the stop of the entry "Timestep too small at the SS_DONE trip over mismatch" at a new node. The same deck completed with rshunt=1e12, with 5 fF in place of 3 fF on the two inner nodes of the ready driver, and with the trapezoidal method. Since the stop has now named five different nodes, the configuration's [spice] options carry rshunt=1e12 for every bench, which loads each node with 1 pA a volt. The next clean-clone run still stopped powerup_vddl at the slow corner at 1.004 ms, as VDDL passed 0.43 V on its way up, again naming ready. That deck completed with 5 fF on the two inner nodes of the ready driver, with 20 fF on ready and with the trapezoidal method. The inner nodes now carry 5 fF of wire load, as the reset timer's inverters do, and powerup_vddl, done_edges and 12 samples of ramp_mc_r0 at slow completed with it (`signoff sim signoff/himslope.toml powerup_vddl done_edges --corner tt,slow,fast --out build/chk_pv`, `signoff sim signoff/himslope.toml ramp_mc_r0 --corner slow --samples 12 --out build/chk_mc2`).
