@@ -7,8 +7,10 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    start = folder / "run.log.cmd"
-    logs = [folder / "run.log", folder / "post.log"]
+    # a deck's run logs run.log, a command bench's command.log
+    kind = "command" if (folder / "command.log.cmd").exists() else "run"
+    start = folder / f"{kind}.log.cmd"
+    logs = [folder / f"{kind}.log", folder / "post.log"]
     ends = [log.stat().st_mtime for log in logs if log.exists()]
     if not start.exists() or not ends:
         return None
