@@ -1,108 +1,203 @@
-# himslope datasheet
+# himslope
 
-himslope ramps the reference of a buck error amplifier from 0 to 1.200 V when EN rises, in 1 ms or 4 ms as RANGE selects, and flags SS_DONE once the reference has passed 95% of its final value. It needs a 0.600 V reference and a 1 uA bias current and has no external part. The limits that it is held to, and its figure for each at every corner, are in the results table of the README (himslope, Results).
+himslope is the soft-start reference of a buck controller in IHP SG13G2. When EN rises it ramps the reference of the error amplifier (VSO) from 0 to 1.200 V in 1 ms (RANGE=0) or 4 ms (RANGE=1), and it raises SS_DONE once VSO has passed 95% of its final value. The capacitor is a 10 pF on-chip cap_cmim array, so the IP needs no external part. It runs from VDD = 3.0 to 3.6 V and VDDL = 1.08 to 1.32 V, from -40 to 105 C, with no trim.
 
-Every figure below is from the schematic with junction areas and estimated wire loads, in `signoff run signoff/himslope.toml` (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0) on the committed tree of 2026-12-23, unless its line names another run. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C.
+The ramp is current mode. A charge current ICH of 200 nA (RANGE=0) or 50 nA (RANGE=1), divided from the 1 uA bias, charges the top plate X of the array, whose bottom plate Y sits on the diode M5. The mirror M4, ten units of M5, takes ten times the capacitor current from X, so the array acts as (N+1) x C = 11 x 10 pF. The follower M7 on X steers the 5 uA reference current IREF from the dump device M8 into R1, and once M7 carries all of it, VSO_INT = IREF x R1 = VREF x R1/Rref. The settled value depends on a resistor ratio and a mirror, and the ramp node is then out of the signal path. A unity-gain buffer drives VSO, and a comparator at 0.95 x IREF x R1 sets the SS_DONE flag that the sequencer filters.
 
-## Operating conditions
+## Pins
 
-| Parameter | Min | Typ | Max | Unit |
-|---|---|---|---|---|
-| VDD | 3.0 | 3.3 | 3.6 | V |
-| VDDL | 1.08 | 1.2 | 1.32 | V |
-| Temperature | -40 | 27 | 105 | C |
-| VREF, through 5 kOhm | | 0.600 | | V |
-| IBIAS, sunk, 100 MOhm source resistance | | 1 | | uA |
-| VSO load | | 1 pF and an EA input pair | | |
-
-## Ramp
-
-![VSO and SS_DONE at RANGE=0, tt: a fresh start, then a restart after 20 us of EN low](ramp_r0_tt.png)
-
-| Parameter | tt | slow | fast | Unit | Bench |
-|---|---|---|---|---|---|
-| 10-90% time, RANGE=0 | 0.823 | 0.891 | 0.759 | ms | ramp_r0 |
-| 10-90% time, RANGE=1 | 3.287 | 3.557 | 3.003 | ms | ramp_r1 |
-| Overshoot, RANGE=0 | 0.02 | 0.59 | 0.001 | mV | ramp_r0 |
-| Charge current ICH, RANGE=0 | 207.0 | 205.7 | 209.0 | nA | bias_dc |
-| Charge current ICH, RANGE=1 | 51.75 | 51.42 | 52.25 | nA | bias_dc |
-| Capacitor multiplication N+1 | 11 | 11 | 11 | | by unit count |
-
-| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma | | 0.817 to 0.959 | 0.717 to 0.797 | ms | ramp_mc_r0 |
-| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma | | 3.224 to 3.859 | 2.826 to 3.160 | ms | ramp_mc_r1 |
-| Sigma/mean of the 10-90% time at tt, RANGE=0, at -40, 27 and 105 C | 2.69, 2.19, 1.76 | | | % | ramp_mc_r0 |
-| Sigma/mean of the 10-90% time at tt, RANGE=1, at -40, 27 and 105 C | 3.01, 2.38, 1.86 | | | % | ramp_mc_r1 |
-| VSO rise in the first 5 us after release, RANGE=0, largest of 30 samples | 1.68 | 1.75 | 1.45 | mV | ramp_mc_r0 |
-| VSO rise in the first 5 us after release, RANGE=1, largest of 30 samples | 0.66 | 0.58 | 0.70 | mV | ramp_mc_r1 |
-
-The ramp time is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes VSO from 10% to 90%. The restart after 20 us of EN low gives the same 10-90% time as the fresh start at every corner.
-
-## Restart
-
-A reset request (EN low or IREF_OK low) of any width holds the ramp core in reset until 13.2 to 13.5 us after the request ends, so every ramp starts from an empty array. A fresh start also begins that long after EN rises. The figures come from the restart bench at tt, slow and fast, with EN low for 50 ns, 200 ns and 1 us, in `signoff run signoff/himslope.toml --only spec,faults -j 2 --out build/final_spec`.
-
-## Settled output
-
-| Parameter | Value | Unit | Bench |
+| Pin | Direction | Level | Function |
 |---|---|---|---|
-| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 to 105 C | 1.188 to 1.212 | V | final |
-| Noise, 10 Hz to 100 kHz, worst corner (fast) | 105.8 | uVrms | noise |
-| Supply rejection at 100 kHz, worst corner (slow) | 24.5 | dB | psrr |
-| VDD current with EN high, tt | 33.7 | uA | supply |
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDL | supply | 1.08 to 1.32 V | sequencer and the low side of the level shifters |
+| VREF | input | 0.600 V | reference, from a 5 kOhm source with 1 pF at the pin |
+| IBIAS | input | 1 uA, sunk | bias, from a source with 100 MOhm to VDD and 1 pF to VSS |
+| EN | input | VDDL | high starts a ramp, low resets the ramp and pulls VSO to 0 |
+| RANGE | input | VDDL | 0 gives 1 ms, 1 gives 4 ms, taken at the release |
+| CLK | input | VDDL | sequencer clock, 100 kHz |
+| RST_N | input | VDDL | sequencer reset, asynchronous, active low |
+| VSO | output | 0 to 1.2 V | reference of the error amplifier, loaded by 1 pF and its input pair |
+| SS_DONE | output | VDDL | high once VSO has passed 95% of its final value |
 
-## Comparator and disable
+## Operation
 
-| Parameter | tt | slow | fast | Unit | Bench |
+### Start
+
+With RST_N high, EN high is taken by the sequencer on the second rising edge of CLK (10 to 20 us), which releases the ramp core. The core then holds both plates of the array and VSO_INT at ground for another 13.2 to 13.5 us, so every ramp starts from an empty array. RANGE is taken at the release and held until the next one, so a change of RANGE during a ramp acts only on the next start.
+
+After the release X runs up the foot until Y reaches the diode voltage of M5, and from there the array charges as 110 pF. The 10-90% time of VSO is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes VSO from 10% to 90% of its final value. Near the top M7 carries all of IREF, the rest of the charge current is absorbed, and VSO settles at IREF x R1 with no overshoot beyond a fraction of a millivolt.
+
+### SS_DONE
+
+The comparator trips at 95% of the final value with its hysteresis below the trip. Its output is down-shifted to VDDL (done), and the sequencer sets SS_DONE once done, having been seen low since the release, has been high at four consecutive CLK edges (40 us). SS_DONE therefore rises 50 to 60 us after VSO passes the trip. The sequencer is described in doc/sequencer.md.
+
+### Stop and restart
+
+EN low clears the sequencer at once, with no clock, and resets the ramp core in lvl: VSO falls below 50 mV within 1 us, and Y is kept above -0.3 V while X is discharged. A reset request of any width, from EN or from IREF_OK (IREF below 80% of its value), holds the core in reset until 13.2 to 13.5 us after the request ends, so a short EN pulse or a dip of VREF also restarts from an empty array.
+
+### Power-up and supply dips
+
+IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A dip of VDD with VDDL, CLK, RST_N and EN up resets the core by itself, and the down-shifted core state (ready) clears SS_DONE and takes RANGE again at the new release.
+
+## Electrical characteristics
+
+The figures below come from the clean-clone `.ci/run` of 2026-12-23 on commit c6bc58b (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), unless a line names another run. tt is 3.3 V and 27 C, slow is the ss process with wcs passives at 3.0 V and -40 C, and fast is the ff process with bcs passives at 3.6 V and 105 C. Extracted figures run the drawn ramp core's extraction with the other blocks as schematics; schematic figures run every block as schematic, with junction areas and estimated wire loads. The schematic view of every row is in the results table of the README.
+
+### Ramp
+
+| Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| SS_DONE rising trip of VSO | 1.150 | 1.149 | 1.151 | V | cmp_dc |
-| SS_DONE falling trip of VSO | 1.093 | 1.093 | 1.093 | V | cmp_dc |
-| EN low to VSO below 50 mV | 0.64 | 0.69 | 0.59 | us | disable |
-| Lowest VY after EN low | -14.2 | -11.9 | -16.1 | mV | disable |
+| 10-90% time, RANGE=0 (0.56 to 1.04) | 0.8267 | 0.8949 | 0.7627 | ms | extracted |
+| 10-90% time, RANGE=1 (2.24 to 4.16) | 3.3 | 3.569 | 3.018 | ms | extracted |
+| Overshoot, RANGE=0 (at most 10) | 0.02092 | 0.5873 | 0.0008131 | mV | extracted |
+| Overshoot, RANGE=1 (at most 10) | 0.003627 | 0.1151 | 0.03881 | mV | extracted |
+| Steepest early slope over the mean slope, RANGE=0 (at most 2) | 0.843 | 1.431 | 0.7612 | | extracted |
+| EN rise to release of the core by the sequencer | 15.17 to 15.62 | 15.15 to 15.98 | 15.62 to 15.76 | us | extracted |
+| Charge current ICH, RANGE=0 | 207 | 205.6 | 209 | nA | extracted, model bench |
+| Charge current ICH, RANGE=1 | 51.75 | 51.41 | 52.25 | nA | extracted, model bench |
+| Array capacitance C | 10.04 | 11.04 | 9.044 | pF | extracted, model bench |
+| Multiplication N+1 (10.67 to 11.33) | 11.21 | 11.24 | 11.19 | | extracted, model bench |
+| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma, 30 samples |  | 0.8178 to 0.9688 | 0.72 to 0.804 | ms | extracted |
+| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma, 30 samples |  | 3.227 to 3.892 | 2.841 to 3.183 | ms | extracted |
+| VSO rise in the first 5 us after release, RANGE=0, largest sample (at most 15) | 1.458 | 0.9535 | 1.512 | mV | extracted |
+| VSO rise in the first 5 us after release, RANGE=1, largest sample (at most 3.75) | 0.6048 | 0.5421 | 0.6351 | mV | extracted |
 
-## Loops
+Over 30 mismatch samples at tt and -40 C, sigma over mean of the 10-90% time is not measured (2 of 90 samples stopped on a timestep error) at RANGE=0 and 3.14% at RANGE=1 (extracted, stretch rows of at most 3%).
 
-| Parameter | tt | slow | fast | Unit | Bench |
+The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files of ramp_r0 and ramp_r1 at tt in the same run.
+
+![VSO and SS_DONE at RANGE=0 and tt, extracted core: a start through the sequencer, then a restart after 20 us of EN low](ramp_r0_tt.png)
+
+![VSO and SS_DONE at RANGE=1 and tt, extracted core](ramp_r1_tt.png)
+
+### Settled output and supply
+
+| Parameter | Value | Unit | Source |
+|---|---|---|---|
+| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 and 105 C (1.164 to 1.236) | 1.189 to 1.211 | V | extracted |
+| Output noise, 10 Hz to 100 kHz, worst corner (at most 250, stretch 100) | 91.85 (fast) | uVrms | extracted |
+| Supply rejection at 100 kHz, worst corner (stretch, at least 40) | 24.17 (slow) | dB | extracted |
+| VDD current with EN high, tt (at most 60) | 33.81 | uA | extracted |
+
+### Stop, restart and start-up
+
+| Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| V-to-I loop phase margin | 76.1 | 93.2 | 62.8 | deg | vti_loop |
-| V-to-I loop unity-gain frequency | 653 | 777 | 554 | kHz | vti_loop |
-| Buffer phase margin, worst of 0.1, 0.6 and 1.2 V | 68.4 | 75.1 | 64.1 | deg | buf_loop |
-| Buffer unity-gain frequency at that level | 2.15 | 2.38 | 2.10 | MHz | buf_loop |
-| Buffer falling slew | 1.04 | 1.04 | 1.05 | V/us | cmp_dc |
+| EN low to VSO below 50 mV (at most 20) | 0.6377 | 0.6931 | 0.5929 | us | extracted |
+| Lowest VY after EN low | -14.1 | -11.83 | -15.93 | mV | extracted |
+| Overshoot after EN low pulses of 50 ns to 1 us (at most 10) | 0.01213 | 0.7614 | 1.572 | mV | extracted |
+| Overshoot after IREF_OK drops (at most 10) | 0.0005867 | 0.5669 | 0.2527 | mV | extracted |
+| VSO before release, VDD from 0 in 10 us (at most 50) | 9.515 | 6.925 | 12.23 | mV | extracted |
+| VSO before release, VDD from 0 in 5 ms (at most 50) | 10.86 | 9.098 | 13.68 | mV | extracted |
+| VSO while VDDL is absent, from 20 us on (at most 50) | 2.967 | 2.513 | 3.701 | mV | extracted |
+| VSO before the new release after a 100 us VDD dip (at most 50) | 9.312 | 6.724 | 12.14 | mV | extracted |
+| Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2667 | 0.2319 | 0.3154 | mV | extracted |
+| SS_DONE beyond VSS or VDDL at the down-shifter (at most 50) | 17.41 | 19.88 | 10.91 | mV | extracted |
 
-## Power-up
+### Loops
 
-With VDDL and EN high, VSO stays under 0.1 mV until the ramp core is released while VDD rises from 0 in 10 us or in 5 ms, and SS_DONE stays low until VSO has passed 90%, at every corner (powerup_fast, powerup_slow). With VDD up and VDDL absent, VSO stays under 3.7 mV and the ramp starts only once VDDL arrives (powerup_vddl).
+| Parameter | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|
+| V-to-I loop phase margin (at least 55) | 76.12 | 93.21 | 62.8 | deg | schematic |
+| Buffer phase margin, worst of 0.1, 0.6 and 1.2 V (at least 55) | 68.45 | 75.12 | 64.1 | deg | schematic |
+
+![Loop gains of the V-to-I converter and the buffer at tt](loop_gain.png)
+
+### Sequencer
+
+| Parameter | Value | Unit | Source |
+|---|---|---|---|
+| Failures of the self-checking testbench and its reset test (9 cases) | 0 | | RTL, Icarus |
+| Routing and DRC violations after the OpenROAD flow | 0 | | layout of the flow |
+| Worst setup slack, slow corner (1.08 V, 125 C), 5% derate | 6000 | ns | layout of the flow |
+| Worst hold slack, fast corner (1.32 V, -40 C), 5% derate | 0.12 | ns | layout of the flow |
+
+## Model
+
+model/himslope.va is a continuous-time Verilog-A model of the IP for system simulation, compiled by OpenVAF. Its parameters come from block runs at the same corner in the model bench, which then compares the model's ramp with the transistors' and drives an averaged buck (24 V to 3.3 V, 22 uH, 22 uF, 500 kHz, 1 A load, type II compensation at 5.9 kHz) through starts and restarts. doc/model_grid.md gives its equations, parameters and the supply and temperature grid.
+
+| Parameter | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|
+| 10-90% time, model against transistors, RANGE=0 (at most 5) | 0.07891 | 0.05381 | 0.1913 | % | model, extracted |
+| 10-90% time, model against transistors, RANGE=1 (at most 5) | 0.294 | 0.2207 | 0.4475 | % | model, extracted |
+| Peak inductor current over the record (at most 1.13) | 1.031 | 1.035 | 0.9976 | A | model |
+| Largest inductor-current dip after release, RANGE=1 | 1.61 | 0.45 | 4.56 | mA | model |
+
+![VSO of the model against the transistors at both ranges, tt](model_ramps.png)
+
+![Inductor current of the averaged buck at a start, a restart and the first 200 us of a RANGE=1 restart, model at tt](model_buck.png)
+
+The inductor current is not monotonic after release at RANGE=1 (row inductor_monotonic, open). In reset VSO rests at 2.5 to 3.7 mV, because with VSO_INT at ground the buffer's first stage cannot lift the gate of its output transistor above the input pair's tail. The buck sees that floor as a small step of its reference at release, and at RANGE=1 the ramp's own current builds too slowly to cover the decay of the pulse. Below the floor, the follower's start shows a jump of 3 to 7 mV at RANGE=1, where X leads Y at the knee. doc/failures.md records the attempts.
+
+## Noise and supply rejection
+
+Run: `signoff sim benches/characterise.toml noise_contrib psrr_paths vti_loop buf_loop --corner tt,slow,fast -j 2 --out build/characterise/runs -D ramp_layout=`
+
+Output noise, 10 Hz to 100 kHz, by device at fast (total 91.9 uVrms; the device figures squared add up to 100.8 uVrms)
+
+| Device | uVrms | Share of the summed power |
+|---|---|---|
+| xvti.xmb1 | 54.8 | 29.5% |
+| xvti.xma | 54.5 | 29.2% |
+| xvti.xmi2 | 26.1 | 6.7% |
+| xvti.xmi1 | 25.9 | 6.6% |
+| xbuf.xm1 | 12.4 | 1.5% |
+| xbuf.xm2 | 12.4 | 1.5% |
+| xvti.xml2b | 11.8 | 1.4% |
+| xbuf.xm4 | 11.0 | 1.2% |
+| xbuf.xm3 | 11.0 | 1.2% |
+| xvti.xml1b | 10.7 | 1.1% |
+
+Output noise by block at fast
+
+| Block | uVrms | Share of the summed power |
+|---|---|---|
+| vti | 94.4 | 87.5% |
+| ramp | 23.6 | 5.5% |
+| buf | 23.4 | 5.4% |
+| bias | 8.9 | 0.8% |
+| fix | 8.9 | 0.8% |
+| cmp | 0.0 | 0.0% |
+| lvl | 0.0 | 0.0% |
+| bench | 0.0 | 0.0% |
+
+Supply rejection at 100 kHz, each block's supply driven alone
+
+| Block | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| lvl | 122.0 | 122.0 | 121.2 |
+| bias | 45.1 | 43.8 | 43.4 |
+| vti | 34.5 | 33.5 | 35.7 |
+| ramp | no path | no path | no path |
+| buf | 30.8 | 29.8 | 32.0 |
+| cmp | 95.0 | 98.0 | 92.2 |
+| all, summed | 25.5 | 24.5 | 26.4 |
+
+The output noise is set by the V-to-I converter's reference mirror (xma) and its copy into R1 (xmb1), mostly by their channel thermal noise, then flicker and induced gate noise. Both mirror devices are W/L = 48/16 at gm/ID 5.4 for that reason.
+
+![VSO noise density after the ramp with its main contributors, worst corner](noise_spectrum.png)
+
+The supply reaches VSO through the buffer and the V-to-I converter. In the buffer, the bias and output current sources cancel, and the ripple comes through the input pair, whose wells sit on VDD, by the drain junction of xm1 into the high-impedance first-stage output. Tying the wells to the tail removes that path but takes the body effect that lets the buffer follow down to 0.1 V. In the V-to-I converter, the ripple that the reference mirror's diode side and its copy into R1 pass on cancels to within 0.3%, and the rest is its path. Each path alone is under 40 dB, so the stretch aim needs a well held at a filtered VDD in the buffer and a reference that does not follow VDD.
 
 ## Ramp core layout
 
-![Ramp core layout: the capacitor array with its dummy ring at the top, below it the M4/M5/M7 array, the switch row and the M8 row on the left and R1 on the right, with the routing spines at the left edge](ramp_layout.png)
+![Ramp core layout: the capacitor array with its dummy ring at the top, below it the M4/M5/M7 row, the switch row and the M8 row on the left and R1 on the right, with the routing spines at the left edge](ramp_layout.png)
 
 The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units beside the transistor rows. Every row has a substrate tie strip along it (an NWell tie for M8).
 
-| Parameter | Value | Unit | Run |
-|---|---|---|---|
-| Area (ramp.area_um2) | 54031 | um2 | `.ci/run`, `signoff run signoff/ramp.toml` |
-| Size | 239.0 x 226.1 | um | `make layout` |
-| Capacitance on X, Y, D, VSO_INT in the extraction | 164, 314, 27, 54 | fF | `signoff extract signoff/ramp.toml`, sum of the Cw elements of each net |
-
-Most of the 314 fF on Y is the bottom plates' capacitance to the substrate.
-
-The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so VSO_INT settles at 1.205, 1.312 and 1.103 V at tt, slow and fast, and the ramp time follows the same spread.
-
-| Parameter | tt | slow | fast | Unit | Run |
+| Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| 10-90% time of VSO_INT, core alone, 200 nA (core_ramp_time) | 0.868 | 1.006 | 0.750 | ms | clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed, `signoff run signoff/ramp.toml` |
+| Area | 54031 | | | um2 | layout |
+| Size | 239.0 x 226.1 | | | um | layout, `make layout` |
+| Capacitance on X, Y, D, VSO_INT | 164, 314, 27, 54 | | | fF | extracted, `signoff extract signoff/ramp.toml` |
+| 10-90% time of VSO_INT, core alone, 200 nA (0.56 to 1.04) | 0.868 | 1.006 | 0.750 | ms | extracted |
+| Leakage at X, released core, no charge current | 0.56 | 0.33 | 155 | pA | extracted |
+| Leakage at X over ICH at RANGE=0 and RANGE=1 | | | 0.078 and 0.311 | % | extracted |
 
-Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp). It includes the off-current of the X switch, the junctions on X and M4 at the rest voltage of Y. At tt and slow it is 0.56 pA and 0.33 pA (`signoff sim signoff/ramp.toml ramp_leak --corner tt`, and `--corner slow`, on the extracted core of 2026-12-23).
+The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp through real source impedances, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so the ramp time follows the resistor corner. Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp, row core_leak_x at most 1% of the RANGE=1 charge current). The area, the core-alone ramp time and the fast leakage are from `signoff run signoff/ramp.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed, whose ramp core is the one drawn now. The tt and slow leakage are from `signoff sim signoff/ramp.toml ramp_leak --corner tt` and `--corner slow` on the same drawing. Most of the 314 fF on Y is the bottom plates' capacitance to the substrate.
 
-| Parameter | fast (105 C) | Unit | Run |
-|---|---|---|---|
-| Leakage at X | 155 | pA | clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed, `signoff run signoff/ramp.toml`, ramp_leak at fast |
-| Leakage at X over ICH, RANGE=0 (200 nA) | 0.078 | % | same run |
-| Leakage at X over ICH, RANGE=1 (50 nA, row core_leak_x, at most 1%) | 0.311 | % | same run |
+The leakage at Y is not measured on its own, because Y is internal to the drawn core and a DC bench cannot hold it. Every leakage path at Y pulls it toward ground, where M5 is off. During a ramp such a leakage is supplied by the capacitor and makes the ramp faster by N times its ratio to ICH, so its effect is inside the ramp rows at the fast corner on the extracted core.
 
-The whole circuit's figures, on the schematic and with the extracted core, are in the two columns of the README's results table, from the clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed.
+## Open items
 
-## Not yet characterised
-
-The Verilog-A model does not exist yet. The leakage at Y is not measured on its own, because Y is internal to the drawn core and a DC bench cannot hold it. Every leakage path at Y pulls it toward ground, where M5 is off. During a ramp such a leakage is supplied by the capacitor and makes the ramp faster by N times its ratio to ICH, so its effect is inside the ramp rows at the fast corner on the extracted core.
+Row inductor_monotonic is missed at every corner (Model, above). With VDD rising first and VDDL absent, VSO rises to 0.57 V at 3.6 us at tt, before the start-up hold is set up, and no row judges it yet. The stretch rows psrr_stretch and ramp_sigma_r0/r1 (where missed) are missed. Each stands in signoff/pending with its figures.
