@@ -69,66 +69,73 @@ The ramp core is drawn by scripts/ramp_layout.py from the kit's PCells, with the
 
 ## Results
 
-Figures of the `.ci/run` of 2026-12-23 on a clean clone (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), written by `python3 scripts/results_table.py signoff/himslope.toml extracted=build/signoff/himslope/spec/values.csv schematic=build/signoff/himslope-schematic/spec/values.csv`. The extracted columns run the drawn ramp core's extraction with the other blocks as schematics, and the schematic columns run every block as schematic. The Source column names what signoff reports for the row. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C. A row with samples holds mean -/+ 3 sigma or the statistic named in its limit over 30 fixed-seed mismatch samples. A ramp row holds the worse of the fresh start and the restart.
+Figures of the extracted view of the clean-clone `.ci/run` of 2026-12-23 on commit c6bc58b (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), written by `python3 scripts/results_table.py signoff/himslope.toml extracted=build/signoff/himslope/spec/values.csv`. They run the drawn ramp core's extraction with the other blocks as schematics. That run stopped after the extracted view, in its bench-time listing, which did not yet read a command bench's log (fixed since), so its schematic view was run on its own in the same clone afterwards, and signoff/ramp.toml after it. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C. A row with samples holds mean -/+ 3 sigma or the statistic named in its limit over 30 fixed-seed mismatch samples. A ramp row holds the worse of the fresh start and the restart.
 
-| Row | Limit | extracted tt | extracted slow | extracted fast | schematic tt | schematic slow | schematic fast | Source |
-|---|---|---|---|---|---|---|---|---|
-| ramp_time_r0 | 0.56 to 1.04 ms | 0.8267 | 0.895 | 0.7627 | 0.8229 | 0.8912 | 0.7588 | schematic |
-| ramp_time_r1 | 2.24 to 4.16 ms | 3.301 | 3.571 | 3.018 | 3.286 | 3.556 | 3.002 | schematic |
-| overshoot_r0 | <= 10 mV | 0.02087 | 0.5808 | 0.0007482 | 0.0153 | 0.4133 | 0.0007208 | schematic |
-| overshoot_r1 | <= 10 mV | 0.003667 | 0.1289 | 0.03538 | 0.002542 | 0.07104 | 0.03211 | schematic |
-| vso_final | 1.164 to 1.236 V | 1.191 to 1.211 |  |  | 1.191 to 1.211 |  |  | schematic |
-| noise | <= 250 uVrms | 103.7 | 100.7 | 103.6 | 103.7 | 100.7 | 103.6 | schematic |
-| noise_stretch | <= 100 uVrms (stretch) | 103.7 | 100.7 | 103.6 | 103.7 | 100.7 | 103.6 | schematic |
-| psrr_stretch | >= 40 dB (stretch) | 25.18 | 24.14 | 26.05 | 25.46 | 24.44 | 26.35 | schematic |
-| disable_time | <= 20 us | 0.639 | 0.6924 | 0.5903 | 0.6387 | 0.6922 | 0.5902 | schematic |
-| supply_current | <= 60 uA | 33.8 |  |  | 33.8 |  |  | schematic |
-| function_typ | >= 1 | 1 |  |  | 1 |  |  | schematic |
-| function | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| vti_phase_margin | >= 55 deg | 76.09 | 93.18 | 62.75 | 76.09 | 93.18 | 62.75 | schematic |
-| buffer_phase_margin | >= 55 deg | 68.45 | 75.12 | 64.1 | 68.45 | 75.12 | 64.1 | schematic |
-| model_ramp_r0 | <= 5 % | no figure |  |  |  |  |  | none |
-| model_ramp_r1 | <= 5 % | no figure |  |  |  |  |  | none |
-| inductor_monotonic | >= 1 | no figure |  |  |  |  |  | none |
-| logic_bench | <= 0 | no figure |  |  |  |  |  | none |
-| flow_violations | <= 0 | no figure |  |  |  |  |  | none |
-| flow_setup_slack | >= 0 ns | no figure |  |  |  |  |  | none |
-| flow_hold_slack | >= 0 ns | no figure |  |  |  |  |  | none |
-| early_slope_r0 | <= 2 | 0.8469 | 1.431 | 0.7593 | 0.7819 | 1.086 | 0.7605 | schematic |
-| early_slope_r1 | <= 2 | 0.7802 | 0.798 | 0.76 | 0.7806 | 0.7976 | 0.7613 | schematic |
-| disable_y | >= -300 mV | -14.59 | -12.53 | -16.26 | -14.3 | -11.98 | -16.15 | schematic |
-| disable_plates | <= 10 mV | 5.686 | 4.743 | 6.749 | 5.686 | 4.743 | 6.75 | schematic |
-| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | 4 | 4 | 4 | schematic |
-| ich_spread | <= 1 % | 0.002433 | 0.002424 | 0.008561 | 0.002433 | 0.002424 | 0.008561 | schematic |
-| cmp_hysteresis | 30 to 60 mV | 57.37 | 56.65 | 58.01 | 57.37 | 56.65 | 58.01 | schematic |
-| cmp_edges | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| powerup_fast_step | <= 50 mV | 0.06466 | 0.1168 | 0.004445 | 0.07113 | 0.1278 | 0.004445 | schematic |
-| powerup_fast_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| powerup_slow_step | <= 50 mV | 0.06154 | 0.1092 | 0.004445 | 0.0636 | 0.1122 | 0.004445 | schematic |
-| powerup_slow_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| powerup_vddl_hold | <= 50 mV | 2.967 | 2.513 | 3.701 | 2.967 | 2.513 | 3.701 | schematic |
-| powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| ss_done_excursion | <= 50 mV | 17.43 | 19.77 | 10.91 | 17.4 | 19.83 | 10.91 | schematic |
-| ramp_mc_r0 | 0.56 to 1.04 ms |  | 0.8191 to 0.9762 | 0.7189 to 0.8094 |  | 0.785 to 0.9986 | 0.6976 to 0.8203 | schematic |
-| ramp_mc_r1 | 2.24 to 4.16 ms |  | 3.197 to 3.968 | 2.816 to 3.228 |  | 3.082 to 4.033 | 2.744 to 3.258 | schematic |
-| ramp_sigma_r0 | <= 0.03 (stretch) | 0.02955 |  |  | 0.04041 |  |  | schematic |
-| ramp_sigma_r1 | <= 0.03 (stretch) | 0.03629 |  |  | 0.04503 |  |  | schematic |
-| release_step_r0 | <= 15 mV | 1.437 | 0.9898 | 1.482 | 1.937 | 2.284 | 1.585 | schematic |
-| release_step_r1 | <= 3.75 mV | 0.6321 | 0.5655 | 0.6573 | 0.7377 | 0.666 | 0.7641 | schematic |
-| restart_slope | <= 2 | 0.8471 | 1.429 | 0.7598 | 0.7803 | 1.087 | 0.7601 | schematic |
-| restart_overshoot | <= 10 mV | 0.01221 | 0.7672 | 1.573 | 0.01323 | 0.7503 | 1.535 | schematic |
-| restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| iref_restart_slope | <= 2 | 0.8471 | 1.429 | 0.7605 | 0.7805 | 1.087 | 0.76 | schematic |
-| iref_restart_overshoot | <= 10 mV | 0.0005905 | 0.5675 | 0.2526 | 0.0007406 | 0.3952 | 0.2478 | schematic |
-| iref_restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| Row | Limit | extracted tt | extracted slow | extracted fast | Source |
+|---|---|---|---|---|---|
+| ramp_time_r0 | 0.56 to 1.04 ms | 0.8267 | 0.8949 | 0.7627 | schematic |
+| ramp_time_r1 | 2.24 to 4.16 ms | 3.3 | 3.569 | 3.018 | schematic |
+| overshoot_r0 | <= 10 mV | 0.02092 | 0.5873 | 0.0008131 | schematic |
+| overshoot_r1 | <= 10 mV | 0.003627 | 0.1151 | 0.03881 | schematic |
+| vso_final | 1.164 to 1.236 V | 1.189 to 1.211 |  |  | schematic |
+| noise | <= 250 uVrms | 90.32 | 86.39 | 91.85 | schematic |
+| noise_stretch | <= 100 uVrms (stretch) | 90.32 | 86.39 | 91.85 | schematic |
+| psrr_stretch | >= 40 dB (stretch) | 25.22 | 24.17 | 26.08 | schematic |
+| disable_time | <= 20 us | 0.6377 | 0.6931 | 0.5929 | schematic |
+| supply_current | <= 60 uA | 33.81 |  |  | schematic |
+| function_typ | >= 1 | 1 |  |  | schematic |
+| function | >= 1 | 1 | 1 | 1 | schematic |
+| vti_phase_margin | >= 55 deg | 76.12 | 93.21 | 62.8 | schematic |
+| buffer_phase_margin | >= 55 deg | 68.45 | 75.12 | 64.1 | schematic |
+| model_ramp_r0 | <= 5 % | 0.07891 | 0.05381 | 0.1913 | schematic |
+| model_ramp_r1 | <= 5 % | 0.294 | 0.2207 | 0.4475 | schematic |
+| inductor_monotonic | >= 1 | 0 | 0 | 0 | schematic |
+| logic_bench | <= 0 | 0 |  |  | configured |
+| flow_violations | <= 0 | 0 |  |  | configured |
+| flow_setup_slack | >= 0 ns | 6000 |  |  | configured |
+| flow_hold_slack | >= 0 ns | 0.12 |  |  | configured |
+| early_slope_r0 | <= 2 | 0.843 | 1.431 | 0.7612 | schematic |
+| early_slope_r1 | <= 2 | 0.7809 | 0.7982 | 0.761 | schematic |
+| disable_y | >= -300 mV | -14.1 | -11.83 | -15.93 | schematic |
+| disable_plates | <= 10 mV | 5.682 | 4.742 | 6.739 | schematic |
+| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | schematic |
+| ich_spread | <= 1 % | 0.008063 | 0.007503 | 0.01472 | schematic |
+| cmp_hysteresis | 30 to 60 mV | 57.37 | 56.64 | 57.99 | schematic |
+| cmp_edges | 1 to 1 | 1 | 1 | 1 | schematic |
+| powerup_fast_step | <= 50 mV | 9.515 | 6.925 | 12.23 | schematic |
+| powerup_fast_done | <= 0 | 0 | 0 | 0 | schematic |
+| powerup_slow_step | <= 50 mV | 10.86 | 9.098 | 13.68 | schematic |
+| powerup_slow_done | <= 0 | 0 | 0 | 0 | schematic |
+| powerup_vddl_hold | <= 50 mV | 2.967 | 2.513 | 3.701 | schematic |
+| powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | schematic |
+| ss_done_excursion | <= 50 mV | 17.41 | 19.88 | 10.91 | schematic |
+| ramp_mc_r0 | 0.56 to 1.04 ms |  | 0.8178 to 0.9688 | 0.72 to 0.804 | schematic |
+| ramp_mc_r1 | 2.24 to 4.16 ms |  | 3.227 to 3.892 | 2.841 to 3.183 | schematic |
+| ramp_sigma_r0 | <= 0.03 (stretch) | no figure |  |  | none |
+| ramp_sigma_r1 | <= 0.03 (stretch) | 0.03137 |  |  | schematic |
+| release_step_r0 | <= 15 mV | 1.458 | 0.9535 | 1.512 | schematic |
+| release_step_r1 | <= 3.75 mV | 0.6048 | 0.5421 | 0.6351 | schematic |
+| restart_slope | <= 2 | 0.8463 | 1.431 | 0.7598 | schematic |
+| restart_overshoot | <= 10 mV | 0.01213 | 0.7614 | 1.572 | schematic |
+| restart_done | <= 0 | 0 | 0 | 0 | schematic |
+| iref_restart_slope | <= 2 | 0.8462 | 1.431 | 0.7597 | schematic |
+| iref_restart_overshoot | <= 10 mV | 0.0005867 | 0.5669 | 0.2527 | schematic |
+| iref_restart_done | <= 0 | 0 | 0 | 0 | schematic |
+| model_ratio | 10.67 to 11.33 | 11.21 | 11.24 | 11.19 | schematic |
+| inductor_peak | <= 1.13 A | 1.031 | 1.035 | 0.9976 | schematic |
+| ready_excursion | <= 50 mV | 15.87 | 19.3 | 9.737 | schematic |
+| release_delay | 10 to 22.5 us | 15.17 to 15.62 | 15.15 to 15.98 | 15.62 to 15.76 | schematic |
+| vdd_dip_step | <= 50 mV | 9.312 | 6.724 | 12.14 | schematic |
+| vdd_dip_done_cleared | >= 1 | 1 | 1 | 1 | schematic |
+| vdd_dip_early_done | <= 0 | 0 | 0 | 0 | schematic |
+| vdd_dip_done_after | >= 1 | 1 | 1 | 1 | schematic |
+| vdd_dip_range | 2.24 to 4.16 ms | 3.302 | 3.571 | 3.016 | schematic |
+| range_change_fall | <= 1 mV | 0.2667 | 0.2319 | 0.3154 | schematic |
+| range_change_overshoot | <= 10 mV | 0.003623 | 0.5741 | 0.1869 | schematic |
+| range_change_held_r0 | 0.56 to 1.04 ms | 0.8267 | 0.8949 | 0.7624 | schematic |
+| range_change_held_r1 | 2.24 to 4.16 ms | 3.3 | 3.569 | 3.018 | schematic |
 
-The rows from early_slope_r0 down are the project's own. early_slope is the steepest VSO slope between release and 10% over the mean 10-90% slope. The mismatch rows run the fresh-start benches ramp_mc_r0 and ramp_mc_r1, and release_step judges the rise of VSO in the first 5 us after release. The benches restart (EN low for 50 ns, 200 ns and 1 us) and iref_drop (VREF taken to 0 so that IREF_OK drops) judge every restart. The reset is held for 13.2 to 13.5 us after EN low or IREF_OK low ends, whatever its width, so every ramp starts from an empty array.
-
-The rows marked "no figure" belong to the model, the sequencer and its flow, which are not built yet and stand in signoff/pending. The stretch rows gate nothing, and each missed one stands in signoff/pending with its best figure. noise_stretch and psrr_stretch are missed in both views. ramp_sigma_r1 is missed in both views (3.63% with the extracted core, 4.50% on the schematic), and ramp_sigma_r0 is met with the extracted core (2.95%) but missed on the schematic (4.04%): the two views draw different mismatch samples, and a 30-sample sigma is known to about 13% (doc/failures.md). Both views end SIGNOFF OPEN with only those pending rows failing, and signoff/ramp.toml ends SIGNOFF PASS (core area 54031 um2). The planted faults reset_hold_bypassed (himslope.toml) and cap_bottom_on_x (ramp.toml) are caught.
-
-The whole `.ci/run` took about 25 minutes on 8 cores: 809 s for the extracted view, 633 s for the schematic view and 7 s for the ramp core. The longest single runs were restart (84 s) and iref_drop (41 s). `.ci/run` prints the bench times of each run.
-
-![VSO and SS_DONE, RANGE=0, tt: a fresh start, then a restart after 20 us of EN low](doc/ramp_r0_tt.png)
+The extracted view ends SIGNOFF OPEN: 56 of 57 rows pass, and the one failing row, inductor_monotonic, stands in signoff/pending (the buck's inductor current dips by 1.3 to 4.7 mA after release at RANGE=1, doc/failures.md). The four planted faults of the configuration (reset_hold_bypassed, done_after_three_clocks, ich_unit_lost, done_kept_through_core_restart) are caught. The stretch row noise_stretch is met, psrr_stretch is missed, ramp_sigma_r1 is missed (3.14%), and ramp_sigma_r0 was not measured because 2 of its 90 samples stopped on a timestep error. The extracted view took 1174 s; with the schematic view the whole `.ci/run` takes about 40 minutes on 8 cores, over the 30-minute aim, mostly in the mismatch benches through the sequencer in d_cosim.
 
 ## Commands
 
@@ -148,4 +155,4 @@ Both make targets build the project's Python environment under build/venv first.
 
 ## Tools
 
-The project needs ngspice 45 (with its d_cosim code model and the Icarus loader ivlng) and the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, OpenVAF, yosys with slang, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, Python 3.11 with numpy, spicelib (its RawRead reads the raw files), matplotlib, gdstk, klayout (the kit's PCells) and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is signed off. signoff/ramp.toml ends SIGNOFF PASS. signoff/himslope.toml ends SIGNOFF OPEN in both views, because the model, the sequencer and its flow, and their two planted faults are not built yet and stand in signoff/pending.
+The project needs ngspice 45 (with its d_cosim code model and the Icarus loader ivlng) and the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, OpenVAF, yosys with slang, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, Python 3.11 with numpy, spicelib (its RawRead reads the raw files), matplotlib, gdstk, klayout (the kit's PCells) and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is signed off. signoff/ramp.toml ends SIGNOFF PASS. signoff/himslope.toml ends SIGNOFF OPEN, because the binding row inductor_monotonic is missed and stands in signoff/pending.
