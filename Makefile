@@ -64,7 +64,7 @@ CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,sf,fs,ss_bcs,ff_wcs
 # the table is written even when a run stops, and the target then fails
 crossings: venv logic
 	$(WITH_VENV) signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-		--samples 0 -j 2 --out build/crossings; status=$$?; \
+		--samples 0 -j 2 -D ramp_layout= --out build/crossings; status=$$?; \
 	$(VPY) scripts/crossings_table.py benches/crossings.toml build/crossings/spec \
 		> build/crossings/table.md && cat build/crossings/table.md && exit $$status
 

@@ -27,7 +27,7 @@ rin src inp 240k
 cin inp 0 1p
 
 * buffer with its feedback through the loop probe, and its load
-xbuf inp vso fb ibbuf 0 vdd 0 buf
+xbuf inp vso fb ibbuf 0 0 vdd 0 buf
 vloop vso fb dc 0 ac 0
 iprobe 0 vso dc 0 ac 0
 cload vso 0 1p

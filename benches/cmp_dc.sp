@@ -31,7 +31,7 @@ rin src inp 240k
 cin inp 0 1p
 
 * buffer, its load and the comparator
-xbuf inp vso vso ibbuf 0 vdd_buf 0 buf
+xbuf inp vso vso ibbuf 0 0 vdd_buf 0 buf
 cload vso 0 1p
 xea vso vdd 0 ea_load
 xcmp vso ref ibcmp done vdd_cmp 0 cmp

@@ -37,10 +37,12 @@ end
 let y = v(xdut.xramp.y)
 write disable.raw v(vso) v(en) y
 
-* both plates 10 us after en falls
+* the array 10 us after en falls: the voltage across it, and how far x still is from its rest
+* level at the end of the record, where the plates sit at the multiplier diodes' voltage
 meas tran x_10us find v(xdut.x) at=1.510005m
 meas tran y_10us find v(xdut.xramp.y) at=1.510005m
-let plates = 1e3 * max(abs(x_10us), abs(y_10us))
+meas tran x_rest avg v(xdut.x) from=1.535m to=1.54m
+let plates = 1e3 * max(abs(x_10us - y_10us), abs(x_10us - x_rest))
 echo "plates_10us_mv = $&plates"
 .endc
 .end

@@ -29,14 +29,23 @@ xdut vref ibias ramp_en ramp_range vso done ready vddl vdd 0 himslope
 
 .control
 set num_threads=1
-save v(vso) v(xdut.rst) v(xdut.x)
-tran 1u 2.5m 0 2u
-meas tran vso_max max v(vso) from=20u to=1m
+save v(vso) v(vdd) v(xdut.rst) v(xdut.x)
+* a 1 us maximum step: with 2 us this deck stopped at slow with 'timestep too small' as vddl
+* arrived, with ngspice naming vref (doc/failures.md)
+tran 1u 2.5m 0 1u
+* vso from the time vdd passes 1 V: below that nothing in the ip is powered, and vso is only
+* coupled up by the gates of the buffer's and the load's input pairs to their wells; that part
+* is printed as vso_below_mv and not held to the row
+meas tran t_on when v(vdd)=1 rise=1
+meas tran vso_below max v(vso) from=0 to=$&t_on
+meas tran vso_max max v(vso) from=$&t_on to=1m
 meas tran x_max max v(xdut.x) from=20u to=1m
 meas tran t90 when v(vso)=1.08 rise=1
 let vso_max_mv = vso_max * 1e3
+let vso_below_mv = vso_below * 1e3
 let ramp_after_vddl = t90 gt 1.01e-3
 echo "vso_max_mv = $&vso_max_mv"
+echo "vso_below_mv = $&vso_below_mv"
 echo "ramp_after_vddl = $&ramp_after_vddl"
 .endc
 .end

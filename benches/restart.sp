@@ -33,7 +33,9 @@ xdut vref ibias en range vso ss_done ready vddl vdd 0 himslope
 .control
 set num_threads=1
 save v(vso) v(ss_done) v(en) v(xdut.rst)
-tran 1u 6.4m 0 1u
+* the last ramp ends about 1.2 ms after its release at slow, and the post takes the final value
+* from the last 2% of the record, so the record runs 1.5 ms past the last pulse
+tran 1u 6.6m 0 1u
 let rst = v(xdut.rst)
 write restart.raw v(vso) v(ss_done) v(en) rst
 .endc

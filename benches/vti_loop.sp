@@ -8,7 +8,7 @@ xlvl en range done_h rok ib_rst rst hold range_h range_b done ready vso vddl vdd
 xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd vss bias
 xvti vref ib_vti d iref2 ib_iok rok fb fbg vdd vss vti
 xramp x d vb8 rst vso_int vdd vss ramp
-xbuf vso_int vso vso ib_buf hold vdd vss buf
+xbuf vso_int vso vso ib_buf hold rst vdd vss buf
 xcmp vso iref2 ib_cmp done_h vdd vss cmp
 
 * wire loads between blocks
@@ -22,6 +22,8 @@ xwb2 ib_buf vss cparasitic c=10f
 xwb3 ib_cmp vss cparasitic c=10f
 xwdh done_h vss cparasitic c=10f
 xwrs hold vss cparasitic c=15f
+* rst runs to the ramp core's switches and to the buffer's hold
+xwrt rst vss cparasitic c=15f
 xwtm ib_rst vss cparasitic c=10f
 .ends himslope_open
 

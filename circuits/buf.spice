@@ -1,4 +1,4 @@
-.subckt buf inp out fb ib hold vdd vss
+.subckt buf inp out fb ib hold rst vdd vss
 
 * bias reference and mirrors, 1 uA in, 2 uA tail, 6 uA output source
 xmb ib ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -14,9 +14,12 @@ xm3 d2 d2 vss vss sg13_hv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm4 n1 d2 vss vss sg13_hv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * output stage, 6 uA so it slews the 1 pF and ea load at over 1 V/us
-* m6 w=20u l=1u runs at gm/id 17, so its gate needs only 0.66 V (0.75 V at ss) and the second pole
-* sits high (gm/id table, l=1u, tt and ss)
-xm6 out n1 vss vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* m6 w=200u l=0.45u: with vso_int at ground n1 rises no higher than the input pair's tail,
+* about 1.3 V, so m6 sinks the 6 uA of the sources in triode; at 20/1 that left vso on a
+* 3 mV floor, which a buck enabled at the release saw as a step (doc/failures.md), and at
+* 200/0.45 the floor is under 0.3 mV. At 6 uA it runs in weak inversion near gm/id 25, which
+* keeps the second pole high (gm/id table, l=0.45u, tt and ss)
+xm6 out n1 vss vss sg13_hv_nmos w=200u l=0.45u as=68p ad=68p ps=400.68u pd=400.68u
 xmo1 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo2 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo3 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -24,13 +27,17 @@ xmo4 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo5 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo6 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* start-up hold, while vdd is too low to bias the loop
+* start-up hold, while vdd is too low to bias the loop, and ramp reset
 * n1 follows vdd, so m6 holds the output at ground and the gain stage starts from above its
 * operating point; a clamp on the output instead leaves n1 low and vso steps up when it opens,
 * and a pull-up to vddl couples vso up through cc as vddl rises
+* rst also pulls n1 up: with vddl absent hold is low, and during a vdd ramp ahead of vddl the
+* output sources lifted vso to 0.53 V at tt; rst is driven from vdd and is high then. In an en
+* reset it holds vso at ground, below the floor of the output stage
 xsh n1 hold_g vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhg_n hold_g hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* weak pull-up, it carries current only while hold is high
+xhg_r hold_g rst vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak pull-up, it carries current only while hold or rst is high
 xhg_p hold_g vss vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * miller compensation, 1 pF and a 20 kOhm zero-nulling resistor

@@ -1,10 +1,13 @@
 .subckt ramp x d vb8 rst vso_int vdd vss
 
-* plate switches
-* sy is strong and x is discharged through a long gate, so y stays within mV of ground
-* while the array empties; shorting the plates instead lets m4 pull x down and drag y to -0.8 V
-xsy y rst vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsx x rst vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* plate switch: in reset the array is held discharged with its plates shorted, and the charge
+* current flows through m4 and m5 as eleven diodes, so y sits at the multiplier's own operating
+* point when the ramp is released. x then leaves at the ramp's slope at once, with no foot: a
+* grounded array made x and y run up together at ich over 1.9 pF first, x led y by 65 mV at the
+* knee and m7 started there with a 3 to 7 mV jump of vso_int (doc/failures.md).
+* w/l = 1/8: about 20 kOhm, so the 10 pF array empties in under 1 us and the current it dumps
+* into m4 and m5 stays under 0.1 mA
+xsxy x rst y vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * under 2 kOhm: it sinks iref through m7 until x has fallen
 xsv vso_int rst vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 

@@ -8,7 +8,12 @@ import numpy as np
 from .measure import MeasureError, crossing, settled, t1090
 
 # the model holds sixteen points: the ends of the sweep and these shares of its top
-FOLLOWER_LEVELS = (0.002, 0.01, 0.04, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 0.95, 0.98, 0.993, 0.999)
+# the low shares follow the follower's exponential start, where x rests at release
+FOLLOWER_LEVELS = (0.0002, 0.0005, 0.001, 0.0025, 0.006, 0.015, 0.04, 0.1, 0.25, 0.5, 0.75, 0.9, 0.97, 0.995)
+
+
+# input levels of the buffer's transfer near ground, where its output stage leaves its floor
+BUFFER_LEVELS = (0.0, 0.5e-3, 1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3)
 
 
 def array_cards(netlist, cell="ramp", top="x", bottom="y"):
@@ -82,20 +87,43 @@ def follower_points(x, v, levels=FOLLOWER_LEVELS):
     return xs, vs, top
 
 
-def ramp_fit(t, x, vint, ich, release, top, foot=(0.05, 0.25)):
-    """Capacitance of the ramp node from a core transient charged with ich.
+def buffer_points(vin, vout, levels=BUFFER_LEVELS):
+    """Points of the buffer's transfer vso(vso_int) near ground, at the input levels given.
+
+    Returns (xs, vs); the first is the output with the input at ground, the
+    buffer's floor.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vout.shape != vin.shape or vin.size < 3:
+        raise MeasureError("buffer sweep must be two 1-D arrays of equal length")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("buffer sweep is not increasing in its input")
+    if vin[0] > levels[0] or vin[-1] < levels[-1]:
+        raise MeasureError(f"buffer sweep from {vin[0]:g} to {vin[-1]:g} V does not cover the levels")
+    vs = [float(np.interp(level, vin, vout)) for level in levels]
+    if np.any(np.diff(vs) <= 0):
+        raise MeasureError("the buffer's output does not rise with its input near ground")
+    return [float(level) for level in levels], vs
+
+
+def ramp_fit(t, x, vint, ich, release, top, rest=5e-6):
+    """Capacitance and reset level of the ramp node from a core transient charged with ich.
 
     The multiplied capacitance is ich over the slope of x while vso_int runs
-    from 10% to 90% of top. The line through that part of x(t), taken back to
-    the release, gives the offset of the multiplied part, and the rise of x
-    through the foot levels gives the capacitance before the diode conducts.
-    Returns a dict with ceff, cfoot and xoff (the model's knee).
+    from 10% to 90% of top. In reset the plates are shorted and the charge
+    current runs through the multiplier as diodes, so x rests at the diode's
+    operating point; xrest is its mean over the rest time before the release,
+    and xline is the line through the ramp taken back to the release.
+    Returns a dict with ceff, xrest, xline, x10 and x90.
     """
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
     vint = np.asarray(vint, dtype=float)
     if not ich > 0 or not top > 0:
         raise MeasureError("charge current and top must be positive")
+    if not t[0] <= release - rest:
+        raise MeasureError(f"the record starts after {release - rest:g} s, inside the rest time")
     t10 = crossing(t, vint, 0.1 * top, "rise", release)
     t90 = crossing(t, vint, 0.9 * top, "rise", release)
     inside = (t >= t10) & (t <= t90)
@@ -104,22 +132,10 @@ def ramp_fit(t, x, vint, ich, release, top, foot=(0.05, 0.25)):
     slope, intercept = np.polyfit(t[inside] - release, x[inside], 1)
     if slope <= 0:
         raise MeasureError("x does not rise between 10% and 90% of vso_int")
-    ceff = ich / slope
-
-    start = crossing(t, x, foot[0], "rise", release)
-    stop = crossing(t, x, foot[1], "rise", release)
-    cfoot = ich * (stop - start) / (foot[1] - foot[0])
-    if not 0 < cfoot < ceff:
-        raise MeasureError(f"foot capacitance {cfoot:.3g} F is not below the ramp's {ceff:.3g} F")
-    xoff = ceff * intercept / (ceff - cfoot)
-
-    # the knee's width: the charge at x = xoff against the model's softplus, which holds ln 2 there
-    knee = crossing(t, x, xoff, "rise", release)
-    xsoft = (ich * (knee - release) - cfoot * xoff) / ((ceff - cfoot) * math.log(2))
-    if not xsoft > 0:
-        raise MeasureError(f"the knee of x at {xoff:.4g} V comes before the foot's charge")
-    return {"ceff": float(ceff), "cfoot": float(cfoot), "xoff": float(xoff), "xsoft": float(xsoft),
-            "intercept": float(intercept),
+    xrest = settled(t, x, release - rest, release - 0.1 * rest)
+    if not 0 < xrest < intercept + 0.1:
+        raise MeasureError(f"x rests at {xrest:.4g} V in reset, not at a diode voltage below the ramp")
+    return {"ceff": float(ich / slope), "xrest": float(xrest), "xline": float(intercept),
             "x10": float(np.interp(t10, t, x)), "x90": float(np.interp(t90, t, x))}
 
 

@@ -24,6 +24,7 @@ RECORD_R1 = 5.8e-3
 CORE_R0 = 1.5e-3
 CORE_R1 = 5.6e-3
 POINTS = 16
+BUFFER_POINTS = 8
 
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
@@ -104,8 +105,16 @@ def block_runs(runner, netlist):
     if abs(top / settled["vso_int_v"] - 1) > 0.005:
         raise BenchError(f"the follower settles at {top:.4f} V, the whole circuit at {settled['vso_int_v']:.4f} V")
 
-    buffer = runner.run("buffer", "buffer.sp", ["f3db_hz"])
+    buffer = runner.run("buffer", "buffer.sp", ["f3db_hz", "trel_s", "vrel_v"])
     figures["buffer_f3db_mhz"] = buffer["f3db_hz"] / 1e6
+    transfer = read(runner.folder / "buffer_dc.raw", ["v(inp)", "v(vso)"], axis="v(v-sweep)")
+    bxs, bvs = model.buffer_points(transfer["v(inp)"], transfer["v(vso)"])
+    if len(bxs) != BUFFER_POINTS:
+        raise BenchError(f"the buffer curve has {len(bxs)} points, the model takes {BUFFER_POINTS}")
+    figures["buffer_floor_mv"] = bvs[0] * 1e3
+    figures["buffer_trel_us"] = buffer["trel_s"] * 1e6
+    figures["buffer_vrel_mv"] = buffer["vrel_v"] * 1e3
+    figures["buffer_offset_start_mv"] = (bvs[-1] - bxs[-1]) * 1e3
 
     fits = {}
     for name, ich, stop, step in (("r0", bias["ich_r0_na"], CORE_R0, "0.5u"),
@@ -126,17 +135,13 @@ def block_runs(runner, netlist):
     ceff = (ich_r0 - ich_r1) / (slope_r0 - slope_r1)
     leak = slope_r0 * ceff - ich_r0
     figures["ratio"] = ceff / c
-    cfoot = fits["r0"]["cfoot"]
-    xoff = {name: ceff * fits[name]["intercept"] / (ceff - cfoot) for name in fits}
     figures["ileak_na"] = leak * 1e9
     figures["ratio_r0"] = fits["r0"]["ceff"] / c
     figures["ratio_r1"] = fits["r1"]["ceff"] / c
     figures["ich_ratio"] = bias["ich_r0_na"] / bias["ich_r1_na"]
-    figures["cfoot_pf"] = cfoot * 1e12
-    figures["xoff_r0_v"] = xoff["r0"]
-    figures["xoff_r1_v"] = xoff["r1"]
-    figures["xsoft_mv"] = fits["r0"]["xsoft"] * 1e3
-    figures["xsoft_r1_mv"] = fits["r1"]["xsoft"] * 1e3
+    for name in fits:
+        figures[f"xrest_{name}_v"] = fits[name]["xrest"]
+        figures[f"xline_{name}_v"] = fits[name]["xline"]
     figures["vfinal_int_v"] = top
     figures["voffset_mv"] = (settled["vso_v"] - settled["vso_int_v"]) * 1e3
     figures["noise_white_nv"] = math.sqrt(white) * 1e9
@@ -149,16 +154,17 @@ def block_runs(runner, netlist):
         "ratio": figures["ratio"],
         "ileak": leak,
         "c": c,
-        "cfoot": cfoot,
-        "xoff_r0": xoff["r0"],
-        "xoff_r1": xoff["r1"],
-        "xsoft": fits["r0"]["xsoft"],
+        # the line through the ramp, back at the release: x rests about 10 mV lower in reset,
+        # and the switch's charge at the release settles within a few us
+        "xrest_r0": fits["r0"]["xline"],
+        "xrest_r1": fits["r1"]["xline"],
         "headroom": bias["headroom_v"],
         "thold": HOLD,
         "vfinal": top,
         "voffset": settled["vso_v"] - settled["vso_int_v"],
-        "vfloor": settled["vso_floor_v"],
         "tbuf": 1 / (2 * math.pi * buffer["f3db_hz"]),
+        "trel": buffer["trel_s"],
+        "vrel": buffer["vrel_v"],
         "noise_white": white,
         "noise_flicker": flicker,
         "noise_exponent": exponent,
@@ -166,6 +172,9 @@ def block_runs(runner, netlist):
     for index, (x, v) in enumerate(zip(xs, vs)):
         parameters[f"fx{index}"] = x
         parameters[f"fv{index}"] = v
+    for index, (x, v) in enumerate(zip(bxs, bvs)):
+        parameters[f"bx{index}"] = x
+        parameters[f"bv{index}"] = v
     return parameters, figures
 
 

@@ -1,13 +1,14 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// linear segment of the follower curve between points a and b
+// linear segment of a transfer curve between points a and b
 `define SEGMENT(xa, va, xb, vb) else if (vx < xb) follow = va + (vb - va) * (vx - xa) / (xb - xa);
+`define BUFSEG(xa, va, xb, vb) else if (vb_in < xb) driven = va + (vb - va) * (vb_in - xa) / (xb - xa);
 
 module himslope_model(en, range, vso, vddl, vdd, vss);
     inout en, range, vso, vddl, vdd, vss;
     electrical en, range, vso, vddl, vdd, vss;
-    electrical x, hold, buffered;
+    electrical x, hold, buffered, bhold;
 
     // charge current, ramp node and reset
     parameter real ich_r0 = 200e-9 from (0:inf);
@@ -15,13 +16,11 @@ module himslope_model(en, range, vso, vddl, vdd, vss);
     parameter real ratio = 11 from (1:inf);
     parameter real ileak = 0;
     parameter real c = 10e-12 from (0:inf);
-    parameter real cfoot = 1.5e-12 from (0:inf);
-    parameter real xoff_r0 = 0.6;
-    parameter real xoff_r1 = 0.55;
-    parameter real xsoft = 5e-3 from (0:inf);
+    parameter real xrest_r0 = 0.49 from [0:inf);
+    parameter real xrest_r1 = 0.45 from [0:inf);
     parameter real headroom = 0.3;
     parameter real thold = 13.3e-6 from (0:inf);
-    parameter real grst = 1e-4 from (0:inf);
+    parameter real grst = 1e-3 from (0:inf);
 
     // follower curve from x to vso_int, sixteen points
     parameter real fx0 = 0.0;
@@ -60,25 +59,33 @@ module himslope_model(en, range, vso, vddl, vdd, vss);
 
     // buffer and output noise
     parameter real voffset = 0.0;
-    parameter real vfloor = 0.0;
+    // buffer transfer near ground, eight points from a dc sweep of the buffer alone: bv0 is its
+    // floor with the input at ground, and the offset moves from bv7 - bx7 to voffset at vfinal
+    parameter real bx0 = 0.0;
+    parameter real bx1 = 0.5e-3;
+    parameter real bx2 = 1e-3;
+    parameter real bx3 = 2e-3;
+    parameter real bx4 = 4e-3;
+    parameter real bx5 = 8e-3;
+    parameter real bx6 = 16e-3;
+    parameter real bx7 = 32e-3;
+    parameter real bv0 = 0.3e-3;
+    parameter real bv1 = 0.55e-3;
+    parameter real bv2 = 0.9e-3;
+    parameter real bv3 = 1.8e-3;
+    parameter real bv4 = 3.7e-3;
+    parameter real bv5 = 7.6e-3;
+    parameter real bv6 = 15.5e-3;
+    parameter real bv7 = 31.4e-3;
     parameter real tbuf = 75e-9 from (0:inf);
+    parameter real trel = 50e-6 from (0:inf);
+    parameter real vrel = 0.6e-3 from (0:inf);
     parameter real rout = 100 from (0:inf);
     parameter real noise_white = 0 from [0:inf);
     parameter real noise_flicker = 0 from [0:inf);
     parameter real noise_exponent = 1 from (0:inf);
 
-    real threshold, enabled, slow, ich, xoff, cmul, top, reset, vx, follow, target, driven;
-
-    analog function real softplus;
-        input arg;
-        real arg;
-        begin
-            if (arg > 40)
-                softplus = arg;
-            else
-                softplus = ln(1 + exp(arg));
-        end
-    endfunction
+    real threshold, enabled, slow, ich, xrest, top, reset, vx, follow, target, vb_in, driven;
 
     analog begin
         // logic inputs, tripped at half of vddl
@@ -93,15 +100,15 @@ module himslope_model(en, range, vso, vddl, vdd, vss);
         I(hold, vss) <+ ddt(1e-12 * V(hold, vss));
         reset = 0.5 * (1 + tanh((V(hold, vss) - 0.5) / 0.02));
 
-        // ramp node: the array with its multiplier above the knee, the parasitics below it;
-        // ileak is the part of the charge current that does not scale with ich
+        // ramp node: the array times its multiplier, charged by ich; ileak is the part of the
+        // charge current that does not scale with ich. In reset the plates are shorted and x
+        // rests at the multiplier diodes' voltage for the range's ich.
         ich = ich_r0 * (1 - slow) + ich_r1 * slow;
-        xoff = xoff_r0 * (1 - slow) + xoff_r1 * slow;
-        cmul = ratio * c - cfoot;
+        xrest = xrest_r0 * (1 - slow) + xrest_r1 * slow;
         top = V(vdd, vss) - headroom;
-        I(x, vss) <+ ddt(cfoot * V(x, vss) + cmul * xsoft * softplus((V(x, vss) - xoff) / xsoft));
+        I(x, vss) <+ ddt(ratio * c * V(x, vss));
         I(x, vss) <+ -(ich + ileak) * 0.5 * (1 - tanh((V(x, vss) - top) / 0.05));
-        I(x, vss) <+ grst * reset * V(x, vss);
+        I(x, vss) <+ grst * reset * (V(x, vss) - xrest);
         // 1 pS holds x to a finite value in an operating point once the source has run out
         I(x, vss) <+ 1e-12 * V(x, vss);
 
@@ -126,12 +133,30 @@ module himslope_model(en, range, vso, vddl, vdd, vss);
         else follow = fv15;
         target = min(follow, vfinal) * (1 - reset);
 
-        // buffer: one pole, its offset, the floor that its output stage cannot pull below,
-        // and the output noise as a current into rout
+        // buffer: one pole, then its dc transfer, with the floor that its output stage cannot
+        // pull below and an offset that grows as m6 leaves triode; the output noise is a
+        // current into rout
         I(buffered, vss) <+ V(buffered, vss) - target;
         I(buffered, vss) <+ ddt(tbuf * V(buffered, vss));
-        driven = V(buffered, vss) + voffset;
-        driven = 0.5 * (driven + vfloor + sqrt((driven - vfloor) * (driven - vfloor) + 1e-6));
+        vb_in = V(buffered, vss);
+        if (vb_in < bx0) driven = bv0;
+        `BUFSEG(bx0, bv0, bx1, bv1)
+        `BUFSEG(bx1, bv1, bx2, bv2)
+        `BUFSEG(bx2, bv2, bx3, bv3)
+        `BUFSEG(bx3, bv3, bx4, bv4)
+        `BUFSEG(bx4, bv4, bx5, bv5)
+        `BUFSEG(bx5, bv5, bx6, bv6)
+        `BUFSEG(bx6, bv6, bx7, bv7)
+        `BUFSEG(bx7, bv7, vfinal, vfinal + voffset)
+        else driven = vb_in + voffset;
+        // rst pulls the first stage up, so m6 holds vso at ground in reset; after the release
+        // the first stage walks down with little loop gain while m6 is in triode. The block run
+        // gives the time constant trel at the output level vrel; the loop gain there grows as the
+        // square of the output, so the hold lets go faster as the transfer rises
+        I(bhold, vss) <+ ddt(trel * V(bhold, vss));
+        I(bhold, vss) <+ (V(bhold, vss) - reset) * (1 + (driven / vrel) * (driven / vrel));
+        I(bhold, vss) <+ 1e3 * reset * (V(bhold, vss) - 1);
+        driven = driven * (1 - V(bhold, vss));
         I(vso, vss) <+ (V(vso, vss) - driven) / rout;
         I(vso, vss) <+ white_noise(noise_white / (rout * rout), "white");
         I(vso, vss) <+ flicker_noise(noise_flicker / (rout * rout), noise_exponent, "flicker");

@@ -65,23 +65,26 @@ def test_follower_points_reject_a_curve_that_starts_high():
         model.follower_points(x, v + 0.5)
 
 
-def core_record(ich=200e-9, ceff=110e-12, cfoot=1.4e-12, knee=0.56, release=20e-6):
-    # foot at cfoot up to the knee, then the multiplied capacitance
+def core_record(ich=200e-9, ceff=110e-12, rest=0.49, release=20e-6):
+    # x rests at the diode voltage in reset, then rises at the multiplied capacitance
     t = np.arange(0, 1.5e-3, 0.5e-6)
-    charge = ich * np.clip(t - release, 0, None)
-    x = np.where(charge < cfoot * knee, charge / cfoot, knee + (charge - cfoot * knee) / ceff)
+    x = rest + ich * np.clip(t - release, 0, None) / ceff
     vint = np.clip(0.9 * (x - 0.6), 0, 1.2)
     return t, x, vint
 
 
-def test_ramp_fit_returns_the_capacitances():
+def test_ramp_fit_returns_the_capacitance_and_the_rest_level():
     t, x, vint = core_record()
     fit = model.ramp_fit(t, x, vint, 200e-9, 20e-6, 1.2)
     assert fit["ceff"] == pytest.approx(110e-12, rel=1e-3)
-    assert fit["cfoot"] == pytest.approx(1.4e-12, rel=1e-2)
-    # the line through the ramp meets the charge axis where the foot ends
-    line = fit["ceff"] * fit["xoff"] - (fit["ceff"] - fit["cfoot"]) * fit["xoff"]
-    assert line == pytest.approx(1.4e-12 * 0.56, rel=2e-2)
+    assert fit["xrest"] == pytest.approx(0.49, abs=1e-6)
+    assert fit["xline"] == pytest.approx(0.49, abs=1e-3)
+
+
+def test_ramp_fit_refuses_a_grounded_rest():
+    t, x, vint = core_record(rest=0.0)
+    with pytest.raises(MeasureError):
+        model.ramp_fit(t, x, vint, 200e-9, 20e-6, 1.2)
 
 
 def test_ramp_fit_needs_a_ramp():
@@ -173,3 +176,26 @@ def test_model_card_continues_every_parameter():
     from himslope import model_bench
     card = model_bench.model_card({"ratio": 11.2, "c": 1e-11})
     assert card.splitlines() == [".model hsmodel himslope_model", "+ ratio=11.2", "+ c=1e-11"]
+
+
+def test_buffer_points_take_the_floor_and_the_levels():
+    vin = np.linspace(0, 40e-3, 161)
+    # a floor of 0.3 mV joined softly to an offset of -0.4 mV
+    u = vin - 0.4e-3 - 0.3e-3
+    vout = 0.3e-3 + 0.5 * (u + np.sqrt(u ** 2 + (0.2e-3) ** 2))
+    xs, vs = model.buffer_points(vin, vout)
+    assert xs == list(model.BUFFER_LEVELS)
+    assert vs[0] == pytest.approx(vout[0], rel=1e-9)
+    assert vs[-1] == pytest.approx(np.interp(32e-3, vin, vout), rel=1e-9)
+
+
+def test_buffer_points_refuse_a_sweep_short_of_the_levels():
+    vin = np.linspace(0, 10e-3, 41)
+    with pytest.raises(MeasureError):
+        model.buffer_points(vin, vin + 1e-4)
+
+
+def test_buffer_points_refuse_an_output_that_does_not_rise():
+    vin = np.linspace(0, 40e-3, 161)
+    with pytest.raises(MeasureError):
+        model.buffer_points(vin, np.full_like(vin, 0.3e-3))

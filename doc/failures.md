@@ -114,7 +114,7 @@ The first record of the averaged buck held the compensation node at 0 V while EN
 
 With a 24 kHz crossover (phase margin 66 deg) the buck followed VSO closely enough that the release step of the ramp (VSO rises about 6 mV in 5 us at tt, then continues at 0.45 V/ms) came through as a current pulse of the output capacitor. Replaying the transistors' VSO of the model bench at tt into the buck gave a dip of 5.8 mA after release at RANGE=0, and 23.7 mA once the controller was enabled at the release. The compensation now crosses over at 5.9 kHz with 86 deg of phase margin (zero at 1.6 kHz, pole at 60 kHz), which averages the step over the loop's time constant. The same replay then gave no dip at RANGE=0, and the model's record gives none at RANGE=0 at any corner.
 
-## Inductor current dips after release at RANGE=1 (open)
+## Inductor current dips after release at RANGE=1
 
 The model bench at tt, slow and fast gives il_monotonic = 0, with every RANGE=1 start dipping after release, by 1.6 to 2.7 mA at tt, 0.3 to 0.45 mA at slow and 4.6 mA at fast (schematic and extracted core). VSO rests at 2.5 mV (slow) to 3.7 mV (fast) while the core is in reset. With VSO_INT at ground, the buffer's first-stage output n1 can rise no higher than the input pair's tail, 1.30 V at tt (a transient with EN low, outside CI), so M6 carries the 6 uA of the output sources with 3 mV across it. The enabled buck therefore sees a reference step of that size at release, and its output capacitor takes a pulse of a few mA. At RANGE=1 the ramp's own charging current grows only to a few mA in the first 100 us, so the pulse decays faster than the ramp current rises. At the fast corner the follower also starts at about 2 mV of VSO_INT within 8 us of release and then creeps for about 80 us. With the floor set to 0 in the model card and nothing else changed, the dip is gone at tt and slow and falls to 1.8 mA at fast. The fix needs VSO at ground in reset (the buffer's output sources off, or a pull-down on VSO, while rst is high) and a follower start without the early step at 105 C, both in circuits/ (buf and ramp), which are outside the model work. The row inductor_monotonic stands in signoff/pending until then.
 
@@ -132,6 +132,12 @@ The model's follower curve is a straight line from X = 0 to its first point at 0
 
 The row stays open. It needs a follower that leaves the foot without a jump, which is a matter of the ramp core (the lead of X over Y at the knee), and then a buffer that leaves its floor without a step. M7 alone cannot give it, because each halving of its W/L gains only about 20 mV at the knee and costs the handoff near the top of X.
 
+Attempt 5 changed the ramp core and was kept. The grounded array was the cause of both steps: X and Y ran up the foot together and X led Y at the knee, where M7 already conducted. The plate switches are now one switch from X to Y (W/L = 1/8): in reset the array is held discharged with its plates shorted, the charge current runs through M4 and M5 as eleven diodes, and X and Y rest at the multiplier's own operating point (0.44, 0.57 and 0.27 V at RANGE=1 at tt, slow and fast). At the release X leaves at the ramp's slope at once, there is no foot and no lead, and M7 starts from the fraction of a nanoamp that it carries at that voltage, so VSO_INT rises from about 0.5 mV along M7's exponential into the ramp. With it M6 is 200/0.45 (attempt 1's size, whose early slope came from the jump that is now gone), and rst also pulls the buffer's first stage up, so VSO is at ground in reset and leaves it slowly after the release. `signoff sim signoff/himslope.toml model --corner C -D ramp_layout=` at tt, slow and fast then gave il_monotonic = 1 with dips of 0, 0 and 0 mA at RANGE=1, model_ramp_r0 within 0.17% and model_ramp_r1 within 0.53%, and `python3 scripts/start_replay.py` on the same runs drove the buck with the transistors' VSO with no dip at any of the three corners. The model needed two changes for it (Model of the buffer's start).
+
+## Model of the buffer's start
+
+With the new core and buffer, the first model bench at fast still gave a dip of 0.13 mA, and the transistors' replay 0.014 mA. The model took the buffer as its settled offset (-0.64 mV at fast) under a floor, while a DC sweep of the buffer alone shows an offset of -0.1 mV at 1 mV that grows to -0.6 mV by 50 mV, as M6 leaves triode. The model now takes the buffer's transfer near ground at eight input levels from 0 to 32 mV, from that sweep, and moves to the settled offset at the final value. Its dip at fast became 0.148 mA. The transistors' VSO after the release stays near 0.15 mV for about 20 us and joins VSO_INT only after 60 to 80 us: the reset has pulled the first stage up, and with M6 in triode the loop has little gain near ground, so the first stage walks down slowly. The model's VSO jumped to its transfer at once. The buffer bench now also releases a second buffer from rst with its input at 0.5 mV and reads trel, the time to 63% of its settled output (95 to 113 us over the corners), and the model lets go of its reset hold with that time constant, faster as the output rises, since the loop gain there grows as the square of the output. A first form that scaled the whole transfer with the hold delayed the ramp and raised model_ramp_r0 to 2.6%; the form kept gives 0.04 to 0.17%. The model's VSO now runs 0.1 to 0.4 mV above the transistors' for the first 200 us at RANGE=1 (tt and fast), so it is the more pessimistic of the two at the start.
+
 ## Follower curve of the model scaled before the handoff
 
 In the first run at the slow corner the model's VSO rose to 1.242 V and then fell back to 1.200 V. The bench had read R1 as VSO_INT/IREF with X at VDD - 0.3 V and 5 uA, where M7 at -40 C had not yet taken all of IREF, so R1 was read 3.5% low and the scaled IREF was too large. The model also held 15 follower points against its 16 parameters, so its last segment ran to a default value. R1 is now read with 1 uA, the bench checks that the curve's top matches the whole circuit's settled VSO_INT within 0.5%, and it refuses a curve that does not have exactly 16 points.
@@ -144,6 +150,8 @@ powerup_fast and powerup_slow judged VSO before the ramp core's release, which t
 
 VSO rose with VDD during a power-up with EN high, to 0.34 V at VDD = 0.72 V (tt), and fell to 1 mV by 0.8 V. A VDD return after a 100 us dip with VDDL up did the same, 169 mV at tt (vdd_dip). Below about 0.8 V the buffer's six output sources, whose gate line the bias sinks pull low, outrun M6, whose gate the start-up hold pulls only to VDD. An NMOS clamp of W/L = 2/0.45 um from VSO to ground in lvl, gated by hold, now holds VSO while VDD is below about 1.1 V. It opens together with the buffer's own hold, when M6 already holds VSO at ground, so it leaves no step. The clamp tried earlier stepped VSO up on opening because it left the first-stage output low, which the hold now pulls to VDD. `signoff sim signoff/himslope.toml powerup_fast vdd_dip --corner tt,slow,fast -D ramp_layout= -j 2` then gave 9.2, 6.6 and 12.0 mV before release on powerup_fast and 9.1, 6.6 and 12.0 mV on vdd_dip at tt, slow and fast. With VDDL absent hold is low and the clamp is open, so a VDD ramp ahead of VDDL is not held by it, and powerup_vddl judges VSO only from 20 us on. Its deck at tt (`signoff sim signoff/himslope.toml powerup_vddl --corner tt -D ramp_layout=`), rerun in ngspice with the VSO window opened from 0, gave 0.57 V at 3.6 us, during the 10 us VDD ramp. That case is open.
 
+The buffer's first stage is now also pulled up by rst, which lvl drives from VDD and holds high while VDDL is absent. That alone moved the peak to 0.32 V at tt and 0.40 V at slow, at VDD = 0.76 V: the reset latch flips there, the pull-up lifts the first stage at once and its Miller capacitor couples the edge into VSO, which M6, with its gate still low, cannot hold. Below that VSO follows about a quarter of VDD, coupled by the gates of the buffer's and the error amplifier's input pairs to their wells while nothing is biased. A clamp from VSO to ground in lvl, gated by a detector powered by VDD alone, now holds VSO until VDD is near 2 V. Its first detector had a long NMOS sink under a PMOS diode, and at low VDD the sink was as weak as the diode and lost to it, so the clamp never closed; a resistor in place of the sink holds the sense node at ground there. The inverter after it was then skewed low and gave only 0.13 V of gate drive at VDD = 0.66 V; skewed high, its output follows VDD. `signoff sim signoff/himslope.toml powerup_vddl restart --corner tt,slow,fast -D ramp_layout= --out build/chk2` gives 0.17, 0.45 and 0.21 mV at tt, slow and fast from VDD = 1 V on, and 146, 186 and 93 mV below it, the peak at about 0.7 V of VDD, where no device of the IP conducts. The row powerup_vddl_hold now judges VSO from VDD = 1 V on (it looked from 20 us on before), and the bench prints the part below 1 V as vso_below_mv.
+
 ## Clock edges set the run time
 
 The first benches through the sequencer fed CLK from a pulse source with 1 ns edges through 1 kOhm into 100 fF. ngspice stops at every corner of a pulse and restarts with a tenth of the edge as its step, so each clock period cost about 45 timepoints more than the ramp needs. ramp_r0 at tt took 40145 timepoints and 102 s, against 4054 and 15 s with EN driving the top directly, on a loaded machine. A smooth source, VDDL/2 x (1 + tanh(1000 sin(2 pi 100 kHz t))), has 3 ns edges and sets no breakpoints, but with the pin capacitor it took 58903 timepoints, because the truncation error of that capacitor follows the edges. With no capacitance on CLK the run took 4439 timepoints and 22 s. The bridge then reads CLK at the ramp's own timepoints, so each edge reaches the logic up to one timestep late, and every deck through the sequencer keeps its maximum step at 2.5 us or less, half a clock phase, so no phase is missed. ramp_r1's maximum step went from 5 us to 2.5 us for that.
@@ -155,3 +163,11 @@ The first range_change run read a fall of 1.75 mV at tt against the 1 mV row. It
 ## Timestep too small at node ready over mismatch
 
 The first clean-clone `.ci/run` with the sequencer in the benches stopped ramp_mc_r0 at the slow corner, sample 10, with the extracted core, at 1.13 ms, as the comparator tripped, with ngspice naming the new node ready. It is the stop of the entry "Timestep too small at the SS_DONE trip over mismatch" at a new node. The same deck completed with rshunt=1e12, with 5 fF in place of 3 fF on the two inner nodes of the ready driver, and with the trapezoidal method. Since the stop has now named five different nodes, the configuration's [spice] options carry rshunt=1e12 for every bench, which loads each node with 1 pA a volt. The next clean-clone run still stopped powerup_vddl at the slow corner at 1.004 ms, as VDDL passed 0.43 V on its way up, again naming ready. That deck completed with 5 fF on the two inner nodes of the ready driver, with 20 fF on ready and with the trapezoidal method. The inner nodes now carry 5 fF of wire load, as the reset timer's inverters do, and powerup_vddl, done_edges and 12 samples of ramp_mc_r0 at slow completed with it (`signoff sim signoff/himslope.toml powerup_vddl done_edges --corner tt,slow,fast --out build/chk_pv`, `signoff sim signoff/himslope.toml ramp_mc_r0 --corner slow --samples 12 --out build/chk_mc2`).
+
+After the ramp core's plate switch and the buffer's reset pull-up, the same stop came back at powerup_vddl, slow, at 1.004 ms as VDDL arrived, naming vref, after a change of two device sizes in lvl that does not act at that time. The deck completed with the trapezoidal method, with reltol=1e-3 and with a maximum step of 1 us. Every deck of these entries that was rerun with the trapezoidal method had completed with it, so it was tried for the whole configuration.
+
+With the trapezoidal method the whole configuration on the schematic (`signoff run signoff/himslope.toml -D ramp_layout= --out build/full_sch`) stopped far more often: 20 of the 360 mismatch runs of ramp_mc_r0 and ramp_mc_r1, and restart at slow, most of them at the comparator trip and some at the release. The configurations keep gear. Under gear, 30 samples each of ramp_mc_r0 and ramp_mc_r1 at tt and -40 C completed with no stop (`signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -j 4 -D ramp_layout= --out build/mc1`, and ramp_mc_r0), while powerup_vddl at slow stopped again at 1.004 ms; it completes with a maximum step of 1 us, which its deck now sets (run of the next entry). The stops remain open in signoff/pending.
+
+## Restart record cut before its last ramp had settled
+
+In the first run of restart at slow with the plates held at the diode voltage, restart_overshoot read 8.25 mV. The last ramp, released at 5.11 ms, ended at 6.32 ms, and the final value, taken from the last 2% of the 6.4 ms record, caught the end of the ramp and read 1.1919 V; the peak of that ramp was 0.38 mV above its settled value. Without the foot, X starts about 100 mV below the old knee, and the ramp ends about 60 us later than before. The record now runs to 6.6 ms, and the row reads 0.40 mV at slow (same run as above).
