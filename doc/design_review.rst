@@ -176,7 +176,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - With the sequencer in d_cosim, a 200 ns EN low clears its flops, and its synchronised release comes 10 to 20 us later, when the array is already empty, so the restart bench passes with the analog hold deleted.
      - serious
      - restart keeps driving the analog top directly, and iref_drop drops IREF_OK mid-ramp and after settling with no logic in the path. Both decks say why.
-     - Rows restart_slope, restart_overshoot, restart_done and iref_restart_slope, iref_restart_overshoot, iref_restart_done at every corner, and the planted fault reset_hold_bypassed, caught by restart_slope. With the ready shifter and VSO clamp in lvl, ``signoff sim signoff/himslope.toml restart iref_drop --corner tt,slow,fast -D ramp_layout= -j 1 --out build/final_direct`` gave an early slope of at most 1.09 (slow), overshoot at most 1.54 mV (fast) and no wrong SS_DONE edge on both benches, and with the fault planted restart_slope read 7.7, 30.0 and 7.3 at tt, slow and fast.
+     - Rows restart_slope, restart_overshoot, restart_done and iref_restart_slope, iref_restart_overshoot, iref_restart_done at every corner, and the planted fault reset_hold_bypassed, caught by restart_slope until the plate switch (finding M2) and by restart_done since. With the ready shifter and VSO clamp in lvl, ``signoff sim signoff/himslope.toml restart iref_drop --corner tt,slow,fast -D ramp_layout= -j 1 --out build/final_direct`` gave an early slope of at most 1.09 (slow), overshoot at most 1.54 mV (fast) and no wrong SS_DONE edge on both benches, and with the fault planted restart_slope read 7.7, 30.0 and 7.3 at tt, slow and fast. With the plates held at the diode voltage the array half empties even in a 50 ns reset, and with the fault planted the clean-clone run on 535cebe (extracted core) read restart_slope 1.77, 1.89 and 1.67, under its limit of 2, but restart_overshoot 16.9, 11.1 and 38.5 mV and one wrong SS_DONE edge at each corner, so the fault is now aimed at restart_done.
    * - B3, analog
      - With VDDL, CLK, RST_N and EN up after a finished ramp, VDD dips for 100 us. The core resets and VSO ramps again from 0, but the sequencer sees no EN edge, so SS_DONE stays high and the old RANGE is reused.
      - serious

@@ -53,6 +53,17 @@ def array_cards(netlist, cell="ramp", top="x", bottom="y"):
     return cards
 
 
+def _sweep(x, v, name):
+    """A DC sweep as two float arrays, checked to be 1-D, of equal length and increasing in x."""
+    x = np.asarray(x, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if x.ndim != 1 or v.shape != x.shape or x.size < 3:
+        raise MeasureError(f"{name} sweep must be two 1-D arrays of equal length")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name} sweep is not increasing in its input")
+    return x, v
+
+
 def follower_points(x, v, levels=FOLLOWER_LEVELS):
     """Points of the follower curve vso_int(x) for a piecewise-linear model.
 
@@ -60,12 +71,7 @@ def follower_points(x, v, levels=FOLLOWER_LEVELS):
     them come the first crossings of each level, as a share of the curve's top.
     Returns (xs, vs, top).
     """
-    x = np.asarray(x, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if x.ndim != 1 or v.shape != x.shape or x.size < 3:
-        raise MeasureError("follower sweep must be two 1-D arrays of equal length")
-    if np.any(np.diff(x) <= 0):
-        raise MeasureError("follower sweep is not increasing in x")
+    x, v = _sweep(x, v, "follower")
     top = float(v.max())
     if top <= 0:
         raise MeasureError("vso_int never rises in the follower sweep")
@@ -93,12 +99,7 @@ def buffer_points(vin, vout, levels=BUFFER_LEVELS):
     Returns (xs, vs); the first is the output with the input at ground, the
     buffer's floor.
     """
-    vin = np.asarray(vin, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if vin.ndim != 1 or vout.shape != vin.shape or vin.size < 3:
-        raise MeasureError("buffer sweep must be two 1-D arrays of equal length")
-    if np.any(np.diff(vin) <= 0):
-        raise MeasureError("buffer sweep is not increasing in its input")
+    vin, vout = _sweep(vin, vout, "buffer")
     if vin[0] > levels[0] or vin[-1] < levels[-1]:
         raise MeasureError(f"buffer sweep from {vin[0]:g} to {vin[-1]:g} V does not cover the levels")
     vs = [float(np.interp(level, vin, vout)) for level in levels]

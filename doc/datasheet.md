@@ -23,9 +23,9 @@ The ramp is current mode. A charge current ICH of 200 nA (RANGE=0) or 50 nA (RAN
 
 ### Start
 
-With RST_N high, EN high is taken by the sequencer on the second rising edge of CLK (10 to 20 us), which releases the ramp core. The core then holds both plates of the array and VSO_INT at ground for another 13.2 to 13.5 us, so every ramp starts from an empty array. RANGE is taken at the release and held until the next one, so a change of RANGE during a ramp acts only on the next start.
+With RST_N high, EN high is taken by the sequencer on the second rising edge of CLK (10 to 20 us), which releases the ramp core. The core then holds the array discharged, with its plates shorted at the multiplier's diode voltage, and VSO_INT and VSO at ground for another 13.2 to 13.5 us, so every ramp starts from an empty array. RANGE is taken at the release and held until the next one, so a change of RANGE during a ramp acts only on the next start.
 
-After the release X runs up the foot until Y reaches the diode voltage of M5, and from there the array charges as 110 pF. The 10-90% time of VSO is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes VSO from 10% to 90% of its final value. Near the top M7 carries all of IREF, the rest of the charge current is absorbed, and VSO settles at IREF x R1 with no overshoot beyond a fraction of a millivolt.
+In reset the charge current runs through M4 and M5 as eleven diodes, so both plates rest at the multiplier's own operating point, and after the release X leaves that level at the ramp's slope at once: the array charges as 110 pF from the first moment, with no foot. M7 starts from the fraction of a nanoamp that it carries at that voltage, so VSO_INT grows from about 0.5 mV along the follower's exponential into the ramp, with no step, and the buffer, whose first stage the reset had pulled up, joins it within about 60 us. The 10-90% time of VSO is (N+1) x C x dVX / ICH, where dVX is the swing of X that takes VSO from 10% to 90% of its final value. Near the top M7 carries all of IREF, the rest of the charge current is absorbed, and VSO settles at IREF x R1 with no overshoot beyond a fraction of a millivolt.
 
 ### SS_DONE
 
@@ -33,11 +33,11 @@ The comparator trips at 95% of the final value with its hysteresis below the tri
 
 ### Stop and restart
 
-EN low clears the sequencer at once, with no clock, and resets the ramp core in lvl: VSO falls below 50 mV within 1 us, and Y is kept above -0.3 V while X is discharged. A reset request of any width, from EN or from IREF_OK (IREF below 80% of its value), holds the core in reset until 13.2 to 13.5 us after the request ends, so a short EN pulse or a dip of VREF also restarts from an empty array.
+EN low clears the sequencer at once, with no clock, and resets the ramp core in lvl: the reset pulls the buffer's first stage up, so VSO falls below 50 mV within about 10 ns, and the array empties through the switch between its plates, which pulls Y up and never below ground. A reset request of any width, from EN or from IREF_OK (IREF below 80% of its value), holds the core in reset until 13.2 to 13.5 us after the request ends, so a short EN pulse or a dip of VREF also restarts from an empty array.
 
 ### Power-up and supply dips
 
-IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A dip of VDD with VDDL, CLK, RST_N and EN up resets the core by itself, and the down-shifted core state (ready) clears SS_DONE and takes RANGE again at the new release.
+IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO while VDD is below about 2 V, so VSO stays at ground when VDD comes up before VDDL. Below about 1 V of VDD no device is biased, and VSO is only coupled up by the input pairs' gates to their wells (up to 0.19 V at slow). A dip of VDD with VDDL, CLK, RST_N and EN up resets the core by itself, and the down-shifted core state (ready) clears SS_DONE and takes RANGE again at the new release.
 
 ## Electrical characteristics
 
@@ -196,7 +196,7 @@ The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's 
 
 The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp through real source impedances, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so the ramp time follows the resistor corner. Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp, row core_leak_x at most 1% of the RANGE=1 charge current). The area, the core-alone ramp time and the fast leakage are from `signoff run signoff/ramp.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed, whose ramp core is the one drawn now. The tt and slow leakage are from `signoff sim signoff/ramp.toml ramp_leak --corner tt` and `--corner slow` on the same drawing. Most of the 314 fF on Y is the bottom plates' capacitance to the substrate.
 
-The leakage at Y is not measured on its own, because Y is internal to the drawn core and a DC bench cannot hold it. Every leakage path at Y pulls it toward ground, where M5 is off. During a ramp such a leakage is supplied by the capacitor and makes the ramp faster by N times its ratio to ICH, so its effect is inside the ramp rows at the fast corner on the extracted core.
+The leakage at Y is not measured on its own, because Y is internal to the drawn core and a DC bench cannot hold it. Every leakage path at Y pulls it toward ground, against M5. During a ramp such a leakage is supplied by the capacitor and makes the ramp faster by N times its ratio to ICH, so its effect is inside the ramp rows at the fast corner on the extracted core.
 
 ## Open items
 

@@ -136,7 +136,7 @@ Attempt 5 changed the ramp core and was kept. The grounded array was the cause o
 
 ## Model of the buffer's start
 
-With the new core and buffer, the first model bench at fast still gave a dip of 0.13 mA, and the transistors' replay 0.014 mA. The model took the buffer as its settled offset (-0.64 mV at fast) under a floor, while a DC sweep of the buffer alone shows an offset of -0.1 mV at 1 mV that grows to -0.6 mV by 50 mV, as M6 leaves triode. The model now takes the buffer's transfer near ground at eight input levels from 0 to 32 mV, from that sweep, and moves to the settled offset at the final value. Its dip at fast became 0.148 mA. The transistors' VSO after the release stays near 0.15 mV for about 20 us and joins VSO_INT only after 60 to 80 us: the reset has pulled the first stage up, and with M6 in triode the loop has little gain near ground, so the first stage walks down slowly. The model's VSO jumped to its transfer at once. The buffer bench now also releases a second buffer from rst with its input at 0.5 mV and reads trel, the time to 63% of its settled output (95 to 113 us over the corners), and the model lets go of its reset hold with that time constant, faster as the output rises, since the loop gain there grows as the square of the output. A first form that scaled the whole transfer with the hold delayed the ramp and raised model_ramp_r0 to 2.6%; the form kept gives 0.04 to 0.17%. The model's VSO now runs 0.1 to 0.4 mV above the transistors' for the first 200 us at RANGE=1 (tt and fast), so it is the more pessimistic of the two at the start.
+With the new core and buffer, the first model bench at fast still gave a dip of 0.13 mA, and the transistors' replay 0.014 mA. The model took the buffer as its settled offset (-0.64 mV at fast) under a floor, while a DC sweep of the buffer alone shows an offset of -0.1 mV at 1 mV that grows to -0.6 mV by 50 mV, as M6 leaves triode. The model now takes the buffer's transfer near ground at eight input levels from 0 to 32 mV, from that sweep, and moves to the settled offset at the final value. Its dip at fast became 0.148 mA. The transistors' VSO after the release stays near 0.15 mV for about 20 us and joins VSO_INT only after 60 to 80 us: the reset has pulled the first stage up, and with M6 in triode the loop has little gain near ground, so the first stage walks down slowly. The model's VSO jumped to its transfer at once. The buffer bench now also releases a second buffer from rst with its input at 0.5 mV and reads trel, the time to 63% of its settled output, and the model lets go of its reset hold with that time constant, faster as the output rises, since the loop gain there grows as the square of the output. A first form that scaled the whole transfer with the hold delayed the ramp and raised model_ramp_r0 to 2.6%; the form kept gives 0.04 to 0.17%. Those runs had the second buffer on the first one's bias sink, so each took half its bias and trel read 95 to 113 us; with its own sink (`signoff sim signoff/himslope.toml powerup_vddl restart model --corner tt,slow,fast -D ramp_layout= --out build/chk`) trel is 49 to 52 us, il_monotonic stays 1 with no dip at tt, slow and fast, and model_ramp_r0 and model_ramp_r1 are within 0.21% and 0.55%. The model's VSO now runs 0.1 to 0.4 mV above the transistors' for the first 200 us at RANGE=1 (tt and fast), so it is the more pessimistic of the two at the start.
 
 ## Follower curve of the model scaled before the handoff
 
@@ -171,3 +171,7 @@ With the trapezoidal method the whole configuration on the schematic (`signoff r
 ## Restart record cut before its last ramp had settled
 
 In the first run of restart at slow with the plates held at the diode voltage, restart_overshoot read 8.25 mV. The last ramp, released at 5.11 ms, ended at 6.32 ms, and the final value, taken from the last 2% of the 6.4 ms record, caught the end of the ramp and read 1.1919 V; the peak of that ramp was 0.38 mV above its settled value. Without the foot, X starts about 100 mV below the old knee, and the ramp ends about 60 us later than before. The record now runs to 6.6 ms, and the row reads 0.40 mV at slow (same run as above).
+
+## Planted reset-hold fault no longer caught by the early slope
+
+The clean-clone `.ci/run` on 535cebe, the first with the plates held at the diode voltage, met all 57 rows of the extracted view and failed its faults check: with reset_hold_bypassed planted, restart_slope read 1.77, 1.89 and 1.67 at tt, slow and fast, under its limit of 2. The plate switch empties the array within about 1 us, and a 50 ns reset now leaves a smaller charge behind than the grounded plates did, so the restart's early slope rises less. The same run shows the fault through restart_overshoot (16.9, 11.1 and 38.5 mV against 10) and restart_done (one wrong SS_DONE edge at each corner, against none without it), so the fault entry now names restart_done.

@@ -13,31 +13,33 @@ model/himslope.va is a continuous-time model of himslope for system simulation. 
 
 ## Equations
 
-The charge current ICH is ich_r0 or ich_r1 as RANGE selects, plus ileak, and it collapses within headroom of VDD. It charges node X, whose charge is cfoot x VX plus (ratio x c - cfoot) times a softplus of VX - xoff of width xsoft. Below the knee only the parasitic capacitance cfoot is charged, as while Y rises to the diode voltage of M5, and above it the array acts as ratio x c. The knee xoff is set per range, since the diode voltage of M5 follows ICH/11.
+The charge current ICH is ich_r0 or ich_r1 as RANGE selects, plus ileak, and it collapses within headroom of VDD. It charges node X through the array times its multiplier, ratio x c. In reset the ramp core shorts the array's plates and runs ICH through M4 and M5 as diodes, so X rests at the diode voltage of the range (xrest_r0, xrest_r1) and leaves it at the ramp's slope when the reset ends; there is no foot.
 
-VSO_INT is a piecewise-linear function of VX through sixteen points of the follower curve (fx0 to fx15, fv0 to fv15), held at vfinal, which is IREF x R1 of the settled circuit. The buffer adds one pole (tbuf), its offset (voffset), and a floor (vfloor) below which its output stage does not pull VSO. The output noise is white_noise plus flicker_noise with an exponent, from the whole circuit's .noise after the ramp.
+VSO_INT is a piecewise-linear function of VX through sixteen points of the follower curve (fx0 to fx15, fv0 to fv15), held at vfinal, which is IREF x R1 of the settled circuit. The first six points lie below 2% of the top, where the follower is exponential and where X rests at the release. The buffer adds one pole (tbuf), then its DC transfer: eight points from 0 to 32 mV of input (bx0 to bx7, bv0 to bv7), whose first is the floor of its output stage, joined at vfinal to the settled offset voffset. In reset the buffer's first stage is pulled up and VSO is at ground. After the release it reaches its transfer through a hold that decays with time constant trel at the output level vrel and faster as the output rises, as the first stage walks down while M6 is in triode. The output noise is white_noise plus flicker_noise with an exponent, from the whole circuit's .noise after the ramp.
 
-EN low fills a reset timer, and EN high empties it at a fixed rate, so the core stays in reset for thold (13.3 us, the hold of lvl) after EN rises and X is discharged while in reset. In reset VSO_INT is 0 and VSO rests at vfloor.
+EN low fills a reset timer, and EN high empties it at a fixed rate, so the core stays in reset for thold (13.3 us, the hold of lvl) after EN rises. In reset VSO_INT is 0, X is pulled to its rest level and VSO to ground.
 
 ## Parameters
 
-Each parameter is printed by the model bench under the name in the last column. The typical values are from `make model_plots` (`signoff sim signoff/himslope.toml model --corner tt --out build/model_tt`, extracted ramp core).
+Each parameter is printed by the model bench under the name in the last column. The typical values are from `signoff sim signoff/himslope.toml powerup_vddl restart model --corner tt,slow,fast -D ramp_layout= --out build/chk` at tt (schematic ramp core, the tree of the plate switch).
 
 | Parameter | Meaning | Block run | tt | Printed as |
 |---|---|---|---|---|
 | ich_r0, ich_r1 | charge current at RANGE=0 and RANGE=1 | bias bank with the bench bias source, X at 1.2 V | 207.0 nA, 51.75 nA | ich_r0_na, ich_r1_na |
 | headroom | VDD - VX where ICH has fallen to half | bias bank, X swept to VDD | 27.9 mV | headroom_v |
 | c | array capacitance between X and Y | the array's cap_cmim devices from the netlist, AC at 1 kHz | 10.04 pF | c_pf |
-| ratio | multiplication N+1 | ramp core charged with ich_r0 and ich_r1, slope of X between 10% and 90% of VSO_INT | 11.21 | ratio |
-| ileak | charge current that does not scale with ICH | same two runs | 0.28 nA | ileak_na |
-| cfoot | capacitance on X before M5 conducts | ramp core, rise of X from 50 to 250 mV | 1.38 pF | cfoot_pf |
-| xoff_r0, xoff_r1, xsoft | knee of the charge curve and its width | ramp core, the line through the ramp and the charge at the knee | 0.561 V, 0.499 V, 4.64 mV | xoff_r0_v, xoff_r1_v, xsoft_mv |
+| ratio | multiplication N+1 | ramp core charged with ich_r0 and ich_r1, slope of X between 10% and 90% of VSO_INT | 11.16 | ratio |
+| ileak | charge current that does not scale with ICH | same two runs | 0.30 nA | ileak_na |
+| xrest_r0, xrest_r1 | X's level at the release | same two runs, the line through the ramp taken back to the release; X's mean in reset before it is printed as xrest_*_v, about 9 mV lower | 0.497 V, 0.446 V | xline_r0_v, xline_r1_v |
 | fx0 to fx15, fv0 to fv15 | follower curve | ramp core with X forced, IREF scaled to the settled circuit | | model_card.sp of the run |
 | vfinal | IREF x R1 | same sweep, checked against the whole circuit within 0.5% | 1.200 V | vfinal_int_v |
-| voffset | VSO - VSO_INT, settled | whole circuit, operating point with EN high | -0.19 mV | voffset_mv |
-| vfloor | VSO in reset | whole circuit, 40 us with EN low | 2.97 mV | vso_floor_v |
-| tbuf | buffer pole, 1/(2 pi f3dB) | buffer alone at unity gain, 0.6 V, VSO load | f3dB 3.32 MHz | buffer_f3db_mhz |
-| noise_white, noise_flicker, noise_exponent | output noise density | whole circuit, .noise after the ramp, fitted from 10 Hz to 100 kHz | 303 nV/sqrt(Hz), 20.4 uV, 1.14 | noise_white_nv, noise_flicker_uv, noise_exponent |
+| voffset | VSO - VSO_INT, settled | whole circuit, operating point with EN high | -0.36 mV | voffset_mv |
+| bx0 to bx7, bv0 to bv7 | buffer transfer near ground | buffer alone, DC sweep of its input from 0 to 40 mV | floor bv0 0.25 mV | buffer_floor_mv, model_card.sp |
+| trel, vrel | buffer's recovery from the reset | a second buffer alone, released from rst with 0.5 mV at its input: time to 63% of its settled output, and that output | 52 us, 0.53 mV | buffer_trel_us, buffer_vrel_mv |
+| tbuf | buffer pole, 1/(2 pi f3dB) | buffer alone at unity gain, 0.6 V, VSO load | f3dB 2.94 MHz | buffer_f3db_mhz |
+| noise_white, noise_flicker, noise_exponent | output noise density | whole circuit, .noise after the ramp, fitted from 10 Hz to 100 kHz | 273 nV/sqrt(Hz), 13.3 uV, 1.13 | noise_white_nv, noise_flicker_uv, noise_exponent |
+
+The whole circuit's VSO in reset is printed as vso_floor_v (0.05 mV at tt, with rst holding the buffer); the model takes its floor from the buffer alone.
 
 The bench derives ratio and ileak together from the two ranges' slopes of X, since a current that does not scale with ICH weighs four times as much at RANGE=1. At 105 C it is about 0.9 nA, most of it leakage that the multiplier passes on to X.
 
@@ -109,16 +111,16 @@ Both plots come from `make model_plots` (the model bench at tt with the extracte
 
 ## Results
 
-Written by `make model_grid (signoff sim benches/model/grid.toml model_grid --corner tt --at vdd=3.0,3.3,3.6 --at temp=-40,27,105 -j 2 --out build/model_grid)`, process tt, VDDL 1.2 V. 7 of 9 points failed.
+Written by `make model_grid (signoff sim benches/model/grid.toml model_grid --corner tt --at vdd=3.0,3.3,3.6 --at temp=-40,27,105 -j 2 --out build/model_grid)`, process tt, VDDL 1.2 V. Every point passed.
 
 | VDD (V) | T (C) | ICH r0 (nA) | N+1 | C (pF) | leak (nA) | VSO_INT final (V) | 10-90% r0 (ms) | 10-90% r1 (ms) | noise (uVrms) | starts | il monotonic | dip r0 (mA) | dip r1 (mA) | peak il (A) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3.0 | -40 | 206.0 | 11.251 | 10.038 | 0.30 | 1.2000 | 0.8111 | 3.2304 | 95.7 | 5 | 0 | 0.00 | 0.27 | 1.037 | inductor current not monotonic |
-| 3.0 | 27 | 206.3 | 11.210 | 10.040 | 0.25 | 1.2000 | 0.8288 | 3.3034 | 103.7 | 5 | 0 | 0.00 | 2.22 | 1.030 | inductor current not monotonic |
-| 3.0 | 105 | 207.0 | 11.184 | 10.043 | 0.36 | 1.1972 | 0.8540 | 3.3984 | 111.2 | 5 | 0 | 0.00 | 5.83 | 1.010 | inductor current not monotonic |
-| 3.3 | -40 | 206.6 | 11.251 | 10.038 | 0.33 | 1.2000 | 0.8085 | 3.2184 | 95.7 | 5 | 1 | 0.00 | 0.08 | 1.037 | passed |
-| 3.3 | 27 | 207.0 | 11.209 | 10.040 | 0.28 | 1.2000 | 0.8261 | 3.2913 | 103.7 | 5 | 0 | 0.00 | 1.62 | 1.031 | inductor current not monotonic |
-| 3.3 | 105 | 207.7 | 11.184 | 10.043 | 0.39 | 1.1985 | 0.8521 | 3.3882 | 112.0 | 5 | 0 | 0.00 | 5.16 | 1.011 | inductor current not monotonic |
-| 3.6 | -40 | 207.5 | 11.251 | 10.038 | 0.36 | 1.2000 | 0.8052 | 3.2033 | 95.7 | 5 | 1 | 0.00 | 0.02 | 1.037 | passed |
-| 3.6 | 27 | 207.9 | 11.209 | 10.040 | 0.31 | 1.2000 | 0.8227 | 3.2753 | 103.6 | 5 | 0 | 0.00 | 1.19 | 1.031 | inductor current not monotonic |
-| 3.6 | 105 | 208.6 | 11.184 | 10.043 | 0.43 | 1.1988 | 0.8485 | 3.3722 | 112.2 | 5 | 0 | 0.00 | 4.81 | 1.011 | inductor current not monotonic |
+| 3.0 | -40 | 205.9 | 11.251 | 10.038 | 0.34 | 1.2000 | 0.8131 | 3.2366 | 82.1 | 5 | 1 | 0.00 | 0.00 | 1.034 | passed |
+| 3.0 | 27 | 206.3 | 11.209 | 10.040 | 0.27 | 1.2000 | 0.8316 | 3.3134 | 90.4 | 5 | 1 | 0.00 | 0.00 | 1.031 | passed |
+| 3.0 | 105 | 206.9 | 11.184 | 10.043 | 0.22 | 1.1972 | 0.8588 | 3.4246 | 98.7 | 5 | 1 | 0.00 | 0.00 | 1.010 | passed |
+| 3.3 | -40 | 206.6 | 11.250 | 10.038 | 0.37 | 1.2000 | 0.8103 | 3.2236 | 82.1 | 5 | 1 | 0.00 | 0.00 | 1.034 | passed |
+| 3.3 | 27 | 207.0 | 11.209 | 10.040 | 0.30 | 1.2000 | 0.8286 | 3.2987 | 90.4 | 5 | 1 | 0.00 | 0.00 | 1.031 | passed |
+| 3.3 | 105 | 207.7 | 11.184 | 10.043 | 0.25 | 1.1985 | 0.8564 | 3.4083 | 99.4 | 5 | 1 | 0.00 | 0.00 | 1.010 | passed |
+| 3.6 | -40 | 207.5 | 11.250 | 10.038 | 0.40 | 1.2000 | 0.8067 | 3.2042 | 82.1 | 5 | 1 | 0.00 | 0.00 | 1.034 | passed |
+| 3.6 | 27 | 207.9 | 11.209 | 10.040 | 0.33 | 1.2000 | 0.8246 | 3.2784 | 90.4 | 5 | 1 | 0.00 | 0.00 | 1.031 | passed |
+| 3.6 | 105 | 208.6 | 11.184 | 10.043 | 0.28 | 1.1987 | 0.8518 | 3.3883 | 99.6 | 5 | 1 | 0.00 | 0.00 | 1.010 | passed |
