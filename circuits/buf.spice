@@ -17,8 +17,8 @@ xm4 n1 d2 vss vss sg13_hv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * m6 w=200u l=0.45u: with vso_int at ground n1 rises no higher than the input pair's tail,
 * about 1.3 V, so m6 sinks the 6 uA of the sources in triode; at 20/1 that left vso on a
 * 3 mV floor, which a buck enabled at the release saw as a step (doc/failures.md), and at
-* 200/0.45 the floor is under 0.3 mV. At 6 uA it runs in weak inversion near gm/id 25, which
-* keeps the second pole high (gm/id table, l=0.45u, tt and ss)
+* 200/0.45 the floor is under 0.3 mV. At 6 uA it runs in weak inversion at gm/id 27 with its
+* gate at 0.54 V (dc sweep of m6 alone, tt), which keeps the second pole high
 xm6 out n1 vss vss sg13_hv_nmos w=200u l=0.45u as=68p ad=68p ps=400.68u pd=400.68u
 xmo1 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo2 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -98,12 +98,12 @@ xvc vso hold vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * with vddl absent hold is low and xvc is open: a vdd ramp ahead of vddl lifted vso to 0.53 V at
 * tt, and the reset latch's flip near 0.75 V of vdd pulled the buffer's first stage up and
 * coupled 0.3 V into vso through its miller capacitor. vdd_ok sits one pmos diode below vdd over
-* a resistor of about 0.8 MOhm; at low vdd, where the diode carries nothing, the resistor holds it
+* a resistor of about 1 MOhm; at low vdd, where the diode carries nothing, the resistor holds it
 * at ground (a mos sink is as weak as the diode there, and lost to it). The inverter is skewed
 * high, so its output follows vdd until vdd_ok passes about 1 V, with vdd near 2 V. Until then
 * the clamp's gate follows vdd, and 10/0.45 sinks the coupled charge within a few ns. The reset
 * holds the buffer's first stage up when the clamp opens, so vso does not step. At 3.3 V the
-* diode and resistor take about 2 uA
+* diode and resistor take 2.5 uA, with vdd_ok at 2.4 V (operating point, tt)
 xpo_d vdd_ok vdd_ok vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpo_r vdd_ok vss vss rhigh w=0.5u l=300u
 xpo_n vdd_low vdd_ok vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -5,8 +5,9 @@
 * point when the ramp is released. x then leaves at the ramp's slope at once, with no foot: a
 * grounded array made x and y run up together at ich over 1.9 pF first, x led y by 65 mV at the
 * knee and m7 started there with a 3 to 7 mV jump of vso_int (doc/failures.md).
-* w/l = 1/8: about 20 kOhm, so the 10 pF array empties in under 1 us and the current it dumps
-* into m4 and m5 stays under 0.1 mA
+* w/l = 1/8: about 34 kOhm with its source at 0.5 V (operating point, tt), so the 10 pF array
+* empties within a few us, and with 2 V across it, at an en fall from the top, it passes
+* only 25 uA into m4 and m5
 xsxy x rst y vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * under 2 kOhm: it sinks iref through m7 until x has fallen
 xsv vso_int rst vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u

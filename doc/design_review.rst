@@ -66,12 +66,12 @@ The plan was reviewed before design work began, by working concrete cases throug
      - The inductor-current row has no load, window or starting output voltage. At the end of a ramp the capacitor current of the output must vanish, and on a restart the output is still up while VSO starts from 0, so the row cannot pass as written or passes with a window that hides a surge.
      - serious
      - The model bench drives an averaged buck (benches/model/buck.inc) with a stated load of 3.3 Ohm (1.0 A at 3.3 V). Its output is held at ground through 10 Ohm while the controller is off, and EN stays low for 500 us before each restart, so every start begins below 20 mV (the bench fails otherwise). The controller is enabled at the ramp core's release, and the inductor current is judged from that release to the handoff, where VSO first passes 95% of its settled value (the rising trip of SS_DONE). The row inductor_peak bounds the peak current of the whole record at 1.13 A (doc/model_grid.md).
-     - Rows inductor_monotonic and inductor_peak on the model bench at tt, slow and fast in both views (``signoff sim signoff/himslope.toml model --corner tt,slow,fast -D ramp_layout=``, the same at slow and fast with the extracted core, and ``make model_plots`` at tt). inductor_peak: at most 1.035 A. inductor_monotonic is met at RANGE=0 and missed at RANGE=1 (finding M2), so it stands in signoff/pending.
+     - Rows inductor_monotonic and inductor_peak on the model bench at tt, slow and fast in both views (``signoff sim signoff/himslope.toml model --corner tt,slow,fast -D ramp_layout=``, the same at slow and fast with the extracted core, and ``make model_plots`` at tt). inductor_peak: at most 1.031 A. inductor_monotonic was met at RANGE=0 and missed at RANGE=1 until finding M2 was fixed; in the clean-clone ``.ci/run`` on ea9b295 it is met at every corner in both views (README, Results).
    * - A4
      - Only a configuration of kind models exists, which judges schematics. A layout that raises CD from 50 fF to 250 fF would double the overshoot and pass every check.
      - serious
      - signoff/ramp.toml (kind analog) holds the drawn core to DRC, LVS and its own rows, and in signoff/himslope.toml the ramp cell takes its layout through the ramp_layout variable, so every row of the specification runs on the extracted core. ``-D ramp_layout=`` runs the schematic view.
-     - ``signoff run signoff/ramp.toml -j 2 --out build/ramp_run`` ends SIGNOFF PASS. ramp_r0, ramp_r1, disable and final meet their rows at slow and fast on the extracted core (datasheet, Ramp core layout). The two-view run of the whole configuration is not done yet.
+     - ``signoff run signoff/ramp.toml -j 2 --out build/ramp_run`` ends SIGNOFF PASS. ramp_r0, ramp_r1, disable and final meet their rows at slow and fast on the extracted core (datasheet, Ramp core layout). ``.ci/run`` runs the whole configuration in both views; on ea9b295 both end SIGNOFF PASS.
    * - L1
      - The first DRC run of the drawn core failed NW.e1 at the M8 row: the row's NWell enclosed the NWell tie strip by 0.4 um, against 0.62 um inside ThickGateOx.
      - minor
@@ -161,7 +161,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - VSO rests at 2.5 to 3.7 mV while the core is in reset, because the buffer's first stage cannot lift M6's gate above the input pair's tail with the input at ground. The buck sees that floor as a reference step at release, and at RANGE=1 the ramp's charging current grows too slowly to cover the decay of the resulting pulse. Under the floor lies a second step: X passes the knee of the array with M7 already conducting, so VSO_INT jumps by about 3 mV (tt) to 7 mV (slow) at RANGE=1 and 19 mV at RANGE=0 and slow, 5 to 10 us after the release.
      - serious
      - The array is held discharged with its plates shorted, at the multiplier's operating point, in place of grounded (an architecture change from the plan, which grounded the array): X leaves at the ramp's slope at release, with no foot and no lead over Y, and VSO_INT grows from about 0.5 mV along M7's exponential. M6 is 200/0.45, so the buffer's floor is under 0.3 mV, and rst pulls the buffer's first stage up, so VSO is at ground in reset. Four earlier attempts in the buffer and in M7 alone are recorded (Design failures).
-     - Row inductor_monotonic at tt, slow and fast on the schematic: met, dips of 0 mA at both ranges (run of R2). The transistors' VSO replayed into the buck (``python3 scripts/start_replay.py``) gives no dip at tt, slow and fast. The model takes the buffer's recovery from the reset from a block run (Design failures, Model of the buffer's start).
+     - Row inductor_monotonic at tt, slow and fast: met, dips of 0 mA at both ranges, on the schematic in the run of R2 and in both views of the clean-clone ``.ci/run`` on ea9b295. The transistors' VSO replayed into the buck (``python3 scripts/start_replay.py``) gives no dip at tt, slow and fast. The model takes the buffer's recovery from the reset from a block run (Design failures, Model of the buffer's start).
    * - V2
      - VDD ramps ahead of VDDL. hold comes from the VDDL side and is low, so neither the hold clamp nor the buffer's hold acts, and VSO rose to 0.57 V at 3.6 us (tt); with the buffer held by rst instead, the reset latch's flip at 0.76 V of VDD coupled 0.32 V into VSO.
      - serious

@@ -69,73 +69,73 @@ The ramp core is drawn by scripts/ramp_layout.py from the kit's PCells, with the
 
 ## Results
 
-Figures of the extracted view of the clean-clone `.ci/run` of 2026-12-23 on commit c6bc58b (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), written by `python3 scripts/results_table.py signoff/himslope.toml extracted=build/signoff/himslope/spec/values.csv`. They run the drawn ramp core's extraction with the other blocks as schematics. That run stopped after the extracted view, in its bench-time listing, which did not yet read a command bench's log (fixed since), so its schematic view was run on its own in the same clone afterwards, and signoff/ramp.toml after it. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C. A row with samples holds mean -/+ 3 sigma or the statistic named in its limit over 30 fixed-seed mismatch samples. A ramp row holds the worse of the fresh start and the restart.
+Figures of the clean-clone `.ci/run` of 2026-12-23 on commit ea9b295 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), written by `python3 scripts/results_table.py signoff/himslope.toml extracted=build/signoff/himslope/spec/values.csv schematic=build/signoff/himslope-schematic/spec/values.csv`. The extracted view runs the drawn ramp core's extraction with the other blocks as schematics, the schematic view runs every block as schematic. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C. A row with samples holds mean -/+ 3 sigma or the statistic named in its limit over 30 fixed-seed mismatch samples. A ramp row holds the worse of the fresh start and the restart. The last column is the netlist kind that signoff reports for the row.
 
-| Row | Limit | extracted tt | extracted slow | extracted fast | Source |
-|---|---|---|---|---|---|
-| ramp_time_r0 | 0.56 to 1.04 ms | 0.8267 | 0.8949 | 0.7627 | schematic |
-| ramp_time_r1 | 2.24 to 4.16 ms | 3.3 | 3.569 | 3.018 | schematic |
-| overshoot_r0 | <= 10 mV | 0.02092 | 0.5873 | 0.0008131 | schematic |
-| overshoot_r1 | <= 10 mV | 0.003627 | 0.1151 | 0.03881 | schematic |
-| vso_final | 1.164 to 1.236 V | 1.189 to 1.211 |  |  | schematic |
-| noise | <= 250 uVrms | 90.32 | 86.39 | 91.85 | schematic |
-| noise_stretch | <= 100 uVrms (stretch) | 90.32 | 86.39 | 91.85 | schematic |
-| psrr_stretch | >= 40 dB (stretch) | 25.22 | 24.17 | 26.08 | schematic |
-| disable_time | <= 20 us | 0.6377 | 0.6931 | 0.5929 | schematic |
-| supply_current | <= 60 uA | 33.81 |  |  | schematic |
-| function_typ | >= 1 | 1 |  |  | schematic |
-| function | >= 1 | 1 | 1 | 1 | schematic |
-| vti_phase_margin | >= 55 deg | 76.12 | 93.21 | 62.8 | schematic |
-| buffer_phase_margin | >= 55 deg | 68.45 | 75.12 | 64.1 | schematic |
-| model_ramp_r0 | <= 5 % | 0.07891 | 0.05381 | 0.1913 | schematic |
-| model_ramp_r1 | <= 5 % | 0.294 | 0.2207 | 0.4475 | schematic |
-| inductor_monotonic | >= 1 | 0 | 0 | 0 | schematic |
-| logic_bench | <= 0 | 0 |  |  | configured |
-| flow_violations | <= 0 | 0 |  |  | configured |
-| flow_setup_slack | >= 0 ns | 6000 |  |  | configured |
-| flow_hold_slack | >= 0 ns | 0.12 |  |  | configured |
-| early_slope_r0 | <= 2 | 0.843 | 1.431 | 0.7612 | schematic |
-| early_slope_r1 | <= 2 | 0.7809 | 0.7982 | 0.761 | schematic |
-| disable_y | >= -300 mV | -14.1 | -11.83 | -15.93 | schematic |
-| disable_plates | <= 10 mV | 5.682 | 4.742 | 6.739 | schematic |
-| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | schematic |
-| ich_spread | <= 1 % | 0.008063 | 0.007503 | 0.01472 | schematic |
-| cmp_hysteresis | 30 to 60 mV | 57.37 | 56.64 | 57.99 | schematic |
-| cmp_edges | 1 to 1 | 1 | 1 | 1 | schematic |
-| powerup_fast_step | <= 50 mV | 9.515 | 6.925 | 12.23 | schematic |
-| powerup_fast_done | <= 0 | 0 | 0 | 0 | schematic |
-| powerup_slow_step | <= 50 mV | 10.86 | 9.098 | 13.68 | schematic |
-| powerup_slow_done | <= 0 | 0 | 0 | 0 | schematic |
-| powerup_vddl_hold | <= 50 mV | 2.967 | 2.513 | 3.701 | schematic |
-| powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | schematic |
-| ss_done_excursion | <= 50 mV | 17.41 | 19.88 | 10.91 | schematic |
-| ramp_mc_r0 | 0.56 to 1.04 ms |  | 0.8178 to 0.9688 | 0.72 to 0.804 | schematic |
-| ramp_mc_r1 | 2.24 to 4.16 ms |  | 3.227 to 3.892 | 2.841 to 3.183 | schematic |
-| ramp_sigma_r0 | <= 0.03 (stretch) | no figure |  |  | none |
-| ramp_sigma_r1 | <= 0.03 (stretch) | 0.03137 |  |  | schematic |
-| release_step_r0 | <= 15 mV | 1.458 | 0.9535 | 1.512 | schematic |
-| release_step_r1 | <= 3.75 mV | 0.6048 | 0.5421 | 0.6351 | schematic |
-| restart_slope | <= 2 | 0.8463 | 1.431 | 0.7598 | schematic |
-| restart_overshoot | <= 10 mV | 0.01213 | 0.7614 | 1.572 | schematic |
-| restart_done | <= 0 | 0 | 0 | 0 | schematic |
-| iref_restart_slope | <= 2 | 0.8462 | 1.431 | 0.7597 | schematic |
-| iref_restart_overshoot | <= 10 mV | 0.0005867 | 0.5669 | 0.2527 | schematic |
-| iref_restart_done | <= 0 | 0 | 0 | 0 | schematic |
-| model_ratio | 10.67 to 11.33 | 11.21 | 11.24 | 11.19 | schematic |
-| inductor_peak | <= 1.13 A | 1.031 | 1.035 | 0.9976 | schematic |
-| ready_excursion | <= 50 mV | 15.87 | 19.3 | 9.737 | schematic |
-| release_delay | 10 to 22.5 us | 15.17 to 15.62 | 15.15 to 15.98 | 15.62 to 15.76 | schematic |
-| vdd_dip_step | <= 50 mV | 9.312 | 6.724 | 12.14 | schematic |
-| vdd_dip_done_cleared | >= 1 | 1 | 1 | 1 | schematic |
-| vdd_dip_early_done | <= 0 | 0 | 0 | 0 | schematic |
-| vdd_dip_done_after | >= 1 | 1 | 1 | 1 | schematic |
-| vdd_dip_range | 2.24 to 4.16 ms | 3.302 | 3.571 | 3.016 | schematic |
-| range_change_fall | <= 1 mV | 0.2667 | 0.2319 | 0.3154 | schematic |
-| range_change_overshoot | <= 10 mV | 0.003623 | 0.5741 | 0.1869 | schematic |
-| range_change_held_r0 | 0.56 to 1.04 ms | 0.8267 | 0.8949 | 0.7624 | schematic |
-| range_change_held_r1 | 2.24 to 4.16 ms | 3.3 | 3.569 | 3.018 | schematic |
+| Row | Limit | extracted tt | extracted slow | extracted fast | schematic tt | schematic slow | schematic fast | Source |
+|---|---|---|---|---|---|---|---|---|
+| ramp_time_r0 | 0.56 to 1.04 ms | 0.8293 | 0.8972 | 0.7682 | 0.8254 | 0.8934 | 0.7642 | schematic |
+| ramp_time_r1 | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.068 | 3.295 | 3.563 | 3.052 | schematic |
+| overshoot_r0 | <= 10 mV | 0.02079 | 0.588 | 0.0009765 | 0.01534 | 0.4136 | 0.0009134 | schematic |
+| overshoot_r1 | <= 10 mV | 0.00297 | 0.1134 | 0.07882 | 0.00218 | 0.0634 | 0.06897 | schematic |
+| vso_final | 1.164 to 1.236 V | 1.19 to 1.209 |  |  | 1.191 to 1.208 |  |  | schematic |
+| noise | <= 250 uVrms | 90.32 | 86.38 | 91.84 | 90.33 | 86.4 | 91.85 | schematic |
+| noise_stretch | <= 100 uVrms (stretch) | 90.32 | 86.38 | 91.84 | 90.33 | 86.4 | 91.85 | schematic |
+| psrr_stretch | >= 40 dB (stretch) | 25.23 | 24.18 | 26.09 | 25.51 | 24.48 | 26.39 | schematic |
+| disable_time | <= 20 us | 0.003617 | 0.004536 | 0.003316 | 0.003613 | 0.00453 | 0.004759 | schematic |
+| supply_current | <= 60 uA | 44.39 |  |  | 44.39 |  |  | schematic |
+| function_typ | >= 1 | 1 |  |  | 1 |  |  | schematic |
+| function | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| vti_phase_margin | >= 55 deg | 76.12 | 93.21 | 62.8 | 76.12 | 93.21 | 62.8 | schematic |
+| buffer_phase_margin | >= 55 deg | 74.28 | 81.47 | 69.01 | 74.28 | 81.47 | 69.01 | schematic |
+| model_ramp_r0 | <= 5 % | 0.08991 | 0.05714 | 0.1909 | 0.0815 | 0.05828 | 0.2021 | schematic |
+| model_ramp_r1 | <= 5 % | 0.3471 | 0.2269 | 0.5503 | 0.3387 | 0.2268 | 0.5448 | schematic |
+| inductor_monotonic | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| logic_bench | <= 0 | 0 |  |  | 0 |  |  | configured |
+| flow_violations | <= 0 | 0 |  |  | 0 |  |  | configured |
+| flow_setup_slack | >= 0 ns | 6000 |  |  | 6000 |  |  | configured |
+| flow_hold_slack | >= 0 ns | 0.12 |  |  | 0.12 |  |  | configured |
+| early_slope_r0 | <= 2 | 0.779 | 0.7951 | 0.7557 | 0.7771 | 0.7962 | 0.7566 | schematic |
+| early_slope_r1 | <= 2 | 0.7776 | 0.7956 | 0.7571 | 0.7781 | 0.7955 | 0.7567 | schematic |
+| disable_y | >= -300 mV | 481.9 | 579.3 | 335.5 | 483.9 | 578.8 | 335.5 | schematic |
+| disable_plates | <= 10 mV | 0.6268 | 0.613 | 0.6819 | 0.6268 | 0.613 | 0.682 | schematic |
+| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | 4 | 4 | 4 | schematic |
+| ich_spread | <= 1 % | 0.008063 | 0.007503 | 0.01472 | 0.008063 | 0.007503 | 0.01472 | schematic |
+| cmp_hysteresis | 30 to 60 mV | 57.37 | 56.64 | 57.96 | 57.37 | 56.64 | 57.96 | schematic |
+| cmp_edges | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| powerup_fast_step | <= 50 mV | 2.328 | 2.399 | 2.108 | 2.328 | 2.396 | 2.107 | schematic |
+| powerup_fast_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| powerup_slow_step | <= 50 mV | 0.2936 | 0.3314 | 0.2733 | 0.2936 | 0.3314 | 0.2733 | schematic |
+| powerup_slow_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| powerup_vddl_hold | <= 50 mV | 0.1659 | 0.4907 | 0.2054 | 0.1659 | 0.4548 | 0.2054 | schematic |
+| powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| ss_done_excursion | <= 50 mV | 17.62 | 20.61 | 10.93 | 17.5 | 20.61 | 10.93 | schematic |
+| ramp_mc_r0 | 0.56 to 1.04 ms |  | 0.8183 to 0.9796 | 0.7237 to 0.8149 |  | 0.8305 to 0.9776 | 0.7289 to 0.8113 | schematic |
+| ramp_mc_r1 | 2.24 to 4.16 ms |  | 3.214 to 3.955 | 2.872 to 3.27 |  | 3.262 to 3.956 | 2.891 to 3.259 | schematic |
+| ramp_sigma_r0 | <= 0.03 (stretch) |  |  |  | 0.02743 |  |  | schematic |
+| ramp_sigma_r1 | <= 0.03 (stretch) | 0.03501 |  |  | 0.03234 |  |  | schematic |
+| release_step_r0 | <= 15 mV | 0.2002 | 0.2137 | 0.2132 | 0.1759 | 0.1807 | 0.1929 | schematic |
+| release_step_r1 | <= 3.75 mV | 0.1599 | 0.1532 | 0.1824 | 0.1455 | 0.1357 | 0.1684 | schematic |
+| restart_slope | <= 2 | 0.7787 | 0.7959 | 0.756 | 0.7784 | 0.7963 | 0.756 | schematic |
+| restart_overshoot | <= 10 mV | 0.0007327 | 0.5687 | 0.3691 | 0.0008331 | 0.3978 | 0.3531 | schematic |
+| restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| iref_restart_slope | <= 2 | 0.7787 | 0.7959 | 0.756 | 0.7784 | 0.7964 | 0.756 | schematic |
+| iref_restart_overshoot | <= 10 mV | 0.0009598 | 0.5605 | 0.3136 | 0.001053 | 0.3886 | 0.2978 | schematic |
+| iref_restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| model_ratio | 10.67 to 11.33 | 11.21 | 11.24 | 11.2 | 11.16 | 11.19 | 11.14 | schematic |
+| inductor_peak | <= 1.13 A | 1.031 | 1.031 | 0.9983 | 1.031 | 1.031 | 0.9983 | schematic |
+| ready_excursion | <= 50 mV | 15.78 | 19.36 | 9.765 | 15.76 | 19.36 | 9.767 | schematic |
+| release_delay | 10 to 22.5 us | 15.17 to 16.31 | 15.15 to 16.97 | 15.76 to 16.04 | 15.17 to 16.03 | 15.15 to 15.77 | 15.48 to 15.76 | schematic |
+| vdd_dip_step | <= 50 mV | 1.816 | 1.752 | 1.909 | 1.816 | 1.752 | 1.91 | schematic |
+| vdd_dip_done_cleared | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| vdd_dip_early_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| vdd_dip_done_after | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| vdd_dip_range | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.065 | 3.295 | 3.563 | 3.049 | schematic |
+| range_change_fall | <= 1 mV | 0.2122 | 0.1718 | 0.2705 | 0.2118 | 0.1719 | 0.2711 | schematic |
+| range_change_overshoot | <= 10 mV | 0.00296 | 0.5679 | 0.2245 | 0.002178 | 0.4009 | 0.2146 | schematic |
+| range_change_held_r0 | 0.56 to 1.04 ms | 0.8293 | 0.8972 | 0.7678 | 0.8254 | 0.8934 | 0.7638 | schematic |
+| range_change_held_r1 | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.068 | 3.295 | 3.563 | 3.052 | schematic |
 
-The extracted view ends SIGNOFF OPEN: 56 of 57 rows pass, and the one failing row, inductor_monotonic, stands in signoff/pending (the buck's inductor current dips by 1.3 to 4.7 mA after release at RANGE=1, doc/failures.md). The four planted faults of the configuration (reset_hold_bypassed, done_after_three_clocks, ich_unit_lost, done_kept_through_core_restart) are caught. The stretch row noise_stretch is met, psrr_stretch is missed, ramp_sigma_r1 is missed (3.14%), and ramp_sigma_r0 was not measured because 2 of its 90 samples stopped on a timestep error. The extracted view took 1174 s; with the schematic view the whole `.ci/run` takes about 40 minutes on 8 cores, over the 30-minute aim, mostly in the mismatch benches through the sequencer in d_cosim.
+Both views end SIGNOFF PASS: all 57 rows pass in each, and the four planted faults of the configuration (reset_hold_bypassed, done_after_three_clocks, ich_unit_lost, done_kept_through_core_restart) are caught in each. signoff/ramp.toml ends SIGNOFF PASS (DRC, LVS, extraction, its three rows and the fault cap_bottom_on_x). Of the stretch rows, noise_stretch is met, psrr_stretch is missed (24.2 dB at slow), ramp_sigma_r1 is missed (3.50% extracted, 3.23% schematic), and ramp_sigma_r0 is met on the schematic (2.74%) and has no figure in the extracted view, because one of its 90 samples (tt at -40 C, sample 17) stopped on a timestep error. The extracted view took 1678 s and the schematic view 1308 s; the whole `.ci/run` took about 52 minutes on 8 cores, over the 30-minute aim, while other runs shared the machine, mostly in the mismatch benches through the sequencer in d_cosim.
 
 ## Commands
 
@@ -155,4 +155,4 @@ Both make targets build the project's Python environment under build/venv first.
 
 ## Tools
 
-The project needs ngspice 45 (with its d_cosim code model and the Icarus loader ivlng) and the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, OpenVAF, yosys with slang, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, Python 3.11 with numpy, spicelib (its RawRead reads the raw files), matplotlib, gdstk, klayout (the kit's PCells) and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is signed off. signoff/ramp.toml ends SIGNOFF PASS. signoff/himslope.toml ends SIGNOFF OPEN, because the binding row inductor_monotonic is missed and stands in signoff/pending.
+The project needs ngspice 45 (with its d_cosim code model and the Icarus loader ivlng) and the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, OpenVAF, yosys with slang, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, Python 3.11 with numpy, spicelib (its RawRead reads the raw files), matplotlib, gdstk, klayout (the kit's PCells) and pytest, and `signoff`, the sign-off command of this machine. signoff judges every row of the specification at every corner. Only a run whose last line is SIGNOFF PASS is signed off. signoff/ramp.toml and signoff/himslope.toml, in both its views, end SIGNOFF PASS in the run above; signoff/pending lists the missed stretch rows and the open items.

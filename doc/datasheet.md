@@ -41,28 +41,28 @@ IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground unt
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone `.ci/run` of 2026-12-23 on commit c6bc58b (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), unless a line names another run. tt is 3.3 V and 27 C, slow is the ss process with wcs passives at 3.0 V and -40 C, and fast is the ff process with bcs passives at 3.6 V and 105 C. Extracted figures run the drawn ramp core's extraction with the other blocks as schematics; schematic figures run every block as schematic, with junction areas and estimated wire loads. The schematic view of every row is in the results table of the README.
+The figures below come from the clean-clone `.ci/run` of 2026-12-23 on commit ea9b295 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), unless a line names another run. tt is 3.3 V and 27 C, slow is the ss process with wcs passives at 3.0 V and -40 C, and fast is the ff process with bcs passives at 3.6 V and 105 C. Extracted figures run the drawn ramp core's extraction with the other blocks as schematics; schematic figures run every block as schematic, with junction areas and estimated wire loads. The schematic view of every row is in the results table of the README.
 
 ### Ramp
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| 10-90% time, RANGE=0 (0.56 to 1.04) | 0.8267 | 0.8949 | 0.7627 | ms | extracted |
-| 10-90% time, RANGE=1 (2.24 to 4.16) | 3.3 | 3.569 | 3.018 | ms | extracted |
-| Overshoot, RANGE=0 (at most 10) | 0.02092 | 0.5873 | 0.0008131 | mV | extracted |
-| Overshoot, RANGE=1 (at most 10) | 0.003627 | 0.1151 | 0.03881 | mV | extracted |
-| Steepest early slope over the mean slope, RANGE=0 (at most 2) | 0.843 | 1.431 | 0.7612 | | extracted |
-| EN rise to release of the core by the sequencer | 15.17 to 15.62 | 15.15 to 15.98 | 15.62 to 15.76 | us | extracted |
+| 10-90% time, RANGE=0 (0.56 to 1.04) | 0.8293 | 0.8972 | 0.7682 | ms | extracted |
+| 10-90% time, RANGE=1 (2.24 to 4.16) | 3.31 | 3.578 | 3.068 | ms | extracted |
+| Overshoot, RANGE=0 (at most 10) | 0.02079 | 0.588 | 0.0009765 | mV | extracted |
+| Overshoot, RANGE=1 (at most 10) | 0.00297 | 0.1134 | 0.07882 | mV | extracted |
+| Steepest early slope over the mean slope, RANGE=0 (at most 2) | 0.779 | 0.7951 | 0.7557 | | extracted |
+| EN rise to release of the core by the sequencer | 15.17 to 16.31 | 15.15 to 16.97 | 15.76 to 16.04 | us | extracted |
 | Charge current ICH, RANGE=0 | 207 | 205.6 | 209 | nA | extracted, model bench |
 | Charge current ICH, RANGE=1 | 51.75 | 51.41 | 52.25 | nA | extracted, model bench |
 | Array capacitance C | 10.04 | 11.04 | 9.044 | pF | extracted, model bench |
-| Multiplication N+1 (10.67 to 11.33) | 11.21 | 11.24 | 11.19 | | extracted, model bench |
-| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma, 30 samples |  | 0.8178 to 0.9688 | 0.72 to 0.804 | ms | extracted |
-| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma, 30 samples |  | 3.227 to 3.892 | 2.841 to 3.183 | ms | extracted |
-| VSO rise in the first 5 us after release, RANGE=0, largest sample (at most 15) | 1.458 | 0.9535 | 1.512 | mV | extracted |
-| VSO rise in the first 5 us after release, RANGE=1, largest sample (at most 3.75) | 0.6048 | 0.5421 | 0.6351 | mV | extracted |
+| Multiplication N+1 (10.67 to 11.33) | 11.21 | 11.24 | 11.2 | | extracted, model bench |
+| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma, 30 samples |  | 0.8183 to 0.9796 | 0.7237 to 0.8149 | ms | extracted |
+| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma, 30 samples |  | 3.214 to 3.955 | 2.872 to 3.27 | ms | extracted |
+| VSO rise in the first 5 us after release, RANGE=0, largest sample (at most 15) | 0.2002 | 0.2137 | 0.2132 | mV | extracted |
+| VSO rise in the first 5 us after release, RANGE=1, largest sample (at most 3.75) | 0.1599 | 0.1532 | 0.1824 | mV | extracted |
 
-Over 30 mismatch samples at tt and -40 C, sigma over mean of the 10-90% time is not measured (2 of 90 samples stopped on a timestep error) at RANGE=0 and 3.14% at RANGE=1 (extracted, stretch rows of at most 3%).
+Over 30 mismatch samples at tt and -40 C, sigma over mean of the 10-90% time is 3.50% at RANGE=1 (extracted, stretch row of at most 3%), and at RANGE=0 it has no figure in that run, because one of the 90 samples of its bench (tt at -40 C, sample 17) stopped on a timestep error; 30 samples of the schematic gave 2.74% at RANGE=0 and 3.23% at RANGE=1 (`signoff sim signoff/himslope.toml ramp_mc_r0 --corner tt --at temp=-40 --samples 30 -D ramp_layout=`, and ramp_mc_r1).
 
 The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files of ramp_r0 and ramp_r1 at tt in the same run.
 
@@ -74,32 +74,32 @@ The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files
 
 | Parameter | Value | Unit | Source |
 |---|---|---|---|
-| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 and 105 C (1.164 to 1.236) | 1.189 to 1.211 | V | extracted |
-| Output noise, 10 Hz to 100 kHz, worst corner (at most 250, stretch 100) | 91.85 (fast) | uVrms | extracted |
-| Supply rejection at 100 kHz, worst corner (stretch, at least 40) | 24.17 (slow) | dB | extracted |
-| VDD current with EN high, tt (at most 60) | 33.81 | uA | extracted |
+| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 and 105 C (1.164 to 1.236) | 1.19 to 1.209 | V | extracted |
+| Output noise, 10 Hz to 100 kHz, worst corner (at most 250, stretch 100) | 91.84 (fast) | uVrms | extracted |
+| Supply rejection at 100 kHz, worst corner (stretch, at least 40) | 24.18 (slow) | dB | extracted |
+| VDD current with EN high, tt (at most 60) | 44.39 | uA | extracted |
 
 ### Stop, restart and start-up
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| EN low to VSO below 50 mV (at most 20) | 0.6377 | 0.6931 | 0.5929 | us | extracted |
-| Lowest VY after EN low | -14.1 | -11.83 | -15.93 | mV | extracted |
-| Overshoot after EN low pulses of 50 ns to 1 us (at most 10) | 0.01213 | 0.7614 | 1.572 | mV | extracted |
-| Overshoot after IREF_OK drops (at most 10) | 0.0005867 | 0.5669 | 0.2527 | mV | extracted |
-| VSO before release, VDD from 0 in 10 us (at most 50) | 9.515 | 6.925 | 12.23 | mV | extracted |
-| VSO before release, VDD from 0 in 5 ms (at most 50) | 10.86 | 9.098 | 13.68 | mV | extracted |
-| VSO while VDDL is absent, from 20 us on (at most 50) | 2.967 | 2.513 | 3.701 | mV | extracted |
-| VSO before the new release after a 100 us VDD dip (at most 50) | 9.312 | 6.724 | 12.14 | mV | extracted |
-| Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2667 | 0.2319 | 0.3154 | mV | extracted |
-| SS_DONE beyond VSS or VDDL at the down-shifter (at most 50) | 17.41 | 19.88 | 10.91 | mV | extracted |
+| EN low to VSO below 50 mV (at most 20) | 0.003617 | 0.004536 | 0.003316 | us | extracted |
+| Lowest VY after EN low (at least -300) | 481.9 | 579.3 | 335.5 | mV | extracted |
+| Overshoot after EN low pulses of 50 ns to 1 us (at most 10) | 0.0007327 | 0.5687 | 0.3691 | mV | extracted |
+| Overshoot after IREF_OK drops (at most 10) | 0.0009598 | 0.5605 | 0.3136 | mV | extracted |
+| VSO before release, VDD from 0 in 10 us (at most 50) | 2.328 | 2.399 | 2.108 | mV | extracted |
+| VSO before release, VDD from 0 in 5 ms (at most 50) | 0.2936 | 0.3314 | 0.2733 | mV | extracted |
+| VSO while VDDL is absent, from VDD = 1 V on (at most 50) | 0.1659 | 0.4907 | 0.2054 | mV | extracted |
+| VSO before the new release after a 100 us VDD dip (at most 50) | 1.816 | 1.752 | 1.909 | mV | extracted |
+| Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2122 | 0.1718 | 0.2705 | mV | extracted |
+| SS_DONE beyond VSS or VDDL at the down-shifter (at most 50) | 17.62 | 20.61 | 10.93 | mV | extracted |
 
 ### Loops
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
 | V-to-I loop phase margin (at least 55) | 76.12 | 93.21 | 62.8 | deg | schematic |
-| Buffer phase margin, worst of 0.1, 0.6 and 1.2 V (at least 55) | 68.45 | 75.12 | 64.1 | deg | schematic |
+| Buffer phase margin, worst of 0.1, 0.6 and 1.2 V (at least 55) | 74.28 | 81.47 | 69.01 | deg | schematic |
 
 ![Loop gains of the V-to-I converter and the buffer at tt](loop_gain.png)
 
@@ -118,26 +118,26 @@ model/himslope.va is a continuous-time Verilog-A model of the IP for system simu
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| 10-90% time, model against transistors, RANGE=0 (at most 5) | 0.07891 | 0.05381 | 0.1913 | % | model, extracted |
-| 10-90% time, model against transistors, RANGE=1 (at most 5) | 0.294 | 0.2207 | 0.4475 | % | model, extracted |
-| Peak inductor current over the record (at most 1.13) | 1.031 | 1.035 | 0.9976 | A | model |
-| Largest inductor-current dip after release, RANGE=1 | 1.61 | 0.45 | 4.56 | mA | model |
+| 10-90% time, model against transistors, RANGE=0 (at most 5) | 0.08991 | 0.05714 | 0.1909 | % | model, extracted |
+| 10-90% time, model against transistors, RANGE=1 (at most 5) | 0.3471 | 0.2269 | 0.5503 | % | model, extracted |
+| Peak inductor current over the record (at most 1.13) | 1.031 | 1.031 | 0.9983 | A | model |
+| Largest inductor-current dip after release, RANGE=1 | 0 | 0 | 0 | mA | model |
 
 ![VSO of the model against the transistors at both ranges, tt](model_ramps.png)
 
 ![Inductor current of the averaged buck at a start, a restart and the first 200 us of a RANGE=1 restart, model at tt](model_buck.png)
 
-The inductor current is not monotonic after release at RANGE=1 (row inductor_monotonic, open). In reset VSO rests at 2.5 to 3.7 mV, because with VSO_INT at ground the buffer's first stage cannot lift the gate of its output transistor above the input pair's tail. The buck sees that floor as a small step of its reference at release, and at RANGE=1 the ramp's own current builds too slowly to cover the decay of the pulse. Below the floor, the follower's start shows a jump of 3 to 7 mV at RANGE=1, where X leads Y at the knee. doc/failures.md records the attempts.
+The inductor current rises monotonically from every release to the handoff at both ranges and every corner (row inductor_monotonic). The ramp core holds its array discharged at the multiplier's diode voltage, so VSO_INT leaves the reset without a foot or a step, and the buffer, held at ground in reset, joins it over about 60 us. The model takes X's rest level, the follower's exponential start and the buffer's transfer and recovery near ground from block runs (doc/model_grid.md). Replaying the transistors' VSO into the same buck (`python3 scripts/start_replay.py`) gives no dip at tt, slow and fast either (doc/failures.md).
 
 ## Noise and supply rejection
 
 Run: `signoff sim benches/characterise.toml noise_contrib psrr_paths vti_loop buf_loop --corner tt,slow,fast -j 2 --out build/characterise/runs -D ramp_layout=`
 
-Output noise, 10 Hz to 100 kHz, by device at fast (total 91.9 uVrms; the device figures squared add up to 100.8 uVrms)
+Output noise, 10 Hz to 100 kHz, by device at fast (total 91.8 uVrms; the device figures squared add up to 100.8 uVrms)
 
 | Device | uVrms | Share of the summed power |
 |---|---|---|
-| xvti.xmb1 | 54.8 | 29.5% |
+| xvti.xmb1 | 54.7 | 29.5% |
 | xvti.xma | 54.5 | 29.2% |
 | xvti.xmi2 | 26.1 | 6.7% |
 | xvti.xmi1 | 25.9 | 6.6% |
@@ -152,25 +152,25 @@ Output noise by block at fast
 
 | Block | uVrms | Share of the summed power |
 |---|---|---|
-| vti | 94.4 | 87.5% |
+| vti | 94.3 | 87.6% |
 | ramp | 23.6 | 5.5% |
 | buf | 23.4 | 5.4% |
-| bias | 8.9 | 0.8% |
 | fix | 8.9 | 0.8% |
-| cmp | 0.0 | 0.0% |
+| bias | 8.9 | 0.8% |
 | lvl | 0.0 | 0.0% |
+| cmp | 0.0 | 0.0% |
 | bench | 0.0 | 0.0% |
 
 Supply rejection at 100 kHz, each block's supply driven alone
 
 | Block | tt (dB) | slow (dB) | fast (dB) |
 |---|---|---|---|
-| lvl | 122.0 | 122.0 | 121.2 |
+| lvl | 122.0 | 122.1 | 114.6 |
 | bias | 45.1 | 43.8 | 43.4 |
 | vti | 34.5 | 33.5 | 35.7 |
 | ramp | no path | no path | no path |
 | buf | 30.8 | 29.8 | 32.0 |
-| cmp | 95.0 | 98.0 | 92.2 |
+| cmp | 99.2 | 105.9 | 94.1 |
 | all, summed | 25.5 | 24.5 | 26.4 |
 
 The output noise is set by the V-to-I converter's reference mirror (xma) and its copy into R1 (xmb1), mostly by their channel thermal noise, then flicker and induced gate noise. Both mirror devices are W/L = 48/16 at gm/ID 5.4 for that reason.
@@ -189,15 +189,15 @@ The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's 
 |---|---|---|---|---|---|
 | Area | 54031 | | | um2 | layout |
 | Size | 239.0 x 226.1 | | | um | layout, `make layout` |
-| Capacitance on X, Y, D, VSO_INT | 164, 314, 27, 54 | | | fF | extracted, `signoff extract signoff/ramp.toml` |
-| 10-90% time of VSO_INT, core alone, 200 nA (0.56 to 1.04) | 0.868 | 1.006 | 0.750 | ms | extracted |
-| Leakage at X, released core, no charge current | 0.56 | 0.33 | 155 | pA | extracted |
-| Leakage at X over ICH at RANGE=0 and RANGE=1 | | | 0.078 and 0.311 | % | extracted |
+| Capacitance on X, Y, D, VSO_INT | 163, 315, 27, 54 | | | fF | extracted, `signoff extract signoff/ramp.toml ramp` |
+| 10-90% time of VSO_INT, core alone, 200 nA (0.56 to 1.04) | 0.868 | 1.006 | 0.753 | ms | extracted |
+| Leakage at X, released core, no charge current | 0.59 | 41.7 | 165 | pA | extracted |
+| Leakage at X over ICH at RANGE=0 and RANGE=1 | | | 0.082 and 0.330 | % | extracted |
 
-The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp through real source impedances, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so the ramp time follows the resistor corner. Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp, row core_leak_x at most 1% of the RANGE=1 charge current). The area, the core-alone ramp time and the fast leakage are from `signoff run signoff/ramp.toml` in the clean-clone `.ci/run` of 2026-12-23 on commit 8a7baed, whose ramp core is the one drawn now. The tt and slow leakage are from `signoff sim signoff/ramp.toml ramp_leak --corner tt` and `--corner slow` on the same drawing. Most of the 314 fF on Y is the bottom plates' capacitance to the substrate.
+The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp through real source impedances, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so the ramp time follows the resistor corner. Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp, row core_leak_x at most 1% of the RANGE=1 charge current). The core-alone ramp time and the leakage are from `signoff sim signoff/ramp.toml ramp_leak ramp_core --corner tt,slow,fast --out build/leak` on the drawing of commit ea9b295, whose ramp core has the single plate switch, and the area from `make layout` on the same drawing. The leakage at slow is larger than before the plate switch because the open switch now leaks from X into Y, which M4 multiplies by ten; it stays at 0.08% of the RANGE=1 charge current. Most of the 315 fF on Y is the bottom plates' capacitance to the substrate.
 
 The leakage at Y is not measured on its own, because Y is internal to the drawn core and a DC bench cannot hold it. Every leakage path at Y pulls it toward ground, against M5. During a ramp such a leakage is supplied by the capacitor and makes the ramp faster by N times its ratio to ICH, so its effect is inside the ramp rows at the fast corner on the extracted core.
 
 ## Open items
 
-Row inductor_monotonic is missed at every corner (Model, above). With VDD rising first and VDDL absent, VSO rises to 0.57 V at 3.6 us at tt, before the start-up hold is set up, and no row judges it yet. The stretch rows psrr_stretch and ramp_sigma_r0/r1 (where missed) are missed. Each stands in signoff/pending with its figures.
+The stretch rows psrr_stretch and ramp_sigma_r1 are missed and ramp_sigma_r0 had no figure in the run above (Ramp, and Noise and supply rejection). ngspice still stops with 'timestep too small' in some mismatch runs, one of the 360 of the extracted view in the run above. The VDD-side detector of the VSO clamp draws about 8 uA more than it needs, through its inverter, which is why the VDD current rose from 33.8 to 44.4 uA. Each stands in signoff/pending with its figures.

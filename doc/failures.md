@@ -175,3 +175,7 @@ In the first run of restart at slow with the plates held at the diode voltage, r
 ## Planted reset-hold fault no longer caught by the early slope
 
 The clean-clone `.ci/run` on 535cebe, the first with the plates held at the diode voltage, met all 57 rows of the extracted view and failed its faults check: with reset_hold_bypassed planted, restart_slope read 1.77, 1.89 and 1.67 at tt, slow and fast, under its limit of 2. The plate switch empties the array within about 1 us, and a 50 ns reset now leaves a smaller charge behind than the grounded plates did, so the restart's early slope rises less. The same run shows the fault through restart_overshoot (16.9, 11.1 and 38.5 mV against 10) and restart_done (one wrong SS_DONE edge at each corner, against none without it), so the fault entry now names restart_done.
+
+## Supply current of the VDD-side detector
+
+The clean-clone `.ci/run` on ea9b295 read supply_current 44.39 uA at tt, against 33.81 uA before the VDD-side VSO clamp, within its limit of 60 uA. An operating point of the detector alone at 3.3 V and tt gives 10.6 uA: 2.5 uA through the PMOS diode and its resistor, as intended, and 8.1 uA through the inverter, whose 2/0.45 PMOS sees the diode's 0.9 V as gate drive while its 0.5/2 NMOS holds the output at 0.15 V. The inverter was skewed high so that its output follows VDD at 0.7 V of VDD, but with the resistor the sense node is at ground there, so a weak PMOS would do. The fix is a long inverter PMOS (0.5/4 or weaker), which was not made or run in this issue; it stands in signoff/pending.

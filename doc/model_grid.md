@@ -61,19 +61,20 @@ The bench runs in $SIGNOFF_DIR of each corner, with the kit models of that corne
 
 | Figure | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| 10-90% time, RANGE=0, transistors | 0.8229 (0.8267) | 0.8912 (0.8950) | 0.7587 (0.7626) | ms |
-| 10-90% time, RANGE=0, model | 0.8223 (0.8261) | 0.8907 (0.8945) | 0.7573 (0.7611) | ms |
-| 10-90% time, RANGE=1, transistors | 3.2856 (3.3010) | 3.5559 (3.5711) | 3.0009 (3.0164) | ms |
-| 10-90% time, RANGE=1, model | 3.2759 (3.2913) | 3.5480 (3.5631) | 2.9874 (3.0029) | ms |
-| err_r0_pct | 0.08 (0.08) | 0.05 (0.05) | 0.19 (0.20) | % |
-| err_r1_pct | 0.30 (0.30) | 0.22 (0.22) | 0.45 (0.45) | % |
-| N+1 (ratio) | 11.16 (11.21) | 11.19 (11.24) | 11.14 (11.19) | |
-| Noise 10 Hz to 100 kHz, transistors and model | 103.7 and 103.7 | 100.7 and 100.8 | 103.6 and 103.5 | uVrms |
-| Peak inductor current | 1.031 (1.031) | 1.035 (1.035) | 0.998 (0.998) | A |
-| Largest dip after release, RANGE=0 | 0 (0) | 0 (0) | 0 (0) | mA |
-| Largest dip after release, RANGE=1 | 2.67 (1.62) | 0.32 (0.45) | 4.63 (4.56) | mA |
+| 10-90% time, RANGE=0, transistors | 0.8254 (0.8293) | 0.8934 (0.8972) | 0.7641 (0.7681) | ms |
+| 10-90% time, RANGE=0, model | 0.8248 (0.8286) | 0.8929 (0.8967) | 0.7626 (0.7666) | ms |
+| 10-90% time, RANGE=1, transistors | 3.2947 (3.3102) | 3.5629 (3.5781) | 3.0504 (3.0661) | ms |
+| 10-90% time, RANGE=1, model | 3.2835 (3.2987) | 3.5548 (3.5700) | 3.0337 (3.0492) | ms |
+| err_r0_pct | 0.08 (0.09) | 0.06 (0.06) | 0.20 (0.19) | % |
+| err_r1_pct | 0.34 (0.35) | 0.23 (0.23) | 0.54 (0.55) | % |
+| N+1 (ratio) | 11.16 (11.21) | 11.19 (11.24) | 11.14 (11.20) |  |
+| Noise 10 Hz to 100 kHz, transistors and model | 90.3 and 90.4 | 86.4 and 86.5 | 91.8 and 91.8 | uVrms |
+| Peak inductor current | 1.031 (1.031) | 1.031 (1.031) | 0.998 (0.998) | A |
+| Largest dip after release, RANGE=0 | 0.00 (0.00) | 0.00 (0.00) | 0.00 (0.00) | mA |
+| Largest dip after release, RANGE=1 | 0.00 (0.00) | 0.00 (0.00) | 0.00 (0.00) | mA |
+| Buffer's recovery from the reset, trel | 52.2 (52.2) | 48.7 (48.7) | 50.5 (50.5) | us |
 
-The first figure of each cell is the schematic view and the one in parentheses the extracted ramp core, from `signoff sim signoff/himslope.toml model --corner tt,slow,fast -j 2 -D ramp_layout= --out build/final_sch`, `signoff sim signoff/himslope.toml model --corner slow,fast -j 2 --out build/final_ext` and `make model_plots` (tt). Each corner took 26 to 30 s of CPU time. The RANGE=1 dip fails inductor_monotonic at every corner (Design failures).
+The first figure of each cell is the schematic view and the one in parentheses the extracted ramp core, from the model bench of the clean-clone `.ci/run` of 2026-12-23 on commit ea9b295 (signoff/himslope.toml in both views). Every start and restart of the buck record rises monotonically at both ranges and every corner; the dips print as 0.00 mA.
 
 ## Averaged buck
 
