@@ -21,7 +21,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - EN falls after a ramp and rises again. With only X switched, Y is dragged to the M5 junction clamp, and the restart steps VSO_INT and shortens the ramp below 0.56 ms.
      - serious
      - First fix: Y grounded through a strong switch and X emptied through a long-gate switch (W/L = 1/8). Since finding M2 the array is held discharged by one switch between its plates (W/L = 1/8), with the charge current running through M4 and M5 as diodes, so Y is pulled up, never down, while the array empties, and both plates rest at the multiplier's operating point. The VSO_INT switch is W/L = 10/0.45.
-     - ramp_r0 and ramp_r1 restart after 20 us of EN low from the settled state, and the restart gives the same 10-90% time as the fresh start at every corner. Row disable_y: lowest Y 336 mV (fast) against -300 mV. Row disable_plates, now the larger of the voltage across the array and X's distance from its rest level 10 us after EN falls: at most 0.68 mV (fast), from ``signoff run signoff/himslope.toml -D ramp_layout= --out build/full_sch`` on the tree of that change. An operating-point run with EN low, outside CI, gave 122 to 159 Ohm for the VSO_INT switch over the corners.
+     - ramp_r0 and ramp_r1 restart after 20 us of EN low from the settled state, and the restart gives the same 10-90% time as the fresh start at every corner. Row disable_y: lowest Y 336 mV (fast) against -300 mV. Row disable_plates, now the larger of the voltage across the array and X's distance from its rest level 10 us after EN falls: at most 0.68 mV (fast), in the extracted view of the clean-clone ``.ci/run`` on ea9b295. An operating-point run with EN low, outside CI, gave 122 to 159 Ohm for the VSO_INT switch over the corners.
    * - R3
      - The bench bias's source resistance moved ICH by 14 to 22% with the corner, in the same direction as the capacitor corner.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - At release X jumps to VGS5 on its parasitics, and a follower with 50 times the W/L of M5 drives VSO_INT to about 40 mV at once, a step that asks the buck for inrush.
      - serious
      - M7 has the W/L of one M5 unit, so at release it carries about the diode current and VSO_INT starts near 0.
-     - Rows early_slope_r0 and early_slope_r1 (steepest slope from release to 10% over the mean 10-90% slope): 0.82 to 0.89 against 2 at first; a foot and a jump of VSO_INT at the knee came later (finding M2), and with the plates held at the diode voltage the rows read 0.76 to 0.80 (run of R2). The model takes X's rest level, the follower's start and the buffer's transfer and recovery near ground from block runs.
+     - Rows early_slope_r0 and early_slope_r1 (steepest slope from release to 10% over the mean 10-90% slope): 0.82 to 0.89 against 2 at first; a foot and a jump of VSO_INT at the knee came later (finding M2), and with the plates held at the diode voltage the rows read 0.76 to 0.80 in the extracted view of the clean-clone ``.ci/run`` on ea9b295. The model takes X's rest level, the follower's start and the buffer's transfer and recovery near ground from block runs.
    * - A3
      - The inductor-current row has no load, window or starting output voltage. At the end of a ramp the capacitor current of the output must vanish, and on a restart the output is still up while VSO starts from 0, so the row cannot pass as written or passes with a window that hides a surge.
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - VSO rests at 2.5 to 3.7 mV while the core is in reset, because the buffer's first stage cannot lift M6's gate above the input pair's tail with the input at ground. The buck sees that floor as a reference step at release, and at RANGE=1 the ramp's charging current grows too slowly to cover the decay of the resulting pulse. Under the floor lies a second step: X passes the knee of the array with M7 already conducting, so VSO_INT jumps by about 3 mV (tt) to 7 mV (slow) at RANGE=1 and 19 mV at RANGE=0 and slow, 5 to 10 us after the release.
      - serious
      - The array is held discharged with its plates shorted, at the multiplier's operating point, in place of grounded (an architecture change from the plan, which grounded the array): X leaves at the ramp's slope at release, with no foot and no lead over Y, and VSO_INT grows from about 0.5 mV along M7's exponential. M6 is 200/0.45, so the buffer's floor is under 0.3 mV, and rst pulls the buffer's first stage up, so VSO is at ground in reset. Four earlier attempts in the buffer and in M7 alone are recorded (Design failures).
-     - Row inductor_monotonic at tt, slow and fast: met, dips of 0 mA at both ranges, on the schematic in the run of R2 and in both views of the clean-clone ``.ci/run`` on ea9b295. The transistors' VSO replayed into the buck (``python3 scripts/start_replay.py``) gives no dip at tt, slow and fast. The model takes the buffer's recovery from the reset from a block run (Design failures, Model of the buffer's start).
+     - Row inductor_monotonic at tt, slow and fast: met, dips of 0 mA at both ranges, in both views of the clean-clone ``.ci/run`` on ea9b295. The transistors' VSO replayed into the buck (``python3 scripts/start_replay.py``) gives no dip at tt, slow and fast. The model takes the buffer's recovery from the reset from a block run (Design failures, Model of the buffer's start).
    * - V2
      - VDD ramps ahead of VDDL. hold comes from the VDDL side and is low, so neither the hold clamp nor the buffer's hold acts, and VSO rose to 0.57 V at 3.6 us (tt); with the buffer held by rst instead, the reset latch's flip at 0.76 V of VDD coupled 0.32 V into VSO.
      - serious

@@ -131,7 +131,7 @@ The inductor current rises monotonically from every release to the handoff at bo
 
 ## Noise and supply rejection
 
-Run: `signoff sim benches/characterise.toml noise_contrib psrr_paths vti_loop buf_loop --corner tt,slow,fast -j 2 --out build/characterise/runs -D ramp_layout=`
+Run: `signoff sim benches/characterise.toml noise_contrib psrr_paths vti_loop buf_loop --corner tt,slow,fast -j 2 --out build/characterise/runs -D ramp_layout=`, by `make characterise` on the circuits of commit ea9b295 (schematic)
 
 Output noise, 10 Hz to 100 kHz, by device at fast (total 91.8 uVrms; the device figures squared add up to 100.8 uVrms)
 
