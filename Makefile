@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/himslope.toml
 VENV := build/venv
 VPY := $(VENV)/bin/python
+GDS := build/gds/ramp.gds
 # signoff's post scripts call python3, which must be the project's environment
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
@@ -38,24 +39,26 @@ logic:
 	iverilog -g2012 -Wall -s ss_seq_cosim -o build/logic/ss_seq_cosim.vvp rtl/ss_seq.sv benches/ss_seq_cosim.sv
 
 # whole-circuit ramp at typical, with its figures and a plot of VSO and SS_DONE
-ramp: venv logic
+ramp: venv logic $(GDS)
 	$(WITH_VENV) signoff sim $(CONFIG) ramp_r0 --corner tt
 	$(VPY) scripts/plot_ramp.py build/signoff/himslope.sim.ramp_r0/spec/ramp_r0/tt/ramp.raw doc/ramp_r0_tt.png
 
 # one bench at one corner: make sim BENCH=final CORNER=slow
 BENCH ?= ramp_r0
 CORNER ?= tt
-sim: venv logic
+sim: venv logic $(GDS)
 	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# ramp core drawn from circuits/ramp.spice with the kit's PCells
-layout: venv
-	$(VPY) scripts/ramp_layout.py --out build/gds/ramp.gds
+# ramp core drawn from circuits/ramp.spice with the kit's PCells; the configuration simulates its extraction
+layout: $(GDS)
+
+$(GDS): scripts/ramp_layout.py circuits/ramp.spice | venv
+	$(VPY) scripts/ramp_layout.py --out $(GDS)
 
 layout_png: venv
 	$(VPY) scripts/ramp_layout.py --out build/gds/ramp.gds --png doc/ramp_layout.png
 
-signoff: venv layout logic
+signoff: venv $(GDS) logic
 	$(WITH_VENV) signoff run $(CONFIG)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
@@ -88,7 +91,7 @@ model:
 # model bench at typical with the extracted core, and the plots of its run; signoff sim exits
 # non-zero while inductor_monotonic is missed, so the plots are drawn from whatever the run left
 MODEL_RUN := build/model_tt
-model_plots: venv layout
+model_plots: venv $(GDS)
 	-$(WITH_VENV) signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 	$(VPY) scripts/plot_model.py $(MODEL_RUN)/spec/model/tt --ramps doc/model_ramps.png --buck doc/model_buck.png
 
@@ -97,7 +100,7 @@ model_plots: venv layout
 GRID_VDD := 3.0,3.3,3.6
 GRID_TEMP := -40,27,105
 GRID_COMMAND := signoff sim benches/model/grid.toml model_grid --corner tt --at vdd=$(GRID_VDD) --at temp=$(GRID_TEMP) -j 2 --out build/model_grid
-model_grid: venv layout
+model_grid: venv $(GDS)
 	$(WITH_VENV) $(GRID_COMMAND); status=$$?; \
 	$(VPY) scripts/model_grid_table.py build/model_grid/spec doc/model_grid.md --command "make model_grid ($(GRID_COMMAND))" \
 		--vdd=$(GRID_VDD) --temp=$(GRID_TEMP) || status=1; \

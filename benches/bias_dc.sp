@@ -33,8 +33,8 @@ set num_threads=1
 op
 let value = v(vdd)
 set vdd_v = $&value
-* x reaches vdd - 0.40 at the handoff at the slow corner (ramp_mc_r0)
-let value = v(vdd) - 0.40
+* m7 carries all of iref with x at vdd - 0.37 V at the slow corner, and the sweep runs 0.12 V past it
+let value = v(vdd) - 0.25
 set x_top = $&value
 let value = i(vx) * 1e9
 set ich_r0 = $&value

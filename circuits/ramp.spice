@@ -47,8 +47,9 @@ xm4h x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4i x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4j x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* follower: w/l = 2/4, a quarter of m5's, because x leads y by about 65 mV at release (the
-* capacitance on y couples x up); it still carries all of iref at the slow handoff with x at vdd - 0.4 V
+* follower: w/l = 2/4, 0.6 of m5's. x rests at m5's diode voltage, so at release m7 takes 0.6 of
+* the diode current and vso_int starts at about 2 mV (range 0) or 0.5 mV (range 1). It carries all of
+* iref with x at 2.63 V at the slow corner, vdd - 0.37 V, where ich is still flat (op of m5 and m7 alone)
 xm7 d x vso_int vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dump: takes the iref that m7 does not, holding d near 1.9 V; well tied to d against body effect
 xm8 vss vb8 d d sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u

@@ -31,6 +31,21 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def source(row):
+    # signoff's netlist column says "schematic" for every row of a models configuration, so the
+    # source comes from the bench; the view of a transistor figure is its column's
+    bench, _, figure = row["figure"].partition(".")
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "OpenROAD flow"
+    if bench == "model" and figure.startswith("err_"):
+        return "model against transistors"
+    if bench == "model" and figure.startswith("il_"):
+        return "model into the averaged buck"
+    return "transistors, view of the column"
+
+
 def cell(row, values):
     if not values:
         return ""
@@ -62,12 +77,10 @@ def main(argv=None):
         return 1
 
     found = defaultdict(lambda: defaultdict(lambda: defaultdict(list)))
-    sources = defaultdict(set)
     for view, records in views:
         for record in records:
             corner = record["where"].split()[0].rstrip(",")
             found[view][record["row"]][corner].append(float(record["value"]))
-            sources[record["row"]].add(record["netlist"])
 
     heads = [f"{view} {corner}" for view, _ in views for corner in CORNERS]
     print("| Row | Limit | " + " | ".join(heads) + " | Source |")
@@ -77,8 +90,7 @@ def main(argv=None):
         cells = [cell(row, found[view][name][corner]) for view, _ in views for corner in CORNERS]
         if not any(cells):
             cells = ["no figure"] + [""] * (len(cells) - 1)
-        source = ", ".join(sorted(sources[name])) or "none"
-        print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
+        print(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {source(row)} |")
     return 0
 
 
