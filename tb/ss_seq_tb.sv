@@ -15,6 +15,8 @@ module ss_seq_tb;
     logic vdd_up = 1'b1;
     logic cmp_forced = 1'b0;
     logic cmp_force_value = 1'b0;
+    logic ready_forced = 1'b0;
+    logic ready_force_value = 1'b0;
     logic cmp;
     logic ready;
     logic ramp_en;
@@ -49,6 +51,8 @@ module ss_seq_tb;
         .vdd_up(vdd_up),
         .cmp_forced(cmp_forced),
         .cmp_force_value(cmp_force_value),
+        .ready_forced(ready_forced),
+        .ready_force_value(ready_force_value),
         .ready(ready),
         .cmp(cmp)
     );
@@ -104,7 +108,7 @@ module ss_seq_tb;
                            ramp_en, ramp_range, ss_done));
 
     always @(posedge ss_done)
-        if (reset_seen && (ramp_en !== 1'b1 || ready !== 1'b1))
+        if (reset_seen && (ramp_en !== 1'b1 || core.released !== 1'b1))
             fail("ss_done rose while the core was not running");
 
     // waits
@@ -491,6 +495,136 @@ module ss_seq_tb;
         end_case();
     endtask
 
+    // a restart made by the core with CLK stopped clears ss_done at once, and RANGE
+    // is taken again at the new release
+    task automatic case_restart_clock_stopped();
+        begin_case("restart_clock_stopped");
+        full_ramp(1'b0);
+        range_sel = 1'b1;
+        after_edges(2);
+        expect_outputs(1'b1, 1'b0, 1'b1, "RANGE high after the ramp");
+
+        mid_cycle(2.9);
+        clock_running = 1'b0;
+        wait_us(3.0);
+        vdd_up = 1'b0;
+        #1;
+        expect_outputs(1'b1, 1'b1, 1'b0, "core reset, CLK stopped");
+        wait_us(1.0);
+        vdd_up = 1'b1;
+        wait_ready(20.0);
+        expect_outputs(1'b1, 1'b1, 1'b0, "core released again, CLK stopped");
+        wait_us(40.0);
+        expect_outputs(1'b1, 1'b1, 1'b0, "CLK stopped, 40 us into the ramp");
+        clock_running = 1'b1;
+        after_edges(3);
+        range_sel = 1'b0;
+        after_edges(2);
+        expect_outputs(1'b1, 1'b1, 1'b0, "RANGE low mid-ramp, CLK back");
+        finish_ramp(1'b1, 0.95 * RAMP_R1_NS - 100.0e3);
+
+        // CLK stopped through the reset, back while the core still holds
+        mid_cycle(0.6);
+        clock_running = 1'b0;
+        wait_us(11.0);
+        vdd_up = 1'b0;
+        #1;
+        expect_outputs(1'b1, 1'b0, 1'b0, "second reset, CLK stopped");
+        wait_us(30.0);
+        vdd_up = 1'b1;
+        wait_us(6.0);
+        clock_running = 1'b1;
+        wait_ready(20.0);
+        expect_outputs(1'b1, 1'b0, 1'b0, "core released, CLK back during the hold");
+        finish_ramp(1'b0, 0.95 * RAMP_R0_NS);
+        stop_ramp();
+        end_case();
+    endtask
+
+    // with CLK stopped the glitch starts at once
+    task automatic ready_glitch(real width_ns, real phase_us, string where);
+        if (clock_running)
+            mid_cycle(phase_us);
+        ready_forced = 1'b1;
+        ready_force_value = 1'b0;
+        #(width_ns);
+        ready_forced = 1'b0;
+        wait_us(30.0);
+        expect_outputs(1'b1, 1'b0, 1'b1, where);
+    endtask
+
+    task automatic cmp_glitch(real width_ns, real phase_us, string where);
+        if (clock_running)
+            mid_cycle(phase_us);
+        cmp_forced = 1'b1;
+        cmp_force_value = 1'b0;
+        #(width_ns);
+        cmp_forced = 1'b0;
+        wait_us(30.0);
+        expect_outputs(1'b1, 1'b0, 1'b1, where);
+    endtask
+
+    // one line low at a time never clears a finished ramp, nor takes RANGE again
+    // shapes: 1 ns, 100 ns and 2 us between edges, 1 us across a rising edge and 25 us
+    // across two, with CLK running and stopped, then the two lines low in turn
+    task automatic case_done_glitches();
+        begin_case("done_glitches");
+        full_ramp(1'b0);
+        range_sel = 1'b1;
+
+        ready_glitch(1.0, 1.0, "ready low for 1 ns");
+        ready_glitch(100.0, 1.0, "ready low for 100 ns");
+        ready_glitch(2000.0, 1.0, "ready low for 2 us");
+        ready_glitch(1000.0, 4.5, "ready low for 1 us across an edge");
+        ready_glitch(25000.0, 4.5, "ready low for 25 us across two edges");
+        cmp_glitch(1.0, 1.0, "cmp low for 1 ns");
+        cmp_glitch(2000.0, 1.0, "cmp low for 2 us");
+        cmp_glitch(1000.0, 4.5, "cmp low for 1 us across an edge");
+        cmp_glitch(25000.0, 4.5, "cmp low for 25 us across two edges");
+
+        mid_cycle(1.0);
+        clock_running = 1'b0;
+        ready_glitch(2000.0, 0.0, "ready low for 2 us, CLK stopped");
+        ready_glitch(25000.0, 0.0, "ready low for 25 us, CLK stopped");
+        cmp_glitch(25000.0, 0.0, "cmp low for 25 us, CLK stopped");
+        clock_running = 1'b1;
+
+        // ready low for 2 us, cmp low for 2 us from 1 ns after it, and the reverse
+        mid_cycle(4.0);
+        ready_forced = 1'b1;
+        ready_force_value = 1'b0;
+        wait_us(2.0);
+        ready_forced = 1'b0;
+        #1;
+        cmp_forced = 1'b1;
+        cmp_force_value = 1'b0;
+        wait_us(2.0);
+        cmp_forced = 1'b0;
+        #1;
+        ready_forced = 1'b1;
+        wait_us(2.0);
+        ready_forced = 1'b0;
+        wait_us(30.0);
+        expect_outputs(1'b1, 1'b0, 1'b1, "ready and cmp low in turn");
+        stop_ramp();
+        wait_us(20.0);
+
+        // a glitch on ready while cmp is counted must not hold SS_DONE back
+        start_ramp(1'b0);
+        wait_cmp(0.95e-3 * RAMP_R0_NS + 10.0);
+        wait_us(22.0);
+        ready_forced = 1'b1;
+        ready_force_value = 1'b0;
+        wait_us(12.0);
+        ready_forced = 1'b0;
+        wait_us(15.0);
+        expect_outputs(1'b1, 1'b0, 1'b0, "ready low for 12 us while cmp is counted, 49 us");
+        wait_us(12.0);
+        expect_outputs(1'b1, 1'b0, 1'b1, "ready low for 12 us while cmp is counted, 61 us");
+        stop_ramp();
+        end_case();
+    endtask
+
     // sequence
 
     initial begin
@@ -503,6 +637,8 @@ module ss_seq_tb;
         case_done_filter();
         case_done_arming();
         case_core_restart();
+        case_restart_clock_stopped();
+        case_done_glitches();
         $display("summary: %0d cases, %0d failures", cases, failures);
         $finish;
     end
