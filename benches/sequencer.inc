@@ -1,12 +1,12 @@
 * rtl/ss_seq.sv in d_cosim (Icarus) between the logic pins and the analog top; make logic compiles it
-.subckt sequencer rst_n en range ss_done ramp_en ramp_range done ready vddl vss
+.subckt sequencer rst_n en range ss_done ramp_en ramp_range done ready vddl vss params: fclk=100k
 
-* clk, 100 kHz with 3 ns edges through 1 kOhm
+* clk at fclk through 1 kOhm, with 3 ns edges at 100 kHz that lengthen as fclk falls
 * a pulse source stops the solver at every edge and costs about 45 timepoints a period, ten times
 * the ramp's own, so this source is smooth and has no breakpoints. The bridge then sees each clk
-* edge at the first timepoint after it, up to one timestep late, so every deck keeps its timestep
-* under 2.5 us, half a clock phase.
-bclk clk_source vss v = {vddl/2} * (1 + tanh(1e3 * sin(2 * pi * 100k * (time - 5u))))
+* edge at the first timepoint after it, up to one timestep late, so every deck keeps its maximum
+* step at or under half a clock phase (2.5 us at 100 kHz, 3.57 us at 70 kHz).
+bclk clk_source vss v = {vddl/2} * (1 + tanh(1e3 * sin(2 * pi * {fclk} * (time - 5u))))
 rclk clk_source clk 1k
 
 * pin capacitance

@@ -1,4 +1,4 @@
-himslope vdd dip after a finished ramp with vddl, clk, rst_n and en up, through the sequencer
+himslope vdd dip after a finished ramp with vddl, clk, rst_n and en up, through the sequencer at 70 kHz
 .include benches/ea_load.inc
 .include benches/fixture.inc
 .include benches/sequencer.inc
@@ -21,7 +21,8 @@ ren en0 en 1k
 vrange range0 0 pwl(0 0 1.3m 0 1.30001m {vddl})
 rrange range0 range 1k
 
-xseq rst_n en range ss_done ramp_en ramp_range done ready vddl 0 sequencer
+* 70 kHz, under the 75 kHz at which a clock edge can miss the 13.2 us reset hold of the core
+xseq rst_n en range ss_done ramp_en ramp_range done ready vddl 0 sequencer fclk=70k
 xfix vref0 vref ibias vso done ready ramp_en ramp_range vbench 0 fixture
 xdut vref ibias ramp_en ramp_range vso done ready vddl vdd 0 himslope
 
@@ -30,9 +31,10 @@ xdut vref ibias ramp_en ramp_range vso done ready vddl vdd 0 himslope
 
 .control
 set num_threads=1
-save v(vso) v(ss_done) v(vdd) v(xdut.rst)
+save v(vso) v(ss_done) v(vdd) v(xdut.rst) v(ready) v(en) v(ramp_en)
+* 2 us steps, under the 3.57 us half phase of the 70 kHz clock
 tran 1u 7m 0 2u
 let run = v(vdd) - v(xdut.rst)
-write dip.raw v(vso) v(ss_done) v(vdd) run
+write dip.raw v(vso) v(ss_done) v(vdd) run v(ready) v(en) v(ramp_en)
 .endc
 .end

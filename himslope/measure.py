@@ -377,6 +377,23 @@ def dip_figures(t, vso, done, vdd, run, vddl, fraction=0.9, v_off=0.05):
             "done_cleared": cleared, "early_done": early, "done_after": after}
 
 
+def clear_delay(t, ready, done, vddl, start):
+    """Time SS_DONE stays high after the first fall of ready at or after start, both through vddl/2.
+
+    SS_DONE must be high at start. The delay is 0 when SS_DONE falls before ready does.
+    """
+    t, ready = _waveform(t, ready, "ready")
+    _, done = _waveform(t, done, "done")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    threshold = vddl / 2
+    if _value_at(t, done, start) < threshold:
+        raise MeasureError(f"SS_DONE is low at {start:g} s, there is no finished ramp to clear")
+    reset = crossing(t, ready, threshold, "fall", start)
+    cleared = crossing(t, done, threshold, "fall", start)
+    return max(cleared - reset, 0.0)
+
+
 def restart_figures(t, vso, done, rst, vddl, v_target=1.2, fraction=0.9, guard=20e-6):
     """Figures of a record in which the ramp core is reset and released several times.
 

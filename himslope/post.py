@@ -83,14 +83,24 @@ def range_change(folder, args):
 
 def dip(folder, args):
     vddl = _vddl(args)
-    plot = read(folder / "dip.raw", ["v(vso)", "v(ss_done)", "v(vdd)", args.run])
+    names = ["v(vso)", "v(ss_done)", "v(vdd)", "v(ready)", "v(en)", "v(ramp_en)", args.run]
+    plot = read(folder / "dip.raw", names)
     result = measure.dip_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(vdd)"],
                                  plot[args.run.lower()], vddl)
-    return [("vso_step_mv", result["vso_step"] * 1e3),
-            ("done_cleared", result["done_cleared"]),
-            ("early_done", result["early_done"]),
-            ("done_after", result["done_after"]),
-            ("t1090_ms", result["t1090"] * 1e3)]
+    figures = [("vso_step_mv", result["vso_step"] * 1e3),
+               ("done_cleared", result["done_cleared"]),
+               ("early_done", result["early_done"]),
+               ("done_after", result["done_after"]),
+               ("t1090_ms", result["t1090"] * 1e3)]
+
+    # SS_DONE that never falls has no clear time, and its row must then fail for want of a figure
+    try:
+        delay = measure.clear_delay(plot.axis, plot["v(ready)"], plot["v(ss_done)"], vddl, result["start"])
+    except measure.MeasureError as error:
+        _note(f"done_clear_ns is not printed: {error}")
+    else:
+        figures.append(("done_clear_ns", delay * 1e9))
+    return figures + _release_delays(plot, vddl)
 
 
 def start(folder, args):

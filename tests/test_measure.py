@@ -633,6 +633,16 @@ def dip_record(cleared=True, early=False, left=0.0):
     return t, vso, pwl(t, corners), vdd, run
 
 
+def dip_logic(t):
+    # en, ramp_en and ready cross 0.6 V at 20 us, 41.5 us and 1.402 ms, each midway along an
+    # edge that spans two samples
+    en = pwl(t, [(0, 0), (19e-6, 0), (21e-6, 1.2), (1, 1.2)])
+    ramp_en = pwl(t, [(0, 0), (40.5e-6, 0), (42.5e-6, 1.2), (1, 1.2)])
+    ready = pwl(t, [(0, 0), (55e-6, 0), (55.01e-6, 1.2), (1.4012e-3, 1.2), (1.4028e-3, 0), (1.5403e-3, 0),
+                    (1.5404e-3, 1.2), (1, 1.2)])
+    return ready, en, ramp_en
+
+
 def test_dip_figures_on_a_clean_restart():
     t, vso, done, vdd, run = dip_record()
     result = measure.dip_figures(t, vso, done, vdd, run, 1.2)
@@ -658,3 +668,53 @@ def test_dip_figures_without_a_dip_fail():
     t, vso, done, vdd, run = dip_record()
     with pytest.raises(MeasureError, match="no fall crossing"):
         measure.dip_figures(t, vso, done, np.full_like(vdd, 3.3), run, 1.2)
+
+
+# ss_done clear after the core's reset
+
+def clear_record(reset=20e-6, cleared=25e-6):
+    # edges of 2 us, so that each crossing lies midway along a straight piece
+    t = np.arange(0, 100e-6, 0.37e-6)
+    ready = pwl(t, [(0, 1.2), (reset, 1.2), (reset + 2e-6, 0), (1, 0)])
+    done = pwl(t, [(0, 1.2), (cleared, 1.2), (cleared + 2e-6, 0), (1, 0)])
+    return t, ready, done
+
+
+@pytest.mark.parametrize("cleared, delay", [(22e-6, 2e-6), (26e-6, 6e-6)])
+def test_clear_delay_from_the_fall_of_ready(cleared, delay):
+    t, ready, done = clear_record(cleared=cleared)
+    assert measure.clear_delay(t, ready, done, 1.2, 10e-6) == pytest.approx(delay, abs=1e-9)
+
+
+def test_clear_delay_is_zero_when_ss_done_falls_first():
+    t, ready, done = clear_record(cleared=15e-6)
+    assert measure.clear_delay(t, ready, done, 1.2, 10e-6) == 0.0
+
+
+def test_clear_delay_without_a_fall_of_ss_done_fails():
+    t, ready, _ = clear_record()
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        measure.clear_delay(t, ready, np.full_like(t, 1.2), 1.2, 10e-6)
+
+
+def test_clear_delay_with_ready_inverted_fails():
+    t, ready, done = clear_record()
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        measure.clear_delay(t, 1.2 - ready, done, 1.2, 10e-6)
+
+
+def test_clear_delay_needs_ss_done_high_at_the_start():
+    t, ready, done = clear_record()
+    with pytest.raises(MeasureError, match="no finished ramp"):
+        measure.clear_delay(t, ready, done, 1.2, 40e-6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short"])
+def test_clear_delay_refuses_a_garbled_ready(garble):
+    t, ready, done = clear_record()
+    if garble == "nan":
+        ready[100] = np.nan
+    else:
+        ready = ready[:-1]
+    with pytest.raises(MeasureError):
+        measure.clear_delay(t, ready, done, 1.2, 10e-6)

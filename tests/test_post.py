@@ -263,10 +263,37 @@ def test_range_refuses_one_ramp(capsys, tmp_path):
     assert "the bench makes 2" in err
 
 
+DIP_NAMES = ["v(vso)", "v(ss_done)", "v(vdd)", "run", "v(ready)", "v(en)", "v(ramp_en)"]
+
+
+# SS_DONE of the dip record crosses 0.6 V between its samples at 1.4022 and 1.4031 ms, 0.65 us after ready
 def test_dip_prints_its_figures(capsys, tmp_path):
-    from test_measure import dip_record
-    write_raw(tmp_path, "dip.raw", ["v(vso)", "v(ss_done)", "v(vdd)", "run"], list(dip_record()))
+    from test_measure import dip_logic, dip_record
+    record = list(dip_record())
+    write_raw(tmp_path, "dip.raw", DIP_NAMES, record + list(dip_logic(record[0])))
     code, out, err = run(capsys, "dip", "--dir", tmp_path, "--vddl", "1.2", "--run", "run")
     assert code == 0, err
     assert_figures(out, [("vso_step_mv", 20.0), ("done_cleared", 1), ("early_done", 0), ("done_after", 1),
-                         ("t1090_ms", 3.2)], rel=1e-3)
+                         ("t1090_ms", 3.2), ("done_clear_ns", 650.0), ("release_us", 21.5)], rel=1e-3, abs=0.01)
+
+
+def test_dip_leaves_out_the_clear_time_of_an_ss_done_kept_high(capsys, tmp_path):
+    from test_measure import dip_logic, dip_record
+    record = list(dip_record(cleared=False))
+    write_raw(tmp_path, "dip.raw", DIP_NAMES, record + list(dip_logic(record[0])))
+    code, out, err = run(capsys, "dip", "--dir", tmp_path, "--vddl", "1.2", "--run", "run")
+    assert code == 0, err
+    found = dict(figures(out))
+    assert "done_clear_ns" not in found
+    assert found["done_cleared"] == 0
+    assert "done_clear_ns is not printed" in err
+
+
+def test_dip_needs_ready_in_the_record(capsys, tmp_path):
+    from test_measure import dip_logic, dip_record
+    record = list(dip_record())
+    _, en, ramp_en = dip_logic(record[0])
+    write_raw(tmp_path, "dip.raw", DIP_NAMES[:4] + DIP_NAMES[5:], record + [en, ramp_en])
+    code, out, err = run(capsys, "dip", "--dir", tmp_path, "--vddl", "1.2", "--run", "run")
+    assert code == 1
+    assert "v(ready)" in err
