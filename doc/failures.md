@@ -179,3 +179,11 @@ The clean-clone `.ci/run` on 535cebe, the first with the plates held at the diod
 ## Supply current of the VDD-side detector
 
 The clean-clone `.ci/run` on ea9b295 read supply_current 44.39 uA at tt, against 33.81 uA before the VDD-side VSO clamp, within its limit of 60 uA. An operating point of the detector alone at 3.3 V and tt gives 10.6 uA: 2.5 uA through the PMOS diode and its resistor, as intended, and 8.1 uA through the inverter, whose 2/0.45 PMOS sees the diode's 0.9 V as gate drive while its 0.5/2 NMOS holds the output at 0.15 V. The inverter was skewed high so that its output follows VDD at 0.7 V of VDD, but with the resistor the sense node is at ground there, so a weak PMOS would do. The fix is a long inverter PMOS (0.5/4 or weaker), which was not made or run in this issue; it stands in signoff/pending.
+
+## SS_DONE kept through a restart of the core with a slow clock
+
+The sequencer cleared SS_DONE only when a CLK edge saw ready low through its two-flop synchroniser. ready stays low for 13.2 to 13.5 us plus the reset request, so a clock under about 75 kHz, or a stopped one, could step over it, and SS_DONE then stayed high while VSO ramped from 0 at the old RANGE. Where an edge did land, the clear still waited for the synchroniser: in the review of the landed IP, a 1 us drop of VREF after the ramp (tt, extracted core) left SS_DONE high for 24.6 us at 100 kHz, 33 us at 70 kHz and 45 us at 50 kHz with VSO already at ground. The filter and its synchronisers are now cleared asynchronously while ready and done are both low, which only the core's reset does, and the same condition unlocks RANGE once the core has been seen running. In vdd_dip, now at 70 kHz, SS_DONE falls 0.74, 0.91 and 0.68 ns after ready at tt, slow and fast (`signoff sim signoff/himslope.toml vdd_dip --corner tt,fast -j 2`, and `--corner slow`), where the clocked clear left it high for 44.2 us at tt.
+
+## Glitch on ready clearing a finished ramp
+
+The testbench cases restart_clock_stopped and done_glitches, run against the sequencer with the clocked clear (`iverilog` of the previous rtl/ss_seq.sv with tb/core_model.sv and tb/ss_seq_tb.sv), gave 38 failures. ready alone low for 1 us across a rising CLK edge cleared SS_DONE and took RANGE again, because the synchroniser saw one low sample and the clear trusted it. ready alone low while cmp was being counted cleared the arming, and as cmp stayed high it was never seen low again, so that ramp never raised SS_DONE. No clear acts on ready alone now. Seen low with cmp seen high, ready leaves the filter alone, so the count goes on, and the asynchronous clear needs both lines. The case done_glitches covers both shapes.
