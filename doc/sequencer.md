@@ -105,4 +105,4 @@ Every flop maps onto sg13g2_dfrbpq_1, whose RESET_B is the only asynchronous pin
 | removal slack, fast | none | | 0.24 ns |
 | testbench failures | logic_bench | at most 0 | 0 |
 
-The flow figures are from `signoff sim signoff/himslope.toml flow`, in which the flow with its DRC run took 149 s on one thread, and logic_bench from `signoff sim signoff/himslope.toml logic`. The worst recovery path runs from EN to the clear of armed. The worst setup path runs from RANGE through the output multiplexer to ramp_range, between the two 2000 ns budgets, and the worst hold path is the second stage of the comparator synchroniser. The die is 100.8 um square, with 13 flops and 34 other cells after the flow's buffering, and 903 fill cells.
+These figures are from `signoff sim signoff/himslope.toml logic flow`, in which the flow with its DRC run took 125 s on one thread. The worst recovery path runs from EN to the clear of armed. The worst setup path runs from RANGE through the output multiplexer to ramp_range, between the two 2000 ns budgets, and the worst hold path is the second stage of the comparator synchroniser. The die is 100.8 um square, with 13 flops and 34 other cells after the flow's buffering, and 903 fill cells.
