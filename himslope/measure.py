@@ -286,6 +286,8 @@ def _one_ramp(t, vso, done, release, end, threshold, v_target, tolerance, v_rele
     return {
         "release": release,
         "end": end,
+        "t10": t10,
+        "t90": t90,
         "v_release": v_release,
         "v_final": v_final,
         "t1090": rise_time,
@@ -452,13 +454,31 @@ def restart_figures(t, vso, done, rst, vddl, v_target=1.2, fraction=0.9, guard=2
             "overshoot": peak, "done_errors": done_errors, "v_release": worst_release}
 
 
-def release_step(t, vso, rst, after, delay=5e-6):
-    """Release time, where rst first falls through half its swing after a given time, and the rise of vso over delay from there."""
-    t, vso = _waveform(t, vso, "vso")
+def release_rise(t, v, rst, after, delay=5e-6):
+    """Release time and the rise of v after it.
+
+    The release is where rst first falls through half its swing after a given
+    time. The rise is the highest v within delay of the release, over the level
+    of v where rst began to fall, at 90% of its swing, so the charge that the
+    reset switches inject as they open does not count.
+    """
+    t, v = _waveform(t, v, "v")
     _, rst = _waveform(t, rst, "rst")
-    level = 0.5 * (float(rst.max()) + float(rst.min()))
-    release = crossing(t, rst, level, "fall", after)
-    return release, _value_at(t, vso, release + delay) - _value_at(t, vso, release)
+    low, high = float(rst.min()), float(rst.max())
+    release = crossing(t, rst, 0.5 * (low + high), "fall", after)
+    begin = crossing(t, rst, low + 0.9 * (high - low), "fall", after)
+    peak = float(_window(t, v, release, release + delay)[1].max())
+    return release, peak - _value_at(t, v, begin)
+
+
+def line_excursion(t, v, start, stop, t10, t90, v10, v90):
+    """Largest excursion of v above the straight line through (t10, v10) and (t90, v90) from start to stop."""
+    t, v = _waveform(t, v)
+    if not t90 > t10:
+        raise MeasureError(f"the 90% point ({t90:g} s) does not follow the 10% point ({t10:g} s)")
+    times, values = _window(t, v, start, stop)
+    line = v10 + (v90 - v10) * (times - t10) / (t90 - t10)
+    return float(np.max(values - line))
 
 
 def disable_figures(t, vso, en, vddl, vy=None, v_off=0.05):

@@ -95,16 +95,22 @@ def dip(folder, args):
 
 def start(folder, args):
     vddl = _vddl(args)
-    plot = read(folder / "start.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(rst)"])
+    plot = read(folder / "start.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(rst)", "v(vso_int)"])
     ramps = measure.ramp_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(en)"], vddl)
     if len(ramps) != 1:
         raise PostError(f"start.raw holds {len(ramps)} ramps, a fresh start holds exactly one")
     record = ramps[0]
     if not record["works"]:
         _note(f"the ramp fails: {record['reason']}")
-    _, step = measure.release_step(plot.axis, plot["v(vso)"], plot["v(rst)"], record["release"])
+
+    release, rise = measure.release_rise(plot.axis, plot["v(vso_int)"], plot["v(rst)"], record["release"])
+    swing = record["v_final"] - record["v_release"]
+    excursion = measure.line_excursion(plot.axis, plot["v(vso)"], release, release + 100e-6,
+                                       record["t10"], record["t90"], record["v_release"] + 0.1 * swing,
+                                       record["v_release"] + 0.9 * swing)
     return [("t1090_ms", record["t1090"] * 1e3),
-            ("rise_5us_mv", step * 1e3),
+            ("int_rise_5us_mv", rise * 1e3),
+            ("line_excursion_mv", excursion * 1e3),
             ("slope_early", record["slope_early"]),
             ("works", record["works"])]
 

@@ -509,20 +509,95 @@ def test_powerup_run_following_a_low_vdd_is_no_release():
 
 # release step
 
-def test_release_step_rises_from_the_rst_fall():
-    t = np.arange(0, 100e-6, 0.13e-6)
+def release_record(kick=-0.5, step=0.0, step_at=1e-6):
+    """rst falls at 30 us; v starts at 3 mV, dips by kick as the switches open and rises at 100 V/s."""
+    t = np.arange(0, 100e-6, 0.013e-6)
     rst = pwl(t, [(0, 3.3), (30e-6, 3.3), (30.01e-6, 0), (100e-6, 0)])
-    vso = pwl(t, [(0, 0.003), (30.005e-6, 0.003), (100e-6, 0.003 + 70e-6 * 100)])
-    release, rise = measure.release_step(t, vso, rst, 10e-6)
-    assert release == pytest.approx(30.005e-6, abs=0.1e-6)
+    v = 0.003 + np.clip(t - 30.005e-6, 0, None) * 100
+    v = v + kick * np.exp(-np.clip(t - 30.005e-6, 0, None) / 0.2e-6) * (t > 30.005e-6)
+    v = v + step * (t > 30.005e-6 + step_at)
+    return t, v, rst
+
+
+def test_release_rise_leaves_out_the_switch_kick():
+    t, v, rst = release_record()
+    release, rise = measure.release_rise(t, v, rst, 10e-6)
+    assert release == pytest.approx(30.005e-6, abs=0.02e-6)
     assert rise == pytest.approx(5e-6 * 100, rel=0.02)
 
 
-def test_release_step_without_release_fails():
-    t = np.arange(0, 100e-6, 0.13e-6)
-    rst = pwl(t, [(0, 3.3), (100e-6, 0.2)])
+def test_release_rise_sees_a_step():
+    t, v, rst = release_record(step=0.015)
+    _, rise = measure.release_rise(t, v, rst, 10e-6)
+    assert rise == pytest.approx(0.015 + 5e-6 * 100, rel=0.02)
+
+
+def test_release_rise_ends_5_us_after_the_release():
+    t, v, rst = release_record(step=0.015, step_at=6e-6)
+    _, rise = measure.release_rise(t, v, rst, 10e-6)
+    assert rise == pytest.approx(5e-6 * 100, rel=0.02)
+
+
+def test_release_rise_without_release_fails():
+    t, v, rst = release_record()
     with pytest.raises(MeasureError, match="no fall crossing"):
-        measure.release_step(t, np.zeros_like(t), rst, 60e-6)
+        measure.release_rise(t, v, rst[::-1].copy(), 10e-6)
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        measure.release_rise(t, v, rst, 60e-6)
+
+
+def test_release_rise_damaged_input_fails():
+    t, v, rst = release_record()
+    v[100] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.release_rise(t, v, rst, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.release_rise(t, v[:-5], rst, 10e-6)
+
+
+# excursion above the 10-90% line
+
+def line_record(step=0.0, delay=0.0):
+    """A ramp of 1.2 V in 1 ms from 50 us, held at 0 for delay, with step added from its start."""
+    t = np.arange(0, 1.2e-3, 0.37e-6)
+    v = np.clip((t - 50e-6 - delay) / 1e-3, 0, 1) * 1.2 + step * (t > 50e-6)
+    return t, v
+
+
+def test_line_excursion_of_a_straight_ramp_is_zero():
+    t, v = line_record()
+    found = measure.line_excursion(t, v, 60e-6, 150e-6, 150e-6, 950e-6, 0.12, 1.08)
+    assert found == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_excursion_sees_a_step():
+    t, v = line_record(step=0.015)
+    found = measure.line_excursion(t, v, 50e-6, 150e-6, 150e-6, 950e-6, 0.12, 1.08)
+    assert found == pytest.approx(0.015, rel=1e-6)
+
+
+def test_line_excursion_of_a_late_start_is_the_line_below_zero():
+    t, v = line_record(delay=20e-6)
+    found = measure.line_excursion(t, v, 50e-6, 150e-6, 170e-6, 970e-6, 0.12, 1.08)
+    assert found == pytest.approx(0.024, rel=1e-6)
+
+
+def test_line_excursion_below_the_line_is_negative():
+    t, v = line_record()
+    found = measure.line_excursion(t, v, 60e-6, 150e-6, 140e-6, 940e-6, 0.12, 1.08)
+    assert found == pytest.approx(-0.012, rel=1e-6)
+
+
+def test_line_excursion_with_swapped_points_fails():
+    t, v = line_record()
+    with pytest.raises(MeasureError, match="does not follow"):
+        measure.line_excursion(t, v, 50e-6, 150e-6, 950e-6, 150e-6, 1.08, 0.12)
+
+
+def test_line_excursion_outside_the_record_fails():
+    t, v = line_record()
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.line_excursion(t, v, 1.15e-3, 1.25e-3, 150e-6, 950e-6, 0.12, 1.08)
 
 
 # restarts

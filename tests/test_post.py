@@ -182,23 +182,36 @@ def test_command_line_rejects_an_unknown_kind():
     assert result.returncode != 0 and result.stdout == ""
 
 
-def start_record(ramps=1):
+def start_record(ramps=1, step=0.0):
+    """Fresh starts released 11 us after EN rises, with vso_int kicked down 0.5 V as rst falls.
+
+    vso_int carries step from 1 us after each release. vso carries it as a bump from 20 us after
+    the release, gone by 60 us, well before the 10% point, as a 10-90% line would not follow it.
+    """
     t = np.arange(0, 1.3e-3 * ramps, 0.7e-6)
     en = np.zeros_like(t)
     rst = np.full_like(t, 3.3)
     vso = np.full_like(t, 0.003)
+    vso_int = np.zeros_like(t)
     done = np.zeros_like(t)
     for number in range(ramps):
         start = 20e-6 + 1.3e-3 * number
         release = start + 11e-6
         stop = t[-1] + 1 if number == ramps - 1 else start + 1.25e-3
         inside = (t >= start) & (t < stop)
+        after = inside & (t >= release)
         en = np.where(inside, 1.2, en)
-        rst = np.where(inside & (t >= release), 0.0, rst)
+        rst = np.where(inside, np.interp(t, [release - 2e-6, release + 2e-6], [3.3, 0.0]), rst)
         ramp = 0.003 + np.clip((t - release) / 1e-3, 0, 1) * 1.197
-        vso = np.where(inside, ramp, vso)
+        bump = step * np.interp(t - release, [19.9e-6, 20e-6, 60e-6], [0.0, 1.0, 0.0])
+        vso = np.where(inside, ramp + bump, vso)
+        kick = -0.5 * np.exp(-np.clip(t - release, 0, None) / 0.2e-6)
+        vso_int = np.where(after, ramp - 0.003 + kick + step * (t >= release + 1e-6), vso_int)
         done = np.where(inside & (ramp >= 1.14), 1.2, done)
-    return t, vso, done, en, rst
+    return t, vso, done, en, rst, vso_int
+
+
+START_NAMES = ["v(vso)", "v(ss_done)", "v(en)", "v(rst)", "v(vso_int)"]
 
 
 def write_raw(folder, name, names, columns):
@@ -206,26 +219,44 @@ def write_raw(folder, name, names, columns):
     (folder / name).write_bytes(cases.transient(names, columns))
 
 
-def test_start_prints_one_ramp_and_its_release_step(capsys, tmp_path):
-    write_raw(tmp_path, "start.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(rst)"], list(start_record()))
+def test_start_prints_one_ramp_and_its_release_figures(capsys, tmp_path):
+    write_raw(tmp_path, "start.raw", START_NAMES, list(start_record()))
     code, out, err = run(capsys, "start", "--dir", tmp_path, "--vddl", "1.2")
     assert code == 0, err
     found = dict(figures(out))
-    assert list(found) == ["t1090_ms", "rise_5us_mv", "slope_early", "works"]
+    assert list(found) == ["t1090_ms", "int_rise_5us_mv", "line_excursion_mv", "slope_early", "works"]
     assert found["t1090_ms"] == pytest.approx(0.8, rel=1e-2)
-    assert found["rise_5us_mv"] == pytest.approx(1.197 * 5, rel=2e-2)
+    assert found["int_rise_5us_mv"] == pytest.approx(1.197 * 5, rel=0.03)
+    assert found["line_excursion_mv"] == pytest.approx(0.0, abs=0.3)
     assert found["works"] == 1
 
 
+def test_start_sees_a_15_mv_release_step_and_bump(capsys, tmp_path):
+    write_raw(tmp_path, "start.raw", START_NAMES, list(start_record(step=0.015)))
+    code, out, err = run(capsys, "start", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 0, err
+    found = dict(figures(out))
+    assert found["int_rise_5us_mv"] == pytest.approx(15 + 1.197 * 5, rel=0.03)
+    assert found["line_excursion_mv"] == pytest.approx(15, abs=0.3)
+
+
+def test_start_without_vso_int_fails(capsys, tmp_path):
+    t, vso, done, en, rst, _ = start_record()
+    write_raw(tmp_path, "start.raw", START_NAMES[:4], [t, vso, done, en, rst])
+    code, out, err = run(capsys, "start", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 1 and out == ""
+    assert "v(vso_int)" in err
+
+
 def test_start_refuses_two_ramps(capsys, tmp_path):
-    write_raw(tmp_path, "start.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(rst)"], list(start_record(2)))
+    write_raw(tmp_path, "start.raw", START_NAMES, list(start_record(2)))
     code, out, err = run(capsys, "start", "--dir", tmp_path, "--vddl", "1.2")
     assert code == 1
     assert "exactly one" in err
 
 
 def test_restart_checks_the_number_of_releases(capsys, tmp_path):
-    t, vso, done, en, rst = start_record(2)
+    t, vso, done, en, rst, _ = start_record(2)
     write_raw(tmp_path, "restart.raw", ["v(vso)", "v(ss_done)", "v(rst)"], [t, vso, done, rst])
     code, out, err = run(capsys, "restart", "--dir", tmp_path, "--vddl", "1.2", "--releases", "2")
     assert code == 0, err
