@@ -192,3 +192,13 @@ The plan was reviewed before design work began, by working concrete cases throug
      - serious
      - The sequencer holds RANGE from the release on. The new bench range_change raises RANGE during a RANGE=0 ramp and lowers it during a RANGE=1 ramp.
      - Rows range_change_fall (fall below the running maximum from 10% to the final value, at most 1 mV): 0.27, 0.23 and 0.31 mV at tt, slow and fast, at the comparator trip. range_change_overshoot: at most 0.40 mV (slow). range_change_held_r0 and range_change_held_r1: 0.82 to 0.89 ms and 3.00 to 3.56 ms, each ramp at the range of its start. Same run as B3.
+   * - D3
+     - release_step_r0 and release_step_r1 read VSO 5 us after the release, while the reset has left the buffer's first stage pulled up, so VSO stays on its floor for about 20 us whatever VSO_INT does. They read 0.14 to 0.21 mV at every corner and sample and could not fail. A 15 mV step of VSO_INT at the release reaches VSO 10 to 60 us later, spread over the early-slope window.
+     - serious
+     - The rows read VSO_INT, a port of the ramp core in both views: its highest value in the first 5 us after rst falls through half its swing, over its level where rst begins to fall, so the switches' charge kick of about -0.5 V does not count (Design failures). VSO's excursion above its 10-90% line in the first 100 us was tried as a second row and reads 93 to 181 mV on healthy ramps, so it holds no row.
+     - Rows release_step_r0 and release_step_r1 at tt, slow and fast over 30 samples, extracted view: at most 5.09, 5.28 and 4.50 mV at RANGE=0 and 2.60, 2.69 and 2.28 mV at RANGE=1 (default draw at tt and -40 C, at slow and at fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner slow --at temp=-40 --samples 30 -j 2`` and the same at tt and -40 C and at fast and 105 C). The schematic view reads about 0.3 mV more at nominal (4.81, 4.93 and 4.34 mV and 2.79, 2.80 and 2.41 mV at tt, slow and fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=``). A copy of the tree with 62.5 nA injected into VSO_INT once rst falls, a 15 mV step across R1 (``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt --samples 30 -j 2`` in the copy, outside CI), fails both rows in all 30 samples: 18.1 to 19.3 mV against 15 mV at RANGE=0 and 16.9 to 17.8 mV against 3.75 mV at RANGE=1, at 27 C and at -40 and 105 C. The line excursion read 100 to 181 mV there, as on healthy ramps.
+   * - D5
+     - One view of signoff/himslope.toml took 9554 s of bench CPU, 7478 s of it in 360 runs of ramp_mc_r0 and ramp_mc_r1 through the sequencer, whose smooth clock holds the step under 2.5 us. One of the 90 runs of ramp_mc_r0 at tt and -40 C stopped on a timestep error, so ramp_sigma_r0 had no figure in the extracted view.
+     - serious
+     - ramp_mc_r0 and ramp_mc_r1 drive EN of the analog top through 1 kOhm from a VDDL-level source, as restart does, save five vectors and take a maximum step of 10 us and 20 us. Their 10-90% times agree with the sequencer decks within 0.06% on 18 paired runs (3 samples at tt, slow and fast, both ranges). A run took 11.9, 12.7 and 12.6 s of CPU at tt, slow and fast at RANGE=0, against 25.4, 23.8 and 28.1 s through the sequencer, and 11.7, 15.1 and 12.3 s at RANGE=1, against 40.3, 47.9 and 45.3 s (user time of ``signoff sim ... --corner C --samples 3 -j 2`` over its three runs, old and new deck in turn on a shared machine), about 2.8 times less over the 360 runs of a view. The edges at EN, at the release and at the trip now take most of the timepoints. The rows ramp_mc_works_r0, ramp_mc_works_temp_r0 and their RANGE=1 pair ask every run to pass the ramp's function check. The stops come from the steps into the comparator's first-stage slew, and the longer step has let the truncation error shorten them in stages (Design failures).
+     - Rows ramp_mc_r0, ramp_mc_r1, ramp_sigma_r0, ramp_sigma_r1, release_step_r0 and release_step_r1, and the works rows, with every run at its figure, extracted view: mean -/+ 3 sigma 0.8183 to 0.9796 ms and 3.213 to 3.956 ms at slow and 0.7238 to 0.8150 ms and 2.872 to 3.271 ms at fast, as in the clean-clone run on ea9b295 within 0.1%; sigma/mean at tt and -40 C 3.02% at RANGE=0, a figure now and over the stretch aim, and 3.50% at RANGE=1; every works row at 1 (same runs as D3). 574 runs of the two benches completed with no stop (Design failures). The sequencer benches keep their 2.5 us step and the stops stay open there (signoff/pending).

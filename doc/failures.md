@@ -179,3 +179,17 @@ The clean-clone `.ci/run` on 535cebe, the first with the plates held at the diod
 ## Supply current of the VDD-side detector
 
 The clean-clone `.ci/run` on ea9b295 read supply_current 44.39 uA at tt, against 33.81 uA before the VDD-side VSO clamp, within its limit of 60 uA. An operating point of the detector alone at 3.3 V and tt gives 10.6 uA: 2.5 uA through the PMOS diode and its resistor, as intended, and 8.1 uA through the inverter, whose 2/0.45 PMOS sees the diode's 0.9 V as gate drive while its 0.5/2 NMOS holds the output at 0.15 V. The inverter was skewed high so that its output follows VDD at 0.7 V of VDD, but with the resistor the sense node is at ground there, so a weak PMOS would do. The fix is a long inverter PMOS (0.5/4 or weaker), which was not made or run in this issue; it stands in signoff/pending.
+
+## Release-step rows blind to VSO_INT
+
+release_step_r0 and release_step_r1 read the rise of VSO in the first 5 us after the release, and read 0.14 to 0.21 mV at every corner and sample of the clean-clone `.ci/run` on ea9b295. Since the reset pulls the buffer's first stage up, VSO stays on its floor for about 20 us after the release whatever VSO_INT does, so the rows could not fail. They now read VSO_INT, a port of the ramp core that the extracted view keeps: its highest value in the first 5 us after rst falls through half its swing, over its level where rst begins to fall. That level is taken before the reset switches open, because their charge kicks VSO_INT down by about 0.5 V for under 1 us at every release. A copy of the tree with 62.5 nA injected into VSO_INT from the release on, a 15 mV step across R1, fails both rows in every sample (design review, D3).
+
+A second figure was tried, VSO's largest excursion above the straight line through its 10% and 90% points in the first 100 us after the release. On healthy ramps it reads 93 to 141 mV at RANGE=0 and 120 to 181 mV at RANGE=1 over the corners and samples, because the ramp's first part lies well above the line, which meets zero 80 to 120 us (RANGE=0) and 0.4 to 0.6 ms (RANGE=1) after the release. A step that the ramp carries to its 90% point lifts the line with it, so the 15 mV copy read the same as a healthy one. The bench prints it as line_excursion_mv and no row holds it.
+
+## Timestep stops at the comparator's first stage
+
+The stops of the entries above came back in the mismatch benches through the sequencer: `signoff sim signoff/himslope.toml ramp_mc_r0 --corner tt --at temp=-40 --samples 30 -j 2` stopped sample 17 at 1.10501 ms, as in the clean-clone run, and the deck before this change with `--seed 7` stopped sample 70006 at tt and -40 C (1.08755 ms) and sample 70015 at slow (1.19413 ms, the stop of the other draw named in signoff/pending). Each stop came as VSO passed 1.146 to 1.156 V, just past the rising trip, and the two runs traced with every node saved (samples 17 and 70027) stopped in the same state: VSO 9 to 10 mV above VTH, the comparator's first-stage output n1 slewed down to 0.98 V, and the gain-stage output n2 at 19 mV and beginning to rise. The solver had been taking steps of 0.5 to 1 us, the truncation error then called for a step about 250 times shorter, and Newton failed at every step from there down to 1e-17 s, naming en or no node at all.
+
+The sequencer is not needed for it. With EN on the analog top and no XSPICE part at all (benches/ramp_mc_r0.sp with a 1 us maximum step), 30 samples at tt and -40 C and 30 at slow, both with `--seed 7`, stopped once each (samples 70027 and 70001, at 1.0817 and 1.1706 ms), in the same state. A run with the sequencer stopped just before the failing step and resumed with CLK shorted went on, and so did each of four capacitor changes at that point in the deck without the sequencer, so the stop depends on the exact steps into the first stage's slew, not on one element. More Newton iterations (itl4=100) did not help.
+
+The 1 us maximum step is what holds the solver at a long step until the first stage speeds up. With 10 us (RANGE=0) or 20 us (RANGE=1) the truncation error governs the step from about 20 us before the trip and shortens it in stages, from 4 us down to nanoseconds. The mismatch benches now run so, and 574 runs of them completed with no stop: 322 mismatch runs at both ranges (the default draw at tt and -40 C, where sample 17 now completes, at slow and at fast, and the seed-7 draws at tt and -40 C and at slow), 12 nominal runs in both views and 240 runs of the patched copy of the entry above. The same deck with a 1 us step stopped 2 of 90. The figures do not move (bench comments). The benches through the sequencer must keep their step under 2.5 us for its clock, so they keep the hazard, and the stops stay open in signoff/pending.
