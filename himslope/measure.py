@@ -488,14 +488,22 @@ def release_rise(t, v, rst, after, delay=5e-6):
     return release, peak - _value_at(t, v, begin)
 
 
-def line_excursion(t, v, start, stop, t10, t90, v10, v90):
-    """Largest excursion of v above the straight line through (t10, v10) and (t90, v90) from start to stop."""
+def window_rise(t, v, start, stop, width):
+    """Largest rise of v over any interval of the given width inside start to stop.
+
+    For a piecewise-linear record the largest rise has one end on a sample, so
+    only those intervals are tried.
+    """
     t, v = _waveform(t, v)
-    if not t90 > t10:
-        raise MeasureError(f"the 90% point ({t90:g} s) does not follow the 10% point ({t10:g} s)")
-    times, values = _window(t, v, start, stop)
-    line = v10 + (v90 - v10) * (times - t10) / (t90 - t10)
-    return float(np.max(values - line))
+    if not width > 0:
+        raise MeasureError(f"the width must be positive, not {width:g} s")
+    times, _ = _window(t, v, start, stop)
+    if not stop - start >= width:
+        raise MeasureError(f"the window from {start:g} to {stop:g} s is shorter than {width:g} s")
+    begins = np.concatenate((times, times - width))
+    begins = begins[(begins >= start) & (begins <= stop - width)]
+    rises = np.interp(begins + width, t, v) - np.interp(begins, t, v)
+    return float(rises.max())
 
 
 def disable_figures(t, vso, en, vddl, vy=None, v_off=0.05):

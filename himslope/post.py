@@ -114,13 +114,12 @@ def start(folder, args):
         _note(f"the ramp fails: {record['reason']}")
 
     release, rise = measure.release_rise(plot.axis, plot["v(vso_int)"], plot["v(rst)"], record["release"])
-    swing = record["v_final"] - record["v_release"]
-    excursion = measure.line_excursion(plot.axis, plot["v(vso)"], release, release + 100e-6,
-                                       record["t10"], record["t90"], record["v_release"] + 0.1 * swing,
-                                       record["v_release"] + 0.9 * swing)
+    # the buffer holds vso on its floor for about 20 us after the release, so a step of vso_int
+    # reaches vso later, as the buffer's loop catches up
+    vso_rise = measure.window_rise(plot.axis, plot["v(vso)"], release, release + 100e-6, 5e-6)
     return [("t1090_ms", record["t1090"] * 1e3),
             ("int_rise_5us_mv", rise * 1e3),
-            ("line_excursion_mv", excursion * 1e3),
+            ("vso_rise_5us_mv", vso_rise * 1e3),
             ("slope_early", record["slope_early"]),
             ("works", record["works"])]
 

@@ -555,49 +555,58 @@ def test_release_rise_damaged_input_fails():
         measure.release_rise(t, v[:-5], rst, 10e-6)
 
 
-# excursion above the 10-90% line
+# largest rise over a sliding window
 
-def line_record(step=0.0, delay=0.0):
-    """A ramp of 1.2 V in 1 ms from 50 us, held at 0 for delay, with step added from its start."""
-    t = np.arange(0, 1.2e-3, 0.37e-6)
-    v = np.clip((t - 50e-6 - delay) / 1e-3, 0, 1) * 1.2 + step * (t > 50e-6)
+def rise_record(slope=1.2e3, steps=()):
+    """A ramp of slope V/s from 50 us, with (time, height) steps that each rise in 0.2 us."""
+    t = np.arange(0, 400e-6, 0.37e-6)
+    v = np.clip(t - 50e-6, 0, None) * slope
+    for when, height in steps:
+        v = v + height * np.clip((t - when) / 0.2e-6, 0, 1)
     return t, v
 
 
-def test_line_excursion_of_a_straight_ramp_is_zero():
-    t, v = line_record()
-    found = measure.line_excursion(t, v, 60e-6, 150e-6, 150e-6, 950e-6, 0.12, 1.08)
-    assert found == pytest.approx(0.0, abs=1e-9)
+def test_window_rise_of_a_ramp_is_its_slope_times_the_width():
+    t, v = rise_record()
+    assert measure.window_rise(t, v, 60e-6, 160e-6, 5e-6) == pytest.approx(6e-3, rel=1e-6)
 
 
-def test_line_excursion_sees_a_step():
-    t, v = line_record(step=0.015)
-    found = measure.line_excursion(t, v, 50e-6, 150e-6, 150e-6, 950e-6, 0.12, 1.08)
-    assert found == pytest.approx(0.015, rel=1e-6)
+def test_window_rise_follows_the_slope():
+    t, v = rise_record(slope=2.4e3)
+    assert measure.window_rise(t, v, 60e-6, 160e-6, 5e-6) == pytest.approx(12e-3, rel=1e-6)
 
 
-def test_line_excursion_of_a_late_start_is_the_line_below_zero():
-    t, v = line_record(delay=20e-6)
-    found = measure.line_excursion(t, v, 50e-6, 150e-6, 170e-6, 970e-6, 0.12, 1.08)
-    assert found == pytest.approx(0.024, rel=1e-6)
+def test_window_rise_sees_a_step_on_the_ramp():
+    t, v = rise_record(steps=[(100e-6, 0.015)])
+    assert measure.window_rise(t, v, 60e-6, 160e-6, 5e-6) == pytest.approx(0.021, rel=1e-6)
 
 
-def test_line_excursion_below_the_line_is_negative():
-    t, v = line_record()
-    found = measure.line_excursion(t, v, 60e-6, 150e-6, 140e-6, 940e-6, 0.12, 1.08)
-    assert found == pytest.approx(-0.012, rel=1e-6)
+def test_window_rise_takes_the_larger_step_in_either_order():
+    for steps in ([(80e-6, 0.004), (120e-6, 0.015)], [(80e-6, 0.015), (120e-6, 0.004)]):
+        t, v = rise_record(slope=0.0, steps=steps)
+        assert measure.window_rise(t, v, 60e-6, 160e-6, 5e-6) == pytest.approx(0.015, rel=1e-6)
 
 
-def test_line_excursion_with_swapped_points_fails():
-    t, v = line_record()
-    with pytest.raises(MeasureError, match="does not follow"):
-        measure.line_excursion(t, v, 50e-6, 150e-6, 950e-6, 150e-6, 1.08, 0.12)
+def test_window_rise_of_a_fall_is_negative():
+    t, v = rise_record(slope=-1.2e3)
+    assert measure.window_rise(t, v, 60e-6, 160e-6, 5e-6) == pytest.approx(-6e-3, rel=1e-6)
 
 
-def test_line_excursion_outside_the_record_fails():
-    t, v = line_record()
+def test_window_rise_ignores_a_step_outside_the_window():
+    t, v = rise_record(slope=0.0, steps=[(200e-6, 0.015)])
+    assert measure.window_rise(t, v, 60e-6, 160e-6, 5e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_window_rise_shorter_than_its_width_fails():
+    t, v = rise_record()
+    with pytest.raises(MeasureError, match="shorter than"):
+        measure.window_rise(t, v, 60e-6, 63e-6, 5e-6)
+
+
+def test_window_rise_outside_the_record_fails():
+    t, v = rise_record()
     with pytest.raises(MeasureError, match="outside the record"):
-        measure.line_excursion(t, v, 1.15e-3, 1.25e-3, 150e-6, 950e-6, 0.12, 1.08)
+        measure.window_rise(t, v, 350e-6, 450e-6, 5e-6)
 
 
 # restarts

@@ -186,7 +186,7 @@ def start_record(ramps=1, step=0.0):
     """Fresh starts released 11 us after EN rises, with vso_int kicked down 0.5 V as rst falls.
 
     vso_int carries step from 1 us after each release. vso carries it as a bump from 20 us after
-    the release, gone by 60 us, well before the 10% point, as a 10-90% line would not follow it.
+    the release, gone by 60 us, as the buffer would pass it on once its loop has caught up.
     """
     t = np.arange(0, 1.3e-3 * ramps, 0.7e-6)
     en = np.zeros_like(t)
@@ -224,10 +224,10 @@ def test_start_prints_one_ramp_and_its_release_figures(capsys, tmp_path):
     code, out, err = run(capsys, "start", "--dir", tmp_path, "--vddl", "1.2")
     assert code == 0, err
     found = dict(figures(out))
-    assert list(found) == ["t1090_ms", "int_rise_5us_mv", "line_excursion_mv", "slope_early", "works"]
+    assert list(found) == ["t1090_ms", "int_rise_5us_mv", "vso_rise_5us_mv", "slope_early", "works"]
     assert found["t1090_ms"] == pytest.approx(0.8, rel=1e-2)
     assert found["int_rise_5us_mv"] == pytest.approx(1.197 * 5, rel=0.03)
-    assert found["line_excursion_mv"] == pytest.approx(0.0, abs=0.3)
+    assert found["vso_rise_5us_mv"] == pytest.approx(1.197 * 5, rel=1e-3)
     assert found["works"] == 1
 
 
@@ -237,7 +237,8 @@ def test_start_sees_a_15_mv_release_step_and_bump(capsys, tmp_path):
     assert code == 0, err
     found = dict(figures(out))
     assert found["int_rise_5us_mv"] == pytest.approx(15 + 1.197 * 5, rel=0.03)
-    assert found["line_excursion_mv"] == pytest.approx(15, abs=0.3)
+    # the best 5 us end at the bump's peak, which the 0.7 us samples only come near
+    assert found["vso_rise_5us_mv"] == pytest.approx(1.197 * 5 + 15, rel=5e-3)
 
 
 def test_start_without_vso_int_fails(capsys, tmp_path):

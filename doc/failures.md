@@ -192,7 +192,7 @@ The testbench cases restart_clock_stopped and done_glitches, run against the seq
 
 release_step_r0 and release_step_r1 read the rise of VSO in the first 5 us after the release, and read 0.14 to 0.21 mV at every corner and sample of the clean-clone `.ci/run` on ea9b295. Since the reset pulls the buffer's first stage up, VSO stays on its floor for about 20 us after the release whatever VSO_INT does, so the rows could not fail. They now read VSO_INT, a port of the ramp core that the extracted view keeps: its highest value in the first 5 us after rst falls through half its swing, over its level where rst begins to fall. That level is taken before the reset switches open, because their charge kicks VSO_INT down by about 0.5 V for under 1 us at every release. A copy of the tree with 62.5 nA injected into VSO_INT from the release on, a 15 mV step across R1, fails both rows in every sample (design review, D3).
 
-A second figure was tried, VSO's largest excursion above the straight line through its 10% and 90% points in the first 100 us after the release. On healthy ramps it reads 93 to 141 mV at RANGE=0 and 120 to 181 mV at RANGE=1 over the corners and samples, because the ramp's first part lies well above the line, which meets zero 80 to 120 us (RANGE=0) and 0.4 to 0.6 ms (RANGE=1) after the release. A step that the ramp carries to its 90% point lifts the line with it, so the 15 mV copy read the same as a healthy one. The bench prints it as line_excursion_mv and no row holds it.
+A second figure was tried, VSO's largest excursion above the straight line through its 10% and 90% points in the first 100 us after the release. On healthy ramps it reads 93 to 141 mV at RANGE=0 and 120 to 181 mV at RANGE=1 over the corners and samples, because the ramp's first part lies well above the line, which meets zero 80 to 120 us (RANGE=0) and 0.4 to 0.6 ms (RANGE=1) after the release. A step that the ramp carries to its 90% point lifts the line with it, so the 15 mV copy read the same as a healthy one. It is not printed. The rows release_vso_r0 and release_vso_r1 hold VSO's largest rise over any 5 us in the first 100 us after the release instead, which a step of VSO_INT reaches once the buffer's loop has caught up: healthy ramps read at most 6.2 mV (RANGE=0) and 2.4 mV (RANGE=1), and the 15 mV copy 14.0 to 19.8 mV and 12.6 to 18.3 mV.
 
 ## Timestep stops at the comparator's first stage
 
