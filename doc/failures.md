@@ -201,3 +201,22 @@ The stops of the entries above came back in the mismatch benches through the seq
 The sequencer is not needed for it. With EN on the analog top and no XSPICE part at all (benches/ramp_mc_r0.sp with a 1 us maximum step), 30 samples at tt and -40 C and 30 at slow, both with `--seed 7`, stopped once each (samples 70027 and 70001, at 1.0817 and 1.1706 ms), in the same state. A run with the sequencer stopped just before the failing step and resumed with CLK shorted went on, and so did each of four capacitor changes at that point in the deck without the sequencer, so the stop depends on the exact steps into the first stage's slew, not on one element. More Newton iterations (itl4=100) did not help.
 
 The 1 us maximum step is what holds the solver at a long step until the first stage speeds up. With 10 us (RANGE=0) or 20 us (RANGE=1) the truncation error governs the step from about 20 us before the trip and shortens it in stages, from 4 us down to nanoseconds. The mismatch benches now run so, and 574 runs of them completed with no stop: 322 mismatch runs at both ranges (the default draw at tt and -40 C, where sample 17 now completes, at slow and at fast, and the seed-7 draws at tt and -40 C and at slow), 12 nominal runs in both views and 240 runs of the patched copy of the entry above. The same deck with a 1 us step stopped 2 of 90. The figures do not move (bench comments). The benches through the sequencer must keep their step under 2.5 us for its clock, so they keep the hazard, and the stops stay open in signoff/pending.
+
+## Timestep stops traced to the restart of a rejected step
+
+The stops of the previous entry are made by the way ngspice 45 retries a timestep with OSDI devices, and the comparator trip only sets them off. ngspice evaluates an OSDI device at the last Newton iterate in every iteration, also in the first iteration of a step that follows a rejected one, where its built-in devices start from their own state at the last accepted point. Every MOS (PSP103) and every rppd (r3_cmc) of the design is an OSDI device, and neither model limits its iterates. A retry after a step rejected by the truncation error therefore starts from the rejected solution, and a retry after a Newton failure starts from the failed iterate.
+
+In sample 70027 at tt and -40 C, with the 1 us maximum step, the point at 1.081727 ms was accepted with n1 at 0.977 V and n2 at 19 mV. The next step of 785 ns converged with the gain stage half way through its edge (n1 at 0.748 V, n2 at 0.46 V) and was rejected. The 82 ns retry started there, where M6 carries its 1 uA at 0.75 V of gate drive, so the first Newton step carried M6's current linearly over the 0.2 V rise of n1 and put n2 at -7.1 V. The iterates then swung through the first stage (d2 at 24.8 V, tail at 23.9 V), the inverters, the hysteresis switch and the down-shifter in lvl for 100 iterations, which ngspice 45 uses at least whatever itl4 says. The 10 ns retry started from the last of them and reached 2e7 V, the 1.3 ns retry reached 3e9 V, where PSP103 returns NaN, and every shorter retry then started from NaN. The node that ngspice names is the first one that no source holds, because the whole solution is NaN (`set ngdebug` reports en as NaN). Sample 70001 at slow stopped by the same sequence, with one more rejected step before the retry that failed.
+
+The iterations were traced with a library preloaded into ngspice that wraps the evaluation function of every OSDI model and logs its node voltages and residuals. Four other causes were ruled out by the same runs.
+
+| Suspected cause | Finding |
+|---|---|
+| NaN, infinity or a discontinuity at the last accepted point | every device returned finite values there and until the iterates passed 1e9 V, and `show all` at the accepted point shows none |
+| a node held only by rshunt or gmin | r3_cmc loads its thermal node dt with 1 MS to ground while self-heating is off (sw_et=0), every dt stays at 0 V in the run, and every node of the threshold chain and hs has a resistive path |
+| limiting or bypass in the models | no model of the kit uses $limit, no evaluation reported limiting, and the OSDI load of ngspice has no bypass |
+| the comparator's own feedback and small wire loads | the divergence starts at n2, but only from the rejected solution, and from the accepted point the same 82 ns step converges (below) |
+
+Set to copy the last accepted solution back before every retried step, as the built-in devices do for themselves, the same library let both failing runs complete, the 82 ns retry of sample 70027 converging in 8 iterations. With it, 90 runs of benches/ramp_mc_r0.sp with the 1 us maximum step (`signoff sim signoff/himslope.toml ramp_mc_r0 --samples 30 --seed 7 -j 2` at tt and -40 C, slow and fast) completed with no stop, each with 325 to 380 restored retries. Without it the same draws stopped samples 70027 and 70001 and completed the 30 runs at fast.
+
+The comparator is not at fault. A node of high gain that a rejected step leaves half way through an edge gives a start that Newton cannot come back from without limiting, and the restart turns one failure into a stop. The mend belongs to ngspice, whose OSDI devices should start a retried step from the last accepted point, or to the models, with junction and gate voltage limiting, and neither is part of this IP. The mismatch decks keep their 10 us and 20 us maximum steps, so that the truncation error has shortened the step before the trip, and the decks through the sequencer, whose clock needs the 2.5 us step, stay exposed. The library is a diagnostic only, and no figure is taken from its runs.
