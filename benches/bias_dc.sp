@@ -24,8 +24,9 @@ vbuf ib_buf 0 2.4
 vcmp ib_cmp 0 2.4
 vok ib_iok 0 3.0
 vrst ib_rst 0 1.5
+vsupb ib_sup 0 2.5
 
-xbias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd 0 bias
+xbias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok ib_rst ib_sup vb8 vdd 0 bias
 
 .control
 set num_threads=1

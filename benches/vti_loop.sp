@@ -4,12 +4,13 @@ himslope v-to-i loop gain in the settled state
 
 * the whole circuit with the v-to-i feedback pins apart, otherwise as circuits/himslope.spice
 .subckt himslope_open vref ibias en range vso done ready fb fbg vddl vdd vss
-xlvl en range done_h rok ib_rst rst hold range_h range_b done ready vso vddl vdd vss lvl
-xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd vss bias
+xlvl en range done_h rok vok hold ib_rst rst range_h range_b done ready vddl vdd vss lvl
+xbias ibias range_h range_b x ib_vti ib_buf ib_cmp ib_iok ib_rst ib_sup vb8 vdd vss bias
 xvti vref ib_vti d iref2 ib_iok rok fb fbg vdd vss vti
 xramp x d vb8 rst vso_int vdd vss ramp
 xbuf vso_int vso vso ib_buf hold rst vdd vss buf
 xcmp vso iref2 ib_cmp done_h vdd vss cmp
+xsup vref ib_sup vso hold vok vddl vdd vss sup
 
 * wire loads between blocks
 xwx x vss cparasitic c=10f
@@ -25,6 +26,8 @@ xwrs hold vss cparasitic c=15f
 * rst runs to the ramp core's switches and to the buffer's hold
 xwrt rst vss cparasitic c=15f
 xwtm ib_rst vss cparasitic c=10f
+xwok vok vss cparasitic c=10f
+xwbs ib_sup vss cparasitic c=10f
 .ends himslope_open
 
 vdd vdd 0 {vdd}

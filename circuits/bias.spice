@@ -1,4 +1,4 @@
-.subckt bias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok ib_rst vb8 vdd vss
+.subckt bias ibias rng_h rng_b ich ib_vti ib_buf ib_cmp ib_iok ib_rst ib_sup vb8 vdd vss
 
 * ibias pin
 * plain diode, so the pin sits at one vgs (0.69 V at tt) and the 100 MOhm source term stays small;
@@ -17,6 +17,10 @@ xmc3 ib_cmp vcn tail3 vss sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10
 * 0.4 uA sink against the 0.5 uA iref copy of iref_ok, 2 of 5 fingers
 xmn4 tail4 ibias vss vss sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 xmc4 ib_iok vcn tail4 vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* 0.2 uA into the supervisor, one of 5 fingers
+xmn10 tail10 ibias vss vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc10 ib_sup vcn tail10 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * 200 nA into the pmos reference, five copies of the pin diode in series
 * a single 2u/8u finger put about 2% on ich; the stack has 25 times its area at the pin

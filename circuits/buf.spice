@@ -34,12 +34,18 @@ xmo6 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * rst also pulls n1 up: with vddl absent hold is low, and during a vdd ramp ahead of vddl the
 * output sources lifted vso to 0.53 V at tt; rst is driven from vdd and is high then. In an en
 * reset it holds vso at ground, below the floor of the output stage
-xsh n1 hold_g vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* once n1 is above the tail, the input pair conducts backwards from it into the load mirror, and
+* an unlimited pull-up drew 150 uA there with en low (supply, tt). xsl, a 2 uA copy of the bias,
+* limits it; at low vdd the sinks pull ib to ground and xsl is fully on
+xsl sh_m ib vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsh n1 hold_g sh_m vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhg_n hold_g hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* sized as xhg_n: either one alone overpowers the weak pull-up
 xhg_r hold_g rst vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* weak pull-up, it carries current only while hold or rst is high
-xhg_p hold_g vss vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pull-up in series, so it carries no current while hold or rst pulls hold_g low
+* hold swings only to vddl, but it is high only while vdd is below about 1.1 V, where that turns
+* xhg_ph off
+xhg_pr hold_m rst vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhg_ph hold_g hold hold_m vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * miller compensation, 1 pF and a 20 kOhm zero-nulling resistor
 xrz n1 cz vss rppd w=1u l=80u
@@ -50,4 +56,5 @@ xc1 tail vss cparasitic c=5f
 xc2 n1 vss cparasitic c=5f
 xc3 d2 vss cparasitic c=5f
 xc4 cz vss cparasitic c=3f
+xc5 sh_m vss cparasitic c=2f
 .ends buf

@@ -1,4 +1,4 @@
-.subckt lvl en range done_h rok ibt rst hold range_h range_b done ready vso vddl vdd vss
+.subckt lvl en range done_h rok vok hold ibt rst range_h range_b done ready vddl vdd vss
 
 * en, vddl side complement
 xien_n enl_b en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -23,11 +23,13 @@ xen_k2 en_k vdd vss vss sg13_hv_nmos w=0.3u l=150u as=0.1p ad=0.1p ps=1.28u pd=1
 xen_cb vdd en_hb vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xen_ci vss en_hi vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* reset request while en is low or iref is not yet up
+* reset request while en is low, iref is not yet up or vdd is under the supervisor's threshold
 xrs_n1 rq en_hi rs_n vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrs_n2 rs_n rok vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_n2 rs_n rok rs_m vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_n3 rs_m vok vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_p1 rq en_hi vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrs_p2 rq rok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrs_p3 rq vok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrq_n rq_b rq vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrq_p rq_b rq vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -76,39 +78,6 @@ xdg_p1 done_hb done_h vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.6
 xdg_p2 done_hb rst_b vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrb_n rst_b rst vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrb_p rst_b rst vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* vdd presence, seen from the vddl side
-* hold stays at vddl until vdd is above about 1.1 V, past the point where rst is driven and below
-* the one where the reference is up; it holds the buffer while its loop has no headroom
-* the leak runs from vddl so vdd_sense is defined at vdd = 0, and its gate is kept small because
-* the channel it forms as vddl rises is drawn from vdd_sense
-* the inverter nmos is four times the pmos, so hold falls before vdd_sense reaches mid-supply
-xvp_f vdd vdd vdd_sense vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xvp_k vdd_sense vddl vss vss sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xvp_n hold vdd_sense vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xvp_p hold vdd_sense vddl vddl sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* vso clamp while hold is high
-* below about 0.8 v of vdd the buffer's output sources, gated from a bias line that the sinks pull
-* low, outrun m6, whose gate the hold pulls only to vdd, and vso rose to 0.34 v at tt with vdd at
-* 0.7 v. The clamp opens with the buffer's own hold, when m6 already holds vso at ground.
-xvc vso hold vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* vso clamp while vdd is low, from vdd alone
-* with vddl absent hold is low and xvc is open: a vdd ramp ahead of vddl lifted vso to 0.53 V at
-* tt, and the reset latch's flip near 0.75 V of vdd pulled the buffer's first stage up and
-* coupled 0.3 V into vso through its miller capacitor. vdd_ok sits one pmos diode below vdd over
-* a resistor of about 1 MOhm; at low vdd, where the diode carries nothing, the resistor holds it
-* at ground (a mos sink is as weak as the diode there, and lost to it). The inverter is skewed
-* high, so its output follows vdd until vdd_ok passes about 1 V, with vdd near 2 V. Until then
-* the clamp's gate follows vdd, and 10/0.45 sinks the coupled charge within a few ns. The reset
-* holds the buffer's first stage up when the clamp opens, so vso does not step. At 3.3 V the
-* diode and resistor take 2.5 uA, with vdd_ok at 2.4 V (operating point, tt)
-xpo_d vdd_ok vdd_ok vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpo_r vdd_ok vss vss rhigh w=0.5u l=300u
-xpo_n vdd_low vdd_ok vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpo_p vdd_low vdd_ok vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvl vso vdd_low vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ss_done down-shifter, a vddl nor of done_hb and hold; the gates take the full vdd swing
 * without it the output inverter sees done_hb at 0 V while vdd is absent and drives ss_done high
@@ -159,6 +128,4 @@ xwdb dnb vss cparasitic c=3f
 xwry ready vss cparasitic c=10f
 xwyn ready_nor vss cparasitic c=5f
 xwyb ready_b vss cparasitic c=5f
-xwpo vdd_ok vss cparasitic c=3f
-xwpl vdd_low vss cparasitic c=5f
 .ends lvl

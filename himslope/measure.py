@@ -530,3 +530,158 @@ def powerup_figures(t, vso, done, vdd, run, en, vddl, fraction=0.9, v_off=0.05):
     early = int(np.any(done_before >= vddl / 2))
     return {"release": release, "vso_peak_before_release": peak, "v_final": v_final,
             "early_done": early}
+
+
+def _vdd_at(t, vdd, when):
+    return float(np.interp(when, t, vdd))
+
+
+def supervisor_thresholds(t, vdd, ok, floor=0.1):
+    """Trip points of a supply supervisor over one sweep of VDD up and back down.
+
+    ok counts as high where it is above half of VDD, and as low wherever VDD is
+    below floor, where no gate can drive it. The sweep turns at its highest VDD.
+    rise is VDD at the last rise of ok before the turn, fall is VDD at the first
+    fall after it, and edges_up and edges_down count every edge of ok on each side.
+    """
+    t, vdd = _waveform(t, vdd, "vdd")
+    _, ok = _waveform(t, ok, "ok")
+    margin = np.where(vdd < floor, -1.0, ok - vdd / 2)
+    top = int(np.argmax(vdd))
+    if top == 0 or top == t.size - 1:
+        raise MeasureError("VDD does not rise and fall again in the record")
+    turn = float(t[top])
+    rises = _crossings(t, margin, 0.0, "rise")
+    falls = _crossings(t, margin, 0.0, "fall")
+    up_rises, up_falls = rises[rises <= turn], falls[falls <= turn]
+    down_rises, down_falls = rises[rises > turn], falls[falls > turn]
+    if up_rises.size == 0:
+        raise MeasureError("ok never rises while VDD goes up")
+    if down_falls.size == 0:
+        raise MeasureError("ok never falls while VDD comes down")
+    rise = _vdd_at(t, vdd, up_rises[-1])
+    fall = _vdd_at(t, vdd, down_falls[0])
+    return {"rise": rise, "fall": fall, "hysteresis": rise - fall,
+            "edges_up": int(up_rises.size + up_falls.size),
+            "edges_down": int(down_rises.size + down_falls.size)}
+
+
+def count_rises(t, vdd, ok, floor=0.1):
+    """Rises of ok through half of VDD, with ok taken as low wherever VDD is below floor."""
+    t, vdd = _waveform(t, vdd, "vdd")
+    _, ok = _waveform(t, ok, "ok")
+    margin = np.where(vdd < floor, -1.0, ok - vdd / 2)
+    return int(_crossings(t, margin, 0.0, "rise").size)
+
+
+def sag_figures(t, vdd, vso, ok, fraction=0.01, settle=100e-6):
+    """VDD at which a settled VSO has moved by fraction, and the supervisor's trip in the same sag.
+
+    The sag starts where VDD first falls 1 mV below its initial value, and the
+    settled VSO is its mean over settle before that. vso comes from a circuit whose
+    reset the supervisor cannot reach, and ok is the supervisor's output in a
+    second circuit on the same supply; the trip is its first fall through half of
+    VDD after the sag starts. margin is the trip less the level of the move, and
+    deviation is VSO at the trip less its settled value.
+    """
+    t, vdd = _waveform(t, vdd, "vdd")
+    _, vso = _waveform(t, vso, "vso")
+    _, ok = _waveform(t, ok, "ok")
+    below = np.flatnonzero(vdd < vdd[0] - 1e-3)
+    if below.size == 0:
+        raise MeasureError("VDD never sags")
+    start = float(t[below[0]])
+    if start - settle < t[0]:
+        raise MeasureError(f"the sag starts at {start:g} s, before {settle:g} s of settled record")
+    v_settled = settled(t, vso, start - settle, start)
+    if v_settled <= 0:
+        raise MeasureError(f"vso is {v_settled:.4g} V before the sag")
+    times, values = _window(t, np.abs(vso - v_settled), start)
+    moved = _crossings(times, values, fraction * v_settled, "rise")
+    if moved.size == 0:
+        raise MeasureError(f"vso never moves by {fraction:.1%} in the sag")
+    level = _vdd_at(t, vdd, moved[0])
+    trip = crossing(t, ok - vdd / 2, 0.0, "fall", start)
+    v_trip = _vdd_at(t, vdd, trip)
+    return {"level": level, "trip": v_trip, "margin": v_trip - level,
+            "deviation": _value_at(t, vso, trip) - v_settled, "settled": v_settled}
+
+
+def _time_where(t, a, b, start, stop, step=10e-9):
+    # time within the window where both a and b are positive, on a uniform grid
+    points = max(int(math.ceil((stop - start) / step)), 1)
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    both = (np.interp(grid, t, a) > 0) & (np.interp(grid, t, b) > 0)
+    return float(np.count_nonzero(both)) * (stop - start) / points
+
+
+def brownout_figures(t, vso, done, vdd, rst, vddl, x=None, y=None, v_target=1.2, fraction=0.9):
+    """Figures of a record in which VDD dips several times under a settled ramp, the logic kept up.
+
+    The ramp core is released where rst falls through half of VDD while VDD is
+    within 10% of its final value, and each segment runs from one release to the
+    next or the end of the record. v_final is VSO's mean over the last 2% of the
+    record. Returns:
+    overshoot, VSO's peak above v_final from the first release on;
+    slope_early, the steepest early slope of every segment over the mean 10-90%
+    slope of them all (the definition of ramp_figures);
+    done_low, the longest total time within one segment, or before the first
+    release, in which SS_DONE is high while VSO is below fraction of v_final;
+    done_errors, segments without exactly one SS_DONE rise, plus the rises before
+    the first release;
+    releases, v_release (the highest VSO at a release) and, with x and y, plates
+    (the largest |VX - VY| at a release).
+    """
+    t, vso = _waveform(t, vso, "vso")
+    _, done = _waveform(t, done, "done")
+    _, vdd = _waveform(t, vdd, "vdd")
+    _, rst = _waveform(t, rst, "rst")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    v_nominal = float(vdd[-1])
+    if v_nominal <= 0 or abs(vdd[0] - v_nominal) > 0.01 * v_nominal:
+        raise MeasureError(f"VDD does not start and end at the same level ({vdd[0]:.3g} V, {v_nominal:.3g} V)")
+    v_final = settled(t, vso, t[-1] - 0.02 * (t[-1] - t[0]), t[-1])
+    if abs(v_final - v_target) > 0.03 * v_target:
+        raise MeasureError(f"vso settles at {v_final:.4f} V at the end of the record")
+
+    falls = _crossings(t, vdd / 2 - rst, 0.0, "rise")
+    releases = [float(when) for when in falls if _vdd_at(t, vdd, when) >= 0.9 * v_nominal]
+    if not releases:
+        raise MeasureError("rst never falls with VDD up, so the record holds no ramp")
+    ends = releases[1:] + [float(t[-1])]
+    segments = list(zip(releases, ends))
+
+    level = fraction * v_final
+    slopes = []
+    for release, end in segments:
+        v_release = _value_at(t, vso, release)
+        if _window(t, vso, release, end)[1].max() < level:
+            raise MeasureError(f"the ramp released at {release:g} s does not reach "
+                               f"{fraction:.0%} of the final value before the next release")
+        slopes.append(0.8 * (v_final - v_release) / t1090(t, vso, release, v_release, v_final))
+    mean_slope = float(np.mean(slopes))
+
+    threshold = vddl / 2
+    steepest = 0.0
+    done_errors = int(_crossings(*_window(t, done, t[0], releases[0]), threshold, "rise").size)
+    for release, end in segments:
+        v_release = _value_at(t, vso, release)
+        t10 = crossing(t, vso, v_release + 0.1 * (v_final - v_release), "rise", release)
+        width = 0.8 * (v_final - v_release) / mean_slope / 100
+        steepest = max(steepest, _early_slope(t, vso, release, t10, width) / mean_slope)
+        rises = _crossings(*_window(t, done, release, end), threshold, "rise")
+        done_errors += int(rises.size != 1)
+
+    spans = [(float(t[0]), releases[0])] + segments
+    done_low = max(_time_where(t, done - threshold, level - vso, start, stop) for start, stop in spans)
+    figures = {"overshoot": float(_window(t, vso, releases[0])[1].max() - v_final),
+               "slope_early": steepest, "done_low": done_low, "done_errors": done_errors,
+               "releases": len(releases),
+               "v_release": max(_value_at(t, vso, release) for release in releases),
+               "v_final": v_final}
+    if x is not None and y is not None:
+        _, x = _waveform(t, x, "x")
+        _, y = _waveform(t, y, "y")
+        figures["plates"] = max(abs(_value_at(t, x, when) - _value_at(t, y, when)) for when in releases)
+    return figures

@@ -165,8 +165,49 @@ def powerup(folder, args):
             ("early_done", result["early_done"])]
 
 
+def supervisor(folder, args):
+    plot = read(folder / "sup_dc.raw", ["v(vdd)", "v(vok)", "v(vok_nb)", "i(vdds)"])
+    result = measure.supervisor_thresholds(plot.axis, plot["v(vdd)"], plot["v(vok)"])
+    unbiased = measure.count_rises(plot.axis, plot["v(vdd)"], plot["v(vok_nb)"])
+    top = plot["v(vdd)"] >= plot["v(vdd)"].max() - 1e-3
+    if top.sum() < 2:
+        raise PostError("sup_dc.raw holds no settled top of the sweep to take the current from")
+    return [("rise_v", result["rise"]),
+            ("fall_v", result["fall"]),
+            ("hyst_mv", result["hysteresis"] * 1e3),
+            ("edges_up", result["edges_up"]),
+            ("edges_down", result["edges_down"]),
+            ("ok_unbiased", unbiased),
+            ("idd_ua", float(plot["i(vdds)"][top].mean()) * 1e6)]
+
+
+def sag(folder, args):
+    plot = read(folder / "sag.raw", ["v(vdd)", "v(vso_core)", "v(xdut.vok)"])
+    result = measure.sag_figures(plot.axis, plot["v(vdd)"], plot["v(vso_core)"], plot["v(xdut.vok)"])
+    return [("vdd_1pct_v", result["level"]),
+            ("trip_v", result["trip"]),
+            ("margin_mv", result["margin"] * 1e3),
+            ("vso_trip_mv", result["deviation"] * 1e3)]
+
+
+def brownout(folder, args):
+    vddl = _vddl(args)
+    names = ["v(vso)", "v(ss_done)", "v(vdd)", "v(rst)", "v(x)", "v(y)"]
+    plot = read(folder / "brownout.raw", names)
+    result = measure.brownout_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(vdd)"],
+                                      plot["v(rst)"], vddl, plot["v(x)"], plot["v(y)"])
+    return [("overshoot_mv", result["overshoot"] * 1e3),
+            ("slope_early", result["slope_early"]),
+            ("done_low_us", result["done_low"] * 1e6),
+            ("done_errors", result["done_errors"]),
+            ("resets", result["releases"] - 1),
+            ("vso_release_mv", result["v_release"] * 1e3),
+            ("plates_release_mv", result["plates"] * 1e3)]
+
+
 KINDS = {"ramp": ramp, "start": start, "restart": restart, "disable": disable, "noise": noise, "loop": loop,
-         "powerup": powerup, "range": range_change, "dip": dip}
+         "powerup": powerup, "range": range_change, "dip": dip, "supervisor": supervisor, "sag": sag,
+         "brownout": brownout}
 
 
 def main(argv=None):

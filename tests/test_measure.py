@@ -658,3 +658,139 @@ def test_dip_figures_without_a_dip_fail():
     t, vso, done, vdd, run = dip_record()
     with pytest.raises(MeasureError, match="no fall crossing"):
         measure.dip_figures(t, vso, done, np.full_like(vdd, 3.3), run, 1.2)
+
+
+# supervisor thresholds
+
+@pytest.mark.parametrize("rise, fall", [(2.9, 2.83), (2.85, 2.8)])
+def test_supervisor_thresholds_are_exact(rise, fall):
+    t, vdd, ok, _, _ = cases.supervisor_record(rise, fall)
+    result = measure.supervisor_thresholds(t, vdd, ok)
+    assert result["rise"] == pytest.approx(rise, abs=1e-4)
+    assert result["fall"] == pytest.approx(fall, abs=1e-4)
+    assert result["hysteresis"] == pytest.approx(rise - fall, abs=2e-4)
+    assert (result["edges_up"], result["edges_down"]) == (1, 1)
+
+
+def test_supervisor_glitch_on_the_way_up_is_counted():
+    t, vdd, ok, _, _ = cases.supervisor_record(glitch=True)
+    result = measure.supervisor_thresholds(t, vdd, ok)
+    assert result["edges_up"] == 3
+    assert result["rise"] == pytest.approx(2.9, abs=1e-4)
+
+
+def test_supervisor_with_swapped_output_fails():
+    t, vdd, ok, _, _ = cases.supervisor_record()
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.supervisor_thresholds(t, vdd, vdd - ok)
+
+
+def test_supervisor_without_a_turn_fails():
+    t, vdd, ok, _, _ = cases.supervisor_record()
+    up = t <= 2e-3
+    with pytest.raises(MeasureError, match="does not rise and fall"):
+        measure.supervisor_thresholds(t[up], vdd[up], ok[up])
+
+
+def test_supervisor_count_rises_ignores_vdd_near_zero():
+    t, vdd, ok, unbiased, _ = cases.supervisor_record(glitch=True)
+    assert measure.count_rises(t, vdd, unbiased + 1e-3) == 0
+    assert measure.count_rises(t, vdd, ok) == 2
+
+
+# sag
+
+@pytest.mark.parametrize("trip, margin, deviation", [(2.8, 0.25, 0.0), (2.58, 0.03, -0.0048), (2.5, -0.05, -0.024)])
+def test_sag_figures_known_answers(trip, margin, deviation):
+    t, vdd, vso, ok = cases.sag_record(trip)
+    result = measure.sag_figures(t, vdd, vso, ok)
+    assert result["level"] == pytest.approx(2.55, abs=1e-4)
+    assert result["trip"] == pytest.approx(trip, abs=1e-4)
+    assert result["margin"] == pytest.approx(margin, abs=2e-4)
+    assert result["deviation"] == pytest.approx(deviation, abs=1e-5)
+
+
+def test_sag_with_a_rising_vso_finds_the_same_level():
+    t, vdd, vso, ok = cases.sag_record()
+    result = measure.sag_figures(t, vdd, 2.4 - vso, ok)
+    assert result["level"] == pytest.approx(2.55, abs=1e-4)
+
+
+@pytest.mark.parametrize("damage, message", [("flat", "never sags"), ("still", "never moves"),
+                                             ("no trip", "no fall crossing")])
+def test_sag_failures(damage, message):
+    t, vdd, vso, ok = cases.sag_record()
+    if damage == "flat":
+        vdd = np.full_like(t, 3.3)
+    elif damage == "still":
+        vso = np.full_like(t, 1.2)
+    else:
+        ok = vdd.copy()
+    with pytest.raises(MeasureError, match=message):
+        measure.sag_figures(t, vdd, vso, ok)
+
+
+# brown-out
+
+def test_brownout_figures_on_clean_restarts():
+    t, vso, done, vdd, rst, x, y = cases.brownout_record()
+    result = measure.brownout_figures(t, vso, done, vdd, rst, 1.2, x, y)
+    assert result["releases"] == 3
+    assert result["overshoot"] == pytest.approx(0.003, abs=1e-6)
+    assert result["slope_early"] == pytest.approx(1.0, abs=0.02)
+    assert result["done_low"] == pytest.approx(22e-6, abs=0.05e-6)
+    assert result["done_errors"] == 0
+    assert result["v_release"] == pytest.approx(0.0, abs=1e-6)
+    assert result["plates"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("clear_b, clear_c", [(22e-6, 7e-6), (7e-6, 22e-6)])
+def test_brownout_takes_the_longest_done_window_in_either_order(clear_b, clear_c):
+    t, vso, done, vdd, rst, x, y = cases.brownout_record(clear_b, clear_c)
+    result = measure.brownout_figures(t, vso, done, vdd, rst, 1.2, x, y)
+    assert result["done_low"] == pytest.approx(22e-6, abs=0.05e-6)
+
+
+def test_brownout_step_at_a_release_raises_the_early_slope():
+    t, vso, done, vdd, rst, x, y = cases.brownout_record(step=0.1)
+    assert measure.brownout_figures(t, vso, done, vdd, rst, 1.2, x, y)["slope_early"] > 5
+
+
+def test_brownout_plates_left_charged():
+    t, vso, done, vdd, rst, x, y = cases.brownout_record(left=0.03)
+    assert measure.brownout_figures(t, vso, done, vdd, rst, 1.2, x, y)["plates"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_brownout_early_done_counts_as_time_low():
+    t, vso, done, vdd, rst, x, y = cases.brownout_record(early=True)
+    result = measure.brownout_figures(t, vso, done, vdd, rst, 1.2, x, y)
+    assert result["done_errors"] == 0
+    assert result["done_low"] == pytest.approx(398.5e-6 + 7e-6, abs=0.1e-6)
+
+
+def test_brownout_done_never_cleared():
+    t, vso, done, vdd, rst, x, y = cases.brownout_record()
+    held = np.where(t > 1.2e-3, 1.2, done)
+    result = measure.brownout_figures(t, vso, held, vdd, rst, 1.2, x, y)
+    assert result["done_errors"] == 2
+    assert result["done_low"] > 0.9e-3
+
+
+@pytest.mark.parametrize("damage, message", [("no release", "no ramp"), ("vdd", "same level"),
+                                             ("settle", "settles at")])
+def test_brownout_failures(damage, message):
+    t, vso, done, vdd, rst, x, y = cases.brownout_record()
+    if damage == "no release":
+        rst = vdd.copy()
+    elif damage == "vdd":
+        vdd = vdd * np.where(t > 5e-3, 0.9, 1.0)
+    else:
+        vso = vso * 0.9
+    with pytest.raises(MeasureError, match=message):
+        measure.brownout_figures(t, vso, done, vdd, rst, 1.2, x, y)
+
+
+def test_brownout_second_done_rise_in_a_ramp_is_an_error():
+    t, vso, done, vdd, rst, x, y = cases.brownout_record()
+    pulsed = np.where((t > 1.52e-3) & (t < 1.53e-3), 0.0, done)
+    assert measure.brownout_figures(t, vso, pulsed, vdd, rst, 1.2, x, y)["done_errors"] == 1

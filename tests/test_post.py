@@ -270,3 +270,62 @@ def test_dip_prints_its_figures(capsys, tmp_path):
     assert code == 0, err
     assert_figures(out, [("vso_step_mv", 20.0), ("done_cleared", 1), ("early_done", 0), ("done_after", 1),
                          ("t1090_ms", 3.2)], rel=1e-3)
+
+
+def test_supervisor_prints_its_thresholds(capsys, tmp_path):
+    write_raw(tmp_path, "sup_dc.raw", ["v(vdd)", "v(vok)", "v(vok_nb)", "i(vdds)"],
+              list(cases.supervisor_record(2.9, 2.83)))
+    code, out, err = run(capsys, "supervisor", "--dir", tmp_path)
+    assert code == 0, err
+    assert_figures(out, [("rise_v", 2.9), ("fall_v", 2.83), ("hyst_mv", 70.0), ("edges_up", 1),
+                         ("edges_down", 1), ("ok_unbiased", 0), ("idd_ua", 2.1)], rel=1e-3, abs=1e-3)
+
+
+def test_supervisor_counts_an_unbiased_output_that_rises(capsys, tmp_path):
+    t, vdd, ok, _, current = cases.supervisor_record()
+    write_raw(tmp_path, "sup_dc.raw", ["v(vdd)", "v(vok)", "v(vok_nb)", "i(vdds)"], [t, vdd, ok, ok, current])
+    code, out, err = run(capsys, "supervisor", "--dir", tmp_path)
+    assert code == 0, err
+    assert dict(figures(out))["ok_unbiased"] == 1
+
+
+def test_supervisor_without_its_unbiased_copy_fails(capsys, tmp_path):
+    t, vdd, ok, _, current = cases.supervisor_record()
+    write_raw(tmp_path, "sup_dc.raw", ["v(vdd)", "v(vok)", "i(vdds)"], [t, vdd, ok, current])
+    code, out, err = run(capsys, "supervisor", "--dir", tmp_path)
+    assert (code, out) == (1, "")
+    assert "v(vok_nb)" in err
+
+
+def test_sag_prints_its_figures(capsys, tmp_path):
+    write_raw(tmp_path, "sag.raw", ["v(vdd)", "v(vso_core)", "v(xdut.vok)"], list(cases.sag_record(2.58)))
+    code, out, err = run(capsys, "sag", "--dir", tmp_path)
+    assert code == 0, err
+    assert_figures(out, [("vdd_1pct_v", 2.55), ("trip_v", 2.58), ("margin_mv", 30.0), ("vso_trip_mv", -4.8)],
+                   rel=1e-2)
+
+
+def test_sag_on_a_truncated_file_fails(capsys, tmp_path):
+    write_raw(tmp_path, "sag.raw", ["v(vdd)", "v(vso_core)", "v(xdut.vok)"], list(cases.sag_record()))
+    data = (tmp_path / "sag.raw").read_bytes()
+    (tmp_path / "sag.raw").write_bytes(data[:len(data) // 2 + 5])
+    code, out, err = run(capsys, "sag", "--dir", tmp_path)
+    assert (code, out) == (1, "")
+
+
+def test_brownout_prints_its_figures(capsys, tmp_path):
+    write_raw(tmp_path, "brownout.raw", ["v(vso)", "v(ss_done)", "v(vdd)", "v(rst)", "v(x)", "v(y)"],
+              list(cases.brownout_record(left=0.03)))
+    code, out, err = run(capsys, "brownout", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 0, err
+    assert_figures(out, [("overshoot_mv", 3.0), ("slope_early", 1.0), ("done_low_us", 22.0), ("done_errors", 0),
+                         ("resets", 2), ("vso_release_mv", 0.0), ("plates_release_mv", 30.0)],
+                   rel=2e-2, abs=1e-3)
+
+
+def test_brownout_without_the_plates_fails(capsys, tmp_path):
+    t, vso, done, vdd, rst, x, y = cases.brownout_record()
+    write_raw(tmp_path, "brownout.raw", ["v(vso)", "v(ss_done)", "v(vdd)", "v(rst)"], [t, vso, done, vdd, rst])
+    code, out, err = run(capsys, "brownout", "--dir", tmp_path, "--vddl", "1.2")
+    assert (code, out) == (1, "")
+    assert "v(x)" in err

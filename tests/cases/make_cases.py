@@ -132,6 +132,67 @@ def powerup_record(early=False):
     return t, vso, done, vdd, en, run
 
 
+
+# VDD up to 3.3 V at 2 ms and back to 2.5 V at 4 ms; ok follows VDD above rise going up and
+# above fall coming down, with 10 mV edges; glitch adds a pulse of ok near 1 V on the way up
+def supervisor_record(rise=2.9, fall=2.83, glitch=False):
+    t = np.arange(0, 4e-3, 0.73e-6)
+    vdd = pwl(t, [(0, 0), (2e-3, 3.3), (4e-3, 2.5)])
+    up = t <= 2e-3
+    edge = np.where(up, vdd - rise, vdd - fall) / 0.01 + 0.5
+    ok = vdd * np.clip(edge, 0, 1)
+    if glitch:
+        ok = np.where(up & (vdd > 1.0) & (vdd < 1.1), vdd, ok)
+    unbiased = np.zeros_like(t)
+    current = np.full_like(t, 2.1e-6)
+    return t, vdd, ok, unbiased, current
+
+
+# VDD falls from 3.3 V at 1.3 ms at 1 mV/us to 2.4 V; vso leaves 1.2 V by 0.24 V a volt below
+# 2.6 V, so it has moved 1% at 2.55 V, and ok falls through half of VDD at trip
+def sag_record(trip=2.8):
+    t = np.arange(0, 2.6e-3, 0.93e-6)
+    vdd = pwl(t, [(0, 3.3), (1.3e-3, 3.3), (2.2e-3, 2.4), (1, 2.4)])
+    vso = 1.2 - 0.24 * np.clip(2.6 - vdd, 0, None)
+    ok = vdd * np.clip((vdd - trip) / 0.01 + 0.5, 0, 1)
+    return t, vdd, vso, ok
+
+
+# a ramp from a release at 50 us, a dip to 2.9 V at 1.5 ms that VSO rides out with 3 mV of
+# overshoot, then two dips that reset the core, at 2.0 ms and 3.5 ms. VSO passes 90% 2 us into
+# each of those, and SS_DONE passes half of VDDL clear_b and clear_c later; step lifts VSO by
+# 0.1 V at the second release, left leaves 30 mV across the plates at the third, and early
+# raises SS_DONE halfway up the second ramp
+def brownout_record(clear_b=22e-6, clear_c=7e-6, step=0.0, left=0.0, early=False):
+    t = np.arange(0, 5.5e-3, 0.97e-6)
+    releases = [50.3e-6, 2.0403e-3, 3.5403e-3]
+    dips = [2.0e-3, 3.5e-3]
+    vdd = pwl(t, [(0, 3.3), (1.5e-3, 3.3), (1.505e-3, 2.9), (1.525e-3, 2.9), (1.53e-3, 3.3),
+                  (2.0e-3, 3.3), (2.005e-3, 2.2), (2.025e-3, 2.2), (2.03e-3, 3.3),
+                  (3.5e-3, 3.3), (3.505e-3, 2.2), (3.525e-3, 2.2), (3.53e-3, 3.3), (1, 3.3)])
+    rst_corners = [(0, 3.3), (releases[0] - 2e-6, 3.3), (releases[0] + 2e-6, 0)]
+    for dip, release in zip(dips, releases[1:]):
+        rst_corners += [(dip + 1e-6, 0), (dip + 5e-6, 3.3), (release - 2e-6, 3.3), (release + 2e-6, 0)]
+    rst = np.minimum(pwl(t, rst_corners + [(1, 0)]), vdd)
+    vso_corners = [(0, 0), (releases[0] + 5e-6, 0), (releases[0] + 1e-3, 1.2), (1.5e-3, 1.2), (1.51e-3, 1.195),
+                   (1.53e-3, 1.195), (1.54e-3, 1.203), (1.55e-3, 1.203), (1.6e-3, 1.2)]
+    for dip, release, lift in zip(dips, releases[1:], [step, 0.0]):
+        vso_corners += [(dip + 1e-6, 1.2), (dip + 11e-6, 0), (release + 2e-6, 0), (release + 5e-6, lift),
+                        (release + 1e-3, 1.2)]
+    vso = pwl(t, vso_corners + [(1, 1.2)])
+    done_corners = [(0, 0)]
+    for release, dip, clear in zip(releases, dips + [None], [clear_b, clear_c, None]):
+        rise = release + (0.5e-3 if early and release == releases[1] else 1.1e-3)
+        done_corners += [(rise, 0), (rise + 4e-6, 1.2)]
+        if dip is not None:
+            done_corners += [(dip + clear, 1.2), (dip + clear + 4e-6, 0)]
+    done = pwl(t, done_corners + [(1, 1.2)])
+    y = np.full_like(t, 0.45)
+    x = y + pwl(t, [(0, 0), (releases[2] - 10e-6, 0), (releases[2] - 5e-6, left), (releases[2] + 5e-6, left),
+                    (releases[2] + 10e-6, 0), (1, 0)])
+    return t, vso, done, vdd, rst, x, y
+
+
 def cases():
     ramp_names = ["v(vso)", "v(ss_done)", "v(en)"]
     t, vso, done, en = ramp_record()
