@@ -40,7 +40,7 @@ xm4 n1 d1 vss vss sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * diode current, pulls n2 up; so without bias n2 rests high and the output says undervoltage
 xm6 n2 n1 s6 vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm6e s6 vbn vss vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlk n2 vdd_ok vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlk n2 vdd_mid vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * supply good, only with vdd_low released
 xo_n1 ok_raw n2 vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -80,14 +80,18 @@ xvc vso hold vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * vso clamp while vdd is low, from vdd alone
 * with vddl absent hold is low and xvc is open, and the reset latch's flip near 0.75 V of vdd
-* couples into vso through the buffer's miller capacitor. vdd_ok sits one pmos diode below vdd
-* over a resistor; at low vdd, where the diode carries nothing, the resistor holds it at ground.
-* The inverter's pmos is a 1/32 copy of the diode, so it sources a few tens of nA and draws no
-* crowbar current once vdd_ok is up. Until vdd_low falls the clamp's gate follows vdd.
-xpo_d vdd_ok vdd_ok vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* couples into vso through the buffer's miller capacitor. vdd_ok sits two pmos diodes below vdd
+* over a resistor; at low vdd, where the diodes carry nothing, the resistor holds it at ground.
+* vdd_low follows vdd until vdd_ok passes the inverter's threshold, near 1.4 V of vdd at fast and
+* 2.3 V at slow, past the point where the buffer's reset pull-up has its bias. With one diode
+* it fell at 0.87 V at fast, and vso rose to 0.17 V (powerup_vddl).
+* The inverter's pmos is a 1/32 copy of the upper diode, so it sources a few tens of nA and draws
+* no crowbar current once vdd_ok is up
+xpo_d1 vdd_mid vdd_mid vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpo_d2 vdd_ok vdd_ok vdd_mid vdd_mid sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpo_r vdd_ok vss vss rhigh w=0.5u l=1500u
 xpo_n vdd_low vdd_ok vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpo_p vdd_low vdd_ok vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpo_p vdd_low vdd_mid vdd vdd sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * a fast vdd ramp outruns that copy, so a capacitor lifts vdd_low with vdd while vdd_ok is low
 xpo_c vdd_low vdd cap_cmim w=6u l=6u
 xvl vso vdd_low vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -107,6 +111,7 @@ xwor ok_raw vss cparasitic c=3f
 xwob ok_b vss cparasitic c=5f
 xwfl flt vss cparasitic c=3f
 xwpo vdd_ok vss cparasitic c=3f
+xwpm vdd_mid vss cparasitic c=3f
 xwpl vdd_low vss cparasitic c=5f
 xwvs vdd_sense vss cparasitic c=3f
 .ends sup
