@@ -35,9 +35,11 @@ xmo6 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * output sources lifted vso to 0.53 V at tt; rst is driven from vdd and is high then. In an en
 * reset it holds vso at ground, below the floor of the output stage
 * once n1 is above the tail, the input pair conducts backwards from it into the load mirror, and
-* an unlimited pull-up drew 150 uA there with en low (supply, tt). xsl, a 2 uA copy of the bias,
-* limits it; at low vdd the sinks pull ib to ground and xsl is fully on
-xsl sh_m ib vdd vdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* an unlimited pull-up drew 150 uA there with en low (supply, tt). xsl, a 1 uA copy of the bias,
+* half the tail, leaves n1 just under the tail; a 2 uA copy, equal to the tail, left n1 with no
+* defined level, and the operating point failed in 2 of 90 samples of final (tt, -40 C).
+* At low vdd the sinks pull ib to ground and xsl is fully on
+xsl sh_m ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsh n1 hold_g sh_m vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhg_n hold_g hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhg_r hold_g rst vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
