@@ -27,27 +27,24 @@ xmo4 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo5 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmo6 out ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* start-up hold, while vdd is too low to bias the loop, and ramp reset
+* start-up hold, while vdd is too low to bias the loop
 * n1 follows vdd, so m6 holds the output at ground and the gain stage starts from above its
 * operating point; a clamp on the output instead leaves n1 low and vso steps up when it opens,
 * and a pull-up to vddl couples vso up through cc as vddl rises
-* rst also pulls n1 up: with vddl absent hold is low, and during a vdd ramp ahead of vddl the
-* output sources lifted vso to 0.53 V at tt; rst is driven from vdd and is high then. In an en
-* reset it holds vso at ground, below the floor of the output stage
-* once n1 is above the tail, the input pair conducts backwards from it into the load mirror, and
-* an unlimited pull-up drew 150 uA there with en low (supply, tt). xsl, a 1 uA copy of the bias,
-* half the tail, leaves n1 just under the tail; a 2 uA copy, equal to the tail, left n1 with no
-* defined level, and the operating point failed in 2 of 90 samples of final (tt, -40 C).
-* At low vdd the sinks pull ib to ground and xsl is fully on
-xsl sh_m ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsh n1 hold_g sh_m vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsh n1 hold_g vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhg_n hold_g hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhg_r hold_g rst vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* pull-up in series, so it carries no current while hold or rst pulls hold_g low
 * hold swings only to vddl, but it is high only while vdd is below about 1.1 V, where that turns
-* xhg_ph off
-xhg_pr hold_m rst vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhg_ph hold_g hold hold_m vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the pull-up off, so the inverter draws no current at rest
+xhg_p hold_g hold vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ramp reset
+* rst ties n1 to the tail, about one vgs above ground, so m6 holds vso at ground, below the floor
+* of the output stage. A pull-up to vdd in its place lifted n1 above the tail, the input pair
+* conducted backwards into the load mirror and drew 150 uA with en low (supply, tt); limited to a
+* copy of the bias it left n1 at no defined level, and the operating point with en high failed in
+* 3 of 30 samples of final at tt and -40 C
+* minimum size: it carries at most the 2 uA tail
+xst n1 rst tail vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * miller compensation, 1 pF and a 20 kOhm zero-nulling resistor
 xrz n1 cz vss rppd w=1u l=80u
@@ -58,5 +55,4 @@ xc1 tail vss cparasitic c=5f
 xc2 n1 vss cparasitic c=5f
 xc3 d2 vss cparasitic c=5f
 xc4 cz vss cparasitic c=3f
-xc5 sh_m vss cparasitic c=2f
 .ends buf

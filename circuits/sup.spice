@@ -56,10 +56,10 @@ xcf flt vss cap_cmim w=7u l=7u
 
 * out, gated by vdd_low once more: below about 0.6 V of vdd the gates before it lag a fast vdd
 * ramp, and vdd_low alone follows it there
-xok_n1 vok flt vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xok_n2 vok vdd_low vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xok_p1 vok_p vdd_low vdd vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xok_p2 vok flt vok_p vdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xok_n1 vok flt vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xok_n2 vok vdd_low vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xok_p1 vok_p vdd_low vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xok_p2 vok flt vok_p vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vdd presence, seen from the vddl side
 * hold stays at vddl until vdd is above about 1.1 V, past the point where rst is driven and below
