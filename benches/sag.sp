@@ -30,7 +30,7 @@ rib vdd ib_core 1meg
 .control
 set num_threads=1
 save v(vdd) v(vso_core) v(xdut.vok)
-tran 1u 2.6m 0 1u
+tran 1u 2.6m 0 2u
 write sag.raw v(vdd) v(vso_core) v(xdut.vok)
 .endc
 .end

@@ -179,3 +179,33 @@ The clean-clone `.ci/run` on 535cebe, the first with the plates held at the diod
 ## Supply current of the VDD-side detector
 
 The clean-clone `.ci/run` on ea9b295 read supply_current 44.39 uA at tt, against 33.81 uA before the VDD-side VSO clamp, within its limit of 60 uA. An operating point of the detector alone at 3.3 V and tt gives 10.6 uA: 2.5 uA through the PMOS diode and its resistor, as intended, and 8.1 uA through the inverter, whose 2/0.45 PMOS sees the diode's 0.9 V as gate drive while its 0.5/2 NMOS holds the output at 0.15 V. The inverter was skewed high so that its output follows VDD at 0.7 V of VDD, but with the resistor the sense node is at ground there, so a weak PMOS would do. The fix is a long inverter PMOS (0.5/4 or weaker), which was not made or run in this issue; it stands in signoff/pending.
+
+## Supervisor output high at 0.5 V of VDD
+
+The first sweep of the supervisor alone (benches/sup_dc.sp, VDD from 0 at 5 mV/us, tt) raised its output above half of VDD between 0.49 and 0.57 V of VDD. The VDD-only detector's inverter had just been given a weak PMOS, a 1/32 copy of its diode, which at that VDD carries a few tens of picoamps and could not lift vdd_low with the ramp (0.095 V at VDD = 0.5 V), so nothing held the output gates at undervoltage. A 54 fF MIM from VDD to vdd_low now lifts it with a fast ramp while the detector's diode is off, and vdd_low also gates the output stage itself, so the output follows vdd_low below about 0.6 V of VDD. The sweep then gave one edge each way at tt, slow and fast.
+
+## Operating point lost with the supervisor in the top
+
+With the supervisor joined to the reset request, the operating point of supply with EN high failed at tt: gmin and source stepping failed, and the transient operating point left X at 0.5 V, in the reset state. Runs with a behavioural output in place of the supervisor's showed the cause. Gmin stepping loads every node, and the divider, with a node between each of its 33 segments, held the tap below VREF until gmin was under about 1e-9 S, so the reset let go of X only at the end of the stepping, where X climbs to VDD. Each side of the divider is now one folded resistor, and supply at tt converged. At the slow corner it still failed, because VDD = 3.0 V is only 3.8% above the rising trip: with gmin at 1e-7 S the tap sagged to 0.32 V while VREF stayed at 0.6 V, and a 0.2 uA tail left n1 at ground. VREF now reaches the comparator through twice the divider's output resistance, which carries no current, so both inputs sag together, and the tail carries 0.6 uA; supply and done_edges at slow then converged. A stage-2 source of 0.3 uA in place of 0.1 uA, tried for speed, brought the failure at slow back, and was not kept.
+
+The mismatch run of final at tt (30 samples at each of -40, 27 and 105 C) then lost the operating point in 2, and after a first change 3, of the 30 samples at -40 C. Those samples converged with the buffer of the landed tree and failed with the buffer's limited reset pull-up (next entry), which left the first-stage output with no defined level in reset. With the reset tying that node to the tail, all 90 samples converge and vso_final reads 1.1904 to 1.2088 V (`signoff sim signoff/himslope.toml final --corner tt -j 2 -D ramp_layout=`).
+
+## VDD current with EN low
+
+A new phase of benches/supply.sp reads the VDD current 20 to 60 us after EN falls from the settled state. On the landed tree it read 201 uA at tt, against the specification's 60 uA, of which 153 uA ran through the buffer's reset pull-up xsh (operating point with EN low, tt). The pull-up lifts the first-stage output n1 above the tail, so the input pair conducts backwards from n1 into the tail and on through the other half of the pair into the load mirror, whose copy sinks from n1 as well. A PMOS copy of the buffer's bias in series with the pull-up limited it, but a copy of 2 uA, equal to the tail current, leaves n1 with no defined level, and the operating point failed in mismatch samples of final (previous entry); a 1 uA copy still failed 3 of 30 samples at -40 C, and a 200 kOhm resistor in its place drew 13 uA at fast. The reset now ties n1 to the tail through a minimum-size NMOS, so n1 sits one VGS of the pair above ground with M6 on and no current beyond the tail's own, and the pull-up to VDD acts on hold alone, at low VDD. The EN-low current is 36.6, 34.5 and 39.2 uA at tt, slow and fast, VSO stays at 0.1 mV in reset, and EN low takes VSO below 50 mV in 0.55 to 0.67 us instead of a few nanoseconds (`signoff sim signoff/himslope.toml supply disable --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=`).
+
+## VSO lifted with VDD ahead of VDDL at fast
+
+With the crowbar-free inverter and the limited reset pull-up, powerup_vddl at fast read 168 mV from VDD = 1 V on, against 50 mV (`signoff sim signoff/himslope.toml powerup_vddl --corner fast -D ramp_layout=`). The weak inverter of the VDD-only detector released the VSO clamp at 0.87 V of VDD at fast, and at 0.9 V the buffer's bias line still followed VDD, so the pull-up's bias copy was off and n1 stayed at ground while the output sources came up (VSO 0.17 V at 3.0 us, VDD 1.08 V). The detector now sits two PMOS diodes below VDD, so the clamp holds until about 1.4 V of VDD at fast and 2.3 V at slow, by which time the bias is up. With the buffer's reset as it now stands (next entries), powerup_vddl reads 9.67, 9.06 and 10.64 mV at tt, slow and fast, against 0.17 to 0.49 mV before the supervisor (`signoff sim signoff/himslope.toml powerup_fast powerup_slow powerup_vddl vdd_dip restart iref_drop disable done_edges final supply sag brownout sup_dc ramp_r0 noise psrr vti_loop buf_loop --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=`).
+
+## VDD-side detector and buffer hold at rest
+
+The fix named in the entry on the supply current of the VDD-side detector is now in the supervisor. The inverter's PMOS is a 0.5/8 copy of the detector's upper diode, so it sources about 1/32 of the diode current instead of 8 uA, and the detector's resistor is 4.4 MOhm instead of 0.9 MOhm. The buffer's hold gate had a 0.5/20 PMOS to VDD with its gate at VSS, which drew about 3 uA whenever EN was low. The hold gate now serves hold alone, and its pull-up is a PMOS gated by hold, so it carries current only while it pulls up. With the supervisor in, the VDD current with EN high is 35.58 uA at tt against 44.39 uA before (supply, schematic), and the supervisor itself draws 2.31 uA at 3.3 V (sup_dc).
+
+## Supervisor trip late in a fast dip
+
+With a 40/4 input pair and a 4/20 load, the supervisor tripped 1.9 us (tt) and 1.4 us (fast) after VDD passed 2.83 V in a 5 us fall from 3.3 V to 2.2 V, of which 1.4 us was the tap lagging VDD: the divider's 1.2 MOhm output resistance drives the pair's gate. In the same dip the settled VSO of the core without the supervisor leaves 1% 0.29 us (tt) and 0.26 us (fast) after VDD starts to fall, through the supply rejection, before VDD reaches any trip. The pair is now 20/2 with a 2/10 load, whose offset stays under the divider's own mismatch, and a 75 fF MIM from VDD to the tap carries fast edges to it. The trip now comes 0.67, 0.80 and 0.57 us after VDD passes 2.83 V at tt, slow and fast, and VDD spikes to 2.4 V of 50 and 100 ns still leave the output high; a 200 ns spike resets the core at slow. These delays come from a scratch testbench of the supervisor alone that is not kept in the project, with the block bench's loads.
+
+## Timestep too small in the sag
+
+sag at the slow corner with the extracted core stopped with 'timestep too small' at 1.475 ms, as the supervisor tripped, with ngspice naming node en, at a maximum step of 1 us (`signoff sim signoff/himslope.toml sag brownout supply sup_dc --corner tt,slow,fast --samples 0 -j 2`). The deck completed with 0.5 us and with 2 us, and now sets 2 us, as the benches through the sequencer do; both views then completed at tt, slow and fast.
