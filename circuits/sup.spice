@@ -97,9 +97,9 @@ xvc vso hold vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * with vddl absent hold is low and xvc is open, and the reset latch's flip near 0.75 V of vdd
 * couples into vso through the buffer's miller capacitor. vdd_ok sits two pmos diodes below vdd
 * over a resistor, which holds it at ground at low vdd, where the diodes carry nothing.
-* vdd_low follows vdd until vdd_ok passes the inverter's threshold, near 1.4 V of vdd at fast and
-* 2.3 V at slow, after the buffer's reset has its bias; with one diode it fell at 0.87 V at fast
-* and vso rose to 0.17 V (powerup_vddl)
+* vdd_low follows vdd until vdd_ok passes the inverter's threshold, at 1.38, 1.83 and 2.20 V of
+* vdd at fast, tt and slow (block bench at 5 mV/us), after the buffer has its bias; with one diode
+* it fell at 0.87 V at fast and vso rose to 0.17 V (powerup_vddl)
 xpo_d1 vdd_mid vdd_mid vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpo_d2 vdd_ok vdd_ok vdd_mid vdd_mid sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4.4 MOhm, 0.4 uA at 3.3 V

@@ -33,11 +33,17 @@ The comparator trips at 95% of the final value with its hysteresis below the tri
 
 ### Stop and restart
 
-EN low clears the sequencer at once, with no clock, and resets the ramp core in lvl: the reset pulls the buffer's first stage up, so VSO falls below 50 mV within about 10 ns, and the array empties through the switch between its plates, which pulls Y up and never below ground. A reset request of any width, from EN or from IREF_OK (IREF below 80% of its value), holds the core in reset until 13.2 to 13.5 us after the request ends, so a short EN pulse or a dip of VREF also restarts from an empty array.
+EN low clears the sequencer at once, with no clock, and resets the ramp core in lvl: the reset ties the buffer's first stage to its tail, so VSO falls below 50 mV within about 0.7 us, and the array empties through the switch between its plates, which pulls Y up and never below ground. A reset request of any width, from EN or from IREF_OK (IREF below 80% of its value), holds the core in reset until 13.2 to 13.5 us after the request ends, so a short EN pulse or a dip of VREF also restarts from an empty array.
 
 ### Power-up and supply dips
 
-IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO while VDD is below about 2 V, so VSO stays at ground when VDD comes up before VDDL. Below about 1 V of VDD no device is biased, and VSO is only coupled up by the input pairs' gates to their wells (up to 0.19 V at slow). A dip of VDD with VDDL, CLK, RST_N and EN up resets the core by itself, and the down-shifted core state (ready) clears SS_DONE and takes RANGE again at the new release.
+IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO while VDD is below 1.4 V (fast) to 2.2 V (slow), so VSO stays at ground when VDD comes up before VDDL. Below about 1 V of VDD no device is biased, and VSO is only coupled up by the input pairs' gates to their wells (up to 0.19 V at slow). A dip of VDD with VDDL, CLK, RST_N and EN up resets the core through the supply supervisor, and the down-shifted core state (ready) clears SS_DONE and takes RANGE again at the new release.
+
+### Supply supervisor
+
+The supervisor compares a divider of VDD in high-value poly with VREF, the one accurate voltage on the chip, in a comparator with hysteresis that is biased from IBIAS through the bias block. Its output joins the reset request beside IREF_OK, so any dip of VDD below the falling threshold resets the core, empties the array and ends in a normal soft start after the 13 us reset hold. The core is released only once VDD is above the rising threshold. The output says undervoltage wherever the comparator cannot decide: without bias, and below 1.4 V (fast) to 2.2 V (slow) of VDD, where the detector of the second VSO clamp holds it. A filter of about 75 ns after the comparator keeps short spikes on VDD from resetting the core, and the output falls 0.57 to 0.80 us after VDD passes the falling threshold in a 5 us fall. The thresholds are set by a resistor ratio against VREF, so they move by 2 mV over the corners. The VDD-presence hold and both VSO clamps are part of the same block.
+
+A dip that does not reach the falling threshold leaves the ramp running, and the settled VSO moves through the supply rejection only. A dip below it makes a full restart: the reset ties the buffer's first stage to its tail, so VSO falls below 50 mV within about 0.7 us. The buck controller should therefore stop switching while SS_DONE is low. With the present sequencer, SS_DONE clears only at a CLK edge after ready falls, and it stays high for about 29 us while VSO is already below 90% of its settled value.
 
 ## Electrical characteristics
 
@@ -93,6 +99,32 @@ The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files
 | VSO before the new release after a 100 us VDD dip (at most 50) | 1.816 | 1.752 | 1.909 | mV | extracted |
 | Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2122 | 0.1718 | 0.2705 | mV | extracted |
 | SS_DONE beyond VSS or VDDL at the down-shifter (at most 50) | 17.62 | 20.61 | 10.93 | mV | extracted |
+
+### Supervisor and supply current
+
+Run: `signoff sim signoff/himslope.toml sup_dc sup_dip supply sag brownout --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=` on the schematic view (sup_dip alone, sag at its 2 us step, the rest within one regression run), with the mismatch rows at slow and fast from `signoff sim signoff/himslope.toml sup_dc --corner slow,fast -j 2 -D ramp_layout=`; the extracted view gave the same thresholds and currents and a margin in the sag of 272, 240 and 194 mV (`signoff sim signoff/himslope.toml sag brownout supply sup_dc --corner tt,slow,fast --samples 0 -j 2`).
+
+| Parameter | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|
+| Rising threshold, VDD swept at 0.2 mV/us (at most 2.95) | 2.893 | 2.894 | 2.892 | V | schematic, block bench |
+| Rising threshold, mean + 3 sigma, 30 samples (at most 2.95) | | 2.922 | 2.921 | V | schematic, block bench |
+| Falling threshold | 2.830 | 2.829 | 2.831 | V | schematic, block bench |
+| Falling threshold, mean - 3 sigma, 30 samples | | 2.798 | 2.800 | V | schematic, block bench |
+| Hysteresis (at least 50) | 63.2 | 64.8 | 61.3 | mV | schematic, block bench |
+| VDD passing 2.83 V in a 5 us fall to 2.2 V, to the output (at most 1) | 0.673 | 0.803 | 0.570 | us | schematic, block bench |
+| VDD spikes to 2.4 V of 50 and 100 ns that reach the output (at most 0) | 0 | 0 | 0 | | schematic, block bench |
+| Supervisor current at the corner's VDD | 2.31 | 1.66 | 3.35 | uA | schematic, block bench |
+| VDD at which the settled VSO has moved 1%, VDD falling at 1 mV/us, core without the supervisor | 2.554 | 2.587 | 2.636 | V | schematic |
+| Falling trip in the same sag, less that VDD (at least 0) | 272.0 | 236.9 | 192.0 | mV | schematic |
+| VDD current with EN high, settled ramp (at most 60) | 35.58 | 33.49 | 38.25 | uA | schematic |
+| VDD current 20 to 60 us after EN falls (at most 60) | 36.55 | 34.48 | 39.22 | uA | schematic |
+| Brown-outs: VSO above its settled value (at most 10) | 6.48 | 1.78 | 8.13 | mV | schematic |
+| Brown-outs: steepest early slope after a release over the mean slope (at most 2) | 0.780 | 0.796 | 0.757 | | schematic |
+| Brown-outs: SS_DONE high while VSO is below 90% (at most 2, not met) | 29.2 | 29.3 | 29.3 | us | schematic |
+| Brown-outs: core restarts over the seven dips (at least 5) | 6 | 6 | 6 | | schematic |
+| Brown-outs: largest VX - VY at a release (at most 10) | 2.00 | 1.56 | 2.55 | mV | schematic |
+
+The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO comes at the return from the 2.9 V dip, which the ramp rides out, at every corner. From VDD passing the rising threshold to the release the reset holds 11.9 to 12.8 us at tt and 9.9 to 11.0 us at fast, the longer figure after the 1 us return, against 13.2 us after EN, because the hold's timer is charged only to the VDD at which the supervisor lets go; the array is still empty at every release. The 1% levels of the sag lie 190 to 270 mV under the falling trip. The testbench takes about 3.5 minutes a corner on one thread.
 
 ### Loops
 
@@ -200,4 +232,4 @@ The leakage at Y is not measured on its own, because Y is internal to the drawn 
 
 ## Open items
 
-The stretch rows psrr_stretch and ramp_sigma_r1 are missed and ramp_sigma_r0 had no figure in the run above (Ramp, and Noise and supply rejection). ngspice still stops with 'timestep too small' in some mismatch runs, one of the 360 of the extracted view in the run above. The VDD-side detector of the VSO clamp draws about 8 uA more than it needs, through its inverter, which is why the VDD current rose from 33.8 to 44.4 uA. Each stands in signoff/pending with its figures.
+The stretch rows psrr_stretch and ramp_sigma_r1 are missed and ramp_sigma_r0 had no figure in the run above (Ramp, and Noise and supply rejection). ngspice still stops with 'timestep too small' in some mismatch runs, one of the 360 of the extracted view in the run above. SS_DONE stays high for about 29 us after a core reset made by the supervisor, against 2 us (Supervisor and supply current). Each stands in signoff/pending with its figures.

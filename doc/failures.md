@@ -196,7 +196,7 @@ A new phase of benches/supply.sp reads the VDD current 20 to 60 us after EN fall
 
 ## VSO lifted with VDD ahead of VDDL at fast
 
-With the crowbar-free inverter and the limited reset pull-up, powerup_vddl at fast read 168 mV from VDD = 1 V on, against 50 mV (`signoff sim signoff/himslope.toml powerup_vddl --corner fast -D ramp_layout=`). The weak inverter of the VDD-only detector released the VSO clamp at 0.87 V of VDD at fast, and at 0.9 V the buffer's bias line still followed VDD, so the pull-up's bias copy was off and n1 stayed at ground while the output sources came up (VSO 0.17 V at 3.0 us, VDD 1.08 V). The detector now sits two PMOS diodes below VDD, so the clamp holds until about 1.4 V of VDD at fast and 2.3 V at slow, by which time the bias is up. With the buffer's reset as it now stands (next entries), powerup_vddl reads 9.67, 9.06 and 10.64 mV at tt, slow and fast, against 0.17 to 0.49 mV before the supervisor (`signoff sim signoff/himslope.toml powerup_fast powerup_slow powerup_vddl vdd_dip restart iref_drop disable done_edges final supply sag brownout sup_dc ramp_r0 noise psrr vti_loop buf_loop --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=`).
+With the crowbar-free inverter and the limited reset pull-up, powerup_vddl at fast read 168 mV from VDD = 1 V on, against 50 mV (`signoff sim signoff/himslope.toml powerup_vddl --corner fast -D ramp_layout=`). The weak inverter of the VDD-only detector released the VSO clamp at 0.87 V of VDD at fast, and at 0.9 V the buffer's bias line still followed VDD, so the pull-up's bias copy was off and n1 stayed at ground while the output sources came up (VSO 0.17 V at 3.0 us, VDD 1.08 V). The detector now sits two PMOS diodes below VDD, so the clamp holds until 1.38 V of VDD at fast, 1.83 V at tt and 2.20 V at slow (the block bench's sweep with vdd_low saved), by which time the bias is up. With the buffer's reset as it now stands (next entries), powerup_vddl reads 9.67, 9.06 and 10.64 mV at tt, slow and fast, against 0.17 to 0.49 mV before the supervisor (`signoff sim signoff/himslope.toml powerup_fast powerup_slow powerup_vddl vdd_dip restart iref_drop disable done_edges final supply sag brownout sup_dc ramp_r0 noise psrr vti_loop buf_loop --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=`).
 
 ## VDD-side detector and buffer hold at rest
 
@@ -204,7 +204,7 @@ The fix named in the entry on the supply current of the VDD-side detector is now
 
 ## Supervisor trip late in a fast dip
 
-With a 40/4 input pair and a 4/20 load, the supervisor tripped 1.9 us (tt) and 1.4 us (fast) after VDD passed 2.83 V in a 5 us fall from 3.3 V to 2.2 V, of which 1.4 us was the tap lagging VDD: the divider's 1.2 MOhm output resistance drives the pair's gate. In the same dip the settled VSO of the core without the supervisor leaves 1% 0.29 us (tt) and 0.26 us (fast) after VDD starts to fall, through the supply rejection, before VDD reaches any trip. The pair is now 20/2 with a 2/10 load, whose offset stays under the divider's own mismatch, and a 75 fF MIM from VDD to the tap carries fast edges to it. The trip now comes 0.67, 0.80 and 0.57 us after VDD passes 2.83 V at tt, slow and fast, and VDD spikes to 2.4 V of 50 and 100 ns still leave the output high; a 200 ns spike resets the core at slow. These delays come from a scratch testbench of the supervisor alone that is not kept in the project, with the block bench's loads.
+With a 40/4 input pair and a 4/20 load, the supervisor tripped 1.9 us (tt) and 1.4 us (fast) after VDD passed 2.83 V in a 5 us fall from 3.3 V to 2.2 V, of which 1.4 us was the tap lagging VDD: the divider's 1.2 MOhm output resistance drives the pair's gate. In the same dip the settled VSO of the core without the supervisor leaves 1% 0.29 us (tt) and 0.26 us (fast) after VDD starts to fall, through the supply rejection, before VDD reaches any trip. The pair is now 20/2 with a 2/10 load, whose offset stays under the divider's own mismatch, and a 75 fF MIM from VDD to the tap carries fast edges to it. The trip now comes 0.67, 0.80 and 0.57 us after VDD passes 2.83 V at tt, slow and fast, and VDD spikes to 2.4 V of 50 and 100 ns still leave the output high (`signoff sim signoff/himslope.toml sup_dip --corner tt,slow,fast -j 2 -D ramp_layout=`). The figures before the change, and a 200 ns spike that reset the core at slow after it, come from an earlier form of that testbench.
 
 ## Timestep too small in the sag
 
