@@ -102,7 +102,12 @@ The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files
 
 ### Supervisor and supply current
 
-Run: `signoff sim signoff/himslope.toml sup_dc sup_dip supply sag brownout --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=` on the schematic view (sup_dip alone, sag at its 2 us step, the rest within one regression run), with the mismatch rows at slow and fast from `signoff sim signoff/himslope.toml sup_dc --corner slow,fast -j 2 -D ramp_layout=`; the extracted view gave the same thresholds and currents and a margin in the sag of 272, 240 and 194 mV (`signoff sim signoff/himslope.toml sag brownout supply sup_dc --corner tt,slow,fast --samples 0 -j 2`).
+The figures below are from these runs on the schematic view; the extracted view gave the same thresholds and currents and a margin in the sag of 272.1, 239.7 and 194.4 mV (`signoff sim signoff/himslope.toml sag --corner tt,slow,fast --samples 0 -j 2`).
+
+- `signoff sim signoff/himslope.toml powerup_fast powerup_slow powerup_vddl vdd_dip restart iref_drop disable done_edges final supply sag brownout sup_dc ramp_r0 noise psrr vti_loop buf_loop --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=` for sup_dc, supply and brownout
+- `signoff sim signoff/himslope.toml sag --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=` for the sag
+- `signoff sim signoff/himslope.toml sup_dip --corner tt,slow,fast -j 2 -D ramp_layout=` for the trip delay and spikes
+- `signoff sim signoff/himslope.toml sup_dc --corner slow,fast -j 2 -D ramp_layout=` for the mismatch rows
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
@@ -124,7 +129,7 @@ Run: `signoff sim signoff/himslope.toml sup_dc sup_dip supply sag brownout --cor
 | Brown-outs: core restarts over the seven dips (at least 5) | 6 | 6 | 6 | | schematic |
 | Brown-outs: largest VX - VY at a release (at most 10) | 2.00 | 1.56 | 2.55 | mV | schematic |
 
-The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO comes at the return from the 2.9 V dip, which the ramp rides out, at every corner. From VDD passing the rising threshold to the release the reset holds 11.9 to 12.8 us at tt and 9.9 to 11.0 us at fast, the longer figure after the 1 us return, against 13.2 us after EN, because the hold's timer is charged only to the VDD at which the supervisor lets go; the array is still empty at every release. The 1% levels of the sag lie 190 to 270 mV under the falling trip. The testbench takes about 3.5 minutes a corner on one thread.
+The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO comes at the return from the 2.9 V dip, which the ramp rides out, at every corner. From VDD passing the rising threshold to the release the reset holds 11.9 to 12.8 us at tt and 9.9 to 11.0 us at fast, the longer figure after the 1 us return, against 13.2 us after EN, because the hold's timer is charged only to the VDD at which the supervisor lets go; the array is still empty at every release. The 1% levels of the sag lie 190 to 270 mV under the falling trip. The testbench takes about 3 minutes a corner on one thread (tt, 183 s).
 
 ### Loops
 
