@@ -32,7 +32,7 @@ CELLS = {
                               "xrg_o2", "xrg_o3", "xrg_o4"], ("range", "vddl"), ("range_h", "vdd"), {}),
     "range_inverter": ("lvl", ["xrg_o3", "xrg_o4"], ("range_b", "vdd"), ("range_h", "vdd"), {}),
     "rst_inverter": ("lvl", ["xrb_n", "xrb_p"], ("rst", "vdd"), ("rst_b", "vdd"), {}),
-    "hold_inverter": ("lvl", ["xvp_n", "xvp_p"], ("vdd_sense", "vddl"), ("hold", "vddl"), {}),
+    "hold_inverter": ("sup", ["xvp_n", "xvp_p"], ("vdd_sense", "vddl"), ("hold", "vddl"), {}),
     "done_gate": ("lvl", ["xdg_n1", "xdg_n2", "xdg_p1", "xdg_p2"], ("done_h", "vdd"),
                   ("done_hb", "vdd"), {"rst_b": "vdd"}),
     "done_shifter": ("lvl", ["xdn_n1", "xdn_n2", "xdn_p1", "xdn_p2", "xdo_n1", "xdo_p1", "xdo_n2",

@@ -2,7 +2,7 @@
 
 himslope is a soft-start reference for the buck controller of a sensor-node power chip in IHP SG13G2. When EN rises it ramps the reference of the error amplifier (VSO) from 0 to 1.200 V in 1 ms (RANGE=0) or 4 ms (RANGE=1), with a 10 pF on-chip capacitor and no external part, and it raises SS_DONE once VSO has passed 95% of its final value. Every analog device is sg13_hv, from 3.0 to 3.6 V and from -40 to 105 C, with no trim.
 
-The ramp is current mode. A charge current ICH of 200 nA or 50 nA, divided from the 1 uA bench bias, charges node X of a 10 pF cap_cmim array whose bottom plate Y sits on the diode M5. The mirror M4 (ten units of M5) takes ten times the capacitor current from X, so the array acts as 11 x 10 pF. The follower M7 on X steers the 5 uA reference current IREF from the dump device M8 into R1, and once M7 carries all of it VSO_INT = IREF x R1 = VREF x R1/Rref. The settled value depends on a resistor ratio and a mirror only, and the ramp node is then out of the signal path. A unity-gain buffer drives VSO.
+The ramp is current mode. A charge current ICH of 200 nA or 50 nA, divided from the 1 uA bench bias, charges node X of a 10 pF cap_cmim array whose bottom plate Y sits on the diode M5. The mirror M4 (ten units of M5) takes ten times the capacitor current from X, so the array acts as 11 x 10 pF. The follower M7 on X steers the 5 uA reference current IREF from the dump device M8 into R1, and once M7 carries all of it VSO_INT = IREF x R1 = VREF x R1/Rref. The settled value depends on a resistor ratio and a mirror only, and the ramp node is then out of the signal path. A unity-gain buffer drives VSO. A supervisor compares a divider of VDD with VREF and holds the ramp core in reset while VDD is under about 2.83 V, until it is back above about 2.89 V, so every brown-out that could move VSO empties the array and ends in a soft start.
 
 ## Block diagram
 
@@ -11,21 +11,26 @@ The ramp is current mode. A charge current ICH of 200 nA or 50 nA, divided from 
    IBIAS ---->| bias |------------>| ramp |---------->| buf |--+--> VSO
               +------+             +------+           +-----+  |
           1 uA sinks to             ^    ^               ^     |
-          vti, buf, cmp        IREF |    | rst      hold |     v
+          vti, buf, cmp, sup   IREF |    | rst      hold |     v
               +-----+--------------+     |               |  +-----+
-   VREF ----->| vti |---------- IREF copy (VTH) ------------>| cmp |
-              +-----+                    |               |  +-----+
-                 | rok                   |               |     | done_h
-                 v                       |               |     v
-              +--------------------------------------------------------------+
-              | lvl: up-shifters, reset, start-up hold, done and ready       |
-              | down-shifters, VSO clamp                                     |
-              +--------------------------------------------------------------+
-                 ^ en, range                                      | done, ready
-                 |                                                v
+   VREF --+-->| vti |---------- IREF copy (VTH) ------------>| cmp |
+          |   +-----+                    |               |  +-----+
+          |      | rok                   |               |     | done_h
+          |      v                       |               |     v
+          |   +--------------------------------------------------------------+
+          |   | lvl: up-shifters, reset request and hold, done and ready     |
+          |   | down-shifters                                                |
+          |   +--------------------------------------------------------------+
+          |      ^ en, range          ^ vok            ^ hold         | done, ready
+          |      |                    |                |              v
+          |      |   +------------------------------------------+
+          +--------->| sup: undervoltage comparator on VDD,      |--> VSO clamps
+                 |   | VDD-presence hold                         |
+                 |   +------------------------------------------+
+                 |                                                    |
               +--------------------------------------------------------------+
  EN, RANGE,   | ss_seq (rtl/ss_seq.sv, VDDL): release synchroniser,          |--> SS_DONE
- CLK, RST_N ->| RANGE capture, SS_DONE filter                                |
+ CLK, RST_N ->| RANGE capture, SS_DONE filter, clock-free core clear         |
               +--------------------------------------------------------------+
                  RANGE goes from lvl to bias as a VDD-level pair (range_h, range_b)
 ```
@@ -44,7 +49,7 @@ The ramp is current mode. A charge current ICH of 200 nA or 50 nA, divided from 
 | SS_DONE | output | VDDL | high once VSO has passed 95% of its final value, from the sequencer |
 | CLK, RST_N | input | VDDL | sequencer clock (100 kHz) and asynchronous reset, active low |
 
-The analog top (circuits/himslope.spice) has the pins `vref ibias en range vso done ready vddl vdd vss`, in that order. Its en and range are the sequencer's ramp_en and ramp_range, done is the comparator's down-shifted output, and ready is high while the ramp core is released and VDD is up. The sequencer releases the ramp on the second CLK edge after EN rises, clears everything at once on EN or RST_N low, holds RANGE from the release on, and raises SS_DONE once done, seen low since the release, has been high for four clocks. ready low with ramp_en high (a restart that only the analog side makes, such as a VDD dip) clears SS_DONE and captures RANGE again.
+The analog top (circuits/himslope.spice) has the pins `vref ibias en range vso done ready vddl vdd vss`, in that order. Its en and range are the sequencer's ramp_en and ramp_range, done is the comparator's down-shifted output, and ready is high while the ramp core is released and VDD is up. The sequencer releases the ramp on the second CLK edge after EN rises, clears everything at once on EN or RST_N low, holds RANGE from the release on, and raises SS_DONE once done, seen low since the release, has been high for four clocks. A restart that only the analog side makes (a VDD dip, a drop of IREF) drives ready and done low together, which clears SS_DONE, its arming and its count within a nanosecond and with no clock, and RANGE is taken again at the new release. A glitch on one of the two lines alone clears nothing.
 
 In the benches the sequencer runs in d_cosim (Icarus) from benches/sequencer.inc, which `make logic` compiles for. Bridges read the logic inputs at VDDL/2 and drive ramp_en, ramp_range and SS_DONE with a standard cell's delay and edges (0.5 ns, 0.44 and 0.33 ns) through 100 Ohm. The benches restart and iref_drop, and the block and loop benches, drive the analog top directly.
 
@@ -52,7 +57,7 @@ In the benches the sequencer runs in d_cosim (Icarus) from benches/sequencer.inc
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: bias, vti, ramp, buf, cmp, lvl, and the analog top level himslope.spice that the benches include |
+| circuits/ | one subcircuit a file: bias, vti, ramp, buf, cmp, lvl, sup, and the analog top level himslope.spice that the benches include, with the same circuit less sup (himslope_core) for the sag bench |
 | rtl/ | the sequencer, ss_seq.sv, in SystemVerilog |
 | tb/ | the sequencer's self-checking Icarus testbench and the behavioural core around it |
 | flow/ | the settings and constraints of the sequencer's OpenROAD flow |
@@ -151,7 +156,7 @@ Both make targets build the project's Python environment under build/venv first.
 
 `make logic_test` runs the sequencer's testbench in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow of ihp-sg13g2 (both also run in CI as the command benches logic and flow). `make model` compiles the Verilog-A model with OpenVAF, `make model_plots` draws the model against the transistors and the inductor current (doc/model_ramps.png, doc/model_buck.png), and `make model_grid` runs the model over VDD 3.0, 3.3 and 3.6 V and -40, 27 and 105 C into the averaged buck and writes doc/model_grid.md, failures too. `make characterise` breaks the noise and the supply rejection down by device and block and draws doc/noise_spectrum.png and doc/loop_gain.png.
 
-`make logic` compiles the sequencer and its one-vector wrapper (benches/ss_seq_cosim.sv) into build/logic/ss_seq_cosim.vvp, which every bench through the sequencer loads, and `make sim` and `.ci/run` call it. Outside CI, `make layout` writes build/gds/ramp.gds (and `make layout_png` the picture in doc/), `make delay` builds the delay tables of the logic gates in lvl and cmp, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
+`make logic` compiles the sequencer and its one-vector wrapper (benches/ss_seq_cosim.sv) into build/logic/ss_seq_cosim.vvp, which every bench through the sequencer loads, and `make sim` and `.ci/run` call it. Outside CI, `make layout` writes build/gds/ramp.gds (and `make layout_png` the picture in doc/), `make delay` builds the delay tables of the logic gates in lvl, sup and cmp, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 
 ## Tools
 

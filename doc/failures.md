@@ -178,7 +178,7 @@ The clean-clone `.ci/run` on 535cebe, the first with the plates held at the diod
 
 ## Supply current of the VDD-side detector
 
-The clean-clone `.ci/run` on ea9b295 read supply_current 44.39 uA at tt, against 33.81 uA before the VDD-side VSO clamp, within its limit of 60 uA. An operating point of the detector alone at 3.3 V and tt gives 10.6 uA: 2.5 uA through the PMOS diode and its resistor, as intended, and 8.1 uA through the inverter, whose 2/0.45 PMOS sees the diode's 0.9 V as gate drive while its 0.5/2 NMOS holds the output at 0.15 V. The inverter was skewed high so that its output follows VDD at 0.7 V of VDD, but with the resistor the sense node is at ground there, so a weak PMOS would do. The fix is a long inverter PMOS (0.5/4 or weaker), which was not made or run in this issue; it stands in signoff/pending.
+The clean-clone `.ci/run` on ea9b295 read supply_current 44.39 uA at tt, against 33.81 uA before the VDD-side VSO clamp, within its limit of 60 uA. An operating point of the detector alone at 3.3 V and tt gives 10.6 uA: 2.5 uA through the PMOS diode and its resistor, as intended, and 8.1 uA through the inverter, whose 2/0.45 PMOS sees the diode's 0.9 V as gate drive while its 0.5/2 NMOS holds the output at 0.15 V. The inverter was skewed high so that its output follows VDD at 0.7 V of VDD, but with the resistor the sense node is at ground there, so a weak PMOS would do. The detector now sits in the supervisor, on two PMOS diodes, and its inverter's PMOS (0.5/8) is a copy of the upper diode that sources a few tens of nA, so it draws no crowbar current once vdd_ok is up. The VDD current with EN high fell to 35.6 uA at tt on the schematic (`signoff sim signoff/himslope.toml supply --corner tt -D ramp_layout=`).
 
 ## SS_DONE kept through a restart of the core with a slow clock
 
