@@ -6,7 +6,7 @@ GDS := build/gds/ramp.gds
 # signoff's post scripts call python3, which must be the project's environment
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings characterise logic logic_test flow model model_plots model_grid clean
+.PHONY: all venv gmid delay test ramp plots signoff sim layout layout_png crossings characterise logic logic_test flow model model_plots model_grid mismatch clean
 
 all: gmid test
 
@@ -105,6 +105,16 @@ model_grid: venv $(GDS)
 	$(VPY) scripts/model_grid_table.py build/model_grid/spec doc/model_grid.md --command "make model_grid ($(GRID_COMMAND))" \
 		--vdd=$(GRID_VDD) --temp=$(GRID_TEMP) || status=1; \
 	grep -q "Every point passed" doc/model_grid.md || status=1; exit $$status
+
+# the mismatch benches at typical process and both temperature ends, outside CI; doc/mismatch.md
+# keeps the rows of the run and is written even when a row fails, and the target then fails
+MISMATCH_COMMAND := signoff sim benches/mismatch.toml ramp_mc_r0 ramp_mc_r1 --corner tt --out build/mismatch
+mismatch: venv $(GDS)
+	$(WITH_VENV) $(MISMATCH_COMMAND) > build/mismatch.log 2>&1; status=$$?; \
+	{ echo "# Ramp time over mismatch at the temperature ends"; echo; \
+	  echo "Written by \`make mismatch\` ($(MISMATCH_COMMAND)) on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD), with the extracted ramp core. The rows are those of benches/mismatch.toml and the 27 C rows of the same benches, as signoff printed them."; echo; \
+	  grep -E '^(stretch )?row ' build/mismatch.log | sed 's/^/- /'; } > doc/mismatch.md; \
+	grep -q '^- ' doc/mismatch.md || status=1; cat doc/mismatch.md; exit $$status
 
 clean:
 	rm -rf build

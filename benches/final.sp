@@ -18,11 +18,8 @@ xdut vref ibias en range vso done ready vddl vdd 0 himslope
 .control
 set num_threads=1
 * with en high the operating point is the settled state: the array holds no current,
-* so x sits at the top of its range and r1 carries all of iref
-op
-let x_op = v(xdut.x)
-let vso_op = v(vso)
-* the transient confirms it holds
+* so x sits at the top of its range and r1 carries all of iref. The transient starts from it
+* and confirms that it holds
 tran 0.2u 40u
 meas tran vso_avg avg v(vso) from=20u to=40u
 meas tran vso_pp pp v(vso) from=20u to=40u

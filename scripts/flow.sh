@@ -6,7 +6,8 @@ cd "$(dirname "$0")/.."
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kits}"
 root=$PWD
-work=$root/build/flow
+# the run's own folder under sign-off, so that two views running at once never share one
+work=${SIGNOFF_DIR:-$root/build}/flow
 logs=$work/logs/ihp-sg13g2/ss_seq/base
 reports=$work/reports/ihp-sg13g2/ss_seq/base
 results=$work/results/ihp-sg13g2/ss_seq/base

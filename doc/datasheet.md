@@ -29,7 +29,7 @@ In reset the charge current runs through M4 and M5 as eleven diodes, so both pla
 
 ### SS_DONE
 
-The comparator trips at 95% of the final value with its hysteresis below the trip. Its output is down-shifted to VDDL (done), and the sequencer sets SS_DONE once done, having been seen low since the release, has been high at four consecutive CLK edges (40 us). SS_DONE therefore rises 50 to 60 us after VSO passes the trip. The sequencer is described in doc/sequencer.md.
+The comparator trips at 95% of the final value with its hysteresis below the trip. Its output is down-shifted to VDDL (done), and the sequencer sets SS_DONE once done, having been seen low since the release, has been high at four consecutive CLK edges (40 us). SS_DONE therefore rises 50 to 60 us after VSO passes the trip. A reset of the core that the sequencer did not make (a VDD dip, a drop of IREF) drives ready and done low together, and that clears SS_DONE at once, also with CLK stopped. The sequencer is described in doc/sequencer.md.
 
 ### Stop and restart
 
@@ -37,13 +37,13 @@ EN low clears the sequencer at once, with no clock, and resets the ramp core in 
 
 ### Power-up and supply dips
 
-IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO while VDD is below 1.4 V (fast) to 2.2 V (slow), so VSO stays at ground when VDD comes up before VDDL. Below about 1 V of VDD no device is biased, and VSO is only coupled up by the input pairs' gates to their wells (up to 0.19 V at slow). A dip of VDD with VDDL, CLK, RST_N and EN up resets the core through the supply supervisor, and the down-shifted core state (ready) clears SS_DONE and takes RANGE again at the new release.
+IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO while VDD is below 1.4 V (fast) to 2.2 V (slow), so VSO stays at ground when VDD comes up before VDDL. Below about 1 V of VDD no device is biased, and VSO is only coupled up by the input pairs' gates to their wells (up to 0.19 V at slow). A dip of VDD with VDDL, CLK, RST_N and EN up resets the core through the supply supervisor, and the down-shifted core state (ready), low together with done, clears SS_DONE at once and takes RANGE again at the new release.
 
 ### Supply supervisor
 
 The supervisor compares a divider of VDD in high-value poly with VREF, the one accurate voltage on the chip, in a comparator with hysteresis that is biased from IBIAS through the bias block. Its output joins the reset request beside IREF_OK, so any dip of VDD below the falling threshold resets the core, empties the array and ends in a normal soft start after the 13 us reset hold. The core is released only once VDD is above the rising threshold. The output says undervoltage wherever the comparator cannot decide: without bias, and below 1.4 V (fast) to 2.2 V (slow) of VDD, where the detector of the second VSO clamp holds it. A filter of about 75 ns after the comparator keeps short spikes on VDD from resetting the core, and the output falls 0.57 to 0.80 us after VDD passes the falling threshold in a 5 us fall. The thresholds are set by a resistor ratio against VREF, so they move by 2 mV over the corners. The VDD-presence hold and both VSO clamps are part of the same block.
 
-A dip that does not reach the falling threshold leaves the ramp running, and the settled VSO moves through the supply rejection only. A dip below it makes a full restart: the reset ties the buffer's first stage to its tail, so VSO falls below 50 mV within about 0.7 us. The buck controller should therefore stop switching while SS_DONE is low. With the present sequencer, SS_DONE clears only at a CLK edge after ready falls, and it stays high for about 29 us while VSO is already below 90% of its settled value.
+A dip that does not reach the falling threshold leaves the ramp running, and the settled VSO moves through the supply rejection only. A dip below it makes a full restart: the reset ties the buffer's first stage to its tail, so VSO falls below 50 mV within about 0.7 us. The reset drives ready and done low together, and the sequencer clears SS_DONE within a nanosecond of ready, with no clock, so SS_DONE is low before VSO has left its settled value. The buck controller must stop switching while SS_DONE is low, because VSO is then at ground or ramping from it.
 
 ## Electrical characteristics
 
