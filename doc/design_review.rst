@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by working concrete cases through it at the worst corner, and again later on a second reading. Each finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. Figures are from ``signoff run signoff/himslope.toml`` on the committed tree of 2026-12-23 (himslope, Results), on the schematic, unless a row says otherwise.
+The plan was reviewed before design work began, by working concrete cases through it at the worst corner, and again later on a second reading. Each finding below is kept with its failing case, its severity, the fix, and the test or run that covers it. Figures are from ``signoff run signoff/himslope.toml`` on the committed tree of 2026-12-23 (himslope, Results), on the schematic, unless a row says otherwise. The rows from D1 on name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -145,13 +145,13 @@ The plan was reviewed before design work began, by working concrete cases throug
    * - B3, logic
      - VDD dips for 100 us after a finished ramp while VDDL, CLK, RST_N and EN stay up. hold and IREF_OK reset the core and VSO ramps again from 0, but the sequencer sees no EN edge, so SS_DONE stays high and the old RANGE is reused. A buck that hands over on SS_DONE then starts with no soft start.
      - serious
-     - The sequencer takes the core's state as the input ready, through a two-flop synchroniser. Once ready has been seen high, ready low with ramp_en high clears SS_DONE, its arming and the filter count, and ramp_range follows RANGE until the core is released again, where RANGE is held anew. The down-shifted ready from lvl and a powerup bench that cycles VDD with the logic up belong to the d_cosim benches, which are still open (signoff/pending, logic).
-     - Row logic_bench, case core_restart, on the testbench's behavioural core: a 100 us dip after the ramp with RANGE changed before it, a 41 us dip after the second ramp, and a 15 us dip mid-ramp. SS_DONE is low 35 us into the first dip and 41 us into the second, RANGE is taken at each restart and held from then on, and SS_DONE is low 49 us and high 61 us after the comparator of each new ramp rises. Same run as m3, with no failure.
+     - The sequencer takes the core's state as the input ready. ready and done low together clear SS_DONE, its arming, the filter count and the synchronisers at once (finding D2), and ramp_range follows RANGE until the core is released again, where RANGE is held anew. ready is down-shifted in lvl (finding B3, analog).
+     - Row logic_bench, cases core_restart and restart_clock_stopped, on the testbench's behavioural core: dips after the ramp and mid-ramp with RANGE changed before them, with CLK running and stopped. SS_DONE falls within about 1 ns of ready, RANGE is taken at each restart and held from then on, and SS_DONE rises 50 to 60 us after the comparator of each new ramp. No failure in the clean-clone ``.ci/run`` on cf416b5.
    * - S1
      - A slip in the SS_DONE filter that sets SS_DONE at a count of 2, so three clocks of cmp high are enough.
      - test
      - The planted fault done_after_three_clocks (signoff/faults/done_after_three_clocks.patch) keeps the check honest.
-     - faults of ``signoff run signoff/himslope.toml --only spec,faults -j 2 --out build/seq_run``: logic_bench reads 21 failures on the patched copy.
+     - Caught in both views by the faults check of the clean-clone ``.ci/run`` on cf416b5. logic_bench reads 26 failures on a patched copy (``scripts/logic_bench.sh``).
    * - M1
      - The averaged buck with a 24 kHz crossover (66 deg) follows VSO closely, so the release step of the ramp (about 6 mV in 5 us at tt) comes through as a pulse of the output capacitor's current. The transistors' VSO of the model bench at tt, replayed into the buck, gave a dip of the inductor current of 5.8 mA after release at RANGE=0.
      - serious
@@ -192,13 +192,33 @@ The plan was reviewed before design work began, by working concrete cases throug
      - serious
      - The sequencer holds RANGE from the release on. The new bench range_change raises RANGE during a RANGE=0 ramp and lowers it during a RANGE=1 ramp.
      - Rows range_change_fall (fall below the running maximum from 10% to the final value, at most 1 mV): 0.27, 0.23 and 0.31 mV at tt, slow and fast, at the comparator trip. range_change_overshoot: at most 0.40 mV (slow). range_change_held_r0 and range_change_held_r1: 0.82 to 0.89 ms and 3.00 to 3.56 ms, each ramp at the range of its start. Same run as B3.
+   * - D1
+     - VDDL, CLK, RST_N and EN up and the ramp settled, VDD falls in 5 us to 2.2 V, stays 20 us and returns in 5 us. Neither IREF_OK nor the VDD-presence hold reset the core, and X kept its charge, so VSO fell to 0.94 V (tt) and 0.08 V (fast) and came back within about 3 us of VDD with 17 to 27 mV of overshoot, while SS_DONE stayed high. A dip to 1.5 V for 50 us did not reset the core at fast.
+     - serious
+     - A supply supervisor (circuits/sup.spice) compares a high-value poly divider of VDD with VREF in a comparator with hysteresis, biased from the bias block, and its output joins the reset request beside IREF_OK in lvl. The thresholds are set by the divider's ratio against VREF. A filter of about 75 ns keeps short spikes on VDD from resetting the core. The VDD-presence hold and both VSO clamps moved from lvl into the same block, and the detector of the second clamp no longer draws a crowbar current (Design failures).
+     - Rows sup_rise (2.893, 2.894 and 2.892 V at tt, slow and fast), sup_rise_mc (mean + 3 sigma of 30 samples 2.922 V at slow and 2.921 V at fast), sup_hysteresis (63.2, 64.8 and 61.3 mV), sup_edges_up, sup_edges_down and sup_unbiased from the block bench sup_dc; sup_trip (0.67, 0.80 and 0.57 us) and sup_spikes from sup_dip; sag_margin, the falling trip 272, 240 and 194 mV above the VDD at which the settled VSO has moved 1% (2.554, 2.584 and 2.633 V). The brown-out bench runs seven dips through the sequencer, from 2.9 V down to 0 V, one with a 1 us return: brownout_overshoot 6.54, 1.80 and 8.08 mV, brownout_slope at most 0.80, brownout_done_low 0.01 to 0.02 us, brownout_done 0, brownout_resets 6 and brownout_plates at most 2.11 mV. After a release on a rising VDD the reset holds 9.9 to 14.5 us from the rising threshold, against 13.2 us after EN, and the array is still empty at every release. The spike filter of about 75 ns lies well under the 0.26 to 0.29 us in which the settled VSO moves 1% in a 5 us fall (Design failures, Supervisor trip late in a fast dip). The power-up, restart, dip and disable rows hold. Extracted view of the clean-clone ``.ci/run`` on cf416b5; the schematic view agrees within 0.5 mV.
+   * - D2
+     - After a restart that the core makes by itself, the sequencer cleared SS_DONE only when a CLK edge sampled ready low, and ready is low for 13.2 to 13.5 us plus the reset request. A clock under about 75 kHz, or a gated clock, left SS_DONE high while VSO ramped from 0, with the old RANGE. After a 1 us drop of VREF with the ramp settled, SS_DONE stayed high for 24.6 us at 100 kHz, 33 us at 70 kHz and 45 us at 50 kHz while VSO was already at ground.
+     - serious
+     - ready and done low together clear SS_DONE, its arming, its count and both synchronisers at once, with no clock. The clear is qualified by the second line instead of filtered, because only the core's reset drives both low at once, so a glitch on one line cannot clear a finished ramp. The same condition clears range_locked, so RANGE is taken again at the new release. The clocked release keeps its two flops (doc/sequencer.md).
+     - Row logic_bench, 0 failures over 11 cases, among them restart_clock_stopped and done_glitches, which give 38 failures against the sequencer before the core clear (doc/sequencer.md). vdd_dip runs the sequencer at 70 kHz: vdd_dip_done_clear 0.75, 0.76 and 0.75 ns at tt, slow and fast, release_delay_70k 29.2 to 29.8 us against 14.28 to 32.15 us, and every vdd_dip row holds. The flow gives 0 violations, 6000 ns of setup slack and 0.13 ns of hold slack. The planted fault done_kept_through_core_restart removes the core term of the clear and is caught by vdd_dip_done_cleared in both views. Clean-clone ``.ci/run`` on cf416b5.
    * - D3
      - release_step_r0 and release_step_r1 read VSO 5 us after the release, while the reset has left the buffer's first stage pulled up, so VSO stays on its floor for about 20 us whatever VSO_INT does. They read 0.14 to 0.21 mV at every corner and sample and could not fail. A 15 mV step of VSO_INT at the release reaches VSO 10 to 60 us later, spread over the early-slope window.
      - serious
      - The rows read VSO_INT, a port of the ramp core in both views: its highest value in the first 5 us after rst falls through half its swing, over its level where rst begins to fall, so the switches' charge kick of about -0.5 V does not count (Design failures). On VSO, the rows release_vso_r0 and release_vso_r1 hold the largest rise over any 5 us in the first 100 us after rst falls, where the buffer passes a step of VSO_INT on as its loop catches up. VSO's excursion above its 10-90% line in the first 100 us was tried first, and it cannot serve: it reads 93 to 181 mV on healthy ramps, because that line meets zero 80 us or more after the release, and a step that lasts lifts the line with it (Design failures).
-     - Rows release_step_r0 and release_step_r1 at tt, slow and fast over 30 samples, extracted view: at most 5.09, 5.28 and 4.50 mV at RANGE=0 and 2.60, 2.69 and 2.28 mV at RANGE=1 (default draw at tt and -40 C, at slow and at fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner slow --at temp=-40 --samples 30 -j 2`` and the same at tt and -40 C and at fast and 105 C). The schematic view reads about 0.3 mV more at nominal (4.81, 4.93 and 4.34 mV and 2.79, 2.80 and 2.41 mV at tt, slow and fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=``). A copy of the tree with 62.5 nA injected into VSO_INT once rst falls, a 15 mV step across R1 (``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt --samples 30 -j 2`` in the copy, outside CI), fails both rows in all 30 samples: 18.1 to 19.3 mV against 15 mV at RANGE=0 and 16.9 to 17.8 mV against 3.75 mV at RANGE=1, at 27 C and at -40 and 105 C. The same runs read release_vso_r0 at 13.96 to 19.75 mV against 15 mV, so that row fails too, and release_vso_r1 at 12.56 to 18.34 mV against 3.75 mV, in every sample; healthy ramps read at most 6.21, 6.04 and 5.23 mV at RANGE=0 and 2.35, 2.25 and 1.63 mV at RANGE=1 (tt at -40 C, slow, fast, extracted view, 30 samples, the runs above, their raw files read again by ``python3 -m himslope.post start``). The line excursion read 100 to 181 mV there, as on healthy ramps.
+     - Rows release_step_r0 and release_step_r1 at tt, slow and fast over 30 samples, extracted view: at most 5.09, 5.28 and 4.50 mV at RANGE=0 and 2.60, 2.69 and 2.28 mV at RANGE=1 (default draw at tt and -40 C, at slow and at fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner slow --at temp=-40 --samples 30 -j 2`` and the same at tt and -40 C and at fast and 105 C). The schematic view reads about 0.3 mV more at nominal (4.81, 4.93 and 4.34 mV and 2.79, 2.80 and 2.41 mV at tt, slow and fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=``). A copy of the tree with 62.5 nA injected into VSO_INT once rst falls, a 15 mV step across R1 (``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt --samples 30 -j 2`` in the copy, outside CI), fails both rows in all 30 samples: 18.1 to 19.3 mV against 15 mV at RANGE=0 and 16.9 to 17.8 mV against 3.75 mV at RANGE=1, at 27 C and at -40 and 105 C. The same runs read release_vso_r0 at 13.96 to 19.75 mV against 15 mV, so that row fails too, and release_vso_r1 at 12.56 to 18.34 mV against 3.75 mV, in every sample; healthy ramps read at most 6.21, 6.04 and 5.23 mV at RANGE=0 and 2.35, 2.25 and 1.63 mV at RANGE=1 (tt at -40 C, slow, fast, extracted view, 30 samples, the runs above, their raw files read again by ``python3 -m himslope.post start``). The line excursion read 100 to 181 mV there, as on healthy ramps. In the clean-clone ``.ci/run`` on cf416b5, extracted view, 30 samples at tt (27 C), slow and fast: release_step_r0 at most 5.03, 5.15 and 4.56 mV, release_step_r1 2.93, 2.90 and 2.55 mV, release_vso_r0 4.40, 4.77 and 3.77 mV and release_vso_r1 0.48, 0.59 and 0.35 mV.
+   * - D4
+     - With the ramp settled, VDD stepping from 3.6 to 3.0 V in 1 us moves VSO by -49 to -57 mV, and the step back by +42 to +51 mV, at tt, slow and fast. Mid-ramp the same steps add 9 to 13 mV. The supply rejection at 100 kHz is about 25 dB against the stretch aim of 40 dB.
+     - serious
+     - Open. A quiet supply for the buffer's input wells and the V-to-I converter's op-amp path is the next piece of work, with rows on the settled VSO's excursion for these steps, the same steps mid-ramp, and the supply rejection at 500 kHz.
+     - Stretch row psrr_stretch, missed: 25.20, 24.15 and 26.06 dB at tt, slow and fast (extracted view of the clean-clone ``.ci/run`` on cf416b5), listed in signoff/pending. No line-step row yet.
    * - D5
      - One view of signoff/himslope.toml took 9554 s of bench CPU, 7478 s of it in 360 runs of ramp_mc_r0 and ramp_mc_r1 through the sequencer, whose smooth clock holds the step under 2.5 us. One of the 90 runs of ramp_mc_r0 at tt and -40 C stopped on a timestep error, so ramp_sigma_r0 had no figure in the extracted view.
      - serious
-     - ramp_mc_r0 and ramp_mc_r1 drive EN of the analog top through 1 kOhm from a VDDL-level source, as restart does, save five vectors and take a maximum step of 10 us and 20 us. Their 10-90% times agree with the sequencer decks within 0.06% on 18 paired runs (3 samples at tt, slow and fast, both ranges). A run took 11.9, 12.7 and 12.6 s of CPU at tt, slow and fast at RANGE=0, against 25.4, 23.8 and 28.1 s through the sequencer, and 11.7, 15.1 and 12.3 s at RANGE=1, against 40.3, 47.9 and 45.3 s (user time of ``signoff sim ... --corner C --samples 3 -j 2`` over its three runs, old and new deck in turn on a shared machine), about 2.8 times less over the 360 runs of a view. The edges at EN, at the release and at the trip now take most of the timepoints. The rows ramp_mc_works_r0, ramp_mc_works_temp_r0 and their RANGE=1 pair ask every run to pass the ramp's function check. The stops come from the steps into the comparator's first-stage slew, and the longer step has let the truncation error shorten them in stages (Design failures).
-     - Rows ramp_mc_r0, ramp_mc_r1, ramp_sigma_r0, ramp_sigma_r1, release_step_r0 and release_step_r1, and the works rows, with every run at its figure, extracted view: mean -/+ 3 sigma 0.8183 to 0.9796 ms and 3.213 to 3.956 ms at slow and 0.7238 to 0.8150 ms and 2.872 to 3.271 ms at fast, as in the clean-clone run on ea9b295 within 0.1%; sigma/mean at tt and -40 C 3.02% at RANGE=0, a figure now and over the stretch aim, and 3.50% at RANGE=1; every works row at 1 (same runs as D3). 574 runs of the two benches completed with no stop (Design failures). The sequencer benches keep their 2.5 us step and the stops stay open there (signoff/pending).
+     - ramp_mc_r0 and ramp_mc_r1 drive EN of the analog top through 1 kOhm from a VDDL-level source, as restart does, save five vectors and take a maximum step of 10 us and 20 us. Their 10-90% times agree with the sequencer decks within 0.06% on 18 paired runs (3 samples at tt, slow and fast, both ranges). A run took 11.9, 12.7 and 12.6 s of CPU at tt, slow and fast at RANGE=0, against 25.4, 23.8 and 28.1 s through the sequencer, and 11.7, 15.1 and 12.3 s at RANGE=1, against 40.3, 47.9 and 45.3 s (user time of ``signoff sim ... --corner C --samples 3 -j 2`` over its three runs, old and new deck in turn on a shared machine), about 2.8 times less over the 360 runs of a view. The edges at EN, at the release and at the trip now take most of the timepoints. The rows ramp_mc_works_r0 and ramp_mc_works_r1 ask every run to pass the ramp's function check. The stops come from the steps into the comparator's first-stage slew, and the longer step has let the truncation error shorten them in stages (Design failures). The runs at tt and -40 and 105 C, which served only the stretch rows on the spread, moved to ``make mismatch`` outside CI (doc/mismatch.md), so each view runs 180 mismatch runs. final reads the settled state from the operating point of its transient alone, and the two views run side by side.
+     - Rows ramp_mc_r0, ramp_mc_r1, ramp_sigma_r0, ramp_sigma_r1, release_step_r0, release_step_r1, release_vso_r0, release_vso_r1, ramp_mc_works_r0 and ramp_mc_works_r1, with every run at its figure in both views of the clean-clone ``.ci/run`` on cf416b5: mean -/+ 3 sigma 0.838 to 0.964 ms and 3.305 to 3.885 ms at slow and 0.733 to 0.808 ms and 2.910 to 3.239 ms at fast, extracted view; sigma/mean at tt 1.96% and 2.20%. Before the move, 574 runs of the two benches completed with no stop (Design failures). The sequencer benches keep their 2.5 us step and the stops stay open there (signoff/pending). That ``.ci/run`` took 2575 s on 8 cores, of which the two views took 2525 s and 2507 s side by side, so the 30-minute aim is missed and stands in signoff/pending as ci_time (Design failures, CI over its time aim).
+   * - D, minor
+     - The VDD detector in lvl drew an 8 uA crowbar. The buffer's hold pull-up (0.5/20, gate at VSS) drew about 3 uA while EN was low, and no row gave the EN-low current. M7's size comment cited M5 as 4/2 and a lead of X that the plate switch removed. The mismatch benches printed works with no row on it. The README's results table labelled every source "schematic".
+     - minor
+     - The detector moved into the supervisor with an inverter that sources about 1/32 of its diode current, and the hold pull-up is gated by hold, so it carries current only while it pulls up (Design failures). M7's comment is derived from the present core, and ich_spread's sweep runs to VDD - 0.25 V to show the margin at the slow handoff. Rows ramp_mc_works_r0 and ramp_mc_works_r1 hold works in every sample. The Source column names the view, or the model, RTL or flow, that made each figure.
+     - Rows supply_en_high (35.58, 33.49 and 38.25 uA at tt, slow and fast) and supply_en_low (36.55, 34.48 and 39.22 uA), against 60 uA; ich_spread 0.014%, 0.009% and 0.038%; both works rows at 1 in every sample. Extracted view of the clean-clone ``.ci/run`` on cf416b5.

@@ -66,7 +66,7 @@ In the benches the sequencer runs in d_cosim (Icarus) from benches/sequencer.inc
 | himslope/ | measurement code that reads the benches' raw files and prints their figures, and the model bench |
 | scripts/ | gm/ID and delay tables (gmid.py, delay.py), the ramp core's layout (ramp_layout.py), the logic and flow benches, the characterisation of noise and supply rejection, the plots, the bench times, the results, crossings and model-grid tables, and the replay of a model bench's transistor start into the buck (start_replay.py) |
 | signoff/ | the sign-off configurations of the whole circuit (himslope.toml) and of the drawn ramp core (ramp.toml), the locked limits they include, the planted faults and the pending list |
-| doc/ | design review, design failures and plots |
+| doc/ | the datasheet, the sequencer's reference, design review, design failures, the records of the make targets that run outside CI (crossings, model grid, mismatch) and plots |
 
 Devices are sized from gm/ID tables that `make gmid` builds from ngspice sweeps of sg13_hv_nmos and sg13_hv_pmos (build/gmid/). Every MOS carries its junction areas, wire loads are the kit's cparasitic, and matched devices are separate instances.
 
@@ -74,73 +74,96 @@ The ramp core is drawn by scripts/ramp_layout.py from the kit's PCells, with the
 
 ## Results
 
-Figures of the clean-clone `.ci/run` of 2026-12-23 on commit ea9b295 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), written by `python3 scripts/results_table.py signoff/himslope.toml extracted=build/signoff/himslope/spec/values.csv schematic=build/signoff/himslope-schematic/spec/values.csv`. The extracted view runs the drawn ramp core's extraction with the other blocks as schematics, the schematic view runs every block as schematic. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C. A row with samples holds mean -/+ 3 sigma or the statistic named in its limit over 30 fixed-seed mismatch samples. A ramp row holds the worse of the fresh start and the restart. The last column is the netlist kind that signoff reports for the row.
+Figures of the clean-clone `.ci/run` of 2026-12-24 on commit cf416b5 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), written by `python3 scripts/results_table.py signoff/himslope.toml extracted=build/signoff/himslope/spec/values.csv schematic=build/signoff/himslope-schematic/spec/values.csv`. The extracted view runs the drawn ramp core's extraction with the other blocks as schematics, the schematic view runs every block as schematic. tt is 3.3 V and 27 C, slow is ss with wcs passives at 3.0 V and -40 C, fast is ff with bcs passives at 3.6 V and 105 C. A row with samples holds mean -/+ 3 sigma, every sample, or the statistic named in its limit, over 30 fixed-seed mismatch samples. A ramp row holds the worse of the fresh start and the restart. The last column says what made the figure: the transistors in the view of the column, the model against them or in the averaged buck, the RTL in Icarus, or the OpenROAD flow.
 
 | Row | Limit | extracted tt | extracted slow | extracted fast | schematic tt | schematic slow | schematic fast | Source |
 |---|---|---|---|---|---|---|---|---|
-| ramp_time_r0 | 0.56 to 1.04 ms | 0.8293 | 0.8972 | 0.7682 | 0.8254 | 0.8934 | 0.7642 | schematic |
-| ramp_time_r1 | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.068 | 3.295 | 3.563 | 3.052 | schematic |
-| overshoot_r0 | <= 10 mV | 0.02079 | 0.588 | 0.0009765 | 0.01534 | 0.4136 | 0.0009134 | schematic |
-| overshoot_r1 | <= 10 mV | 0.00297 | 0.1134 | 0.07882 | 0.00218 | 0.0634 | 0.06897 | schematic |
-| vso_final | 1.164 to 1.236 V | 1.19 to 1.209 |  |  | 1.191 to 1.208 |  |  | schematic |
-| noise | <= 250 uVrms | 90.32 | 86.38 | 91.84 | 90.33 | 86.4 | 91.85 | schematic |
-| noise_stretch | <= 100 uVrms (stretch) | 90.32 | 86.38 | 91.84 | 90.33 | 86.4 | 91.85 | schematic |
-| psrr_stretch | >= 40 dB (stretch) | 25.23 | 24.18 | 26.09 | 25.51 | 24.48 | 26.39 | schematic |
-| disable_time | <= 20 us | 0.003617 | 0.004536 | 0.003316 | 0.003613 | 0.00453 | 0.004759 | schematic |
-| supply_current | <= 60 uA | 44.39 |  |  | 44.39 |  |  | schematic |
-| function_typ | >= 1 | 1 |  |  | 1 |  |  | schematic |
-| function | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| vti_phase_margin | >= 55 deg | 76.12 | 93.21 | 62.8 | 76.12 | 93.21 | 62.8 | schematic |
-| buffer_phase_margin | >= 55 deg | 74.28 | 81.47 | 69.01 | 74.28 | 81.47 | 69.01 | schematic |
-| model_ramp_r0 | <= 5 % | 0.08991 | 0.05714 | 0.1909 | 0.0815 | 0.05828 | 0.2021 | schematic |
-| model_ramp_r1 | <= 5 % | 0.3471 | 0.2269 | 0.5503 | 0.3387 | 0.2268 | 0.5448 | schematic |
-| inductor_monotonic | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| logic_bench | <= 0 | 0 |  |  | 0 |  |  | configured |
-| flow_violations | <= 0 | 0 |  |  | 0 |  |  | configured |
-| flow_setup_slack | >= 0 ns | 6000 |  |  | 6000 |  |  | configured |
-| flow_hold_slack | >= 0 ns | 0.12 |  |  | 0.12 |  |  | configured |
-| early_slope_r0 | <= 2 | 0.779 | 0.7951 | 0.7557 | 0.7771 | 0.7962 | 0.7566 | schematic |
-| early_slope_r1 | <= 2 | 0.7776 | 0.7956 | 0.7571 | 0.7781 | 0.7955 | 0.7567 | schematic |
-| disable_y | >= -300 mV | 481.9 | 579.3 | 335.5 | 483.9 | 578.8 | 335.5 | schematic |
-| disable_plates | <= 10 mV | 0.6268 | 0.613 | 0.6819 | 0.6268 | 0.613 | 0.682 | schematic |
-| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | 4 | 4 | 4 | schematic |
-| ich_spread | <= 1 % | 0.008063 | 0.007503 | 0.01472 | 0.008063 | 0.007503 | 0.01472 | schematic |
-| cmp_hysteresis | 30 to 60 mV | 57.37 | 56.64 | 57.96 | 57.37 | 56.64 | 57.96 | schematic |
-| cmp_edges | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| powerup_fast_step | <= 50 mV | 2.328 | 2.399 | 2.108 | 2.328 | 2.396 | 2.107 | schematic |
-| powerup_fast_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| powerup_slow_step | <= 50 mV | 0.2936 | 0.3314 | 0.2733 | 0.2936 | 0.3314 | 0.2733 | schematic |
-| powerup_slow_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| powerup_vddl_hold | <= 50 mV | 0.1659 | 0.4907 | 0.2054 | 0.1659 | 0.4548 | 0.2054 | schematic |
-| powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| ss_done_excursion | <= 50 mV | 17.62 | 20.61 | 10.93 | 17.5 | 20.61 | 10.93 | schematic |
-| ramp_mc_r0 | 0.56 to 1.04 ms |  | 0.8183 to 0.9796 | 0.7237 to 0.8149 |  | 0.8305 to 0.9776 | 0.7289 to 0.8113 | schematic |
-| ramp_mc_r1 | 2.24 to 4.16 ms |  | 3.214 to 3.955 | 2.872 to 3.27 |  | 3.262 to 3.956 | 2.891 to 3.259 | schematic |
-| ramp_sigma_r0 | <= 0.03 (stretch) |  |  |  | 0.02743 |  |  | schematic |
-| ramp_sigma_r1 | <= 0.03 (stretch) | 0.03501 |  |  | 0.03234 |  |  | schematic |
-| release_step_r0 | <= 15 mV | 0.2002 | 0.2137 | 0.2132 | 0.1759 | 0.1807 | 0.1929 | schematic |
-| release_step_r1 | <= 3.75 mV | 0.1599 | 0.1532 | 0.1824 | 0.1455 | 0.1357 | 0.1684 | schematic |
-| restart_slope | <= 2 | 0.7787 | 0.7959 | 0.756 | 0.7784 | 0.7963 | 0.756 | schematic |
-| restart_overshoot | <= 10 mV | 0.0007327 | 0.5687 | 0.3691 | 0.0008331 | 0.3978 | 0.3531 | schematic |
-| restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| iref_restart_slope | <= 2 | 0.7787 | 0.7959 | 0.756 | 0.7784 | 0.7964 | 0.756 | schematic |
-| iref_restart_overshoot | <= 10 mV | 0.0009598 | 0.5605 | 0.3136 | 0.001053 | 0.3886 | 0.2978 | schematic |
-| iref_restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| model_ratio | 10.67 to 11.33 | 11.21 | 11.24 | 11.2 | 11.16 | 11.19 | 11.14 | schematic |
-| inductor_peak | <= 1.13 A | 1.031 | 1.031 | 0.9983 | 1.031 | 1.031 | 0.9983 | schematic |
-| ready_excursion | <= 50 mV | 15.78 | 19.36 | 9.765 | 15.76 | 19.36 | 9.767 | schematic |
-| release_delay | 10 to 22.5 us | 15.17 to 16.31 | 15.15 to 16.97 | 15.76 to 16.04 | 15.17 to 16.03 | 15.15 to 15.77 | 15.48 to 15.76 | schematic |
-| vdd_dip_step | <= 50 mV | 1.816 | 1.752 | 1.909 | 1.816 | 1.752 | 1.91 | schematic |
-| vdd_dip_done_cleared | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| vdd_dip_early_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| vdd_dip_done_after | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
-| vdd_dip_range | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.065 | 3.295 | 3.563 | 3.049 | schematic |
-| range_change_fall | <= 1 mV | 0.2122 | 0.1718 | 0.2705 | 0.2118 | 0.1719 | 0.2711 | schematic |
-| range_change_overshoot | <= 10 mV | 0.00296 | 0.5679 | 0.2245 | 0.002178 | 0.4009 | 0.2146 | schematic |
-| range_change_held_r0 | 0.56 to 1.04 ms | 0.8293 | 0.8972 | 0.7678 | 0.8254 | 0.8934 | 0.7638 | schematic |
-| range_change_held_r1 | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.068 | 3.295 | 3.563 | 3.052 | schematic |
+| ramp_time_r0 | 0.56 to 1.04 ms | 0.8292 | 0.8972 | 0.7681 | 0.8254 | 0.8934 | 0.7641 | transistors, view of the column |
+| ramp_time_r1 | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.068 | 3.295 | 3.563 | 3.052 | transistors, view of the column |
+| overshoot_r0 | <= 10 mV | 0.02079 | 0.5869 | 0.0009755 | 0.01534 | 0.4135 | 0.000916 | transistors, view of the column |
+| overshoot_r1 | <= 10 mV | 0.002965 | 0.1137 | 0.07883 | 0.002177 | 0.06662 | 0.0692 | transistors, view of the column |
+| vso_final | 1.164 to 1.236 V | 1.19 to 1.208 |  |  | 1.19 to 1.209 |  |  | transistors, view of the column |
+| noise | <= 250 uVrms | 90.32 | 86.38 | 91.84 | 90.33 | 86.4 | 91.85 | transistors, view of the column |
+| noise_stretch | <= 100 uVrms (stretch) | 90.32 | 86.38 | 91.84 | 90.33 | 86.4 | 91.85 | transistors, view of the column |
+| psrr_stretch | >= 40 dB (stretch) | 25.2 | 24.15 | 26.06 | 25.48 | 24.45 | 26.36 | transistors, view of the column |
+| disable_time | <= 20 us | 0.6097 | 0.6691 | 0.5531 | 0.6096 | 0.6675 | 0.5531 | transistors, view of the column |
+| supply_current | <= 60 uA | 35.58 |  |  | 35.58 |  |  | transistors, view of the column |
+| function_typ | >= 1 | 1 |  |  | 1 |  |  | transistors, view of the column |
+| function | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| vti_phase_margin | >= 55 deg | 76.12 | 93.21 | 62.8 | 76.12 | 93.21 | 62.8 | transistors, view of the column |
+| buffer_phase_margin | >= 55 deg | 74.27 | 81.46 | 69 | 74.27 | 81.46 | 69 | transistors, view of the column |
+| model_ramp_r0 | <= 5 % | 0.07994 | 0.05039 | 0.1907 | 0.07507 | 0.04868 | 0.1962 | model against transistors |
+| model_ramp_r1 | <= 5 % | 0.3399 | 0.2206 | 0.5423 | 0.3316 | 0.2204 | 0.5362 | model against transistors |
+| inductor_monotonic | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | model into the averaged buck |
+| logic_bench | <= 0 | 0 |  |  | 0 |  |  | RTL in Icarus |
+| flow_violations | <= 0 | 0 |  |  | 0 |  |  | OpenROAD flow |
+| flow_setup_slack | >= 0 ns | 6000 |  |  | 6000 |  |  | OpenROAD flow |
+| flow_hold_slack | >= 0 ns | 0.13 |  |  | 0.13 |  |  | OpenROAD flow |
+| brownout_overshoot | <= 10 mV | 6.542 | 1.796 | 8.08 | 6.48 | 1.78 | 8.126 | transistors, view of the column |
+| brownout_slope | <= 2 | 0.7787 | 0.7964 | 0.7562 | 0.7795 | 0.7967 | 0.7563 | transistors, view of the column |
+| brownout_done_low | <= 2 us | 0.01 | 0.02 | 0.01 | 0.01 | 0.02 | 0.01 | transistors, view of the column |
+| brownout_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, view of the column |
+| brownout_resets | >= 5 | 6 | 6 | 6 | 6 | 6 | 6 | transistors, view of the column |
+| brownout_plates | <= 10 mV | 1.64 | 1.262 | 2.114 | 2.001 | 1.561 | 2.548 | transistors, view of the column |
+| restart_slope | <= 2 | 0.7781 | 0.7963 | 0.7561 | 0.778 | 0.7958 | 0.7561 | transistors, view of the column |
+| restart_overshoot | <= 10 mV | 0.0007318 | 0.5715 | 0.3691 | 0.0008329 | 0.3978 | 0.3531 | transistors, view of the column |
+| restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, view of the column |
+| vdd_dip_step | <= 50 mV | 2.924 | 3.531 | 2.57 | 2.927 | 3.532 | 2.57 | transistors, view of the column |
+| vdd_dip_done_cleared | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| vdd_dip_early_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, view of the column |
+| vdd_dip_done_after | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| vdd_dip_range | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.064 | 3.295 | 3.563 | 3.049 | transistors, view of the column |
+| vdd_dip_done_clear | <= 2000 ns | 0.7508 | 0.7571 | 0.7455 | 0.7086 | 0.7017 | 0.677 | transistors, view of the column |
+| release_delay_70k | 14.28 to 32.15 us | 29.17 | 29.15 | 29.76 | 29.17 | 29.15 | 29.76 | transistors, view of the column |
+| range_change_fall | <= 1 mV | 0.2124 | 0.1719 | 0.2674 | 0.2125 | 0.172 | 0.2674 | transistors, view of the column |
+| range_change_overshoot | <= 10 mV | 0.002963 | 0.5713 | 0.2245 | 0.002173 | 0.4003 | 0.2146 | transistors, view of the column |
+| range_change_held_r0 | 0.56 to 1.04 ms | 0.8293 | 0.8972 | 0.7677 | 0.8254 | 0.8934 | 0.7638 | transistors, view of the column |
+| range_change_held_r1 | 2.24 to 4.16 ms | 3.31 | 3.578 | 3.068 | 3.294 | 3.563 | 3.052 | transistors, view of the column |
+| iref_restart_slope | <= 2 | 0.7777 | 0.7963 | 0.756 | 0.778 | 0.7958 | 0.7562 | transistors, view of the column |
+| iref_restart_overshoot | <= 10 mV | 0.000955 | 0.5603 | 0.3137 | 0.001049 | 0.3914 | 0.2978 | transistors, view of the column |
+| iref_restart_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, view of the column |
+| sag_margin | >= 0 mV | 272.1 | 239.7 | 194.4 | 272 | 236.9 | 192 | transistors, view of the column |
+| powerup_slow_step | <= 50 mV | 0.4586 | 0.5638 | 0.5815 | 0.4586 | 0.5638 | 0.5814 | transistors, view of the column |
+| powerup_slow_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, view of the column |
+| powerup_vddl_hold | <= 50 mV | 9.672 | 9.065 | 10.64 | 9.672 | 9.065 | 10.64 | transistors, view of the column |
+| powerup_vddl_ramp | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| powerup_fast_step | <= 50 mV | 4.166 | 5.877 | 2.839 | 4.169 | 5.88 | 2.839 | transistors, view of the column |
+| powerup_fast_done | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, view of the column |
+| early_slope_r0 | <= 2 | 0.7781 | 0.7964 | 0.7561 | 0.7795 | 0.7951 | 0.7557 | transistors, view of the column |
+| early_slope_r1 | <= 2 | 0.7776 | 0.7953 | 0.7566 | 0.7782 | 0.7953 | 0.7563 | transistors, view of the column |
+| disable_y | >= -300 mV | 481.6 | 579.2 | 335.5 | 483.7 | 578.7 | 335.5 | transistors, view of the column |
+| disable_plates | <= 10 mV | 0.6268 | 0.613 | 0.682 | 0.6268 | 0.613 | 0.682 | transistors, view of the column |
+| ich_ratio | 3.96 to 4.04 | 4 | 4 | 4 | 4 | 4 | 4 | transistors, view of the column |
+| ich_spread | <= 1 % | 0.0139 | 0.008755 | 0.03812 | 0.0139 | 0.008755 | 0.03812 | transistors, view of the column |
+| cmp_hysteresis | 30 to 60 mV | 57.37 | 56.64 | 57.96 | 57.37 | 56.64 | 57.96 | transistors, view of the column |
+| cmp_edges | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| ss_done_excursion | <= 50 mV | 17.2 | 19.47 | 10.9 | 17.47 | 19.62 | 10.91 | transistors, view of the column |
+| model_ratio | 10.67 to 11.33 | 11.21 | 11.24 | 11.2 | 11.16 | 11.19 | 11.14 | transistors, view of the column |
+| inductor_peak | <= 1.13 A | 1.031 | 1.031 | 0.9983 | 1.031 | 1.031 | 0.9983 | model into the averaged buck |
+| ready_excursion | <= 50 mV | 15.82 | 19.25 | 9.738 | 15.86 | 19.24 | 9.718 | transistors, view of the column |
+| release_delay | 10 to 22.5 us | 15.05 to 15.17 | 15.15 to 16.14 | 15.76 to 16.12 | 15.17 to 15.59 | 15.15 to 16.21 | 15.76 to 16.13 | transistors, view of the column |
+| sup_trip | <= 1 us | 0.673 | 0.8028 | 0.5701 | 0.673 | 0.8028 | 0.5701 | transistors, view of the column |
+| sup_spikes | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, view of the column |
+| supply_en_high | <= 60 uA | 35.58 | 33.49 | 38.25 | 35.58 | 33.49 | 38.25 | transistors, view of the column |
+| supply_en_low | <= 60 uA | 36.55 | 34.48 | 39.22 | 36.55 | 34.48 | 39.22 | transistors, view of the column |
+| ramp_mc_r0 | 0.56 to 1.04 ms |  | 0.838 to 0.9636 | 0.7325 to 0.8075 |  | 0.8128 to 0.9724 | 0.7175 to 0.81 | transistors, view of the column |
+| ramp_mc_r1 | 2.24 to 4.16 ms |  | 3.305 to 3.885 | 2.91 to 3.239 |  | 3.202 to 3.919 | 2.852 to 3.247 | transistors, view of the column |
+| ramp_sigma_r0 | <= 0.03 (stretch) | 0.01961 |  |  | 0.02474 |  |  | transistors, view of the column |
+| ramp_sigma_r1 | <= 0.03 (stretch) | 0.02204 |  |  | 0.02702 |  |  | transistors, view of the column |
+| release_step_r0 | <= 15 mV | 5.032 | 5.152 | 4.56 | 5.446 | 5.652 | 4.868 | transistors, view of the column |
+| release_step_r1 | <= 3.75 mV | 2.925 | 2.903 | 2.548 | 3.267 | 3.248 | 2.839 | transistors, view of the column |
+| release_vso_r0 | <= 15 mV | 4.403 | 4.767 | 3.765 | 4.968 | 5.249 | 4.342 | transistors, view of the column |
+| release_vso_r1 | <= 3.75 mV | 0.4835 | 0.5908 | 0.3526 | 1.152 | 1.336 | 0.8675 | transistors, view of the column |
+| ramp_mc_works_r0 | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| ramp_mc_works_r1 | >= 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| sup_rise | <= 2.95 V | 2.893 | 2.894 | 2.892 | 2.893 | 2.894 | 2.892 | transistors, view of the column |
+| sup_rise_mc | <= 2.95 V |  | 2.922 | 2.921 |  | 2.922 | 2.921 | transistors, view of the column |
+| sup_hysteresis | >= 50 mV | 63.23 | 64.82 | 61.27 | 63.23 | 64.82 | 61.27 | transistors, view of the column |
+| sup_edges_up | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| sup_edges_down | 1 to 1 | 1 | 1 | 1 | 1 | 1 | 1 | transistors, view of the column |
+| sup_unbiased | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors, view of the column |
 
-Both views end SIGNOFF PASS: all 57 rows pass in each, and the four planted faults of the configuration (reset_hold_bypassed, done_after_three_clocks, ich_unit_lost, done_kept_through_core_restart) are caught in each. signoff/ramp.toml ends SIGNOFF PASS (DRC, LVS, extraction, its three rows and the fault cap_bottom_on_x). Of the stretch rows, noise_stretch is met, psrr_stretch is missed (24.2 dB at slow), ramp_sigma_r1 is missed (3.50% extracted, 3.23% schematic), and ramp_sigma_r0 is met on the schematic (2.74%) and has no figure in the extracted view, because one of its 90 samples (tt at -40 C, sample 17) stopped on a timestep error. The extracted view took 1678 s and the schematic view 1308 s; the whole `.ci/run` took about 52 minutes on 8 cores, over the 30-minute aim, while other runs shared the machine, mostly in the mismatch benches through the sequencer in d_cosim.
+Both views end SIGNOFF PASS, with all 80 items of the spec check passed in each, and the four planted faults of the configuration (reset_hold_bypassed, done_after_three_clocks, ich_unit_lost, done_kept_through_core_restart) are caught in each. signoff/ramp.toml ends SIGNOFF PASS (DRC, LVS, extraction, its three rows and the fault cap_bottom_on_x). Of the stretch rows, noise_stretch, ramp_sigma_r0 and ramp_sigma_r1 are met and psrr_stretch is missed (24.15 dB at slow, extracted). The ramp-time spread at -40 and 105 C runs outside CI, in `make mismatch` (doc/mismatch.md). The two views ran side by side and took 2525 s and 2507 s, of which 240 s were the planted faults, and the whole `.ci/run` took 2575 s on 8 cores, over the 30-minute aim (signoff/pending, ci_time).
 
 ## Commands
 

@@ -47,28 +47,30 @@ A dip that does not reach the falling threshold leaves the ramp running, and the
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone `.ci/run` of 2026-12-23 on commit ea9b295 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), unless a line names another run. tt is 3.3 V and 27 C, slow is the ss process with wcs passives at 3.0 V and -40 C, and fast is the ff process with bcs passives at 3.6 V and 105 C. Extracted figures run the drawn ramp core's extraction with the other blocks as schematics; schematic figures run every block as schematic, with junction areas and estimated wire loads. The schematic view of every row is in the results table of the README.
+The figures below come from the clean-clone `.ci/run` of 2026-12-24 on commit cf416b5 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), unless a line names another run. tt is 3.3 V and 27 C, slow is the ss process with wcs passives at 3.0 V and -40 C, and fast is the ff process with bcs passives at 3.6 V and 105 C. Extracted figures run the drawn ramp core's extraction with the other blocks as schematics; schematic figures run every block as schematic, with junction areas and estimated wire loads. The schematic view of every row is in the results table of the README.
 
 ### Ramp
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| 10-90% time, RANGE=0 (0.56 to 1.04) | 0.8293 | 0.8972 | 0.7682 | ms | extracted |
+| 10-90% time, RANGE=0 (0.56 to 1.04) | 0.8292 | 0.8972 | 0.7681 | ms | extracted |
 | 10-90% time, RANGE=1 (2.24 to 4.16) | 3.31 | 3.578 | 3.068 | ms | extracted |
-| Overshoot, RANGE=0 (at most 10) | 0.02079 | 0.588 | 0.0009765 | mV | extracted |
-| Overshoot, RANGE=1 (at most 10) | 0.00297 | 0.1134 | 0.07882 | mV | extracted |
-| Steepest early slope over the mean slope, RANGE=0 (at most 2) | 0.779 | 0.7951 | 0.7557 | | extracted |
-| EN rise to release of the core by the sequencer | 15.17 to 16.31 | 15.15 to 16.97 | 15.76 to 16.04 | us | extracted |
+| Overshoot, RANGE=0 (at most 10) | 0.02079 | 0.5869 | 0.0009755 | mV | extracted |
+| Overshoot, RANGE=1 (at most 10) | 0.002965 | 0.1137 | 0.07883 | mV | extracted |
+| Steepest early slope over the mean slope, RANGE=0 (at most 2) | 0.7781 | 0.7964 | 0.7561 | | extracted |
+| EN rise to release of the core by the sequencer | 15.05 to 15.17 | 15.15 to 16.14 | 15.76 to 16.12 | us | extracted |
 | Charge current ICH, RANGE=0 | 207 | 205.6 | 209 | nA | extracted, model bench |
 | Charge current ICH, RANGE=1 | 51.75 | 51.41 | 52.25 | nA | extracted, model bench |
 | Array capacitance C | 10.04 | 11.04 | 9.044 | pF | extracted, model bench |
 | Multiplication N+1 (10.67 to 11.33) | 11.21 | 11.24 | 11.2 | | extracted, model bench |
-| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma, 30 samples |  | 0.8183 to 0.9796 | 0.7237 to 0.8149 | ms | extracted |
-| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma, 30 samples |  | 3.214 to 3.955 | 2.872 to 3.27 | ms | extracted |
-| VSO rise in the first 5 us after release, RANGE=0, largest sample (at most 15) | 0.2002 | 0.2137 | 0.2132 | mV | extracted |
-| VSO rise in the first 5 us after release, RANGE=1, largest sample (at most 3.75) | 0.1599 | 0.1532 | 0.1824 | mV | extracted |
+| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma, 30 samples |  | 0.838 to 0.9636 | 0.7325 to 0.8075 | ms | extracted |
+| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma, 30 samples |  | 3.305 to 3.885 | 2.91 to 3.239 | ms | extracted |
+| Rise of VSO_INT in the first 5 us after the reset ends, RANGE=0, largest of 30 samples (at most 15) | 5.032 | 5.152 | 4.56 | mV | extracted |
+| Rise of VSO_INT in the first 5 us after the reset ends, RANGE=1, largest of 30 samples (at most 3.75) | 2.925 | 2.903 | 2.548 | mV | extracted |
+| Largest rise of VSO over 5 us in the first 100 us after the reset ends, RANGE=0, largest of 30 samples (at most 15) | 4.403 | 4.767 | 3.765 | mV | extracted |
+| Largest rise of VSO over 5 us in the first 100 us after the reset ends, RANGE=1, largest of 30 samples (at most 3.75) | 0.4835 | 0.5908 | 0.3526 | mV | extracted |
 
-Over 30 mismatch samples at tt and -40 C, sigma over mean of the 10-90% time is 3.50% at RANGE=1 (extracted, stretch row of at most 3%), and at RANGE=0 it has no figure in that run, because one of the 90 samples of its bench (tt at -40 C, sample 17) stopped on a timestep error; 30 samples of the schematic gave 2.74% at RANGE=0 and 3.23% at RANGE=1 (`signoff sim signoff/himslope.toml ramp_mc_r0 --corner tt --at temp=-40 --samples 30 -D ramp_layout=`, and ramp_mc_r1).
+The mismatch figures come from benches that drive the analog top directly, with EN through 1 kOhm from a VDDL-level source, since the spread of the ramp belongs to the analog core. Every one of their samples also passes the ramp's function check. Over 30 samples at tt and 27 C, sigma over mean of the 10-90% time is 1.96% at RANGE=0 and 2.20% at RANGE=1 (2.47% and 2.70% on the schematic, stretch rows of at most 3%). The same benches at tt and at -40 and 105 C run outside CI, in `make mismatch`, which writes doc/mismatch.md. At -40 C, the worse end, sigma over mean is 2.36% at RANGE=0 and 2.72% at RANGE=1 with the extracted core (doc/mismatch.md, commit a8871a4), and was 3.01% and 3.38% on the schematic in the clean-clone CI run on 420042c, where these runs were still part of CI, over the stretch aim. Every sample at both ends passes the function check.
 
 The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files of ramp_r0 and ramp_r1 at tt in the same run.
 
@@ -80,34 +82,30 @@ The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files
 
 | Parameter | Value | Unit | Source |
 |---|---|---|---|
-| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 and 105 C (1.164 to 1.236) | 1.19 to 1.209 | V | extracted |
+| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 and 105 C (1.164 to 1.236) | 1.19 to 1.208 | V | extracted |
 | Output noise, 10 Hz to 100 kHz, worst corner (at most 250, stretch 100) | 91.84 (fast) | uVrms | extracted |
-| Supply rejection at 100 kHz, worst corner (stretch, at least 40) | 24.18 (slow) | dB | extracted |
-| VDD current with EN high, tt (at most 60) | 44.39 | uA | extracted |
+| Supply rejection at 100 kHz, worst corner (stretch, at least 40) | 24.15 (slow) | dB | extracted |
+| VDD current with EN high, tt (at most 60) | 35.58 | uA | extracted |
 
 ### Stop, restart and start-up
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| EN low to VSO below 50 mV (at most 20) | 0.003617 | 0.004536 | 0.003316 | us | extracted |
-| Lowest VY after EN low (at least -300) | 481.9 | 579.3 | 335.5 | mV | extracted |
-| Overshoot after EN low pulses of 50 ns to 1 us (at most 10) | 0.0007327 | 0.5687 | 0.3691 | mV | extracted |
-| Overshoot after IREF_OK drops (at most 10) | 0.0009598 | 0.5605 | 0.3136 | mV | extracted |
-| VSO before release, VDD from 0 in 10 us (at most 50) | 2.328 | 2.399 | 2.108 | mV | extracted |
-| VSO before release, VDD from 0 in 5 ms (at most 50) | 0.2936 | 0.3314 | 0.2733 | mV | extracted |
-| VSO while VDDL is absent, from VDD = 1 V on (at most 50) | 0.1659 | 0.4907 | 0.2054 | mV | extracted |
-| VSO before the new release after a 100 us VDD dip (at most 50) | 1.816 | 1.752 | 1.909 | mV | extracted |
-| Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2122 | 0.1718 | 0.2705 | mV | extracted |
-| SS_DONE beyond VSS or VDDL at the down-shifter (at most 50) | 17.62 | 20.61 | 10.93 | mV | extracted |
+| EN low to VSO below 50 mV (at most 20) | 0.6097 | 0.6691 | 0.5531 | us | extracted |
+| Lowest VY after EN low (at least -300) | 481.6 | 579.2 | 335.5 | mV | extracted |
+| Overshoot after EN low pulses of 50 ns to 1 us (at most 10) | 0.0007318 | 0.5715 | 0.3691 | mV | extracted |
+| Overshoot after IREF_OK drops (at most 10) | 0.000955 | 0.5603 | 0.3137 | mV | extracted |
+| VSO before release, VDD from 0 in 10 us (at most 50) | 4.166 | 5.877 | 2.839 | mV | extracted |
+| VSO before release, VDD from 0 in 5 ms (at most 50) | 0.4586 | 0.5638 | 0.5815 | mV | extracted |
+| VSO while VDDL is absent, from VDD = 1 V on (at most 50) | 9.672 | 9.065 | 10.64 | mV | extracted |
+| VSO before the new release after a 100 us VDD dip (at most 50) | 2.924 | 3.531 | 2.57 | mV | extracted |
+| SS_DONE high after ready falls in that dip, 70 kHz clock (at most 2000) | 0.7508 | 0.7571 | 0.7455 | ns | extracted |
+| Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2124 | 0.1719 | 0.2674 | mV | extracted |
+| SS_DONE beyond VSS or VDDL at the down-shifter (at most 50) | 17.2 | 19.47 | 10.9 | mV | extracted |
 
 ### Supervisor and supply current
 
-The figures below are from these runs on the schematic view; the extracted view gave the same thresholds and currents and a margin in the sag of 272.1, 239.7 and 194.4 mV (`signoff sim signoff/himslope.toml sag --corner tt,slow,fast --samples 0 -j 2`).
-
-- `signoff sim signoff/himslope.toml powerup_fast powerup_slow powerup_vddl vdd_dip restart iref_drop disable done_edges final supply sag brownout sup_dc ramp_r0 noise psrr vti_loop buf_loop --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=` for sup_dc, supply and brownout
-- `signoff sim signoff/himslope.toml sag --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=` for the sag
-- `signoff sim signoff/himslope.toml sup_dip --corner tt,slow,fast -j 2 -D ramp_layout=` for the trip delay and spikes
-- `signoff sim signoff/himslope.toml sup_dc --corner slow,fast -j 2 -D ramp_layout=` for the mismatch rows
+The figures below are from the same run, extracted view. The block bench runs the supervisor alone, so both views give its figures alike. Its falling threshold and supply current are printed by that bench and have no row.
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
@@ -115,28 +113,28 @@ The figures below are from these runs on the schematic view; the extracted view 
 | Rising threshold, mean + 3 sigma, 30 samples (at most 2.95) | | 2.922 | 2.921 | V | schematic, block bench |
 | Falling threshold | 2.830 | 2.829 | 2.831 | V | schematic, block bench |
 | Falling threshold, mean - 3 sigma, 30 samples | | 2.798 | 2.800 | V | schematic, block bench |
-| Hysteresis (at least 50) | 63.2 | 64.8 | 61.3 | mV | schematic, block bench |
-| VDD passing 2.83 V in a 5 us fall to 2.2 V, to the output (at most 1) | 0.673 | 0.803 | 0.570 | us | schematic, block bench |
+| Hysteresis (at least 50) | 63.23 | 64.82 | 61.27 | mV | schematic, block bench |
+| VDD passing 2.83 V in a 5 us fall to 2.2 V, to the output (at most 1) | 0.673 | 0.8028 | 0.5701 | us | schematic, block bench |
 | VDD spikes to 2.4 V of 50 and 100 ns that reach the output (at most 0) | 0 | 0 | 0 | | schematic, block bench |
 | Supervisor current at the corner's VDD | 2.31 | 1.66 | 3.35 | uA | schematic, block bench |
-| VDD at which the settled VSO has moved 1%, VDD falling at 1 mV/us, core without the supervisor | 2.554 | 2.587 | 2.636 | V | schematic |
-| Falling trip in the same sag, less that VDD (at least 0) | 272.0 | 236.9 | 192.0 | mV | schematic |
-| VDD current with EN high, settled ramp (at most 60) | 35.58 | 33.49 | 38.25 | uA | schematic |
-| VDD current 20 to 60 us after EN falls (at most 60) | 36.55 | 34.48 | 39.22 | uA | schematic |
-| Brown-outs: VSO above its settled value (at most 10) | 6.48 | 1.78 | 8.13 | mV | schematic |
-| Brown-outs: steepest early slope after a release over the mean slope (at most 2) | 0.780 | 0.796 | 0.757 | | schematic |
-| Brown-outs: SS_DONE high while VSO is below 90% (at most 2, not met) | 29.2 | 29.3 | 29.3 | us | schematic |
-| Brown-outs: core restarts over the seven dips (at least 5) | 6 | 6 | 6 | | schematic |
-| Brown-outs: largest VX - VY at a release (at most 10) | 2.00 | 1.56 | 2.55 | mV | schematic |
+| VDD at which the settled VSO has moved 1%, VDD falling at 1 mV/us, core without the supervisor | 2.554 | 2.584 | 2.633 | V | extracted |
+| Falling trip in the same sag, less that VDD (at least 0) | 272.1 | 239.7 | 194.4 | mV | extracted |
+| VDD current with EN high, settled ramp (at most 60) | 35.58 | 33.49 | 38.25 | uA | extracted |
+| VDD current 20 to 60 us after EN falls (at most 60) | 36.55 | 34.48 | 39.22 | uA | extracted |
+| Brown-outs: VSO above its settled value (at most 10) | 6.542 | 1.796 | 8.08 | mV | extracted |
+| Brown-outs: steepest early slope after a release over the mean slope (at most 2) | 0.7787 | 0.7964 | 0.7562 | | extracted |
+| Brown-outs: SS_DONE high while VSO is below 90% (at most 2) | 0.01 | 0.02 | 0.01 | us | extracted |
+| Brown-outs: core restarts over the seven dips (at least 5) | 6 | 6 | 6 | | extracted |
+| Brown-outs: largest VX - VY at a release (at most 10) | 1.64 | 1.262 | 2.114 | mV | extracted |
 
-The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO comes at the return from the 2.9 V dip, which the ramp rides out, at every corner. From VDD passing the rising threshold to the release the reset holds 11.9 to 12.8 us at tt and 9.9 to 11.0 us at fast, the longer figure after the 1 us return, against 13.2 us after EN, because the hold's timer is charged only to the VDD at which the supervisor lets go; the array is still empty at every release. The 1% levels of the sag lie 190 to 270 mV under the falling trip. The testbench takes about 3 minutes a corner on one thread (tt, 183 s).
+The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO comes at the return from the 2.9 V dip, which the ramp rides out, at every corner. From VDD passing the rising threshold to the release the reset holds 12.0 to 12.8 us at tt, 13.8 to 14.5 us at slow and 9.9 to 11.0 us at fast, the longest at tt and fast after the 1 us return, against 13.2 us after EN at tt, because the hold's timer is charged only to the VDD at which the supervisor lets go. After the dip to 0 V it holds 21.1, 24.2 and 16.7 us, because the VDD-presence hold acts as well. The array is still empty at every release (row brownout_plates). These holds were read again from the brownout.raw files of the same run, extracted view. The 1% levels of the sag lie 190 to 275 mV under the falling trip. The testbench takes about 3 minutes a corner on one thread (tt, 183 s).
 
 ### Loops
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
 | V-to-I loop phase margin (at least 55) | 76.12 | 93.21 | 62.8 | deg | schematic |
-| Buffer phase margin, worst of 0.1, 0.6 and 1.2 V (at least 55) | 74.28 | 81.47 | 69.01 | deg | schematic |
+| Buffer phase margin, worst of 0.1, 0.6 and 1.2 V (at least 55) | 74.27 | 81.46 | 69 | deg | schematic |
 
 ![Loop gains of the V-to-I converter and the buffer at tt](loop_gain.png)
 
@@ -144,10 +142,10 @@ The brown-out testbench (benches/brownout.sp) runs through the sequencer with th
 
 | Parameter | Value | Unit | Source |
 |---|---|---|---|
-| Failures of the self-checking testbench and its reset test (9 cases) | 0 | | RTL, Icarus |
+| Failures of the self-checking testbench and its reset test (11 cases) | 0 | | RTL, Icarus |
 | Routing and DRC violations after the OpenROAD flow | 0 | | layout of the flow |
 | Worst setup slack, slow corner (1.08 V, 125 C), 5% derate | 6000 | ns | layout of the flow |
-| Worst hold slack, fast corner (1.32 V, -40 C), 5% derate | 0.12 | ns | layout of the flow |
+| Worst hold slack, fast corner (1.32 V, -40 C), 5% derate | 0.13 | ns | layout of the flow |
 
 ## Model
 
@@ -237,4 +235,4 @@ The leakage at Y is not measured on its own, because Y is internal to the drawn 
 
 ## Open items
 
-The stretch rows psrr_stretch and ramp_sigma_r1 are missed and ramp_sigma_r0 had no figure in the run above (Ramp, and Noise and supply rejection). ngspice still stops with 'timestep too small' in some mismatch runs, one of the 360 of the extracted view in the run above. SS_DONE stays high for about 29 us after a core reset made by the supervisor, against 2 us (Supervisor and supply current). Each stands in signoff/pending with its figures.
+The stretch row psrr_stretch is missed (Noise and supply rejection). The ramp-time spread at -40 C is over its stretch aim on the schematic (Ramp). ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` takes about 43 minutes against its 30-minute aim. Each stands in signoff/pending with its figures.

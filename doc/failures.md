@@ -250,3 +250,13 @@ With a 40/4 input pair and a 4/20 load, the supervisor tripped 1.9 us (tt) and 1
 ## Timestep too small in the sag
 
 sag at the slow corner with the extracted core stopped with 'timestep too small' at 1.475 ms, as the supervisor tripped, with ngspice naming node en, at a maximum step of 1 us (`signoff sim signoff/himslope.toml sag brownout supply sup_dc --corner tt,slow,fast --samples 0 -j 2`). The deck completed with 0.5 us and with 2 us, and now sets 2 us, as the benches through the sequencer do; both views then completed at tt, slow and fast.
+
+## CI over its time aim
+
+The whole `.ci/run` aims at 30 minutes on 8 cores. The clean-clone run before the mismatch benches left the sequencer took about 45 minutes with the two views one after the other. Three attempts followed, each measured on a clean clone.
+
+1. The mismatch benches drive the analog top directly and save five vectors, 2.8 times less CPU a run (design review, D5). With the supervisor's benches added (brownout, sag, sup_dc with 60 mismatch samples, sup_dip and the EN-low phase of supply), the run took 3316 s with the views side by side, and it failed, because the flow bench of both views wrote to one folder. The flow now works in its own run folder.
+2. The views run side by side. That keeps 16 runs going on 8 cores, so each run takes about twice as long and the total still follows the sum of the work. It only fills the idle tail of each view.
+3. final takes the settled state from its transient's operating point alone (7.1 s a run at tt in place of 11.2 s), the runs of the mismatch benches at tt and at -40 and 105 C, which served stretch rows only, moved to `make mismatch`, and `make ramp` runs beside the sign-off. The clean-clone run on cf416b5 took 2575 s: about 50 s of build and tests, 2283 s of benches in both views side by side, and 240 s of planted faults.
+
+In that run the 8 cores were busy for 2100 of the 2283 s, and the bench runs of one view add up to 17212 s of run time shared with the other view. The mismatch benches take 38% of it, the other benches of the whole top over milliseconds (ramp_r0, ramp_r1, restart, iref_drop, brownout, vdd_dip, range_change, the power-up benches, done_edges, disable and sag) 39%, final 8% and sup_dc 5%. A run of the whole top evaluates 222 PSP devices in about 2 ms per Newton iteration, and the edges at EN, at the release and at the comparator's trip take 170 to 310 timepoints each, at steps under a nanosecond. A looser truncation or tolerance changes that little and moves figures: on one mismatch run at slow, trtol=7 saved 27% of the time and reltol=1e-3 10% of the iterations. The benches through the sequencer hold their step at 2 to 2.5 us for the smooth clock. With every row in both views at three corners, 30 minutes needs about a third less work. The choices left change what CI covers (fewer mismatch samples, the mismatch rows in one view only, or the blocks without the ramp core in one view only), so none is taken here, and the aim stays open in signoff/pending.
