@@ -106,15 +106,18 @@ model_grid: venv $(GDS)
 		--vdd=$(GRID_VDD) --temp=$(GRID_TEMP) || status=1; \
 	grep -q "Every point passed" doc/model_grid.md || status=1; exit $$status
 
-# the mismatch benches at typical process and both temperature ends, outside CI; doc/mismatch.md
-# keeps the rows of the run and is written even when a row fails, and the target then fails
-MISMATCH_COMMAND := signoff sim benches/mismatch.toml ramp_mc_r0 ramp_mc_r1 --corner tt --out build/mismatch
+# the mismatch benches at typical process and both temperature ends, outside CI, with the extracted
+# core and as schematic; doc/mismatch.md keeps the rows of both runs and is written even when a
+# row fails, and the target then fails
+MISMATCH_COMMAND := signoff sim benches/mismatch.toml ramp_mc_r0 ramp_mc_r1 --corner tt
 mismatch: venv $(GDS)
-	$(WITH_VENV) $(MISMATCH_COMMAND) > build/mismatch.log 2>&1; status=$$?; \
+	$(WITH_VENV) $(MISMATCH_COMMAND) --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
+	$(WITH_VENV) $(MISMATCH_COMMAND) -D ramp_layout= --out build/mismatch-schematic > build/mismatch-schematic.log 2>&1 || status=1; \
 	{ echo "# Ramp time over mismatch at the temperature ends"; echo; \
-	  echo "Written by \`make mismatch\` ($(MISMATCH_COMMAND)) on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD), with the extracted ramp core. The rows are those of benches/mismatch.toml and the 27 C rows of the same benches, as signoff printed them."; echo; \
-	  grep -E '^(stretch )?row ' build/mismatch.log | sed 's/^/- /'; } > doc/mismatch.md; \
-	grep -q '^- ' doc/mismatch.md || status=1; cat doc/mismatch.md; exit $$status
+	  echo "Written by \`make mismatch\` ($(MISMATCH_COMMAND), once with the extracted ramp core and once with -D ramp_layout=) on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD). The rows are those of benches/mismatch.toml and the 27 C rows of the same benches, as signoff printed them."; echo; \
+	  echo "## Extracted ramp core"; echo; grep -E '^(stretch )?row ' build/mismatch.log | sed 's/^/- /'; echo; \
+	  echo "## Schematic"; echo; grep -E '^(stretch )?row ' build/mismatch-schematic.log | sed 's/^/- /'; } > doc/mismatch.md; \
+	test "$$(grep -c '^- ' doc/mismatch.md)" -ge 28 || status=1; cat doc/mismatch.md; exit $$status
 
 clean:
 	rm -rf build

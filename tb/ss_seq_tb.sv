@@ -541,25 +541,22 @@ module ss_seq_tb;
         end_case();
     endtask
 
-    // with CLK stopped the glitch starts at once
-    task automatic ready_glitch(real width_ns, real phase_us, string where);
+    // one line forced low, ready (on_ready) or cmp; with CLK stopped the glitch starts at once
+    task automatic line_glitch(bit on_ready, real width_ns, real phase_us, string where);
         if (clock_running)
             mid_cycle(phase_us);
-        ready_forced = 1'b1;
-        ready_force_value = 1'b0;
+        if (on_ready) begin
+            ready_forced = 1'b1;
+            ready_force_value = 1'b0;
+        end else begin
+            cmp_forced = 1'b1;
+            cmp_force_value = 1'b0;
+        end
         #(width_ns);
-        ready_forced = 1'b0;
-        wait_us(30.0);
-        expect_outputs(1'b1, 1'b0, 1'b1, where);
-    endtask
-
-    task automatic cmp_glitch(real width_ns, real phase_us, string where);
-        if (clock_running)
-            mid_cycle(phase_us);
-        cmp_forced = 1'b1;
-        cmp_force_value = 1'b0;
-        #(width_ns);
-        cmp_forced = 1'b0;
+        if (on_ready)
+            ready_forced = 1'b0;
+        else
+            cmp_forced = 1'b0;
         wait_us(30.0);
         expect_outputs(1'b1, 1'b0, 1'b1, where);
     endtask
@@ -572,21 +569,21 @@ module ss_seq_tb;
         full_ramp(1'b0);
         range_sel = 1'b1;
 
-        ready_glitch(1.0, 1.0, "ready low for 1 ns");
-        ready_glitch(100.0, 1.0, "ready low for 100 ns");
-        ready_glitch(2000.0, 1.0, "ready low for 2 us");
-        ready_glitch(1000.0, 4.5, "ready low for 1 us across an edge");
-        ready_glitch(25000.0, 4.5, "ready low for 25 us across two edges");
-        cmp_glitch(1.0, 1.0, "cmp low for 1 ns");
-        cmp_glitch(2000.0, 1.0, "cmp low for 2 us");
-        cmp_glitch(1000.0, 4.5, "cmp low for 1 us across an edge");
-        cmp_glitch(25000.0, 4.5, "cmp low for 25 us across two edges");
+        line_glitch(1'b1, 1.0, 1.0, "ready low for 1 ns");
+        line_glitch(1'b1, 100.0, 1.0, "ready low for 100 ns");
+        line_glitch(1'b1, 2000.0, 1.0, "ready low for 2 us");
+        line_glitch(1'b1, 1000.0, 4.5, "ready low for 1 us across an edge");
+        line_glitch(1'b1, 25000.0, 4.5, "ready low for 25 us across two edges");
+        line_glitch(1'b0, 1.0, 1.0, "cmp low for 1 ns");
+        line_glitch(1'b0, 2000.0, 1.0, "cmp low for 2 us");
+        line_glitch(1'b0, 1000.0, 4.5, "cmp low for 1 us across an edge");
+        line_glitch(1'b0, 25000.0, 4.5, "cmp low for 25 us across two edges");
 
         mid_cycle(1.0);
         clock_running = 1'b0;
-        ready_glitch(2000.0, 0.0, "ready low for 2 us, CLK stopped");
-        ready_glitch(25000.0, 0.0, "ready low for 25 us, CLK stopped");
-        cmp_glitch(25000.0, 0.0, "cmp low for 25 us, CLK stopped");
+        line_glitch(1'b1, 2000.0, 0.0, "ready low for 2 us, CLK stopped");
+        line_glitch(1'b1, 25000.0, 0.0, "ready low for 25 us, CLK stopped");
+        line_glitch(1'b0, 25000.0, 0.0, "cmp low for 25 us, CLK stopped");
         clock_running = 1'b1;
 
         // ready low for 2 us, cmp low for 2 us from 1 ns after it, and the reverse
