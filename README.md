@@ -177,7 +177,7 @@ The tests, which `.ci/run` calls, are the measurement code's pytest suite:
 
 Both make targets build the project's Python environment under build/venv first, and `make ramp` also draws the ramp core and compiles the sequencer. `.ci/run` builds the gm/ID tables, runs the tests, draws the ramp core, compiles the sequencer and prints signoff/pending. It then runs `signoff run` whole on each configuration in signoff/, signoff/himslope.toml once with the extracted core and once with the ramp as schematic, the two side by side, with `make ramp` beside them. It prints the time of each bench and its own total. One bench at one corner runs with `make sim BENCH=final CORNER=slow`.
 
-`make logic_test` runs the sequencer's testbench in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow of ihp-sg13g2 (both also run in CI as the command benches logic and flow). `make model` compiles the Verilog-A model with OpenVAF, `make model_plots` draws the model against the transistors and the inductor current (doc/model_ramps.png, doc/model_buck.png), and `make model_grid` runs the model over VDD 3.0, 3.3 and 3.6 V and -40, 27 and 105 C into the averaged buck and writes doc/model_grid.md, failures too. `make characterise` breaks the noise and the supply rejection down by device and block and draws doc/noise_spectrum.png and doc/loop_gain.png. `make mismatch` runs the two mismatch benches at tt and at -40 and 105 C, 30 samples each, and writes their rows to doc/mismatch.md, failures too. CI runs those benches at tt, slow and fast at their own temperatures only.
+`make logic_test` runs the sequencer's testbench in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow of ihp-sg13g2 (both also run in CI as the command benches logic and flow). `make model` compiles the Verilog-A model with OpenVAF, `make model_plots` draws the model against the transistors and the inductor current (doc/model_ramps.png, doc/model_buck.png), and `make model_grid` runs the model over VDD 3.0, 3.3 and 3.6 V and -40, 27 and 105 C into the averaged buck and writes doc/model_grid.md, failures too. `make characterise` breaks the noise and the supply rejection down by device and block and draws doc/noise_spectrum.png and doc/loop_gain.png. `make mismatch` runs the two mismatch benches at tt and at -40 and 105 C, 30 samples each, with the extracted core and as schematic, and writes their rows to doc/mismatch.md, failures too. CI runs those benches at tt, slow and fast at their own temperatures only.
 
 `make logic` compiles the sequencer and its one-vector wrapper (benches/ss_seq_cosim.sv) into build/logic/ss_seq_cosim.vvp, which every bench through the sequencer loads, and `make sim` and `.ci/run` call it. Outside CI, `make layout` writes build/gds/ramp.gds (and `make layout_png` the picture in doc/), `make delay` builds the delay tables of the logic gates in lvl, sup and cmp, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md).
 

@@ -70,7 +70,7 @@ The figures below come from the clean-clone `.ci/run` of 2026-12-24 on commit cf
 | Largest rise of VSO over 5 us in the first 100 us after the reset ends, RANGE=0, largest of 30 samples (at most 15) | 4.403 | 4.767 | 3.765 | mV | extracted |
 | Largest rise of VSO over 5 us in the first 100 us after the reset ends, RANGE=1, largest of 30 samples (at most 3.75) | 0.4835 | 0.5908 | 0.3526 | mV | extracted |
 
-The mismatch figures come from benches that drive the analog top directly, with EN through 1 kOhm from a VDDL-level source, since the spread of the ramp belongs to the analog core. Every one of their samples also passes the ramp's function check. Over 30 samples at tt and 27 C, sigma over mean of the 10-90% time is 1.96% at RANGE=0 and 2.20% at RANGE=1 (2.47% and 2.70% on the schematic, stretch rows of at most 3%). The same benches at tt and at -40 and 105 C run outside CI, in `make mismatch`, which writes doc/mismatch.md. At -40 C, the worse end, sigma over mean is 2.36% at RANGE=0 and 2.72% at RANGE=1 with the extracted core (doc/mismatch.md, commit a8871a4), and was 3.01% and 3.38% on the schematic in the clean-clone CI run on 420042c, where these runs were still part of CI, over the stretch aim. Every sample at both ends passes the function check.
+The mismatch figures come from benches that drive the analog top directly, with EN through 1 kOhm from a VDDL-level source, since the spread of the ramp belongs to the analog core. Every one of their samples also passes the ramp's function check. Over 30 samples at tt and 27 C, sigma over mean of the 10-90% time is 1.96% at RANGE=0 and 2.20% at RANGE=1 (2.47% and 2.70% on the schematic, stretch rows of at most 3%). The same benches at tt and at -40 and 105 C run outside CI, in `make mismatch`, which writes doc/mismatch.md. At -40 C, the worse end, sigma over mean is 2.36% at RANGE=0 and 2.72% at RANGE=1 with the extracted core, and 3.01% and 3.38% on the schematic, over the stretch aim (doc/mismatch.md, commit 85ee389). Every sample at both ends passes the function check.
 
 The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files of ramp_r0 and ramp_r1 at tt in the same run.
 
@@ -127,7 +127,7 @@ The figures below are from the same run, extracted view. The block bench runs th
 | Brown-outs: core restarts over the seven dips (at least 5) | 6 | 6 | 6 | | extracted |
 | Brown-outs: largest VX - VY at a release (at most 10) | 1.64 | 1.262 | 2.114 | mV | extracted |
 
-The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO comes at the return from the 2.9 V dip, which the ramp rides out, at every corner. From VDD passing the rising threshold to the release the reset holds 12.0 to 12.8 us at tt, 13.8 to 14.5 us at slow and 9.9 to 11.0 us at fast, the longest at tt and fast after the 1 us return, against 13.2 us after EN at tt, because the hold's timer is charged only to the VDD at which the supervisor lets go. After the dip to 0 V it holds 21.1, 24.2 and 16.7 us, because the VDD-presence hold acts as well. The array is still empty at every release (row brownout_plates). These holds were read again from the brownout.raw files of the same run, extracted view. The 1% levels of the sag lie 190 to 275 mV under the falling trip. The testbench takes about 3 minutes a corner on one thread (tt, 183 s).
+The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO comes at the return from the 2.9 V dip, which the ramp rides out, at every corner. From VDD passing the rising threshold to the release the reset holds 12.0 to 12.8 us at tt, 13.8 to 14.5 us at slow and 9.9 to 11.0 us at fast, the longest at tt and fast after the 1 us return, against 13.2 us after EN at tt, because the hold's timer is charged only to the VDD at which the supervisor lets go. After the dip to 0 V it holds 21.1, 24.2 and 16.7 us, because the VDD-presence hold acts as well. The array is still empty at every release (row brownout_plates). These holds were read again from the brownout.raw files of the same run, extracted view. The 1% levels of the sag lie 190 to 275 mV under the falling trip. In the clean-clone run on cf416b5 its longest run took 298 s, with both views running side by side on 8 cores.
 
 ### Loops
 
