@@ -82,7 +82,10 @@ xmq9 ib_rst vcp src9 src9 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=
 
 * m8 gate bias, 12 units of 50 nA into a stack of eight short nmos, about 1.0 V
 * vb8 is 0.99 to 1.05 V over the corners (bias_dc)
-xmp8 vb8 vbp vdd vdd sg13_hv_pmos w=96u l=16u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
+* cascoded like the charge units: the overlap of a 96u drain on vb8 tied vbp to ground, and a
+* vdd step then bent the charge current (line_step_ramp)
+xmp8 src8 vbp vdd vdd sg13_hv_pmos w=96u l=16u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
+xmq8 vb8 vcp src8 src8 sg13_hv_pmos w=24u l=1u ng=3 as=6.12p ad=4.08p ps=37.36u pd=24.68u
 xmn8a vb8 vb8 stack8a vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn8b stack8a vb8 stack8b vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn8c stack8b vb8 stack8c vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -94,7 +97,9 @@ xmn8h stack8g vb8 vss vss sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd
 
 
 * wire loads
-xwvbp vbp vss cparasitic c=40f
+* vbp runs over a vdd shield, so its wire load is to vdd: every femtofarad from vbp to ground
+* takes its charge from the charge units when vdd steps, and x bends by that charge
+xwvbp vbp vdd cparasitic c=40f
 xwvcp vcp vss cparasitic c=25f
 xwvcn vcn vss cparasitic c=15f
 xwib ibias vss cparasitic c=20f

@@ -1,7 +1,7 @@
 .subckt ramp x d vb8 rst vso_int vdd vss
 
 * plate switch: in reset the array is held discharged with its plates shorted, and the charge
-* current flows through m4 and m5 as eleven diodes, so y sits at the multiplier's own operating
+* current flows through the 22 units of m4 and m5 as diodes, so y sits at the multiplier's own operating
 * point when the ramp is released. x then leaves at the ramp's slope at once, with no foot: a
 * grounded array made x and y run up together at ich over 1.9 pF first, x led y by 65 mV at the
 * knee and m7 started there with a 3 to 7 mV jump of vso_int (doc/failures.md).
@@ -31,11 +31,12 @@ xc15 x y cap_cmim w=20.4u l=20.4u
 xc16 x y cap_cmim w=20.4u l=20.4u
 
 * multiplier diode: ich/11, about 19 nA at range 0, weak inversion
-* w/l = 8/10, ten times the area of a 4/2 unit, so the ratio n+1 spreads under 2% over mismatch
-* (a 4/2 unit alone put about 6% on it)
-xm5 y y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* multiplier mirror: 10 units of m5, so the array acts as 11 x 10 pF and range 0 sits at 0.82 ms
-* at tt (9 units would give about 0.75 ms); l=10u keeps dibl off the ratio
+* two units of w/l = 8/10: at range 1 and -40 C a single unit runs near 4 nA, where its vt sets the
+* ratio's spread, and one unit left the ramp time at 3.0 to 3.4% sigma over mean (doc/failures.md)
+xm5a y y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm5b y y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* multiplier mirror: 20 units, ten times m5, so the array acts as 11 x 10 pF and range 0 sits at
+* 0.83 ms at tt; l=10u keeps dibl off the ratio
 xm4a x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4b x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4c x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -46,9 +47,19 @@ xm4g x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4h x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4i x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4j x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4k x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4l x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4m x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4n x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4o x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4p x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4q x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4r x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4s x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4t x y vss vss sg13_hv_nmos w=8u l=10u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* follower: w/l = 2/4, 0.6 of m5's. x rests at m5's diode voltage, so at release m7 takes 0.6 of
-* the diode current and vso_int starts at about 2 mV (range 0) or 0.5 mV (range 1). It carries all of
+* follower: w/l = 2/4, 0.3 of m5's. x rests at m5's diode voltage, so at release m7 takes 0.3 of
+* the diode current and vso_int starts near r1 times that, under 2 mV at range 0. It carries all of
 * iref with x at 2.63 V at the slow corner, vdd - 0.37 V, where ich is still flat (op of m5 and m7 alone)
 xm7 d x vso_int vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dump: takes the iref that m7 does not, holding d near 1.9 V; well tied to d against body effect
