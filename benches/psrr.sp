@@ -22,9 +22,14 @@ if v(xdut.x) < 1.8
   echo "psrr: x is not at the top of its range, so this is no settled state"
   quit 1
 end
-ac dec 20 10 1meg
+* the buck switches at 500 kHz; make characterise reads the whole sweep from psrr.raw
+ac dec 20 10 10meg
 meas ac gain_db find vdb(vso) at=100k
+meas ac gain_500k_db find vdb(vso) at=500k
 let psrr = -gain_db
+let psrr_500k = -gain_500k_db
 echo "psrr_db = $&psrr"
+echo "psrr_500k_db = $&psrr_500k"
+write psrr.raw v(vso)
 .endc
 .end

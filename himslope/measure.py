@@ -730,3 +730,83 @@ def brownout_figures(t, vso, done, vdd, rst, vddl, x=None, y=None, v_target=1.2,
         _, y = _waveform(t, y, "y")
         figures["plates"] = max(abs(_value_at(t, x, when) - _value_at(t, y, when)) for when in releases)
     return figures
+
+
+def _extreme(values):
+    # the signed value of largest magnitude
+    return float(values[np.argmax(np.abs(values))])
+
+
+def line_step_figures(t, vdd, vso, ready, vddl, settle=20e-6):
+    """VSO's excursions from its settled value over a VDD step down and the step back up.
+
+    The first step starts where VDD first falls through 1 mV below its initial value, the
+    second where VDD rises again through the middle of its two levels, and the
+    settled VSO is its mean over settle before the first. down and up are the
+    signed excursions of largest magnitude in each step's window, the first up to
+    the second step's start and the second to the end of the record, and
+    excursion is the larger magnitude. shift is VSO's mean over the last settle
+    of the low level, less the settled value. ready must stay above vddl/2 from
+    the first step on, or else the core was reset and the record is no step response.
+    """
+    t, vdd = _waveform(t, vdd, "vdd")
+    _, vso = _waveform(t, vso, "vso")
+    _, ready = _waveform(t, ready, "ready")
+    if not vddl > 0:
+        raise MeasureError(f"vddl must be positive, not {vddl}")
+    high, low = float(vdd[0]), float(vdd.min())
+    if high - low < 0.1:
+        raise MeasureError(f"VDD never steps down (from {high:.3g} V to at least {low:.3g} V)")
+    if abs(vdd[-1] - high) > 0.01 * high:
+        raise MeasureError(f"VDD does not return to {high:.3g} V (ends at {vdd[-1]:.3g} V)")
+
+    start = crossing(t, vdd, high - 1e-3, "fall")
+    if start - settle < t[0]:
+        raise MeasureError(f"the first step starts at {start:g} s, before {settle:g} s of settled record")
+    middle = 0.5 * (high + low)
+    bottom = crossing(t, vdd, middle, "fall", start)
+    back = crossing(t, vdd, middle, "rise", bottom)
+    times, values = _window(t, vdd, bottom, back)
+    turn = float(times[np.flatnonzero(values <= low + 1e-3)[-1]])
+    if turn - settle < bottom:
+        raise MeasureError(f"VDD holds its low level for less than {settle:g} s")
+
+    v_settled = settled(t, vso, start - settle, start)
+    down = _extreme(_window(t, vso, start, turn)[1] - v_settled)
+    up = _extreme(_window(t, vso, turn, t[-1])[1] - v_settled)
+    ready_min = float(_window(t, ready, start, t[-1])[1].min())
+    if ready_min < vddl / 2:
+        raise MeasureError(f"ready falls to {ready_min:.3g} V during the steps, so the core was reset")
+    return {"down": down, "up": up, "excursion": max(abs(down), abs(up)),
+            "shift": settled(t, vso, turn - settle, turn) - v_settled,
+            "settled": v_settled, "ready_min": ready_min}
+
+
+def line_step_ramp_figures(t, vso, done, en, vdd, ready, vddl):
+    """Figures of one ramp with a VDD step down and back up inside it.
+
+    The ramp's figures are those of ramp_figures. Both steps, where VDD passes
+    the middle of its two levels, must fall between the ramp's 10% and 90%
+    crossings, and ready must stay above vddl/2 from the first step on.
+    """
+    t, vdd = _waveform(t, vdd, "vdd")
+    _, ready = _waveform(t, ready, "ready")
+    ramps = ramp_figures(t, vso, done, en, vddl)
+    if len(ramps) != 1:
+        raise MeasureError(f"the record holds {len(ramps)} ramps, the steps need exactly one")
+    record = dict(ramps[0])
+    high, low = float(vdd[0]), float(vdd.min())
+    if high - low < 0.1:
+        raise MeasureError(f"VDD never steps down (from {high:.3g} V to at least {low:.3g} V)")
+    middle = 0.5 * (high + low)
+    down = crossing(t, vdd, middle, "fall")
+    up = crossing(t, vdd, middle, "rise", down)
+    if not record["t10"] < down < up < record["t90"]:
+        raise MeasureError(f"the VDD steps at {down:g} and {up:g} s are not inside the ramp's "
+                           f"10-90% span ({record['t10']:g} to {record['t90']:g} s)")
+    start = crossing(t, vdd, high - 1e-3, "fall")
+    record["ready_min"] = float(_window(t, ready, start, t[-1])[1].min())
+    if record["ready_min"] < vddl / 2:
+        raise MeasureError(f"ready falls to {record['ready_min']:.3g} V during the steps, so the core was reset")
+    record["step_down"], record["step_up"] = down, up
+    return record

@@ -220,9 +220,35 @@ def brownout(folder, args):
             ("plates_release_mv", result["plates"] * 1e3)]
 
 
+def line_step(folder, args):
+    vddl = _vddl(args)
+    plot = read(folder / "line_step.raw", ["v(vdd)", "v(vso)", "v(ready)"])
+    result = measure.line_step_figures(plot.axis, plot["v(vdd)"], plot["v(vso)"], plot["v(ready)"], vddl)
+    return [("excursion_mv", result["excursion"] * 1e3),
+            ("fall_mv", result["down"] * 1e3),
+            ("rise_mv", result["up"] * 1e3),
+            ("shift_mv", result["shift"] * 1e3),
+            ("ready_min_v", result["ready_min"])]
+
+
+def line_step_ramp(folder, args):
+    vddl = _vddl(args)
+    names = ["v(vso)", "v(ss_done)", "v(en)", "v(vdd)", "v(ready)"]
+    plot = read(folder / "line_step_ramp.raw", names)
+    record = measure.line_step_ramp_figures(plot.axis, plot["v(vso)"], plot["v(ss_done)"], plot["v(en)"],
+                                            plot["v(vdd)"], plot["v(ready)"], vddl)
+    if not record["works"]:
+        _note(f"the ramp fails: {record['reason']}")
+    return [("fall_mv", record["fall"] * 1e3),
+            ("overshoot_mv", record["overshoot"] * 1e3),
+            ("t1090_ms", record["t1090"] * 1e3),
+            ("works", record["works"]),
+            ("ready_min_v", record["ready_min"])]
+
+
 KINDS = {"ramp": ramp, "start": start, "restart": restart, "disable": disable, "noise": noise, "loop": loop,
          "powerup": powerup, "range": range_change, "dip": dip, "supervisor": supervisor, "sag": sag,
-         "brownout": brownout}
+         "brownout": brownout, "line_step": line_step, "line_step_ramp": line_step_ramp}
 
 
 def main(argv=None):

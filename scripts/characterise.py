@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Noise and supply rejection of the settled output, broken down by device and by block.
 
-Runs the noise_contrib, psrr_paths, vti_loop and buf_loop benches through
+Runs the noise_contrib, psrr, psrr_paths, vti_loop and buf_loop benches through
 `signoff sim benches/characterise.toml`, then writes the datasheet's tables to
-build/characterise/tables.md and its noise and loop-gain plots to doc/.
+build/characterise/tables.md and its noise, supply-rejection and loop-gain plots to doc/.
 """
 
 import argparse
@@ -24,7 +24,10 @@ from himslope import measure  # noqa: E402
 from himslope.rawfile import read  # noqa: E402
 
 BAND = (10.0, 100e3)
-PSRR_HZ = 100e3
+PATH_HZ = (100e3, 500e3)
+PSRR_HZ = (1e3, 10e3, 100e3, 500e3, 1e6, 10e6)
+# psrr.sp prints these, and the figures read from its sweep must agree with them
+PRINTED = {100e3: "psrr_db", 500e3: "psrr_500k_db"}
 SPECTRA = {
     "onoise_n.xdut.xvti.xma.nsg13_hv_pmos": "vti xma (reference mirror)",
     "onoise_n.xdut.xvti.xmb1.nsg13_hv_pmos": "vti xmb1 (copy into R1)",
@@ -73,13 +76,15 @@ def psrr_deck(ports, blocks, split_file, deck):
         " ".join(f"sup_{block}" for block in blocks) + " himslope_split"
     runs = []
     for block in blocks:
-        runs.append(f"alter @vsup_{block}[acmag] = 1\n"
-                    f"ac dec 10 10 1meg\n"
-                    f"meas ac re_{block} find vr(vso) at={PSRR_HZ:g}\n"
-                    f"meas ac im_{block} find vi(vso) at={PSRR_HZ:g}\n"
-                    f"echo \"vso_re_{block} = $&re_{block}\"\n"
-                    f"echo \"vso_im_{block} = $&im_{block}\"\n"
-                    f"alter @vsup_{block}[acmag] = 0")
+        lines = [f"alter @vsup_{block}[acmag] = 1", "ac dec 10 10 10meg"]
+        for frequency in PATH_HZ:
+            key = f"{block}_{frequency / 1e3:g}k"
+            lines += [f"meas ac re_{key} find vr(vso) at={frequency:g}",
+                      f"meas ac im_{key} find vi(vso) at={frequency:g}",
+                      f"echo \"vso_re_{key} = $&re_{key}\"",
+                      f"echo \"vso_im_{key} = $&im_{key}\""]
+        lines.append(f"alter @vsup_{block}[acmag] = 0")
+        runs.append("\n".join(lines))
     Path(deck).write_text(f"""himslope supply rejection after the ramp, one block's supply at a time
 .include benches/ea_load.inc
 .include benches/fixture.inc
@@ -118,6 +123,60 @@ def figures(log):
         if match:
             values[match.group(1)] = float(match.group(2))
     return values
+
+
+def commit():
+    """Short commit of the working tree, marked when the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        sys.exit("characterise: no git commit to name the run by")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def frequency_label(frequency):
+    if frequency >= 1e6:
+        return f"{frequency / 1e6:g} MHz"
+    return f"{frequency / 1e3:g} kHz"
+
+
+def rejection_curve(folder):
+    """Frequency and rejection in dB of one psrr run, checked against the figures that run printed."""
+    plot = read(folder / "psrr.raw", ["v(vso)"], axis="frequency")
+    frequency = np.asarray(plot.axis.real, dtype=float)
+    gain = np.abs(np.asarray(plot["v(vso)"]))
+    if np.any(gain <= 0) or not np.all(np.isfinite(gain)):
+        sys.exit(f"characterise: {folder / 'psrr.raw'} holds a zero or non-finite gain")
+    if frequency[0] > PSRR_HZ[0] * 1.001 or frequency[-1] < PSRR_HZ[-1] * 0.999:
+        sys.exit(f"characterise: {folder / 'psrr.raw'} runs from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    rejection = -20 * np.log10(gain)
+    printed = figures(folder / "run.log")
+    for at, name in PRINTED.items():
+        if name not in printed:
+            sys.exit(f"characterise: {folder / 'run.log'} holds no {name}")
+        if abs(rejection_at(frequency, rejection, at) - printed[name]) > 0.05:
+            sys.exit(f"characterise: {name} = {printed[name]:g} in {folder / 'run.log'}, but its sweep "
+                     f"reads {rejection_at(frequency, rejection, at):.3f} dB")
+    return frequency, rejection
+
+
+def rejection_at(frequency, rejection, at):
+    return float(np.interp(math.log10(at), np.log10(frequency), rejection))
+
+
+def plot_rejection(curves, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=80)
+    for corner, (frequency, rejection) in curves.items():
+        axes.semilogx(frequency, rejection, linewidth=1.2, label=corner)
+    axes.axhline(40, color="grey", linewidth=0.8, linestyle="--", label="stretch aim, 40 dB")
+    axes.axvline(500e3, color="grey", linewidth=0.8, linestyle=":", label="buck, 500 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply rejection (dB)")
+    axes.set_title("VSO supply rejection after the ramp")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def noise_totals(path):
@@ -161,7 +220,7 @@ def main():
     ports, blocks = split_top("circuits/himslope.spice", out / "himslope_split.spice")
     psrr_deck(ports, blocks, out / "himslope_split.spice", out / "psrr_paths.sp")
 
-    command = ["signoff", "sim", "benches/characterise.toml", "noise_contrib", "psrr_paths", "vti_loop",
+    command = ["signoff", "sim", "benches/characterise.toml", "noise_contrib", "psrr", "psrr_paths", "vti_loop",
                "buf_loop", "--corner", args.corners, "-j", "2", "--out", str(out / "runs")]
     if not args.extracted:
         command += ["-D", "ramp_layout="]
@@ -171,7 +230,8 @@ def main():
     runs = out / "runs" / "spec"
     corners = args.corners.split(",")
 
-    tables = [f"Run: `{' '.join(command)}`", ""]
+    view = "extracted ramp core" if args.extracted else "schematic"
+    tables = [f"Run: `{' '.join(command)}` on commit {commit()} ({view})", ""]
 
     # noise by device and by block
     worst = None
@@ -200,24 +260,40 @@ def main():
     for block, power in sorted(by_block.items(), key=lambda item: -item[1]):
         tables.append(f"| {block} | {math.sqrt(power) * 1e6:.1f} | {100 * power / summed:.1f}% |")
 
-    # supply rejection by block
-    tables += ["", f"Supply rejection at {PSRR_HZ / 1e3:g} kHz, each block's supply driven alone", "",
-               "| Block | " + " | ".join(f"{corner} (dB)" for corner in corners) + " |",
+    # supply rejection against frequency, from the sweep of psrr.sp
+    curves = {}
+    for corner in corners:
+        curves[corner] = rejection_curve(runs / "psrr" / corner)
+    tables += ["", "Supply rejection of VSO after the ramp, VDD driven", "",
+               "| Frequency | " + " | ".join(f"{corner} (dB)" for corner in corners) + " |",
                "|---|" + "---|" * len(corners)]
+    for frequency in PSRR_HZ:
+        tables.append(f"| {frequency_label(frequency)} | " +
+                      " | ".join(f"{rejection_at(*curves[corner], frequency):.1f}" for corner in corners) + " |")
+
+    # supply rejection by block
     gains = {}
     for corner in corners:
         values = figures(runs / "psrr_paths" / corner / "run.log")
         for block in blocks:
-            key_re, key_im = f"vso_re_{block}", f"vso_im_{block}"
-            if key_re not in values or key_im not in values:
-                sys.exit(f"characterise: psrr_paths at {corner} printed no {key_re}")
-            gains.setdefault(block, {})[corner] = complex(values[key_re], values[key_im])
-    for block in blocks:
-        cells = [f"{-20 * math.log10(abs(gains[block][corner])):.1f}" if abs(gains[block][corner]) > 0
-                 else "no path" for corner in corners]
-        tables.append(f"| {block[1:]} | " + " | ".join(cells) + " |")
-    totals = [sum(gains[block][corner] for block in blocks) for corner in corners]
-    tables.append("| all, summed | " + " | ".join(f"{-20 * math.log10(abs(value)):.1f}" for value in totals) + " |")
+            for frequency in PATH_HZ:
+                key = f"{block}_{frequency / 1e3:g}k"
+                if f"vso_re_{key}" not in values or f"vso_im_{key}" not in values:
+                    sys.exit(f"characterise: psrr_paths at {corner} printed no vso_re_{key}")
+                gains.setdefault(frequency, {}).setdefault(block, {})[corner] = complex(
+                    values[f"vso_re_{key}"], values[f"vso_im_{key}"])
+    for frequency in PATH_HZ:
+        tables += ["", f"Supply rejection at {frequency_label(frequency)}, each block's supply driven alone", "",
+                   "| Block | " + " | ".join(f"{corner} (dB)" for corner in corners) + " |",
+                   "|---|" + "---|" * len(corners)]
+        for block in blocks:
+            cells = [f"{-20 * math.log10(abs(gains[frequency][block][corner])):.1f}"
+                     if abs(gains[frequency][block][corner]) > 0 else "no path" for corner in corners]
+            tables.append(f"| {block[1:]} | " + " | ".join(cells) + " |")
+        totals = [sum(gains[frequency][block][corner] for block in blocks) for corner in corners]
+        tables.append("| all, summed | " + " | ".join(f"{-20 * math.log10(abs(value)):.1f}" for value in totals)
+                      + " |")
+    plot_rejection(curves, Path(args.doc) / "psrr.png")
     (out / "tables.md").write_text("\n".join(tables) + "\n")
     print("\n".join(tables))
 

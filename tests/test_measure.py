@@ -937,3 +937,59 @@ def test_brownout_second_done_rise_in_a_ramp_is_an_error():
     t, vso, done, vdd, rst, x, y = cases.brownout_record()
     pulsed = np.where((t > 1.52e-3) & (t < 1.53e-3), 0.0, done)
     assert measure.brownout_figures(t, vso, pulsed, vdd, rst, 1.2, x, y)["done_errors"] == 1
+
+
+# line steps
+
+@pytest.mark.parametrize("down, up", [(-0.053, 0.047), (-0.031, 0.047)])
+def test_line_step_known_answers_either_larger(down, up):
+    t, vdd, vso, ready = cases.line_step_record(down, up)
+    result = measure.line_step_figures(t, vdd, vso, ready, 1.2)
+    assert result["down"] == pytest.approx(down, abs=1e-6)
+    assert result["up"] == pytest.approx(up, abs=1e-6)
+    assert result["excursion"] == pytest.approx(max(-down, up), abs=1e-6)
+    assert result["shift"] == pytest.approx(-0.0003, abs=1e-6)
+    assert result["settled"] == pytest.approx(1.2, abs=1e-7)
+
+
+def test_line_step_keeps_the_sign_of_each_step():
+    t, vdd, vso, ready = cases.line_step_record(0.02, -0.06)
+    result = measure.line_step_figures(t, vdd, vso, ready, 1.2)
+    assert (result["down"], result["up"]) == (pytest.approx(0.02, abs=1e-6), pytest.approx(-0.06, abs=1e-6))
+    assert result["excursion"] == pytest.approx(0.06, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [("reset", "core was reset"), ("flat", "never steps"),
+                                             ("stays low", "does not return"), ("early", "settled record")])
+def test_line_step_failures(damage, message):
+    t, vdd, vso, ready = cases.line_step_record(reset=damage == "reset")
+    if damage == "flat":
+        vdd = np.full_like(t, 3.6)
+    elif damage == "stays low":
+        vdd = np.where(t > 100e-6, 3.0, vdd)
+    elif damage == "early":
+        vdd = np.where((t > 10e-6) & (t < 12e-6), 3.5, vdd)
+    with pytest.raises(MeasureError, match=message):
+        measure.line_step_figures(t, vdd, vso, ready, 1.2)
+
+
+def test_line_step_ramp_known_answers():
+    record = measure.line_step_ramp_figures(*cases.line_step_ramp_record(), 1.2)
+    assert record["fall"] == pytest.approx(0.004, abs=1e-6)
+    assert record["overshoot"] == pytest.approx(0.003, abs=1e-6)
+    assert record["t1090"] == pytest.approx(0.96e-3, rel=1e-4)
+    assert (record["step_down"], record["step_up"]) == (pytest.approx(400.5e-6), pytest.approx(800.5e-6))
+    assert record["works"] == 0 and "running maximum" in record["reason"]
+
+
+@pytest.mark.parametrize("down_at, up_at", [(100e-6, 800e-6), (400e-6, 1.5e-3)])
+def test_line_step_ramp_steps_outside_the_ramp_fail(down_at, up_at):
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.line_step_ramp_figures(*cases.line_step_ramp_record(down_at, up_at), 1.2)
+
+
+def test_line_step_ramp_reset_fails():
+    t, vso, done, en, vdd, ready = cases.line_step_ramp_record()
+    ready = np.where((t > 1e-3) & (t < 1.01e-3), 0.0, ready)
+    with pytest.raises(MeasureError, match="core was reset"):
+        measure.line_step_ramp_figures(t, vso, done, en, vdd, ready, 1.2)

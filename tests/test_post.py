@@ -389,3 +389,47 @@ def test_brownout_without_the_plates_fails(capsys, tmp_path):
     code, out, err = run(capsys, "brownout", "--dir", tmp_path, "--vddl", "1.2")
     assert (code, out) == (1, "")
     assert "v(x)" in err
+
+
+LINE_STEP_NAMES = ["v(vdd)", "v(vso)", "v(ready)"]
+LINE_STEP_RAMP_NAMES = ["v(vso)", "v(ss_done)", "v(en)", "v(vdd)", "v(ready)"]
+
+
+def test_line_step_prints_its_figures(capsys, tmp_path):
+    write_raw(tmp_path, "line_step.raw", LINE_STEP_NAMES, list(cases.line_step_record(-0.053, 0.047)))
+    code, out, err = run(capsys, "line_step", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 0, err
+    assert_figures(out, [("excursion_mv", 53.0), ("fall_mv", -53.0), ("rise_mv", 47.0), ("shift_mv", -0.3),
+                         ("ready_min_v", 1.2)], rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["no ready", "truncated"])
+def test_line_step_damaged_record_fails(capsys, tmp_path, damage):
+    t, vdd, vso, ready = cases.line_step_record()
+    if damage == "no ready":
+        write_raw(tmp_path, "line_step.raw", LINE_STEP_NAMES[:2], [t, vdd, vso])
+    else:
+        write_raw(tmp_path, "line_step.raw", LINE_STEP_NAMES, [t, vdd, vso, ready])
+        data = (tmp_path / "line_step.raw").read_bytes()
+        (tmp_path / "line_step.raw").write_bytes(data[:len(data) // 2 + 3])
+    code, out, err = run(capsys, "line_step", "--dir", tmp_path, "--vddl", "1.2")
+    assert (code, out) == (1, "")
+    assert err.startswith("error: line_step:")
+
+
+def test_line_step_ramp_prints_its_figures(capsys, tmp_path):
+    write_raw(tmp_path, "line_step_ramp.raw", LINE_STEP_RAMP_NAMES, list(cases.line_step_ramp_record()))
+    code, out, err = run(capsys, "line_step_ramp", "--dir", tmp_path, "--vddl", "1.2")
+    assert code == 0, err
+    assert_figures(out, [("fall_mv", 4.0), ("overshoot_mv", 3.0), ("t1090_ms", 0.96), ("works", 0),
+                         ("ready_min_v", 1.2)], rel=1e-3)
+    assert "the ramp fails" in err
+
+
+def test_line_step_ramp_without_vdd_fails(capsys, tmp_path):
+    t, vso, done, en, vdd, ready = cases.line_step_ramp_record()
+    write_raw(tmp_path, "line_step_ramp.raw", ["v(vso)", "v(ss_done)", "v(en)", "v(ready)"],
+              [t, vso, done, en, ready])
+    code, out, err = run(capsys, "line_step_ramp", "--dir", tmp_path, "--vddl", "1.2")
+    assert (code, out) == (1, "")
+    assert "v(vdd)" in err

@@ -193,6 +193,34 @@ def brownout_record(clear_b=22e-6, clear_c=7e-6, step=0.0, left=0.0, early=False
     return t, vso, done, vdd, rst, x, y
 
 
+# VDD steps from 3.6 to 3.0 V at 30 us and back at 130 us; vso dips by down 2 us into the first
+# step and settles 0.3 mV low, then peaks by up 2 us into the second; reset pulls ready low at 140 us
+def line_step_record(down=-0.05, up=0.045, reset=False):
+    t = np.arange(0, 230e-6, 0.1e-6)
+    vdd = pwl(t, [(0, 3.6), (30e-6, 3.6), (31e-6, 3.0), (130e-6, 3.0), (131e-6, 3.6), (1, 3.6)])
+    vso = 1.2 + pwl(t, [(0, 0), (30e-6, 0), (32e-6, down), (40e-6, -0.0003), (130e-6, -0.0003),
+                        (132e-6, up), (140e-6, 0), (1, 0)])
+    ready = np.full_like(t, 1.2)
+    if reset:
+        ready = pwl(t, [(0, 1.2), (140e-6, 1.2), (141e-6, 0), (150e-6, 0), (151e-6, 1.2), (1, 1.2)])
+    return t, vdd, vso, ready
+
+
+# one ramp from 40 us to 1.24 ms with 3 mV of overshoot, a release of EN at 20 us; VDD steps
+# down at down_at and back at up_at, and vso drops 5 mV in 1 us at 600 us, 4 mV below its
+# running maximum on a 1 mV/us ramp
+def line_step_ramp_record(down_at=400e-6, up_at=800e-6):
+    t = np.arange(0, 2e-3, 0.1e-6)
+    en = pwl(t, [(0, 0), (20e-6, 0), (20.01e-6, 1.2), (1, 1.2)])
+    vdd = pwl(t, [(0, 3.6), (down_at, 3.6), (down_at + 1e-6, 3.0), (up_at, 3.0), (up_at + 1e-6, 3.6), (1, 3.6)])
+    vso = pwl(t, [(0, 0), (40e-6, 0), (1.24e-3, 1.2), (1.25e-3, 1.203), (1.3e-3, 1.203), (1.4e-3, 1.2),
+                  (1, 1.2)])
+    vso += pwl(t, [(0, 0), (600e-6, 0), (601e-6, -0.005), (620e-6, 0), (1, 0)])
+    done = pwl(t, [(0, 0), (1.2e-3, 0), (1.201e-3, 1.2), (1, 1.2)])
+    ready = pwl(t, [(0, 0), (21e-6, 0), (22e-6, 1.2), (1, 1.2)])
+    return t, vso, done, en, vdd, ready
+
+
 def cases():
     ramp_names = ["v(vso)", "v(ss_done)", "v(en)"]
     t, vso, done, en = ramp_record()
