@@ -166,13 +166,78 @@ The inductor current rises monotonically from every release to the handoff at bo
 
 ## Noise and supply rejection
 
-Run: `signoff sim benches/characterise.toml noise_contrib psrr_paths vti_loop buf_loop --corner tt,slow,fast -j 2 --out build/characterise/runs -D ramp_layout=`, by `make characterise` on the circuits of commit ea9b295 (schematic)
+The supply reaches the settled VSO through three paths. Each is a capacitance from a node that follows VDD into a node of high impedance, so the rejection falls by 20 dB a decade from a few hundred hertz, reaches its lowest value of 8 to 9 dB at 1.6 MHz, near the buffer loop's unity-gain frequency of about 2 MHz, and rises again above it. A step of VDD therefore moves VSO during its edge, and VSO is back within 0.2 mV of its new level about 5 us after each edge. The figures of the rows, with the extracted ramp core, are:
+
+| Parameter | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| Supply rejection at 100 kHz (stretch, at least 40) | 25.20 | 24.15 | 26.06 | dB |
+| Supply rejection at 500 kHz, the buck's switching frequency (stretch, at least 40) | 12.98 | 11.99 | 13.95 | dB |
+| VSO excursion, VDD from 3.6 to 3.0 V in 1 us | -52.86 | -57.78 | -49.41 | mV |
+| VSO excursion, VDD from 3.0 to 3.6 V in 1 us | +46.74 | +51.31 | +40.52 | mV |
+| Largest VSO excursion over both steps (at most 20) | 52.86 | 57.78 | 49.41 | mV |
+| Settled VSO at 3.0 V less that at 3.6 V | -0.03 | -0.01 | -2.17 | mV |
+| Largest fall of VSO below its running maximum, the same steps mid-ramp at RANGE=0 (at most 1) | 8.23 | 8.24 | 8.37 | mV |
+| VSO overshoot after the steps mid-ramp (at most 10) | 0.02 | 0.58 | 0.00 | mV |
+| VDD at which the settled VSO has moved by 1% in a 1 mV/us sag (at most 2.75) | 2.554 | 2.584 | 2.633 | V |
+
+The line step (benches/line_step.sp) starts from the settled operating point that benches/psrr.sp uses, with EN high and X at the top of its range, and holds 3.0 V for 100 us. The mid-ramp steps (benches/line_step_ramp.sp) drive EN on the analog top with no sequencer, and fall at about a third of the ramp and rise at about two thirds. The levels are 3.6 and 3.0 V at every corner, and ready stays high in both benches, so 3.0 V does not reach the supervisor's falling threshold. The figures are from `signoff sim signoff/himslope.toml BENCH --corner C`, one bench and one corner a run, for the benches line_step, line_step_ramp, psrr and sag on commit 34c03f6. The schematic at tt (`-D ramp_layout=`) gives a largest excursion of 51.16 mV (-51.16 and +46.57 mV) and a mid-ramp fall of 8.31 mV.
+
+### Characterisation
+
+The figures below are from `make characterise` on commit 34c03f6, before the supply-rejection changes, with the schematic of the ramp core. It ran `signoff sim benches/characterise.toml noise_contrib psrr psrr_paths vti_loop buf_loop --corner tt,slow,fast -j 2 --out build/characterise/runs -D ramp_layout=` and wrote its tables to build/characterise/tables.md and the plots below. The supply rejection is read from the AC sweep of benches/psrr.sp, whose printed figures at 100 and 500 kHz it must match.
+
+Supply rejection of VSO after the ramp, before
+
+| Frequency | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| 1 kHz | 65.4 | 64.4 | 56.0 |
+| 10 kHz | 45.4 | 44.4 | 45.9 |
+| 100 kHz | 25.5 | 24.5 | 26.4 |
+| 500 kHz | 13.0 | 12.0 | 14.0 |
+| 1 MHz | 9.3 | 8.6 | 10.2 |
+| 10 MHz | 24.8 | 35.5 | 19.0 |
+
+![VSO supply rejection against frequency at tt, slow and fast, before the supply-rejection changes](psrr.png)
+
+In the path tables, each block's supply pin is driven alone (the deck build/characterise/psrr_paths.sp is generated from circuits/himslope.spice with one supply pin for each block), and the last row is their complex sum.
+
+Supply rejection at 100 kHz by block, before
+
+| Block | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| lvl | 122.0 | 122.0 | 121.2 |
+| bias | 45.1 | 43.8 | 43.4 |
+| vti | 34.5 | 33.5 | 35.7 |
+| ramp | no path | no path | no path |
+| buf | 30.8 | 29.8 | 32.0 |
+| cmp | 99.1 | 105.9 | 94.3 |
+| sup | 74.7 | 75.5 | 74.3 |
+| all, summed | 25.5 | 24.5 | 26.4 |
+
+Supply rejection at 500 kHz by block, before
+
+| Block | tt (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| lvl | 99.5 | 98.6 | 99.0 |
+| bias | 33.4 | 31.9 | 32.8 |
+| vti | 22.6 | 21.6 | 23.7 |
+| ramp | no path | no path | no path |
+| buf | 17.1 | 16.2 | 18.2 |
+| cmp | 67.1 | 69.4 | 64.4 |
+| sup | 66.6 | 68.7 | 64.8 |
+| all, summed | 13.0 | 12.0 | 14.0 |
+
+The buffer's share comes through its input pair. The wells of xm1 and xm2 sit on VDD, and the pair's gate-to-bulk capacitance couples VDD into VSO_INT, the buffer's input, which is the ramp core's R1 node at 240 kOhm. The buffer follows VSO_INT to VSO, while its own bias and output current sources cancel. In a copy of the netlist with a 0 V source in series with the two wells, driving that source alone gave -30.8 dB at 100 kHz at both VSO_INT and VSO, and -17.1 dB at 500 kHz, which is the whole of the buffer's share, while the first-stage output moved at -72 dB (tt, schematic). The drain junction of xm1 therefore plays no part. Tying the wells to the tail removes the path but also the body effect that lets the buffer follow down to 0.1 V (doc/failures.md).
+
+In the V-to-I converter, the op-amp holds the Rref node well, and the residual is the reference mirror's diode side. Its nodes follow VDD, and every capacitance from them to ground (wire loads, the drain junction and overlap of xmf, the substrate capacitance of the rppd string) takes current out of the reference side that the copy into R1 does not lose. The ripple that the diode side and the copy each pass on cancels to within 0.3%, and this difference is what is left.
+
+The bias block's share comes through X. After the ramp X sits at the top of its range, where the charge-current source is in triode and X follows VDD, and the gate capacitance of M7 couples it into VSO_INT and D. At 100 kHz the buffer's and the V-to-I converter's paths are each under 40 dB and the bias block's is at 43 to 45 dB. All three rise by 12 to 14 dB from 100 to 500 kHz, so 40 dB at 500 kHz needs each path that much further down than 40 dB at 100 kHz does. At fast the rejection levels out at 56 dB below 1 kHz, and the settled VSO at 3.0 V is 2.17 mV below that at 3.6 V.
 
 Output noise, 10 Hz to 100 kHz, by device at fast (total 91.8 uVrms; the device figures squared add up to 100.8 uVrms)
 
 | Device | uVrms | Share of the summed power |
 |---|---|---|
-| xvti.xmb1 | 54.7 | 29.5% |
+| xvti.xmb1 | 54.8 | 29.5% |
 | xvti.xma | 54.5 | 29.2% |
 | xvti.xmi2 | 26.1 | 6.7% |
 | xvti.xmi1 | 25.9 | 6.6% |
@@ -187,32 +252,19 @@ Output noise by block at fast
 
 | Block | uVrms | Share of the summed power |
 |---|---|---|
-| vti | 94.3 | 87.6% |
+| vti | 94.4 | 87.6% |
 | ramp | 23.6 | 5.5% |
 | buf | 23.4 | 5.4% |
 | fix | 8.9 | 0.8% |
 | bias | 8.9 | 0.8% |
-| lvl | 0.0 | 0.0% |
+| sup | 0.1 | 0.0% |
 | cmp | 0.0 | 0.0% |
+| lvl | 0.0 | 0.0% |
 | bench | 0.0 | 0.0% |
-
-Supply rejection at 100 kHz, each block's supply driven alone
-
-| Block | tt (dB) | slow (dB) | fast (dB) |
-|---|---|---|---|
-| lvl | 122.0 | 122.1 | 114.6 |
-| bias | 45.1 | 43.8 | 43.4 |
-| vti | 34.5 | 33.5 | 35.7 |
-| ramp | no path | no path | no path |
-| buf | 30.8 | 29.8 | 32.0 |
-| cmp | 99.2 | 105.9 | 94.1 |
-| all, summed | 25.5 | 24.5 | 26.4 |
 
 The output noise is set by the V-to-I converter's reference mirror (xma) and its copy into R1 (xmb1), mostly by their channel thermal noise, then flicker and induced gate noise. Both mirror devices are W/L = 48/16 at gm/ID 5.4 for that reason.
 
 ![VSO noise density after the ramp with its main contributors, worst corner](noise_spectrum.png)
-
-The supply reaches VSO through the buffer and the V-to-I converter. In the buffer, the bias and output current sources cancel, and the ripple comes through the input pair, whose wells sit on VDD, by the drain junction of xm1 into the high-impedance first-stage output. Tying the wells to the tail removes that path but takes the body effect that lets the buffer follow down to 0.1 V. In the V-to-I converter, the ripple that the reference mirror's diode side and its copy into R1 pass on cancels to within 0.3%, and the rest is its path. Each path alone is under 40 dB, so the stretch aim needs a well held at a filtered VDD in the buffer and a reference that does not follow VDD.
 
 ## Ramp core layout
 
