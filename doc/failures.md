@@ -85,6 +85,8 @@ The stretch row ramp_sigma_r1 (sigma over mean at tt and -40 C, at most 3%) read
 
 Attempt 2 gave the multiplier diode twice the area: M5 is two units of W/L = 8/10 and M4 twenty, which keeps N+1 = 11. At RANGE=1 and -40 C each diode unit runs near 2 nA, deep in weak inversion, where the ratio's spread is that of the diode's VT times a gm/ID near its limit. Over 100 fixed-seed samples at tt and -40 C (`signoff sim signoff/himslope.toml ramp_mc_r1 --corner tt --at temp=-40 --samples 100 -D ramp_layout=`), sigma over mean fell from 3.52% with one diode unit to 2.61%, and the VSO rise in the first 5 us after release stayed at 0.69 mV at most. The drawn core grew from 54031 to 60013 um2 and still passes DRC, LVS and core_ramp_time in `signoff run signoff/ramp.toml`. It was not kept. The larger gate area on Y lets X lead Y further at the knee, where the follower already conducts, and early_slope_r0 at the slow corner rose from 1.08 to 1.98 against its limit of 2 (`signoff sim signoff/himslope.toml ramp_r0 --corner slow -D ramp_layout=`, both trees side by side). The same lead sets the follower's start that the averaged buck turns into an inductor-current dip (Inductor current dips after release at RANGE=1). M5 is one unit again, and the row stays a missed stretch aim with two attempts recorded.
 
+Attempt 3 took attempt 2's multiplier again (M5 two units of W/L = 8/10, M4 twenty) on the core with the plate switch, where X and Y rest at the multiplier's operating point in reset and there is no foot for X to lead Y through. At tt and -40 C over the 30 samples of the rows, sigma over mean read 2.28% at RANGE=0 and 2.47% at RANGE=1 on the schematic, against 3.01% and 3.38% with one diode unit, and 2.08% and 2.26% with the extracted core, against 2.36% and 2.72% (`signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt --at temp=-40 --samples 30 -j 2`, with and without `-D ramp_layout=`). The rise of VSO_INT in the first 5 us after release read at most 4.22 and 2.89 mV on the schematic and 3.76 and 2.48 mV extracted, against 15 and 3.75 mV. early_slope_r0 at slow read 0.795 in both views (`signoff sim signoff/himslope.toml ramp_r0 ramp_r1 --corner slow`), where the old foot had taken it to 1.98. The drawn core is 245 x 245 um (60013 um2, from 54031) and `signoff run signoff/ramp.toml` ends SIGNOFF PASS. The change is kept, and the row is met.
+
 ## Output noise over the stretch aim
 
 The stretch row noise_stretch (at most 100 uVrms from 10 Hz to 100 kHz) read 103.7 uVrms at tt and fast in the clean-clone `.ci/run` of 2026-12-23. A device breakdown of the same noise (`make characterise`, benches/noise_contrib.sp) put 74% of the summed power in the V-to-I converter's reference mirror xma and its copy into R1, xmb1 (W/L = 48/8 at gm/ID 7), mostly channel thermal noise and then flicker and induced gate noise. The mirror devices (xma, xmb1, xmb2, and xmk in proportion) are now L = 16 um at the same width, gm/ID 5.4, which lowers their gm and doubles their area. `signoff sim signoff/himslope.toml noise vti_loop final --corner C -D ramp_layout=` then read 90.3, 86.4 and 91.9 uVrms at tt, slow and fast, with the V-to-I phase margin unchanged (76.1, 93.2, 62.8 degrees). The mirror's source-drain voltage rose with its VGS (0.54 V at tt), so its headroom is unchanged, and ramp_r0 and powerup_slow at slow and iref_drop at fast still meet their rows.
