@@ -109,7 +109,7 @@ model_grid: venv $(GDS)
 # the mismatch benches at typical process and both temperature ends, outside CI, with the extracted
 # core and as schematic; doc/mismatch.md keeps the rows of both runs and is written even when a
 # row fails, and the target then fails
-MISMATCH_COMMAND := signoff sim benches/mismatch.toml ramp_mc_r0 ramp_mc_r1 --corner tt
+MISMATCH_COMMAND := signoff sim benches/mismatch.toml ramp_mc_r0 ramp_mc_r1 --corner tt -j 2
 mismatch: venv $(GDS)
 	$(WITH_VENV) $(MISMATCH_COMMAND) --out build/mismatch > build/mismatch.log 2>&1; status=$$?; \
 	$(WITH_VENV) $(MISMATCH_COMMAND) -D ramp_layout= --out build/mismatch-schematic > build/mismatch-schematic.log 2>&1 || status=1; \
