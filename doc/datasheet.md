@@ -270,18 +270,18 @@ The output noise is set by the V-to-I converter's reference mirror (xma) and its
 
 ![Ramp core layout: the capacitor array with its dummy ring at the top, below it the M4/M5/M7 row, the switch row and the M8 row on the left and R1 on the right, with the routing spines at the left edge](ramp_layout.png)
 
-The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4, M5 and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units beside the transistor rows. Every row has a substrate tie strip along it (an NWell tie for M8).
+The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's PCells. It passes the kit's KLayout DRC deck with no error and matches its schematic in LVS. The sixteen 0.63 pF units of the array sit in a 4 x 4 block inside a ring of 20 dummy units, M4 (20 units), M5 (2 units) and M7 share one row of units in common centroid with a dummy at each end, and R1 is a row of 20 rppd units beside the transistor rows. Every row has a substrate tie strip along it (an NWell tie for M8).
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| Area | 54031 | | | um2 | layout |
-| Size | 239.0 x 226.1 | | | um | layout, `make layout` |
-| Capacitance on X, Y, D, VSO_INT | 163, 315, 27, 54 | | | fF | extracted, `signoff extract signoff/ramp.toml ramp` |
-| 10-90% time of VSO_INT, core alone, 200 nA (0.56 to 1.04) | 0.868 | 1.006 | 0.753 | ms | extracted |
-| Leakage at X, released core, no charge current | 0.59 | 41.7 | 165 | pA | extracted |
-| Leakage at X over ICH at RANGE=0 and RANGE=1 | | | 0.082 and 0.330 | % | extracted |
+| Area | 60013 | | | um2 | layout |
+| Size | 245.0 x 245.0 | | | um | layout, `make layout` |
+| Capacitance on X, Y, D, VSO_INT | 194, 455, 27, 54 | | | fF | extracted, `signoff extract signoff/ramp.toml ramp` |
+| 10-90% time of VSO_INT, core alone, 200 nA (0.56 to 1.04) | 0.869 | 1.006 | 0.754 | ms | extracted |
+| Leakage at X, released core, no charge current | 0.93 | 41.7 | 319 | pA | extracted |
+| Leakage at X over ICH at RANGE=0 and RANGE=1 | | | 0.159 and 0.637 | % | extracted |
 
-The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp through real source impedances, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so the ramp time follows the resistor corner. Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp, row core_leak_x at most 1% of the RANGE=1 charge current). The core-alone ramp time and the leakage are from `signoff sim signoff/ramp.toml ramp_leak ramp_core --corner tt,slow,fast --out build/leak` on the drawing of commit ea9b295, whose ramp core has the single plate switch, and the area from `make layout` on the same drawing. The leakage at slow is larger than before the plate switch because the open switch now leaks from X into Y, which M4 multiplies by ten; it stays at 0.08% of the RANGE=1 charge current. Most of the 315 fF on Y is the bottom plates' capacitance to the substrate.
+The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp through real source impedances, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so the ramp time follows the resistor corner. Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp, row core_leak_x at most 1% of the RANGE=1 charge current). The core-alone ramp time and the leakage are from `signoff sim signoff/ramp.toml ramp_leak ramp_core --corner tt,slow,fast --out build/leak` on the drawing with the two-unit multiplier diode (commit 34c569e), and the area from `make layout` on the same drawing. The open plate switch leaks from X into Y, which M4 multiplies by ten, and the twenty M4 units add their drain junctions on X, so the hot leakage doubled against the one-unit diode (165 pA). It stays at 0.64% of the RANGE=1 charge current. Most of the 455 fF on Y is the bottom plates' capacitance to the substrate and the drain junctions of M5.
 
 The leakage at Y is not measured on its own, because Y is internal to the drawn core and a DC bench cannot hold it. Every leakage path at Y pulls it toward ground, against M5. During a ramp such a leakage is supplied by the capacitor and makes the ramp faster by N times its ratio to ICH, so its effect is inside the ramp rows at the fast corner on the extracted core.
 
