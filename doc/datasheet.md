@@ -281,7 +281,7 @@ The ramp core is drawn by `make layout` from circuits/ramp.spice with the kit's 
 | Leakage at X, released core, no charge current | 0.93 | 41.7 | 319 | pA | extracted |
 | Leakage at X over ICH at RANGE=0 and RANGE=1 | | | 0.159 and 0.637 | % | extracted |
 
-The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp through real source impedances, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so the ramp time follows the resistor corner. Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp, row core_leak_x at most 1% of the RANGE=1 charge current). The core-alone ramp time and the leakage are from `signoff sim signoff/ramp.toml ramp_leak ramp_core --corner tt,slow,fast --out build/leak` on the drawing with the two-unit multiplier diode (commit 34c569e), and the area from `make layout` on the same drawing. The open plate switch leaks from X into Y, which M4 multiplies by ten, and the twenty M4 units add their drain junctions on X, so the hot leakage doubled against the one-unit diode (165 pA). It stays at 0.64% of the RANGE=1 charge current. Most of the 455 fF on Y is the bottom plates' capacitance to the substrate and the drain junctions of M5.
+The core alone is fed 200 nA of charge current and 5 uA of reference current by benches/ramp_core.sp through real source impedances, with VSO_INT loaded by a copy of the buffer's input transistor. Its reference current does not track R1, so the ramp time follows the resistor corner. Hot leakage at X is the largest current that the released core draws at X with no charge current while X is swept from 0.2 V to VDD - 0.55 V (benches/ramp_leak.sp, row core_leak_x at most 1% of the RANGE=1 charge current). The core-alone ramp time and the leakage are from `signoff sim signoff/ramp.toml ramp_leak ramp_core --corner tt,slow,fast --out build/leak` on the drawing with the two-unit multiplier diode (commit 34c569e), and the area from `make layout` on the same drawing. The open plate switch leaks from X into Y, which M4 multiplies by ten. The hot leakage is 319 pA against 165 pA on the drawing with one diode unit and ten mirror units, and it stays at 0.64% of the RANGE=1 charge current. Y carried 315 fF on that drawing, most of it the bottom plates' capacitance to the substrate.
 
 The leakage at Y is not measured on its own, because Y is internal to the drawn core and a DC bench cannot hold it. Every leakage path at Y pulls it toward ground, against M5. During a ramp such a leakage is supplied by the capacitor and makes the ramp faster by N times its ratio to ICH, so its effect is inside the ramp rows at the fast corner on the extracted core.
 
