@@ -63,12 +63,11 @@ xmbc2 iref2 drain sb2 sb2 sg13_hv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.0
 xmk iok gp vdd vdd sg13_hv_pmos w=4.8u l=16u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 
 * supply rejection of the mirror
-* gp and drain follow vdd, so their capacitance to ground (about 120 fF) draws a current out of the
-* diode side that every copy repeats, 78 nA per volt at 100 kHz. xdf and xds1 to xds4 copy the
-* junction, overlap and substrate parts of it onto sb1, so the copy into d loses the same current
-* over process and temperature. xcf carries the wire and copy-cascode parts from vdd into fb, where
-* the loop takes it off xmf: it acts ahead of the mirror's pole, as the loss does, and at 7.8 um it
-* nulls the path at tt (pv experiment, 7.6 to 8.0 um at tt, slow, fast)
+* gp and drain follow vdd, so their capacitance to ground adds to the diode side's current and every
+* copy repeats it. xdf (as xmf) and xds1 to xds4 (as the rs string) repeat the device part of that
+* capacitance on sb1, so the copy into d loses the same current at every corner. xcf offsets the wire
+* and cascode part from vdd into fb, ahead of the mirror's pole like the loss itself. 7.8 um nulls
+* the path at tt
 xdf sb1 vss vss vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xds1 sb1 ds1 vss rppd w=1u l=46.45u
 xds2 ds1 ds2 vss rppd w=1u l=46.45u

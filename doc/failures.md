@@ -260,3 +260,17 @@ The whole `.ci/run` aims at 30 minutes on 8 cores. The clean-clone run before th
 3. final takes the settled state from its transient's operating point alone (7.1 s a run at tt in place of 11.2 s), the runs of the mismatch benches at tt and at -40 and 105 C, which served stretch rows only, moved to `make mismatch`, and `make ramp` runs beside the sign-off. The clean-clone run on cf416b5 took 2575 s: about 50 s of build and tests, 2283 s of benches in both views side by side, and 240 s of planted faults.
 
 In that run the 8 cores were busy for 2100 of the 2283 s, and the bench runs of one view add up to 17212 s of run time shared with the other view. The mismatch benches take 38% of it, the other benches of the whole top over milliseconds (ramp_r0, ramp_r1, restart, iref_drop, brownout, vdd_dip, range_change, the power-up benches, done_edges, disable and sag) 39%, final 8% and sup_dc 5%. A run of the whole top evaluates 222 PSP devices in about 2 ms per Newton iteration, and the edges at EN, at the release and at the comparator's trip take 170 to 310 timepoints each, at steps under a nanosecond. A looser truncation or tolerance changes that little and moves figures: on one mismatch run at slow, trtol=7 saved 27% of the time and reltol=1e-3 10% of the iterations. The benches through the sequencer hold their step at 2 to 2.5 us for the smooth clock. With every row in both views at three corners, 30 minutes needs about a third less work. The choices left change what CI covers (fewer mismatch samples, the mismatch rows in one view only, or the blocks without the ramp core in one view only), so none is taken here, and the aim stays open in signoff/pending.
+
+## V-to-I mirror's supply path
+
+The settled VSO followed VDD at -34.6, -33.5 and -35.7 dB at 100 kHz and -22.7, -21.7 and -23.8 dB at 500 kHz through the V-to-I converter alone (tt, slow and fast, extracted core, in a copy of the netlists with a 0 V source carrying the ac drive to the block's supply pin alone). The mirror's diode-side nodes gp and drain follow VDD, and their capacitance to ground (two 30 fF wire loads, the drain junction and overlap of xmf, the substrate of the rs string) adds about 78 nA a volt to the diode side's current at 100 kHz, which every copy repeats into D and R1. The op-amp's own supply (xmb, xmt, xm7) reached VSO at -65 dB. The attempts below were measured in that copy at 100 kHz and 500 kHz.
+
+1. A capacitor from sb1 to VSS, so that the copy into D loses the same current. At tt, 120 fF gave -50.9 dB at 100 kHz, but -25.7 dB at 500 kHz. The diode side's extra current reaches the copies through the mirror's own pole (its transconductance against the gate capacitance of four 48/16 devices, near 500 kHz), while the loss at sb1 acts at once, so the two no longer cancel above about 200 kHz. Not kept.
+2. A MIM from VDD into the Rref node fb. The loop holds fb, so the capacitor's current is taken off xmf, ahead of the mirror like the loss it offsets. With a 9.2 um square the path read -61.1, -54.8 and -56.7 dB at 100 kHz at tt, slow and fast. The null lay at 8.9 um at slow and 9.5 um at fast, because about half of the loss is junction, overlap and substrate capacitance, which does not follow the MIM's corner. Not kept alone.
+3. With attempt 2, a cascode (8/1, gate on drain) under the op-amp's second-stage load xm7. The path read -61.9, -55.3 and -56.6 dB, no better, and the op-amp's own path stayed at -60 to -64 dB at 100 kHz and -39 to -43 dB at 500 kHz. Not kept.
+4. Kept: copies of xmf's drain (an off 20/1 NMOS) and of the rs string (four rppd units with both ends on sb1) on sb1 take the device part of the loss off the copy into D over process and temperature, and a 7.8 um MIM from VDD into fb carries the wire and copy-cascode parts. The path now reads -74.3, -61.1 and -59.3 dB at 100 kHz and -42.3, -41.3 and -38.9 dB at 500 kHz at tt, slow and fast. The copy of xmf leaks 0.1 nA at fast. The supply rejection of the whole IP rose from 25.2, 24.2 and 26.1 dB to 28.8, 27.9 and 29.2 dB at tt, slow and fast (`signoff sim signoff/himslope.toml psrr --corner tt,slow,fast -j 2`), and to 29.2, 28.4 and 29.7 dB on the schematic (the same with `-D ramp_layout=`). The buffer's path now dominates. The loop's phase margin moved by under 0.2 degrees (vti_loop, same corners).
+5. With attempt 4, cascodes (8/1, gate on drain) under the tail source xmt, under xm7, or under both. At 500 kHz the path read -41.4, -41.7 and -40.9 dB at tt, and at 100 kHz it lost 1.6 to 6 dB at tt and fast. Not kept.
+6. With attempt 4, up to 30 fF from VDD into ib, against the capacitance of the op-amp's bias node. The path moved by under 0.2 dB. Not kept.
+7. With attempt 4, up to 30 fF more from sb1 to VSS with a MIM of 7.2 to 7.8 um. Every pair read worse than attempt 4 at both frequencies at tt. Not kept.
+
+The 500 kHz aim of -50 dB is not met. At 500 kHz the loop's gain is near 1 (its unity-gain frequency is 0.55 to 0.78 MHz), and the two parts left, the op-amp's own path (-41 dB at tt, -39 dB at fast) and the cancellation's phase error beyond the mirror's pole (-44 dB at tt), are set by that bandwidth and that pole rather than by one device. Meeting it needs a loop that supplies the mirror's gate and diode-node currents itself, with the op-amp driving the mirror gates.
