@@ -6,8 +6,28 @@ xmt1 tail ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt2 tail ib vdd vdd sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair, w=40u l=4u at gm/id 16 (gm/id table, l=4u, tt)
-xm1 n1 inp tail vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xm2 d2 fb tail vdd sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm1 n1 inp tail well sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm2 d2 fb tail well sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* input pair well, on vdd through a 2.5 khz low-pass
+* the pair's gate-to-well capacitance, about 0.2 pF, couples the well into the 240 kOhm ramp node,
+* -31 dB at 100 kHz with the well on vdd and rising 20 dB a decade. Above the pole the path is
+* flat, at -63 dB at tt and -59 dB at fast, where the resistor is 37% low. The well draws only
+* junction leakage, 1.2 nA at fast, which holds it 8.5 mV below vdd
+* 11.8 MOhm in poly over field oxide, so a well that lags or leads vdd forward-biases nothing
+xrw vdd well vss rhigh w=0.5u l=60u b=59
+* 4.9 pF, placed over xrw
+xcw well vss cap_cmim w=57u l=57u
+
+* well start-up
+* the hold pulls n1 to vdd, which would forward-bias the pair's drains into a well still 50 us
+* behind. While hold is up, xwu lifts the well to vddl less a threshold, and from about 0.7 V of
+* vdd xws takes it up with n1. The gate of xws swings to the well rather than vdd, so it stays off
+* while the well sits above a falling vdd
+xwu vdd hold well vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xws n1 well_g well well sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xwn well_g hold vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwp well_g hold well well sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * load mirror, long for offset
 xm3 d2 d2 vss vss sg13_hv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -55,4 +75,6 @@ xc1 tail vss cparasitic c=5f
 xc2 n1 vss cparasitic c=5f
 xc3 d2 vss cparasitic c=5f
 xc4 cz vss cparasitic c=3f
+xc5 well vss cparasitic c=10f
+xc6 well_g vss cparasitic c=2f
 .ends buf
