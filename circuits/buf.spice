@@ -70,6 +70,12 @@ xst n1 rst tail vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xrz n1 cz vss rppd w=1u l=80u
 xcc cz out cap_cmim w=26u l=26u
 
+* input filter
+* the ramp node is r1 (240 kOhm) once the ramp has settled, and the gate capacitance of m7, whose
+* gate x then sits on vdd, couples vdd into it at -45 dB at 100 kHz. 10 pF puts a 66 kHz pole on
+* every current injected there
+xcf inp vss cap_cmim w=81.6u l=81.6u
+
 * wiring
 xc1 tail vss cparasitic c=5f
 xc2 n1 vss cparasitic c=5f
