@@ -293,11 +293,11 @@ With the third version, the experiment gave the buffer's path alone at -63.0, -6
 
 With the buffer's well filtered and the V-to-I mirror's path cancelled, the whole IP read 42.6, 42.1 and 39.9 dB at 100 kHz and 32.4, 32.2 and 29.9 dB at 500 kHz at tt, slow and fast (`signoff sim signoff/himslope.toml psrr --corner tt,slow,fast`, extracted core), so the specification's stretch row missed at fast and the 500 kHz row missed everywhere. The rest came through node X: once the ramp has settled, the charge units sit in triode and X follows VDD, and the gate capacitance of M7 (W/L = 2/4, in triode) couples it into D and VSO_INT, the 240 kOhm node of R1. In a copy of the netlists with the bias block's supply driven alone, this path read -45.1 dB at 100 kHz and -33.5 dB at 500 kHz at tt (schematic), rising 20 dB a decade. M7 is in the drawn core and sized for the start of the ramp, and X must reach VDD - 0.37 V at slow, so neither the device nor X's top could move.
 
-Attempt 1, kept: a 10 pF MIM from VSO_INT to VSS at the buffer's input puts a 66 kHz pole with R1 on every current injected into that node. On the tree before the other changes, 5, 10 and 20 pF raised the rejection at tt from 25.5 dB to 27.7, 30.8 and 35.7 dB at 100 kHz and from 13.0 dB to 25.4, 31.2 and 37.5 dB at 500 kHz. With the other changes and 10 pF, psrr read 48.1, 48.7 and 44.1 dB at 100 kHz and 51.2, 52.0 and 46.7 dB at 500 kHz, and line_step 2.3, 1.8 and 4.6 mV, at tt, slow and fast (`signoff sim signoff/himslope.toml psrr line_step --corner tt,slow,fast -j 3`). M7 follows X into the capacitor during the ramp at 15 nA at most, and the pole also filters the V-to-I mirror's noise current in R1, so noise fell from 90.3, 86.4 and 91.8 uVrms to 74.5, 68.1 and 79.5 uVrms. ramp_r0, ramp_r1, restart, iref_drop, disable, powerup_fast and both loop benches met their rows at the three corners in the same set of runs (`signoff sim signoff/himslope.toml ramp_r0 ramp_r1 disable restart noise buf_loop vti_loop powerup_fast line_step_ramp iref_drop --corner tt,slow,fast -j 3`).
+Attempt 1, kept: a 10 pF MIM from VSO_INT to VSS at the buffer's input puts a 66 kHz pole with R1 on every current injected into that node. On the tree before the other changes, 5, 10 and 20 pF raised the rejection at tt from 25.5 dB to 27.7, 30.8 and 35.7 dB at 100 kHz and from 13.0 dB to 25.4, 31.2 and 37.5 dB at 500 kHz. With the other changes and 10 pF, psrr read 48.1, 48.7 and 44.1 dB at 100 kHz and 51.2, 52.0 and 46.7 dB at 500 kHz, and line_step 2.3, 1.8 and 4.6 mV, at tt, slow and fast (`signoff sim signoff/himslope.toml psrr line_step --corner tt,slow,fast -j 3`). M7 follows X into the capacitor during the ramp with about 15 nA more at RANGE=0, and the pole also filters the V-to-I mirror's noise current in R1, so noise fell from 90.3, 86.4 and 91.8 uVrms to 74.5, 68.1 and 79.5 uVrms. ramp_r0, ramp_r1, restart, iref_drop, disable, powerup_fast and both loop benches met their rows at the three corners in the same set of runs (`signoff sim signoff/himslope.toml ramp_r0 ramp_r1 disable restart noise buf_loop vti_loop powerup_fast line_step_ramp iref_drop --corner tt,slow,fast -j 3`).
 
 ## VSO bent by a VDD step mid-ramp
 
-line_step_ramp read a fall of 8.23, 8.24 and 8.37 mV below VSO's running maximum at tt, slow and fast when VDD stepped from 3.6 to 3.0 V in 1 us in the middle of a RANGE=0 ramp, against 1 mV. About 6 mV of it was the buffer's well (Supply rejection of the buffer's input pair). The rest was X, which fell 5.0 mV below its trend at the end of the step and came back over some 10 us as the multiplier took the charge back (tt, schematic, a copy of the netlists with VSO_INT, X and D saved). With the bias block's supply held at 3.6 V through the step the dip of X was 1.7 mV, so most of it came from the charge units. Their gate line vbp follows VDD through the gate capacitance of its devices, but every femtofarad from vbp to ground holds it back, and the units then pass less current until the reference diode has recharged it, a charge of about that capacitance times the step whatever the diode's speed. Two parts of it were found: the 40 fF wire load of vbp, and the drain overlap of xmp8 (W = 96 um), whose drain vb8 sits at a fixed 1.0 V.
+line_step_ramp read a fall of 8.23, 8.24 and 8.37 mV below VSO's running maximum at tt, slow and fast when VDD stepped from 3.6 to 3.0 V in 1 us in the middle of a RANGE=0 ramp, against 1 mV. About 6 mV of it was the buffer's well (Supply rejection of the buffer's input pair). The rest was X, which fell 5.0 mV below its trend at the end of the step and came back over some 10 us as the multiplier took the charge back (tt, schematic, a copy of the netlists of the tree before the multiplier's second diode unit, with VSO_INT, X and D saved, as are the attempts below). With the bias block's supply held at 3.6 V through the step the dip of X was 1.7 mV, so most of it came from the charge units. Their gate line vbp follows VDD through the gate capacitance of its devices, but every femtofarad from vbp to ground holds it back, and the units then pass less current until the reference diode has recharged it, a charge of about that capacitance times the step whatever the diode's speed. Two parts of it were found: the 40 fF wire load of vbp, and the drain overlap of xmp8 (W = 96 um), whose drain vb8 sits at a fixed 1.0 V.
 
 1. vbp's wire load to VDD (a route over a VDD shield): X's dip fell to 3.5 mV. Kept.
 2. xmp8 cascoded like the charge units (W/L = 24/1 on vcp), so its drain follows VDD: X's dip fell to 3.0 mV. Kept.
