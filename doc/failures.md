@@ -281,13 +281,16 @@ The 500 kHz aim of -50 dB is not met. At 500 kHz the loop's gain is near 1 (its 
 
 With the input pair's well on VDD, the pair's gate-to-well capacitance (about 0.2 pF) coupled VDD into the ramp node R1 (240 kOhm) that drives the buffer's input. An experiment copy of the netlists fed the well through a 0 V source carrying the AC drive (`signoff sim build/exp/exp.toml pw --corner tt,slow,fast`, schematic core). That path alone read -30.8, -29.8 and -32.0 dB at 100 kHz (tt, slow, fast) and -17.1, -16.2 and -18.2 dB at 500 kHz, rising 20 dB a decade. The whole IP read 25.5, 24.5 and 26.4 dB.
 
-Three attempts followed, one after the other.
+Four attempts followed, one after the other.
 
 1. The well on an RC-filtered copy of VDD inside the buffer: 11.8 MOhm of rhigh (w = 0.5 um, 60 legs of 60 um) and a 4.9 pF MIM to VSS, a pole at 2.5 kHz at tt. The resistor is poly over field oxide, so there is no junction between VDD and the well whichever of the two leads. The pole was set from the worst corner. Above the pole the path is flat at its 100 kHz value less 20 log(100 kHz / pole), and at fast the resistor is 37% low (bcs and 105 C), so a pole under about 3.5 kHz at tt keeps fast below -57 dB. A MOS gate capacitor was tried first for its density, but the kit's sg13_hv_nmos showed 5.3 fF for a 10 x 10 um gate at 3 V in AC and in a transient ramp (the operating point reports 129 fF, and the oxide gives 465 fF), so the MIM was used. Not kept alone: in powerup_fast at tt the hold pulls the first-stage output n1 to VDD while the well is still near ground, and n1, the tail and the mirror node forward-biased the pair's junctions into the well by up to 0.69 V as VDD passed 0.7 to 1 V.
 2. A PMOS (xws) from n1 to the well, on while hold is up, with its gate driven from an inverter on the well so that it stays off when the well is above a falling VDD. The peak forward bias fell only to 0.42 V at tt, because xws conducts once n1 is a threshold above ground, later than the hold's own pull-up on n1. A wider xws (20 um) and hold pull-up (8 um) gave 0.38 V. Not kept.
 3. In addition an NMOS (xwu) from VDD to the well, gated by hold, which lifts the well to VDDL less a threshold before n1 rises. The hold pull-up went back to 2 um. Kept.
+4. xws widened to 80 um, to pull the well down with n1 faster in a VDD dip to 0 V. It moved the peak forward bias in brownout at slow from 0.43 to 0.42 V, because the cause lies elsewhere (below). Not kept.
 
-With the third version, the experiment gave the buffer's path alone at -63.0, -66.1 and -59.4 dB at 100 kHz and -63.3, -66.4 and -59.5 dB at 500 kHz, and the whole IP at 32.2, 31.1 and 32.6 dB (100 kHz) and 20.5, 19.4 and 21.1 dB (500 kHz). The rest is the V-to-I converter's and the ramp node's paths. The well's leakage at fast is 1.2 nA, which holds it 8.5 mV below VDD, so the pair's body effect and input range are unchanged. The peak forward bias of any junction in the well over the first 60 us of powerup_fast was 0.044, 0.24 and 0.003 V at tt, slow and fast (the slow figure at -40 C and under 1 us long). In a deck with the ramp settled and VDD stepped from 3.6 to 3.0 V in 1 us and back, the well lagged by up to 0.59 V either way and every junction in it stayed reverse-biased by at least 0.73 V, and the settled VSO moved by -23.3 and +19.6 mV at tt, -25.8 and +21.9 mV at slow, and -23.7 and +17.4 mV at fast, against -49 to -57 and +42 to +51 mV before. The psrr bench with the extracted core read 31.6, 30.5 and 31.9 dB (`signoff sim signoff/himslope.toml psrr --corner tt,slow,fast`).
+With the third version, the experiment gave the buffer's path alone at -63.0, -66.1 and -59.4 dB at 100 kHz and -63.3, -66.4 and -59.5 dB at 500 kHz, and the whole IP at 32.2, 31.1 and 32.6 dB (100 kHz) and 20.5, 19.4 and 21.1 dB (500 kHz). The rest is the V-to-I converter's and the ramp node's paths. The well's leakage at fast is 1.2 nA, which holds it 8.5 mV below VDD, so the pair's body effect and input range are unchanged. The peak forward bias of any junction in the well over the first 60 us of powerup_fast was 0.044, 0.24 and 0.003 V at tt, slow and fast (the slow figure at -40 C and under 1 us long). In a deck with the ramp settled and VDD stepped from 3.6 to 3.0 V in 1 us and back, the well lagged by up to 0.59 V either way and every junction in it stayed reverse-biased by at least 0.73 V, and the settled VSO moved by -23.3 and +19.6 mV at tt, -25.8 and +21.9 mV at slow, and -23.7 and +17.4 mV at fast, against -49 to -57 and +42 to +51 mV before. The same step deck with the previous buffer gave -51.1 and +46.5 mV at tt. The psrr bench with the extracted core read 31.6, 30.5 and 31.9 dB (`signoff sim signoff/himslope.toml psrr --corner tt,slow,fast`).
+
+One forward bias is left, at the bottom of a VDD dip to 0 V. There xwu, gated by hold, pulls the well down with VDD to 0 V, while n1, the tail and the mirror node are left at about a PMOS threshold, because the hold pull-up and xws are PMOS devices that stop conducting there. Copies of brownout and vdd_dip with the well's nodes saved gave a peak of 0.33 and 0.31 V at tt, 0.43 and 0.42 V at slow and 0.21 and 0.19 V at fast, with VDD at 0 V, so the junctions carry picoamperes and no parasitic path can latch. In a slow sag the well leads VDD by 65 mV at most and every junction stays reverse-biased (tt and fast; the copy at slow stopped with 'timestep too small' at the supervisor's trip, which the sag bench itself passed). A fix would keep xwu from conducting towards a falling VDD, and is open.
 
 ## Supply rejection of the ramp node
 
