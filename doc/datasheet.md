@@ -2,7 +2,7 @@
 
 himslope is the soft-start reference of a buck controller in IHP SG13G2. When EN rises it ramps the reference of the error amplifier (VSO) from 0 to 1.200 V in 1 ms (RANGE=0) or 4 ms (RANGE=1), and it raises SS_DONE once VSO has passed 95% of its final value. The capacitor is a 10 pF on-chip cap_cmim array, so the IP needs no external part. It runs from VDD = 3.0 to 3.6 V and VDDL = 1.08 to 1.32 V, from -40 to 105 C, with no trim.
 
-The ramp is current mode. A charge current ICH of 200 nA (RANGE=0) or 50 nA (RANGE=1), divided from the 1 uA bias, charges the top plate X of the array, whose bottom plate Y sits on the diode M5. The mirror M4, ten units of M5, takes ten times the capacitor current from X, so the array acts as (N+1) x C = 11 x 10 pF. The follower M7 on X steers the 5 uA reference current IREF from the dump device M8 into R1, and once M7 carries all of it, VSO_INT = IREF x R1 = VREF x R1/Rref. The settled value depends on a resistor ratio and a mirror, and the ramp node is then out of the signal path. A unity-gain buffer drives VSO, and a comparator at 0.95 x IREF x R1 sets the SS_DONE flag that the sequencer filters.
+The ramp is current mode. A charge current ICH of 200 nA (RANGE=0) or 50 nA (RANGE=1), divided from the 1 uA bias, charges the top plate X of the array, whose bottom plate Y sits on the diode M5 (two units). The mirror M4, twenty units, takes ten times the capacitor current from X, so the array acts as (N+1) x C = 11 x 10 pF. The follower M7 on X steers the 5 uA reference current IREF from the dump device M8 into R1, and once M7 carries all of it, VSO_INT = IREF x R1 = VREF x R1/Rref. The settled value depends on a resistor ratio and a mirror, and the ramp node is then out of the signal path. A unity-gain buffer drives VSO, and a comparator at 0.95 x IREF x R1 sets the SS_DONE flag that the sequencer filters.
 
 ## Pins
 
@@ -166,103 +166,97 @@ The inductor current rises monotonically from every release to the handoff at bo
 
 ## Noise and supply rejection
 
-The supply reaches the settled VSO through three paths. Each is a capacitance from a node that follows VDD into a node of high impedance, so the rejection falls by 20 dB a decade from a few hundred hertz, reaches its lowest value of 8 to 9 dB at 1.6 MHz, near the buffer loop's unity-gain frequency of about 2 MHz, and rises again above it. A step of VDD therefore moves VSO during its edge, and VSO is back within 0.2 mV of its new level about 5 us after each edge. The figures of the rows, with the extracted ramp core, are:
+The supply reaches the settled VSO through capacitances from nodes that follow VDD into nodes of high impedance, so each path rises by 20 dB a decade. Three of them mattered, and each is taken out where it starts.
 
-| Parameter | tt | slow | fast | Unit |
-|---|---|---|---|---|
-| Supply rejection at 100 kHz (stretch, at least 40) | 25.20 | 24.15 | 26.06 | dB |
-| Supply rejection at 500 kHz, the buck's switching frequency (stretch, at least 40) | 12.98 | 11.99 | 13.95 | dB |
-| VSO excursion, VDD from 3.6 to 3.0 V in 1 us | -52.86 | -57.78 | -49.41 | mV |
-| VSO excursion, VDD from 3.0 to 3.6 V in 1 us | +46.74 | +51.31 | +40.52 | mV |
-| Largest VSO excursion over both steps (at most 20) | 52.86 | 57.78 | 49.41 | mV |
-| Settled VSO at 3.0 V less that at 3.6 V | -0.03 | -0.01 | -2.17 | mV |
-| Largest fall of VSO below its running maximum, the same steps mid-ramp at RANGE=0 (at most 1) | 8.23 | 8.24 | 8.37 | mV |
-| VSO overshoot after the steps mid-ramp (at most 10) | 0.02 | 0.58 | 0.00 | mV |
-| VDD at which the settled VSO has moved by 1% in a 1 mV/us sag (at most 2.75) | 2.554 | 2.584 | 2.633 | V |
+- Buffer: the input pair xm1 and xm2 sits in its own well, fed from VDD through 11.8 MOhm of rhigh with a 4.9 pF MIM to VSS, a pole near 2.5 kHz at tt. The pair's gate-to-well capacitance (about 0.2 pF) couples into VSO_INT, the ramp core's R1 node at 240 kOhm, and above the pole that path is flat. The well draws only junction leakage (1.2 nA at fast, 8.5 mV of drop, doc/failures.md, Supply rejection of the buffer's input pair), so the body effect that lets the buffer follow down to 0.1 V is kept. While the VDD-presence hold is up, xwu lifts the well to VDDL less a threshold and xws takes it up with the first stage, so no junction of the pair forward-biases at power-up.
+- V-to-I converter: the nodes of the reference mirror's diode side (gp and drain) follow VDD, and their capacitance to ground adds to the diode side's current, which every copy repeats. An off NMOS of xmf's size and four rppd units like the gate string hang on sb1, the copy's cascode source, so the copy into D loses the same junction, overlap and substrate current at every corner, and a 7.8 um MIM from VDD into the Rref node takes the wire part off xmf through the loop.
+- Ramp node: after the ramp X sits at the top of its range and follows VDD, and the gate capacitance of M7 couples it into D and VSO_INT. A 10 pF MIM from VSO_INT to VSS at the buffer's input puts a 66 kHz pole with R1 on every current injected there, and it also filters the mirror's noise current in R1.
 
-The line step (benches/line_step.sp) starts from the settled operating point that benches/psrr.sp uses, with EN high and X at the top of its range, and holds 3.0 V for 100 us. The mid-ramp steps (benches/line_step_ramp.sp) drive EN on the analog top with no sequencer, and fall at about a third of the ramp and rise at about two thirds. The levels are 3.6 and 3.0 V at every corner, and ready stays high in both benches, so 3.0 V does not reach the supervisor's falling threshold. The figures are from `signoff sim signoff/himslope.toml BENCH --corner C`, one bench and one corner a run, for the benches line_step, line_step_ramp, psrr and sag on commit 34c03f6. The schematic at tt (`-D ramp_layout=`) gives a largest excursion of 51.16 mV (-51.16 and +46.57 mV) and a mid-ramp fall of 8.31 mV.
+During the ramp the charge units pass less current while their gate line vbp catches up with a VDD step, by the charge that vbp's capacitance to ground needs. vbp is therefore routed over a VDD shield, and the PMOS that feeds M8's gate bias is cascoded, so that its drain overlap no longer ties vbp to a fixed node.
+
+ROWS_TABLE
+
+The line step (benches/line_step.sp) starts from the settled operating point that benches/psrr.sp uses, with EN high and X at the top of its range, and holds 3.0 V for 100 us. The mid-ramp steps (benches/line_step_ramp.sp) drive EN on the analog top with no sequencer, and fall at about a third of the ramp and rise at about two thirds. The levels are 3.6 and 3.0 V at every corner, and ready stays high in both benches, so 3.0 V does not reach the supervisor's falling threshold. Before the changes (commit 34c03f6, `signoff sim signoff/himslope.toml BENCH --corner C` for each bench and corner, extracted core) the rejection read 25.20, 24.15 and 26.06 dB at 100 kHz and 12.98, 11.99 and 13.95 dB at 500 kHz, the settled VSO moved by -52.86 and +46.74 mV at tt, -57.78 and +51.31 mV at slow and -49.41 and +40.52 mV at fast, and the mid-ramp fall was 8.23, 8.24 and 8.37 mV at tt, slow and fast.
 
 ### Characterisation
 
-The figures below are from `make characterise` on commit 34c03f6, before the supply-rejection changes, with the schematic of the ramp core. It ran `signoff sim benches/characterise.toml noise_contrib psrr psrr_paths vti_loop buf_loop --corner tt,slow,fast -j 2 --out build/characterise/runs -D ramp_layout=` and wrote its tables to build/characterise/tables.md and the plots below. The supply rejection is read from the AC sweep of benches/psrr.sp, whose printed figures at 100 and 500 kHz it must match.
+The figures below are from `make characterise`, which runs `signoff sim benches/characterise.toml noise_contrib psrr psrr_paths vti_loop buf_loop --corner tt,slow,fast -j 2 --out build/characterise/runs -D ramp_layout=` with the schematic of the ramp core and writes build/characterise/tables.md and the plots below. The columns after are from commit 70136b0, the columns before from commit 34c03f6. The supply rejection is read from the AC sweep of benches/psrr.sp, whose printed figures at 100 and 500 kHz it must match.
 
-Supply rejection of VSO after the ramp, before
+Supply rejection of VSO after the ramp
 
-| Frequency | tt (dB) | slow (dB) | fast (dB) |
-|---|---|---|---|
-| 1 kHz | 65.4 | 64.4 | 56.0 |
-| 10 kHz | 45.4 | 44.4 | 45.9 |
-| 100 kHz | 25.5 | 24.5 | 26.4 |
-| 500 kHz | 13.0 | 12.0 | 14.0 |
-| 1 MHz | 9.3 | 8.6 | 10.2 |
-| 10 MHz | 24.8 | 35.5 | 19.0 |
+| Frequency | tt before (dB) | slow before (dB) | fast before (dB) | tt after (dB) | slow after (dB) | fast after (dB) |
+|---|---|---|---|---|---|---|
+| 1 kHz | 65.4 | 64.4 | 56.0 | 69.7 | 69.8 | 55.9 |
+| 10 kHz | 45.4 | 44.4 | 45.9 | 59.9 | 61.7 | 51.7 |
+| 100 kHz | 25.5 | 24.5 | 26.4 | 50.3 | 51.3 | 45.7 |
+| 500 kHz | 13.0 | 12.0 | 14.0 | 52.7 | 53.8 | 47.5 |
+| 1 MHz | 9.3 | 8.6 | 10.2 | 48.6 | 50.9 | 44.4 |
+| 10 MHz | 24.8 | 35.5 | 19.0 | 23.7 | 24.9 | 23.0 |
 
-![VSO supply rejection against frequency at tt, slow and fast, before the supply-rejection changes](psrr.png)
+![VSO supply rejection against frequency at tt, slow and fast, after the changes (commit 70136b0)](psrr.png)
 
-In the path tables, each block's supply pin is driven alone (the deck build/characterise/psrr_paths.sp is generated from circuits/himslope.spice with one supply pin for each block), and the last row is their complex sum.
+Above about 2 MHz the buffer's loop runs out of gain and the rejection falls to 23 to 25 dB at 10 MHz. At fast the rejection levels out at 56 dB below 1 kHz, and the settled VSO at 3.0 V is about 2.2 mV below that at 3.6 V.
 
-Supply rejection at 100 kHz by block, before
+In the path tables each block's supply pin is driven alone (build/characterise/psrr_paths.sp is generated from circuits/himslope.spice with one supply pin for each block), and the last row is their complex sum. The bias block's share is the path through X.
 
-| Block | tt (dB) | slow (dB) | fast (dB) |
-|---|---|---|---|
-| lvl | 122.0 | 122.0 | 121.2 |
-| bias | 45.1 | 43.8 | 43.4 |
-| vti | 34.5 | 33.5 | 35.7 |
-| ramp | no path | no path | no path |
-| buf | 30.8 | 29.8 | 32.0 |
-| cmp | 99.1 | 105.9 | 94.3 |
-| sup | 74.7 | 75.5 | 74.3 |
-| all, summed | 25.5 | 24.5 | 26.4 |
+Supply rejection at 100 kHz by block
 
-Supply rejection at 500 kHz by block, before
+| Block | tt before (dB) | slow before (dB) | fast before (dB) | tt after (dB) | slow after (dB) | fast after (dB) |
+|---|---|---|---|---|---|---|
+| buf | 30.8 | 29.8 | 32.0 | 68.3 | 72.3 | 63.5 |
+| vti | 34.5 | 33.5 | 35.7 | 79.6 | 67.6 | 63.3 |
+| bias | 45.1 | 43.8 | 43.4 | 50.9 | 50.6 | 47.6 |
+| sup | 74.7 | 75.5 | 74.3 | 80.0 | 82.0 | 78.4 |
+| cmp | 99.1 | 105.9 | 94.3 | 95.3 | 97.6 | 92.6 |
+| lvl | 122.0 | 122.0 | 121.2 | 127.6 | 128.7 | 125.6 |
+| ramp | no path | no path | no path | no path | no path | no path |
+| all, summed | 25.5 | 24.5 | 26.4 | 50.3 | 51.3 | 45.7 |
 
-| Block | tt (dB) | slow (dB) | fast (dB) |
-|---|---|---|---|
-| lvl | 99.5 | 98.6 | 99.0 |
-| bias | 33.4 | 31.9 | 32.8 |
-| vti | 22.6 | 21.6 | 23.7 |
-| ramp | no path | no path | no path |
-| buf | 17.1 | 16.2 | 18.2 |
-| cmp | 67.1 | 69.4 | 64.4 |
-| sup | 66.6 | 68.7 | 64.8 |
-| all, summed | 13.0 | 12.0 | 14.0 |
+Supply rejection at 500 kHz by block
 
-The buffer's share comes through its input pair. The wells of xm1 and xm2 sit on VDD, and the pair's gate-to-bulk capacitance couples VDD into VSO_INT, the buffer's input, which is the ramp core's R1 node at 240 kOhm. The buffer follows VSO_INT to VSO, while its own bias and output current sources cancel. In a copy of the netlist with a 0 V source in series with the two wells, driving that source alone gave -30.8 dB at 100 kHz at both VSO_INT and VSO, and -17.1 dB at 500 kHz, which is the whole of the buffer's share, while the first-stage output moved at -72 dB (tt, schematic). The drain junction of xm1 therefore plays no part. Tying the wells to the tail removes the path but also the body effect that lets the buffer follow down to 0.1 V (doc/failures.md).
+| Block | tt before (dB) | slow before (dB) | fast before (dB) | tt after (dB) | slow after (dB) | fast after (dB) |
+|---|---|---|---|---|---|---|
+| buf | 17.1 | 16.2 | 18.2 | 70.6 | 73.2 | 68.1 |
+| vti | 22.6 | 21.6 | 23.7 | 59.8 | 60.3 | 54.7 |
+| bias | 33.4 | 31.9 | 32.8 | 53.3 | 53.2 | 50.5 |
+| sup | 66.6 | 68.7 | 64.8 | 84.3 | 87.8 | 80.7 |
+| cmp | 67.1 | 69.4 | 64.4 | 66.6 | 68.9 | 64.1 |
+| lvl | 99.5 | 98.6 | 99.0 | 119.1 | 119.6 | 117.1 |
+| ramp | no path | no path | no path | no path | no path | no path |
+| all, summed | 13.0 | 12.0 | 14.0 | 52.7 | 53.8 | 47.5 |
 
-In the V-to-I converter, the op-amp holds the Rref node well, and the residual is the reference mirror's diode side. Its nodes follow VDD, and every capacitance from them to ground (wire loads, the drain junction and overlap of xmf, the substrate capacitance of the rppd string) takes current out of the reference side that the copy into R1 does not lose. The ripple that the diode side and the copy each pass on cancels to within 0.3%, and this difference is what is left.
+Before the changes the buffer's share was its input pair's gate-to-well capacitance alone: in a copy of the netlist with a 0 V source in series with the two wells, that source gave -30.8 dB at 100 kHz at both VSO_INT and VSO, while the first-stage output moved at -72 dB (tt, schematic). The V-to-I converter's was the mirror's diode-side capacitance, with the op-amp's own supply at -65 dB and the Rref node held to -60 dB. Each path's attempts are in doc/failures.md.
 
-The bias block's share comes through X. After the ramp X sits at the top of its range, where the charge-current source is in triode and X follows VDD, and the gate capacitance of M7 couples it into VSO_INT and D. At 100 kHz the buffer's and the V-to-I converter's paths are each under 40 dB and the bias block's is at 43 to 45 dB. All three rise by 12 to 14 dB from 100 to 500 kHz, so 40 dB at 500 kHz needs each path that much further down than 40 dB at 100 kHz does. At fast the rejection levels out at 56 dB below 1 kHz, and the settled VSO at 3.0 V is 2.17 mV below that at 3.6 V.
-
-Output noise, 10 Hz to 100 kHz, by device at fast (total 91.8 uVrms; the device figures squared add up to 100.8 uVrms)
+Output noise, 10 Hz to 100 kHz, by device at fast (total 79.6 uVrms; the device figures squared add up to 90.3 uVrms), commit 70136b0
 
 | Device | uVrms | Share of the summed power |
 |---|---|---|
-| xvti.xmb1 | 54.8 | 29.5% |
-| xvti.xma | 54.5 | 29.2% |
-| xvti.xmi2 | 26.1 | 6.7% |
-| xvti.xmi1 | 25.9 | 6.6% |
-| xbuf.xm1 | 12.4 | 1.5% |
-| xbuf.xm2 | 12.4 | 1.5% |
-| xvti.xml2b | 11.8 | 1.4% |
-| xbuf.xm4 | 11.0 | 1.2% |
-| xbuf.xm3 | 11.0 | 1.2% |
-| xvti.xml1b | 10.7 | 1.1% |
+| xvti.xmb1 | 48.6 | 28.9% |
+| xvti.xma | 48.4 | 28.7% |
+| xvti.xmi2 | 23.1 | 6.6% |
+| xvti.xmi1 | 23.0 | 6.5% |
+| xbuf.xm1 | 13.0 | 2.1% |
+| xbuf.xm2 | 12.9 | 2.0% |
+| xbuf.xm4 | 11.4 | 1.6% |
+| xbuf.xm3 | 11.3 | 1.6% |
+| xvti.xml2b | 10.5 | 1.4% |
+| xvti.xml2a | 9.6 | 1.1% |
 
 Output noise by block at fast
 
 | Block | uVrms | Share of the summed power |
 |---|---|---|
-| vti | 94.4 | 87.6% |
-| ramp | 23.6 | 5.5% |
-| buf | 23.4 | 5.4% |
-| fix | 8.9 | 0.8% |
-| bias | 8.9 | 0.8% |
-| sup | 0.1 | 0.0% |
+| vti | 83.7 | 86.0% |
+| buf | 24.4 | 7.3% |
+| ramp | 20.9 | 5.4% |
+| fix | 7.5 | 0.7% |
+| bias | 7.3 | 0.6% |
+| sup | 0.0 | 0.0% |
 | cmp | 0.0 | 0.0% |
 | lvl | 0.0 | 0.0% |
 | bench | 0.0 | 0.0% |
 
-The output noise is set by the V-to-I converter's reference mirror (xma) and its copy into R1 (xmb1), mostly by their channel thermal noise, then flicker and induced gate noise. Both mirror devices are W/L = 48/16 at gm/ID 5.4 for that reason.
+The output noise is set by the V-to-I converter's reference mirror (xma) and its copy into R1 (xmb1), mostly by their channel thermal noise, then flicker and induced gate noise. Both mirror devices are W/L = 48/16 at gm/ID 5.4 for that reason. The 10 pF at the buffer's input filters their noise current in R1 above 66 kHz, which took the total at fast from 91.8 to 79.6 uVrms.
 
 ![VSO noise density after the ramp with its main contributors, worst corner](noise_spectrum.png)
 
