@@ -208,10 +208,10 @@ The plan was reviewed before design work began, by working concrete cases throug
      - The rows read VSO_INT, a port of the ramp core in both views: its highest value in the first 5 us after rst falls through half its swing, over its level where rst begins to fall, so the switches' charge kick of about -0.5 V does not count (Design failures). On VSO, the rows release_vso_r0 and release_vso_r1 hold the largest rise over any 5 us in the first 100 us after rst falls, where the buffer passes a step of VSO_INT on as its loop catches up. VSO's excursion above its 10-90% line in the first 100 us was tried first, and it cannot serve: it reads 93 to 181 mV on healthy ramps, because that line meets zero 80 us or more after the release, and a step that lasts lifts the line with it (Design failures).
      - Rows release_step_r0 and release_step_r1 at tt, slow and fast over 30 samples, extracted view: at most 5.09, 5.28 and 4.50 mV at RANGE=0 and 2.60, 2.69 and 2.28 mV at RANGE=1 (default draw at tt and -40 C, at slow and at fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner slow --at temp=-40 --samples 30 -j 2`` and the same at tt and -40 C and at fast and 105 C). The schematic view reads about 0.3 mV more at nominal (4.81, 4.93 and 4.34 mV and 2.79, 2.80 and 2.41 mV at tt, slow and fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=``). A copy of the tree with 62.5 nA injected into VSO_INT once rst falls, a 15 mV step across R1 (``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt --samples 30 -j 2`` in the copy, outside CI), fails both rows in all 30 samples: 18.1 to 19.3 mV against 15 mV at RANGE=0 and 16.9 to 17.8 mV against 3.75 mV at RANGE=1, at 27 C and at -40 and 105 C. The same runs read release_vso_r0 at 13.96 to 19.75 mV against 15 mV, so that row fails too, and release_vso_r1 at 12.56 to 18.34 mV against 3.75 mV, in every sample; healthy ramps read at most 6.21, 6.04 and 5.23 mV at RANGE=0 and 2.35, 2.25 and 1.63 mV at RANGE=1 (tt at -40 C, slow, fast, extracted view, 30 samples, the runs above, their raw files read again by ``python3 -m himslope.post start``). The line excursion read 100 to 181 mV there, as on healthy ramps. In the clean-clone ``.ci/run`` on cf416b5, extracted view, 30 samples at tt (27 C), slow and fast: release_step_r0 at most 5.03, 5.15 and 4.56 mV, release_step_r1 2.93, 2.90 and 2.55 mV, release_vso_r0 4.40, 4.77 and 3.77 mV and release_vso_r1 0.48, 0.59 and 0.35 mV.
    * - D4
-     - With the ramp settled, VDD stepping from 3.6 to 3.0 V in 1 us moves VSO by -49 to -57 mV, and the step back by +42 to +51 mV, at tt, slow and fast. Mid-ramp the same steps add 9 to 13 mV. The supply rejection at 100 kHz is about 25 dB against the stretch aim of 40 dB.
+     - With the ramp settled, VDD stepping from 3.6 to 3.0 V in 1 us moved VSO by -49 to -57 mV, and the step back by +42 to +51 mV, at tt, slow and fast. Mid-ramp the same steps added 9 to 13 mV. The supply rejection at 100 kHz was about 25 dB against the stretch aim of 40 dB, and 12 to 14 dB at 500 kHz, the buck's switching frequency.
      - serious
-     - Open. A quiet supply for the buffer's input wells and the V-to-I converter's op-amp path is the next piece of work, with rows on the settled VSO's excursion for these steps, the same steps mid-ramp, and the supply rejection at 500 kHz.
-     - Stretch row psrr_stretch, missed: 25.20, 24.15 and 26.06 dB at tt, slow and fast (extracted view of the clean-clone ``.ci/run`` on cf416b5), listed in signoff/pending. No line-step row yet.
+     - The paths were found one by one in copies of the netlists with the AC drive on one supply pin at a time (Design failures). The buffer's input pair sits in its own well, fed from VDD through 11.8 MOhm of rhigh with a 4.9 pF MIM to VSS, with a start-up path that lifts the well while the VDD-presence hold is up. The V-to-I mirror carries copies of its diode side's device capacitance on the copy's cascode source, and a 7.8 um MIM from VDD into the Rref node, so that the copy into D loses the same current as the diode side. A 10 pF MIM at the buffer's input puts a 66 kHz pole with R1 on what M7's gate still couples from X once X sits at VDD. The charge units' gate line vbp is shielded to VDD and the PMOS feeding M8's gate bias is cascoded, so a VDD step no longer bends X mid-ramp. Every current-carrying source stays on VDD.
+     - D4_COVERED
    * - D5
      - One view of signoff/himslope.toml took 9554 s of bench CPU, 7478 s of it in 360 runs of ramp_mc_r0 and ramp_mc_r1 through the sequencer, whose smooth clock holds the step under 2.5 us. One of the 90 runs of ramp_mc_r0 at tt and -40 C stopped on a timestep error, so ramp_sigma_r0 had no figure in the extracted view.
      - serious

@@ -97,6 +97,8 @@ The stretch row psrr_stretch (at least 40 dB at 100 kHz) read 24.1 to 26.4 dB ov
 
 Attempt 1 tied the buffer's input pair wells to the tail, as in the V-to-I op-amp. The buffer's path fell to -83 dB and the sum rose to about 32 dB at tt, short of 40 dB because of the V-to-I path. Without the body effect, though, the pair's source falls to 0.84 V with 0.1 V at the input, so xm1 leaves saturation and the buffer holds VSO at 15 mV (buf_loop stops at its 100 mV operating point). The change was not kept. A well held at a filtered copy of VDD would keep the body effect, and the V-to-I path needs a reference that does not follow VDD. Both are changes of the architecture that this stretch row alone does not justify, so the row stays missed.
 
+The reading of the buffer's path above was wrong. A 0 V source in series with the pair's wells alone moved VSO_INT and VSO at -30.8 dB and the first-stage output at -72 dB, so the path is the pair's gate-to-well capacitance into VSO_INT, the 240 kOhm node of R1. The attempts that followed, and met the row, are in the sections V-to-I mirror's supply path, Supply rejection of the buffer's input pair, and Supply rejection of the ramp node.
+
 ## Unknown-output monitor firing on known outputs
 
 The first run of the sequencer's testbench (tb/ss_seq_tb.sv) reported an unknown output at every edge of ramp_en, ramp_range and ss_done from the second case on, while the printed values were all 0 or 1. Icarus 13 returns 1 from $isunknown for a concatenation even when every bit is known, and 0 for the same signals one at a time. The monitor now tests the reduction XOR of the three outputs against x, which is x exactly when a bit is x or z, and every case passes.
