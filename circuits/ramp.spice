@@ -1,8 +1,8 @@
 .subckt ramp x d vb8 rst vso_int vdd vss
 
 * plate switch: in reset the array is held discharged with its plates shorted, and the charge
-* current flows through the 22 units of m4 and m5 as diodes, so y sits at the multiplier's own operating
-* point when the ramp is released. x then leaves at the ramp's slope at once, with no foot: a
+* current flows through the 22 units of m4 and m5 as diodes, so y sits at the multiplier's own
+* operating point when the ramp is released. x then leaves at the ramp's slope at once, with no foot: a
 * grounded array made x and y run up together at ich over 1.9 pF first, x led y by 65 mV at the
 * knee and m7 started there with a 3 to 7 mV jump of vso_int (doc/failures.md).
 * w/l = 1/8: about 34 kOhm with its source at 0.5 V (operating point, tt), so the 10 pF array
