@@ -47,30 +47,30 @@ A dip that does not reach the falling threshold leaves the ramp running, and the
 
 ## Electrical characteristics
 
-The figures below come from the clean-clone `.ci/run` of 2026-12-24 on commit cf416b5 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), unless a line names another run. tt is 3.3 V and 27 C, slow is the ss process with wcs passives at 3.0 V and -40 C, and fast is the ff process with bcs passives at 3.6 V and 105 C. Extracted figures run the drawn ramp core's extraction with the other blocks as schematics; schematic figures run every block as schematic, with junction areas and estimated wire loads. The schematic view of every row is in the results table of the README.
+The figures below come from the clean-clone `.ci/run` of 2026-12-24 on commit b6386e0 (signoff 1.6c, ngspice 45, IHP SG13G2 0.3.0), unless a line names another run. tt is 3.3 V and 27 C, slow is the ss process with wcs passives at 3.0 V and -40 C, and fast is the ff process with bcs passives at 3.6 V and 105 C. Extracted figures run the drawn ramp core's extraction with the other blocks as schematics; schematic figures run every block as schematic, with junction areas and estimated wire loads. The schematic view of every row is in the results table of the README.
 
 ### Ramp
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| 10-90% time, RANGE=0 (0.56 to 1.04) | 0.8292 | 0.8972 | 0.7681 | ms | extracted |
-| 10-90% time, RANGE=1 (2.24 to 4.16) | 3.31 | 3.578 | 3.068 | ms | extracted |
-| Overshoot, RANGE=0 (at most 10) | 0.02079 | 0.5869 | 0.0009755 | mV | extracted |
-| Overshoot, RANGE=1 (at most 10) | 0.002965 | 0.1137 | 0.07883 | mV | extracted |
-| Steepest early slope over the mean slope, RANGE=0 (at most 2) | 0.7781 | 0.7964 | 0.7561 | | extracted |
-| EN rise to release of the core by the sequencer | 15.05 to 15.17 | 15.15 to 16.14 | 15.76 to 16.12 | us | extracted |
+| 10-90% time, RANGE=0 (0.56 to 1.04) | 0.8297 | 0.8971 | 0.769 | ms | extracted |
+| 10-90% time, RANGE=1 (2.24 to 4.16) | 3.313 | 3.579 | 3.074 | ms | extracted |
+| Overshoot, RANGE=0 (at most 10) | 0.02054 | 0.1102 | 0.001222 | mV | extracted |
+| Overshoot, RANGE=1 (at most 10) | 0.002402 | 0.07042 | 0.1071 | mV | extracted |
+| Steepest early slope over the mean slope, RANGE=0 (at most 2) | 0.7797 | 0.7969 | 0.7574 |  | extracted |
+| EN rise to release of the core by the sequencer | 15.17 to 16.75 | 15.15 to 16.89 | 15.76 to 16.34 | us | extracted |
 | Charge current ICH, RANGE=0 | 207 | 205.6 | 209 | nA | extracted, model bench |
 | Charge current ICH, RANGE=1 | 51.75 | 51.41 | 52.25 | nA | extracted, model bench |
 | Array capacitance C | 10.04 | 11.04 | 9.044 | pF | extracted, model bench |
-| Multiplication N+1 (10.67 to 11.33) | 11.21 | 11.24 | 11.2 | | extracted, model bench |
-| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma, 30 samples |  | 0.838 to 0.9636 | 0.7325 to 0.8075 | ms | extracted |
-| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma, 30 samples |  | 3.305 to 3.885 | 2.91 to 3.239 | ms | extracted |
-| Rise of VSO_INT in the first 5 us after the reset ends, RANGE=0, largest of 30 samples (at most 15) | 5.032 | 5.152 | 4.56 | mV | extracted |
-| Rise of VSO_INT in the first 5 us after the reset ends, RANGE=1, largest of 30 samples (at most 3.75) | 2.925 | 2.903 | 2.548 | mV | extracted |
-| Largest rise of VSO over 5 us in the first 100 us after the reset ends, RANGE=0, largest of 30 samples (at most 15) | 4.403 | 4.767 | 3.765 | mV | extracted |
-| Largest rise of VSO over 5 us in the first 100 us after the reset ends, RANGE=1, largest of 30 samples (at most 3.75) | 0.4835 | 0.5908 | 0.3526 | mV | extracted |
+| Multiplication N+1 (10.67 to 11.33) | 11.22 | 11.25 | 11.21 |  | extracted, model bench |
+| 10-90% time over mismatch, RANGE=0, mean -/+ 3 sigma, 30 samples |  | 0.8257 to 0.9772 | 0.727 to 0.8159 | ms | extracted |
+| 10-90% time over mismatch, RANGE=1, mean -/+ 3 sigma, 30 samples |  | 3.261 to 3.935 | 2.891 to 3.273 | ms | extracted |
+| Rise of VSO_INT in the first 5 us after the reset ends, RANGE=0, largest of 30 samples (at most 15) | 1.06 | 1.024 | 1.135 | mV | extracted |
+| Rise of VSO_INT in the first 5 us after the reset ends, RANGE=1, largest of 30 samples (at most 3.75) | -0.007881 | -0.08123 | 0.1076 | mV | extracted |
+| Largest rise of VSO over 5 us in the first 100 us after the reset ends, RANGE=0, largest of 30 samples (at most 15) | 3.379 | 3.565 | 2.991 | mV | extracted |
+| Largest rise of VSO over 5 us in the first 100 us after the reset ends, RANGE=1, largest of 30 samples (at most 3.75) | 0.4607 | 0.5212 | 0.3302 | mV | extracted |
 
-The mismatch figures come from benches that drive the analog top directly, with EN through 1 kOhm from a VDDL-level source, since the spread of the ramp belongs to the analog core. Every one of their samples also passes the ramp's function check. Over 30 samples at tt and 27 C, sigma over mean of the 10-90% time is 1.96% at RANGE=0 and 2.20% at RANGE=1 (2.47% and 2.70% on the schematic, stretch rows of at most 3%). The same benches at tt and at -40 and 105 C run outside CI, in `make mismatch`, which writes doc/mismatch.md. At -40 C, the worse end, sigma over mean is 2.36% at RANGE=0 and 2.72% at RANGE=1 with the extracted core, and 3.01% and 3.38% on the schematic, over the stretch aim (doc/mismatch.md, commit 85ee389). Every sample at both ends passes the function check.
+The mismatch figures come from benches that drive the analog top directly, with EN through 1 kOhm from a VDDL-level source, since the spread of the ramp belongs to the analog core. Every one of their samples also passes the ramp's function check. Over 30 samples at tt and 27 C, sigma over mean of the 10-90% time is 2.33% at RANGE=0 and 2.56% at RANGE=1 (2.63% and 2.61% on the schematic, stretch rows of at most 3%). The same benches at tt and at -40 and 105 C run outside CI, in `make mismatch`, which writes doc/mismatch.md. At -40 C, the worse end, sigma over mean is 2.20% at RANGE=0 and 2.17% at RANGE=1 with the extracted core, and 2.32% and 2.52% on the schematic (doc/mismatch.md, commit 98fe225, whose circuits are those of this run less the supply-rejection changes of the buffer and the V-to-I converter). Every sample at both ends passes the function check. The multiplier diode M5 is two units since that record: with one unit the spread at -40 C was 3.01% and 3.38% on the schematic (doc/failures.md, Ramp-time spread at RANGE=1 and -40 C).
 
 The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files of ramp_r0 and ramp_r1 at tt in the same run.
 
@@ -82,26 +82,28 @@ The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files
 
 | Parameter | Value | Unit | Source |
 |---|---|---|---|
-| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 and 105 C (1.164 to 1.236) | 1.19 to 1.208 | V | extracted |
-| Output noise, 10 Hz to 100 kHz, worst corner (at most 250, stretch 100) | 91.84 (fast) | uVrms | extracted |
-| Supply rejection at 100 kHz, worst corner (stretch, at least 40) | 24.15 (slow) | dB | extracted |
+| VSO, mean - 3 sigma to mean + 3 sigma, 30 samples at tt, -40 and 105 C (1.164 to 1.236) | 1.191 to 1.209 | V | extracted |
+| Output noise, 10 Hz to 100 kHz, worst corner (at most 250, stretch 100) | 79.49 (fast) | uVrms | extracted |
+| Supply rejection at 100 kHz, worst corner (stretch, at least 40) | 44.08 (fast) | dB | extracted |
+| Supply rejection at 500 kHz, worst corner (stretch, at least 40) | 46.70 (fast) | dB | extracted |
+| Settled VSO's largest excursion for a 0.6 V VDD step in 1 us, worst corner (at most 20) | 4.627 (fast) | mV | extracted |
 | VDD current with EN high, tt (at most 60) | 35.58 | uA | extracted |
 
 ### Stop, restart and start-up
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| EN low to VSO below 50 mV (at most 20) | 0.6097 | 0.6691 | 0.5531 | us | extracted |
-| Lowest VY after EN low (at least -300) | 481.6 | 579.2 | 335.5 | mV | extracted |
-| Overshoot after EN low pulses of 50 ns to 1 us (at most 10) | 0.0007318 | 0.5715 | 0.3691 | mV | extracted |
-| Overshoot after IREF_OK drops (at most 10) | 0.000955 | 0.5603 | 0.3137 | mV | extracted |
-| VSO before release, VDD from 0 in 10 us (at most 50) | 4.166 | 5.877 | 2.839 | mV | extracted |
-| VSO before release, VDD from 0 in 5 ms (at most 50) | 0.4586 | 0.5638 | 0.5815 | mV | extracted |
-| VSO while VDDL is absent, from VDD = 1 V on (at most 50) | 9.672 | 9.065 | 10.64 | mV | extracted |
-| VSO before the new release after a 100 us VDD dip (at most 50) | 2.924 | 3.531 | 2.57 | mV | extracted |
-| SS_DONE high after ready falls in that dip, 70 kHz clock (at most 2000) | 0.7508 | 0.7571 | 0.7455 | ns | extracted |
-| Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2124 | 0.1719 | 0.2674 | mV | extracted |
-| SS_DONE beyond VSS or VDDL at the down-shifter (at most 50) | 17.2 | 19.47 | 10.9 | mV | extracted |
+| EN low to VSO below 50 mV (at most 20) | 0.6113 | 0.6692 | 0.5543 | us | extracted |
+| Lowest VY after EN low (at least -300) | 459.6 | 570.9 | 302.5 | mV | extracted |
+| Overshoot after EN low pulses of 50 ns to 1 us (at most 10) | 0.0008126 | 0.08362 | 0.434 | mV | extracted |
+| Overshoot after IREF_OK drops (at most 10) | 0.00141 | 0.07405 | 0.3797 | mV | extracted |
+| VSO before release, VDD from 0 in 10 us (at most 50) | 3.576 | 5.332 | 3.674 | mV | extracted |
+| VSO before release, VDD from 0 in 5 ms (at most 50) | 0.4622 | 0.4955 | 0.6079 | mV | extracted |
+| VSO while VDDL is absent, from VDD = 1 V on (at most 50) | 9.04 | 8.349 | 10.02 | mV | extracted |
+| VSO before the new release after a 100 us VDD dip (at most 50) | 2.604 | 3.033 | 3.582 | mV | extracted |
+| SS_DONE high after ready falls in that dip, 70 kHz clock (at most 2000) | 0.7363 | 0.731 | 0.7475 | ns | extracted |
+| Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2125 | 0.172 | 0.2673 | mV | extracted |
+| SS_DONE beyond VSS or VDDL at the down-shifter (at most 50) | 17.02 | 20.54 | 10.9 | mV | extracted |
 
 ### Supervisor and supply current
 
@@ -117,24 +119,24 @@ The figures below are from the same run, extracted view. The block bench runs th
 | VDD passing 2.83 V in a 5 us fall to 2.2 V, to the output (at most 1) | 0.673 | 0.8028 | 0.5701 | us | schematic, block bench |
 | VDD spikes to 2.4 V of 50 and 100 ns that reach the output (at most 0) | 0 | 0 | 0 | | schematic, block bench |
 | Supervisor current at the corner's VDD | 2.31 | 1.66 | 3.35 | uA | schematic, block bench |
-| VDD at which the settled VSO has moved 1%, VDD falling at 1 mV/us, core without the supervisor | 2.554 | 2.584 | 2.633 | V | extracted |
-| Falling trip in the same sag, less that VDD (at least 0) | 272.1 | 239.7 | 194.4 | mV | extracted |
+| VDD at which the settled VSO has moved 1%, VDD falling at 1 mV/us, core without the supervisor | 2.553 | 2.574 | 2.623 | V | extracted |
+| Falling trip in the same sag, less that VDD (at least 0) | 272.9 | 250 | 204.2 | mV | extracted |
 | VDD current with EN high, settled ramp (at most 60) | 35.58 | 33.49 | 38.25 | uA | extracted |
 | VDD current 20 to 60 us after EN falls (at most 60) | 36.55 | 34.48 | 39.22 | uA | extracted |
-| Brown-outs: VSO above its settled value (at most 10) | 6.542 | 1.796 | 8.08 | mV | extracted |
-| Brown-outs: steepest early slope after a release over the mean slope (at most 2) | 0.7787 | 0.7964 | 0.7562 | | extracted |
+| Brown-outs: VSO above its settled value (at most 10) | 0.1734 | 0.147 | 0.1403 | mV | extracted |
+| Brown-outs: steepest early slope after a release over the mean slope (at most 2) | 0.7803 | 0.7975 | 0.757 |  | extracted |
 | Brown-outs: SS_DONE high while VSO is below 90% (at most 2) | 0.01 | 0.02 | 0.01 | us | extracted |
-| Brown-outs: core restarts over the seven dips (at least 5) | 6 | 6 | 6 | | extracted |
-| Brown-outs: largest VX - VY at a release (at most 10) | 1.64 | 1.262 | 2.114 | mV | extracted |
+| Brown-outs: core restarts over the seven dips (at least 5) | 6 | 6 | 6 |  | extracted |
+| Brown-outs: largest VX - VY at a release (at most 10) | 1.756 | 3.006 | 2.27 | mV | extracted |
 
-The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO comes at the return from the 2.9 V dip, which the ramp rides out, at every corner. From VDD passing the rising threshold to the release the reset holds 12.0 to 12.8 us at tt, 13.8 to 14.5 us at slow and 9.9 to 11.0 us at fast, the longest at tt and fast after the 1 us return, against 13.2 us after EN at tt, because the hold's timer is charged only to the VDD at which the supervisor lets go. After the dip to 0 V it holds 21.1, 24.2 and 16.7 us, because the VDD-presence hold acts as well. The array is still empty at every release (row brownout_plates). These holds were read again from the brownout.raw files of the same run, extracted view. The 1% levels of the sag lie 190 to 275 mV under the falling trip. In the clean-clone run on cf416b5 its longest run took 298 s, with both views running side by side on 8 cores.
+The brown-out testbench (benches/brownout.sp) runs through the sequencer with the ramp settled before each dip: to 2.9 V for 50 us, 2.8 V for 20 us, 2.6 V for 2 us, 2.2 V for 20 us, 1.5 V for 50 us, 0 V for 10 us and 2.6 V for 10 us, each falling in 5 us and returning in 5 us, the last in 1 us. Every dip but the first resets the core. The largest excursion of VSO came at the return from the 2.9 V dip, which the ramp rides out, at every corner in the run on cf416b5; with the 10 pF at the buffer's input it is under 0.2 mV at every corner. From VDD passing the rising threshold to the release the reset holds 12.0 to 12.8 us at tt, 13.8 to 14.5 us at slow and 9.9 to 11.0 us at fast, the longest at tt and fast after the 1 us return, against 13.2 us after EN at tt, because the hold's timer is charged only to the VDD at which the supervisor lets go. After the dip to 0 V it holds 21.1, 24.2 and 16.7 us, because the VDD-presence hold acts as well. The array is still empty at every release (row brownout_plates). These holds were read from the brownout.raw files of the clean-clone run on cf416b5, extracted view; the supervisor, the level shifters and the reset hold have not changed since. The 1% levels of the sag lie 204 to 273 mV under the falling trip. Its longest run took 701 s, with both views running side by side on 8 cores (298 s in the run on cf416b5).
 
 ### Loops
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| V-to-I loop phase margin (at least 55) | 76.12 | 93.21 | 62.8 | deg | schematic |
-| Buffer phase margin, worst of 0.1, 0.6 and 1.2 V (at least 55) | 74.27 | 81.46 | 69 | deg | schematic |
+| V-to-I loop phase margin (at least 55) | 75.94 | 92.99 | 62.65 | deg | schematic |
+| Buffer phase margin, worst of 0.1, 0.6 and 1.2 V (at least 55) | 74.45 | 81.89 | 68.83 | deg | schematic |
 
 ![Loop gains of the V-to-I converter and the buffer at tt](loop_gain.png)
 
@@ -153,9 +155,9 @@ model/himslope.va is a continuous-time Verilog-A model of the IP for system simu
 
 | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|
-| 10-90% time, model against transistors, RANGE=0 (at most 5) | 0.08991 | 0.05714 | 0.1909 | % | model, extracted |
-| 10-90% time, model against transistors, RANGE=1 (at most 5) | 0.3471 | 0.2269 | 0.5503 | % | model, extracted |
-| Peak inductor current over the record (at most 1.13) | 1.031 | 1.031 | 0.9983 | A | model |
+| 10-90% time, model against transistors, RANGE=0 (at most 5) | 0.01945 | 0.01307 | 0.1456 | % | model, extracted |
+| 10-90% time, model against transistors, RANGE=1 (at most 5) | 0.3465 | 0.2038 | 0.5441 | % | model, extracted |
+| Peak inductor current over the record (at most 1.13) | 1.031 | 1.031 | 0.9982 | A | model |
 | Largest inductor-current dip after release, RANGE=1 | 0 | 0 | 0 | mA | model |
 
 ![VSO of the model against the transistors at both ranges, tt](model_ramps.png)
@@ -174,7 +176,17 @@ The supply reaches the settled VSO through capacitances from nodes that follow V
 
 During the ramp the charge units pass less current while their gate line vbp catches up with a VDD step, by the charge that vbp's capacitance to ground needs. vbp is therefore routed over a VDD shield, and the PMOS that feeds M8's gate bias is cascoded, so that its drain overlap no longer ties vbp to a fixed node.
 
-ROWS_TABLE
+The figures of the rows, from the clean-clone run on b6386e0 with the extracted ramp core, are:
+
+| Parameter | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| Supply rejection at 100 kHz (stretch, at least 40) | 48.06 | 48.65 | 44.08 | dB |
+| Supply rejection at 500 kHz, the buck's switching frequency (stretch, at least 40) | 51.25 | 52.02 | 46.70 | dB |
+| Largest VSO excursion, VDD from 3.6 to 3.0 V in 1 us and back (at most 20) | 2.28 | 1.85 | 4.63 | mV |
+| Largest fall of VSO below its running maximum, the same steps mid-ramp at RANGE=0 (at most 1) | 0.59 | 0.45 | 0.80 | mV |
+| VSO overshoot after the steps mid-ramp (at most 10) | 0.020 | 0.115 | 0.001 | mV |
+| VDD at which the settled VSO has moved by 1% in a 1 mV/us sag (at most 2.75) | 2.553 | 2.574 | 2.623 | V |
+| Output noise, 10 Hz to 100 kHz (at most 250, stretch 100) | 74.5 | 68.1 | 79.5 | uVrms |
 
 The line step (benches/line_step.sp) starts from the settled operating point that benches/psrr.sp uses, with EN high and X at the top of its range, and holds 3.0 V for 100 us. The mid-ramp steps (benches/line_step_ramp.sp) drive EN on the analog top with no sequencer, and fall at about a third of the ramp and rise at about two thirds. The levels are 3.6 and 3.0 V at every corner, and ready stays high in both benches, so 3.0 V does not reach the supervisor's falling threshold. Before the changes (commit 34c03f6, `signoff sim signoff/himslope.toml BENCH --corner C` for each bench and corner, extracted core) the rejection read 25.20, 24.15 and 26.06 dB at 100 kHz and 12.98, 11.99 and 13.95 dB at 500 kHz, the settled VSO moved by -52.86 and +46.74 mV at tt, -57.78 and +51.31 mV at slow and -49.41 and +40.52 mV at fast, and the mid-ramp fall was 8.23, 8.24 and 8.37 mV at tt, slow and fast.
 
@@ -281,4 +293,4 @@ The leakage at Y is not measured on its own, because Y is internal to the drawn 
 
 ## Open items
 
-The stretch row psrr_stretch is missed (Noise and supply rejection). The ramp-time spread at -40 C is over its stretch aim on the schematic (Ramp). ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` takes about 43 minutes against its 30-minute aim. Each stands in signoff/pending with its figures.
+ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` takes about 52 minutes against its 30-minute aim. Both stand in signoff/pending with their figures. At the bottom of a VDD dip to 0 V the buffer's filtered well is pulled to 0 V while the first stage's nodes are left at about a PMOS threshold, a forward bias of up to 0.43 V with no supply present (doc/failures.md, Supply rejection of the buffer's input pair).
