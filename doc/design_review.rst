@@ -211,7 +211,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - With the ramp settled, VDD stepping from 3.6 to 3.0 V in 1 us moved VSO by -49 to -57 mV, and the step back by +42 to +51 mV, at tt, slow and fast. Mid-ramp the same steps added 9 to 13 mV. The supply rejection at 100 kHz was about 25 dB against the stretch aim of 40 dB, and 12 to 14 dB at 500 kHz, the buck's switching frequency.
      - serious
      - The paths were found one by one in copies of the netlists with the AC drive on one supply pin at a time (Design failures). The buffer's input pair sits in its own well, fed from VDD through 11.8 MOhm of rhigh with a 4.9 pF MIM to VSS, with a start-up path that lifts the well while the VDD-presence hold is up. The V-to-I mirror carries copies of its diode side's device capacitance on the copy's cascode source, and a 7.8 um MIM from VDD into the Rref node, so that the copy into D loses the same current as the diode side. A 10 pF MIM at the buffer's input puts a 66 kHz pole with R1 on what M7's gate still couples from X once X sits at VDD. The charge units' gate line vbp is shielded to VDD and the PMOS feeding M8's gate bias is cascoded, so a VDD step no longer bends X mid-ramp. Every current-carrying source stays on VDD.
-     - D4_COVERED
+     - Rows psrr_stretch 48.06, 48.65 and 44.08 dB and psrr_500k (own stretch row, at least 40 dB) 51.25, 52.02 and 46.70 dB; line_step (the settled VSO's largest excursion for the steps 3.6 to 3.0 V and back in 1 us, at most 20 mV) 2.28, 1.85 and 4.63 mV; line_step_ramp_fall (the same steps mid-ramp at RANGE=0, fall below the running maximum, at most 1 mV) 0.59, 0.45 and 0.80 mV and line_step_ramp_overshoot 0.02, 0.12 and 0.001 mV; sag_level (VDD at which the settled VSO has moved 1%, at most 2.75 V) 2.553, 2.574 and 2.623 V, at tt, slow and fast, extracted view of the clean-clone ``.ci/run`` on b6386e0; the schematic view gives 50.33, 51.32 and 45.65 dB at 100 kHz and at most 4.02 mV and 0.80 mV for the steps. Noise fell to 74.5, 68.1 and 79.5 uVrms, both phase margins moved by under 0.5 degrees, and the supply current is unchanged. The rejection against frequency, before and after, and by block is in the datasheet (Noise and supply rejection). Left open as minor: at the bottom of a VDD dip to 0 V the filtered well follows VDD down through the start-up device while the first stage's nodes stay at about a PMOS threshold, a forward bias of up to 0.43 V with no supply present (Design failures).
    * - D5
      - One view of signoff/himslope.toml took 9554 s of bench CPU, 7478 s of it in 360 runs of ramp_mc_r0 and ramp_mc_r1 through the sequencer, whose smooth clock holds the step under 2.5 us. One of the 90 runs of ramp_mc_r0 at tt and -40 C stopped on a timestep error, so ramp_sigma_r0 had no figure in the extracted view.
      - serious
