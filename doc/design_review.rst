@@ -206,7 +206,7 @@ The plan was reviewed before design work began, by working concrete cases throug
      - release_step_r0 and release_step_r1 read VSO 5 us after the release, while the reset has left the buffer's first stage pulled up, so VSO stays on its floor for about 20 us whatever VSO_INT does. They read 0.14 to 0.21 mV at every corner and sample and could not fail. A 15 mV step of VSO_INT at the release reaches VSO 10 to 60 us later, spread over the early-slope window.
      - serious
      - The rows read VSO_INT, a port of the ramp core in both views: its highest value in the first 5 us after rst falls through half its swing, over its level where rst begins to fall, so the switches' charge kick of about -0.5 V does not count (Design failures). On VSO, the rows release_vso_r0 and release_vso_r1 hold the largest rise over any 5 us in the first 100 us after rst falls, where the buffer passes a step of VSO_INT on as its loop catches up. VSO's excursion above its 10-90% line in the first 100 us was tried first, and it cannot serve: it reads 93 to 181 mV on healthy ramps, because that line meets zero 80 us or more after the release, and a step that lasts lifts the line with it (Design failures).
-     - Rows release_step_r0 and release_step_r1 at tt, slow and fast over 30 samples, extracted view: at most 5.09, 5.28 and 4.50 mV at RANGE=0 and 2.60, 2.69 and 2.28 mV at RANGE=1 (default draw at tt and -40 C, at slow and at fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner slow --at temp=-40 --samples 30 -j 2`` and the same at tt and -40 C and at fast and 105 C). The schematic view reads about 0.3 mV more at nominal (4.81, 4.93 and 4.34 mV and 2.79, 2.80 and 2.41 mV at tt, slow and fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=``). A copy of the tree with 62.5 nA injected into VSO_INT once rst falls, a 15 mV step across R1 (``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt --samples 30 -j 2`` in the copy, outside CI), fails both rows in all 30 samples: 18.1 to 19.3 mV against 15 mV at RANGE=0 and 16.9 to 17.8 mV against 3.75 mV at RANGE=1, at 27 C and at -40 and 105 C. The same runs read release_vso_r0 at 13.96 to 19.75 mV against 15 mV, so that row fails too, and release_vso_r1 at 12.56 to 18.34 mV against 3.75 mV, in every sample; healthy ramps read at most 6.21, 6.04 and 5.23 mV at RANGE=0 and 2.35, 2.25 and 1.63 mV at RANGE=1 (tt at -40 C, slow, fast, extracted view, 30 samples, the runs above, their raw files read again by ``python3 -m himslope.post start``). The line excursion read 100 to 181 mV there, as on healthy ramps. In the clean-clone ``.ci/run`` on cf416b5, extracted view, 30 samples at tt (27 C), slow and fast: release_step_r0 at most 5.03, 5.15 and 4.56 mV, release_step_r1 2.93, 2.90 and 2.55 mV, release_vso_r0 4.40, 4.77 and 3.77 mV and release_vso_r1 0.48, 0.59 and 0.35 mV.
+     - Rows release_step_r0 and release_step_r1 at tt, slow and fast over 30 samples, extracted view: at most 5.09, 5.28 and 4.50 mV at RANGE=0 and 2.60, 2.69 and 2.28 mV at RANGE=1 (default draw at tt and -40 C, at slow and at fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner slow --at temp=-40 --samples 30 -j 2`` and the same at tt and -40 C and at fast and 105 C). The schematic view reads about 0.3 mV more at nominal (4.81, 4.93 and 4.34 mV and 2.79, 2.80 and 2.41 mV at tt, slow and fast, ``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt,slow,fast --samples 0 -j 2 -D ramp_layout=``). A copy of the tree with 62.5 nA injected into VSO_INT once rst falls, a 15 mV step across R1 (``signoff sim signoff/himslope.toml ramp_mc_r0 ramp_mc_r1 --corner tt --samples 30 -j 2`` in the copy, outside CI), fails both rows in all 30 samples: 18.1 to 19.3 mV against 15 mV at RANGE=0 and 16.9 to 17.8 mV against 3.75 mV at RANGE=1, at 27 C and at -40 and 105 C. The same runs read release_vso_r0 at 13.96 to 19.75 mV against 15 mV, so that row fails too, and release_vso_r1 at 12.56 to 18.34 mV against 3.75 mV, in every sample; healthy ramps read at most 6.21, 6.04 and 5.23 mV at RANGE=0 and 2.35, 2.25 and 1.63 mV at RANGE=1 (tt at -40 C, slow, fast, extracted view, 30 samples, the runs above, their raw files read again by ``python3 -m himslope.post start``). The line excursion read 100 to 181 mV there, as on healthy ramps. In the clean-clone ``.ci/run`` on cf416b5, extracted view, 30 samples at tt (27 C), slow and fast: release_step_r0 at most 5.03, 5.15 and 4.56 mV, release_step_r1 2.93, 2.90 and 2.55 mV, release_vso_r0 4.40, 4.77 and 3.77 mV and release_vso_r1 0.48, 0.59 and 0.35 mV. Since D4, 10 pF at the buffer's input makes the same 62.5 nA rise with R1 x 10 pF = 2.4 us. The copy with it, rebuilt on commit b6386e0 (3 samples at tt, schematic, outside CI), read release_step_r0 at 13.38 to 13.40 mV, now under its 15 mV, and release_vso_r0 at 14.65 to 16.68 mV, over it in some samples only, while at RANGE=1 both rows still fail (12.76 to 12.78 mV and 13.94 to 15.95 mV against 3.75 mV). A 15 mV step at RANGE=0 is therefore no longer caught in every sample. The filter itself limits how fast such a step reaches VSO. In the clean-clone ``.ci/run`` on b6386e0, extracted view, healthy ramps read release_step_r0 at most 1.06, 1.02 and 1.13 mV, release_step_r1 -0.01, -0.08 and 0.11 mV, release_vso_r0 3.38, 3.57 and 2.99 mV and release_vso_r1 0.46, 0.52 and 0.33 mV at tt, slow and fast.
    * - D4
      - With the ramp settled, VDD stepping from 3.6 to 3.0 V in 1 us moved VSO by -49 to -57 mV, and the step back by +42 to +51 mV, at tt, slow and fast. Mid-ramp the same steps added 9 to 13 mV. The supply rejection at 100 kHz was about 25 dB against the stretch aim of 40 dB, and 12 to 14 dB at 500 kHz, the buck's switching frequency.
      - serious
