@@ -168,7 +168,7 @@ The inductor current rises monotonically from every release to the handoff at bo
 
 ## Noise and supply rejection
 
-The supply reaches the settled VSO through capacitances from nodes that follow VDD into nodes of high impedance, so each path rises by 20 dB a decade. Three of them mattered, and each is taken out where it starts.
+The supply reaches the settled VSO through capacitances from nodes that follow VDD into nodes of high impedance, so each path rises by 20 dB a decade. Three of them mattered, and each has its own remedy.
 
 - Buffer: the input pair xm1 and xm2 sits in its own well, fed from VDD through 11.8 MOhm of rhigh with a 4.9 pF MIM to VSS, a pole near 2.5 kHz at tt. The pair's gate-to-well capacitance (about 0.2 pF) couples into VSO_INT, the ramp core's R1 node at 240 kOhm, and above the pole that path is flat. The well draws only junction leakage (1.2 nA at fast, 8.5 mV of drop, doc/failures.md, Supply rejection of the buffer's input pair), so the body effect that lets the buffer follow down to 0.1 V is kept. While the VDD-presence hold is up, xwu lifts the well to VDDL less a threshold and xws takes it up with the first stage, so that at power-up in 10 us the pair's junctions see at most 0.24 V of forward bias (slow, under 1 us) where they saw 0.69 V without it (doc/failures.md).
 - V-to-I converter: the nodes of the reference mirror's diode side (gp and drain) follow VDD, and their capacitance to ground adds to the diode side's current, which every copy repeats. An off NMOS of xmf's size and four rppd units like the gate string hang on sb1, the copy's cascode source, so the copy into D loses the same junction, overlap and substrate current at every corner, and a 7.8 um MIM from VDD into the Rref node takes the wire part off xmf through the loop.
