@@ -293,4 +293,4 @@ The leakage at Y is not measured on its own, because Y is internal to the drawn 
 
 ## Open items
 
-ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` takes about 52 minutes against its 30-minute aim. Both stand in signoff/pending with their figures. At the bottom of a VDD dip to 0 V the buffer's filtered well is pulled to 0 V while the first stage's nodes are left at about a PMOS threshold, a forward bias of up to 0.43 V with no supply present (doc/failures.md, Supply rejection of the buffer's input pair).
+ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` takes about 48 minutes against its 30-minute aim (2889 s on d47bafe). Both stand in signoff/pending with their figures. At the bottom of a VDD dip to 0 V the buffer's filtered well is pulled to 0 V while the first stage's nodes are left at about a PMOS threshold, a forward bias of up to 0.43 V with no supply present (doc/failures.md, Supply rejection of the buffer's input pair).
