@@ -33,9 +33,9 @@ save v(vso) v(vdd) v(xdut.rst) v(xdut.x)
 * a 1 us maximum step: with 2 us this deck stopped at slow with 'timestep too small' as vddl
 * arrived, with ngspice naming vref (doc/failures.md)
 tran 1u 2.5m 0 1u
-* vso from the time vdd passes 1 V: below that nothing in the ip is powered, and vso is only
-* coupled up by the gates of the buffer's and the load's input pairs to their wells; that part
-* is printed as vso_below_mv and not held to the row
+* vso from the time vdd passes 1 V: below that neither clamp holds vso yet, and with vddl absent
+* the buffer's output sources can lift it; that part is printed as vso_below_mv and not held to
+* the row
 meas tran t_on when v(vdd)=1 rise=1
 meas tran vso_below max v(vso) from=0 to=$&t_on
 meas tran vso_max max v(vso) from=$&t_on to=1m

@@ -165,7 +165,7 @@ The plan was reviewed before design work began, by working concrete cases throug
    * - V2
      - VDD ramps ahead of VDDL. hold comes from the VDDL side and is low, so neither the hold clamp nor the buffer's hold acts, and VSO rose to 0.57 V at 3.6 us (tt); with the buffer held by rst instead, the reset latch's flip at 0.76 V of VDD coupled 0.32 V into VSO.
      - serious
-     - A clamp on VSO in lvl, gated by a detector powered by VDD alone (a PMOS diode over a resistor and a skewed inverter), holds VSO until VDD is near 2 V. Below about 1 V no device of the IP is biased and VSO is coupled up by the input pairs' gates to their wells.
+     - A clamp on VSO in lvl, gated by a detector powered by VDD alone (a PMOS diode over a resistor and a skewed inverter), holds VSO from about 1 V of VDD until VDD is near 2 V. Below that neither clamp holds yet (datasheet, Power-up and supply dips).
      - Row powerup_vddl_hold, now judged from VDD = 1 V on: 0.17, 0.45 and 0.21 mV at tt, slow and fast (``signoff sim signoff/himslope.toml powerup_vddl restart --corner tt,slow,fast -D ramp_layout= --out build/chk2``); the bench prints the part below 1 V as vso_below_mv: 146, 186 and 93 mV.
    * - M3
      - A slip in the bias bank that loses a charge unit moves ICH by 25% at RANGE=0, and the model, which takes ICH from the same bank, follows it, so the model rows cannot see it.
@@ -217,6 +217,11 @@ The plan was reviewed before design work began, by working concrete cases throug
      - serious
      - ramp_mc_r0 and ramp_mc_r1 drive EN of the analog top through 1 kOhm from a VDDL-level source, as restart does, save five vectors and take a maximum step of 10 us and 20 us. Their 10-90% times agree with the sequencer decks within 0.06% on 18 paired runs (3 samples at tt, slow and fast, both ranges). A run took 11.9, 12.7 and 12.6 s of CPU at tt, slow and fast at RANGE=0, against 25.4, 23.8 and 28.1 s through the sequencer, and 11.7, 15.1 and 12.3 s at RANGE=1, against 40.3, 47.9 and 45.3 s (user time of ``signoff sim ... --corner C --samples 3 -j 2`` over its three runs, old and new deck in turn on a shared machine), about 2.8 times less over the 360 runs of a view. The edges at EN, at the release and at the trip now take most of the timepoints. The rows ramp_mc_works_r0 and ramp_mc_works_r1 ask every run to pass the ramp's function check. The stops come from the steps into the comparator's first-stage slew, and the longer step has let the truncation error shorten them in stages (Design failures). The runs at tt and -40 and 105 C, which served only the stretch rows on the spread, moved to ``make mismatch`` outside CI (doc/mismatch.md), so each view runs 180 mismatch runs. final reads the settled state from the operating point of its transient alone, and the two views run side by side.
      - Rows ramp_mc_r0, ramp_mc_r1, ramp_sigma_r0, ramp_sigma_r1, release_step_r0, release_step_r1, release_vso_r0, release_vso_r1, ramp_mc_works_r0 and ramp_mc_works_r1, with every run at its figure in both views of the clean-clone ``.ci/run`` on cf416b5: mean -/+ 3 sigma 0.838 to 0.964 ms and 3.305 to 3.885 ms at slow and 0.733 to 0.808 ms and 2.910 to 3.239 ms at fast, extracted view; sigma/mean at tt 1.96% and 2.20%. Before the move, 574 runs of the two benches completed with no stop (Design failures). The sequencer benches keep their 2.5 us step and the stops stay open there (signoff/pending). That ``.ci/run`` took 2575 s on 8 cores, of which the two views took 2525 s and 2507 s side by side, so the 30-minute aim is missed and stands in signoff/pending as ci_time (Design failures, CI over its time aim).
+   * - D6
+     - The datasheet had SS_DONE low before VSO moves in a VDD dip, and VSO below 1 V of VDD, VDDL absent, lifted by gate coupling only.
+     - minor
+     - Corrected (datasheet, Supply supervisor; Power-up and supply dips).
+     - Wording only.
    * - D, minor
      - The VDD detector in lvl drew an 8 uA crowbar. The buffer's hold pull-up (0.5/20, gate at VSS) drew about 3 uA while EN was low, and no row gave the EN-low current. M7's size comment cited M5 as 4/2 and a lead of X that the plate switch removed. The mismatch benches printed works with no row on it. The README's results table labelled every source "schematic".
      - minor

@@ -37,13 +37,13 @@ EN low clears the sequencer at once, with no clock, and resets the ramp core in 
 
 ### Power-up and supply dips
 
-IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO while VDD is below 1.4 V (fast) to 2.2 V (slow), so VSO stays at ground when VDD comes up before VDDL. Below about 1 V of VDD no device is biased, and VSO is only coupled up by the input pairs' gates to their wells (up to 0.19 V at slow). A dip of VDD with VDDL, CLK, RST_N and EN up resets the core through the supply supervisor, and the down-shifted core state (ready), low together with done, clears SS_DONE at once and takes RANGE again at the new release.
+IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO from about 1 V of VDD until VDD reaches 1.4 V (fast) to 2.2 V (slow). Below about 1 V of VDD neither clamp holds yet, and with VDDL absent the buffer's output sources can lift VSO: 0.19 V at slow with VDD rising in 10 us, and more with a slower VDD ramp. A dip of VDD with VDDL, CLK, RST_N and EN up resets the core through the supply supervisor, and the down-shifted core state (ready), low together with done, clears SS_DONE at once and takes RANGE again at the new release.
 
 ### Supply supervisor
 
 The supervisor compares a divider of VDD in high-value poly with VREF, the one accurate voltage on the chip, in a comparator with hysteresis that is biased from IBIAS through the bias block. Its output joins the reset request beside IREF_OK, so any dip of VDD below the falling threshold resets the core, empties the array and ends in a normal soft start after the 13 us reset hold. The core is released only once VDD is above the rising threshold. The output says undervoltage wherever the comparator cannot decide: without bias, and below 1.4 V (fast) to 2.2 V (slow) of VDD, where the detector of the second VSO clamp holds it. A filter of about 75 ns after the comparator keeps short spikes on VDD from resetting the core, and the output falls 0.57 to 0.80 us after VDD passes the falling threshold in a 5 us fall. The thresholds are set by a resistor ratio against VREF, so they move by 2 mV over the corners. The VDD-presence hold and both VSO clamps are part of the same block.
 
-A dip that does not reach the falling threshold leaves the ramp running, and the settled VSO moves through the supply rejection only. A dip below it makes a full restart: the reset ties the buffer's first stage to its tail, so VSO falls below 50 mV within about 0.7 us. The reset drives ready and done low together, and the sequencer clears SS_DONE within a nanosecond of ready, with no clock, so SS_DONE is low before VSO has left its settled value. The buck controller must stop switching while SS_DONE is low, because VSO is then at ground or ramping from it.
+A dip that does not reach the falling threshold leaves the ramp running, and the settled VSO moves through the supply rejection only. A dip below it makes a full restart: the reset ties the buffer's first stage to its tail, so VSO falls below 50 mV within about 0.7 us. The reset drives ready and done low together, and the sequencer clears SS_DONE within a nanosecond of ready, with no clock. VSO starts to fall a few nanoseconds before SS_DONE, because the reset reaches the buffer directly while ready passes the down-shifter. The buck controller must stop switching while SS_DONE is low, because VSO is then at ground or ramping from it.
 
 ## Electrical characteristics
 
@@ -99,7 +99,7 @@ The two pictures below are drawn by scripts/plot_ramp.py from the ramp.raw files
 | Overshoot after IREF_OK drops (at most 10) | 0.00141 | 0.07405 | 0.3797 | mV | extracted |
 | VSO before release, VDD from 0 in 10 us (at most 50) | 3.576 | 5.332 | 3.674 | mV | extracted |
 | VSO before release, VDD from 0 in 5 ms (at most 50) | 0.4622 | 0.4955 | 0.6079 | mV | extracted |
-| VSO while VDDL is absent, from VDD = 1 V on (at most 50) | 9.04 | 8.349 | 10.02 | mV | extracted |
+| VSO while VDDL is absent, VDD rising in 10 us, from VDD = 1 V on (at most 50) | 9.04 | 8.349 | 10.02 | mV | extracted |
 | VSO before the new release after a 100 us VDD dip (at most 50) | 2.604 | 3.033 | 3.582 | mV | extracted |
 | SS_DONE high after ready falls in that dip, 70 kHz clock (at most 2000) | 0.7363 | 0.731 | 0.7475 | ns | extracted |
 | Fall of VSO when RANGE changes mid-ramp (at most 1) | 0.2125 | 0.172 | 0.2673 | mV | extracted |

@@ -154,7 +154,7 @@ powerup_fast and powerup_slow judged VSO before the ramp core's release, which t
 
 VSO rose with VDD during a power-up with EN high, to 0.34 V at VDD = 0.72 V (tt), and fell to 1 mV by 0.8 V. A VDD return after a 100 us dip with VDDL up did the same, 169 mV at tt (vdd_dip). Below about 0.8 V the buffer's six output sources, whose gate line the bias sinks pull low, outrun M6, whose gate the start-up hold pulls only to VDD. An NMOS clamp of W/L = 2/0.45 um from VSO to ground in lvl, gated by hold, now holds VSO while VDD is below about 1.1 V. It opens together with the buffer's own hold, when M6 already holds VSO at ground, so it leaves no step. The clamp tried earlier stepped VSO up on opening because it left the first-stage output low, which the hold now pulls to VDD. `signoff sim signoff/himslope.toml powerup_fast vdd_dip --corner tt,slow,fast -D ramp_layout= -j 2` then gave 9.2, 6.6 and 12.0 mV before release on powerup_fast and 9.1, 6.6 and 12.0 mV on vdd_dip at tt, slow and fast. With VDDL absent hold is low and the clamp is open, so a VDD ramp ahead of VDDL is not held by it, and powerup_vddl judges VSO only from 20 us on. Its deck at tt (`signoff sim signoff/himslope.toml powerup_vddl --corner tt -D ramp_layout=`), rerun in ngspice with the VSO window opened from 0, gave 0.57 V at 3.6 us, during the 10 us VDD ramp. That case is open.
 
-The buffer's first stage is now also pulled up by rst, which lvl drives from VDD and holds high while VDDL is absent. That alone moved the peak to 0.32 V at tt and 0.40 V at slow, at VDD = 0.76 V: the reset latch flips there, the pull-up lifts the first stage at once and its Miller capacitor couples the edge into VSO, which M6, with its gate still low, cannot hold. Below that VSO follows about a quarter of VDD, coupled by the gates of the buffer's and the error amplifier's input pairs to their wells while nothing is biased. A clamp from VSO to ground in lvl, gated by a detector powered by VDD alone, now holds VSO until VDD is near 2 V. Its first detector had a long NMOS sink under a PMOS diode, and at low VDD the sink was as weak as the diode and lost to it, so the clamp never closed; a resistor in place of the sink holds the sense node at ground there. The inverter after it was then skewed low and gave only 0.13 V of gate drive at VDD = 0.66 V; skewed high, its output follows VDD. `signoff sim signoff/himslope.toml powerup_vddl restart --corner tt,slow,fast -D ramp_layout= --out build/chk2` gives 0.17, 0.45 and 0.21 mV at tt, slow and fast from VDD = 1 V on, and 146, 186 and 93 mV below it, the peak at about 0.7 V of VDD, where no device of the IP conducts. The row powerup_vddl_hold now judges VSO from VDD = 1 V on (it looked from 20 us on before), and the bench prints the part below 1 V as vso_below_mv.
+The buffer's first stage is now also pulled up by rst, which lvl drives from VDD and holds high while VDDL is absent. That alone moved the peak to 0.32 V at tt and 0.40 V at slow, at VDD = 0.76 V: the reset latch flips there, the pull-up lifts the first stage at once and its Miller capacitor couples the edge into VSO, which M6, with its gate still low, cannot hold. A clamp from VSO to ground in lvl, gated by a detector powered by VDD alone, now holds VSO from about 1 V of VDD until VDD is near 2 V. Its first detector had a long NMOS sink under a PMOS diode, and at low VDD the sink was as weak as the diode and lost to it, so the clamp never closed; a resistor in place of the sink holds the sense node at ground there. The inverter after it was then skewed low and gave only 0.13 V of gate drive at VDD = 0.66 V; skewed high, its output follows VDD. `signoff sim signoff/himslope.toml powerup_vddl restart --corner tt,slow,fast -D ramp_layout= --out build/chk2` gives 0.17, 0.45 and 0.21 mV at tt, slow and fast from VDD = 1 V on, and 146, 186 and 93 mV below it, the peak at about 0.7 V of VDD, where neither clamp holds yet (datasheet, Power-up and supply dips). The row powerup_vddl_hold now judges VSO from VDD = 1 V on (it looked from 20 us on before), and the bench prints the part below 1 V as vso_below_mv.
 
 ## Clock edges set the run time
 
