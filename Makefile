@@ -10,12 +10,13 @@ WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 all: gmid test
 
-# project environment: numpy, spicelib, matplotlib and pytest, with the project itself
+# project environment: numpy, spicelib, matplotlib, gdstk, klayout and pytest, with the project
+# itself; pyproject.toml pins what the project imports and constraints.txt what those pull in
 venv: $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VPY) -m pip install -q --disable-pip-version-check -e ".[test]"
+	$(VPY) -m pip install -q --disable-pip-version-check -c constraints.txt -e ".[test]"
 	touch $@
 
 # gm/id tables at tt 27 C, ss -40 C and ff 105 C, for every length in circuits/

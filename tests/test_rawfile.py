@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -11,19 +12,86 @@ CASES = Path(__file__).resolve().parent / "cases"
 RAMP = ["v(vso)", "v(ss_done)", "v(en)"]
 
 
+# The generator's floats come from numpy, whose last bit may differ between hosts and builds, so
+# a committed case matches when its text is the same and its numbers agree to this relative error.
+RTOL = 1e-12
+NUMBER = re.compile(rb"[-+]?\d+\.\d+e[-+]\d+")
+
+
+def raw_parts(data):
+    """Split raw-file bytes into ("text", bytes) and ("binary", bytes) parts, in order.
+
+    A binary section's length comes from its header; where the header cannot be read (a
+    garbled case), the rest of the file is taken as binary.
+    """
+    parts, pos = [], 0
+    while pos < len(data):
+        start = data.find(b"Binary:\n", pos)
+        if start < 0:
+            parts.append(("text", data[pos:]))
+            break
+        body = start + len(b"Binary:\n")
+        header = data[pos:body]
+        parts.append(("text", header))
+        variables = re.search(rb"No\. Variables: (\d+)", header)
+        points = re.search(rb"No\. Points: (\d+)", header)
+        if variables and points:
+            width = 16 if re.search(rb"Flags: complex", header) else 8
+            end = body + int(variables[1]) * int(points[1]) * width
+        else:
+            end = len(data)
+        parts.append(("binary", data[body:end]))
+        pos = end
+    return parts
+
+
+def same_case(committed, generated):
+    """True when two raw files differ at most in the last bits of their numbers."""
+    ours, theirs = raw_parts(committed), raw_parts(generated)
+    if [kind for kind, _ in ours] != [kind for kind, _ in theirs]:
+        return False
+    for (kind, a), (_, b) in zip(ours, theirs):
+        if len(a) != len(b):
+            return False
+        if kind == "text":
+            if NUMBER.sub(b"#", a) != NUMBER.sub(b"#", b):
+                return False
+            x = np.array([float(n) for n in NUMBER.findall(a)])
+            y = np.array([float(n) for n in NUMBER.findall(b)])
+        else:
+            # a truncated case ends inside a number; its partial bytes are judged by length only
+            whole = len(a) // 8 * 8
+            x = np.frombuffer(a[:whole], dtype="<f8")
+            y = np.frombuffer(b[:whole], dtype="<f8")
+        if not np.allclose(x, y, rtol=RTOL, atol=0, equal_nan=True):
+            return False
+    return True
+
+
 def test_committed_cases_match_the_generator():
     for name, data in cases.cases().items():
-        assert (CASES / name).read_bytes() == data, f"{name} differs, run tests/cases/make_cases.py"
+        assert same_case((CASES / name).read_bytes(), data), f"{name} differs, run tests/cases/make_cases.py"
+
+
+def test_case_compare_sees_a_changed_number():
+    data = cases.cases()["good/ramp.raw"]
+    body = data.index(b"Binary:\n") + len(b"Binary:\n")
+    values = np.frombuffer(data[body:], dtype="<f8").copy()
+    values[1000] *= 1 + 1e-9
+    assert not same_case(data[:body] + values.tobytes(), data)
+    assert not same_case(data.replace(b"No. Points", b"No. Pts"), data)
+    ascii = cases.cases()["ascii/ramp.raw"]
+    assert not same_case(ascii.replace(b"1.", b"2.", 1), ascii)
 
 
 def test_binary_transient():
     plot = rawfile.read(CASES / "good" / "ramp.raw", RAMP)
     t, vso, done, en = cases.ramp_record()
     assert plot.name == "Transient Analysis"
-    assert np.array_equal(plot.axis, t)
-    assert np.array_equal(plot["v(vso)"], vso)
-    assert np.array_equal(plot["v(ss_done)"], done)
-    assert np.array_equal(plot["v(en)"], en)
+    assert np.allclose(plot.axis, t, rtol=RTOL, atol=0)
+    assert np.allclose(plot["v(vso)"], vso, rtol=RTOL, atol=1e-15)
+    assert np.allclose(plot["v(ss_done)"], done, rtol=RTOL, atol=1e-15)
+    assert np.allclose(plot["v(en)"], en, rtol=RTOL, atol=1e-15)
 
 
 def test_ascii_matches_binary():

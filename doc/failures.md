@@ -312,3 +312,7 @@ line_step_ramp read a fall of 8.23, 8.24 and 8.37 mV below VSO's running maximum
 4. vcp's wire load to VDD as well: no change (2.9 mV). Not kept.
 
 With the buffer's filtered well and the 10 pF at its input, line_step_ramp read a fall of 0.59, 0.45 and 0.80 mV and an overshoot of 0.02, 0.12 and 0.001 mV at tt, slow and fast (`signoff sim signoff/himslope.toml line_step_ramp --corner tt,slow,fast`, extracted core).
+
+## Test cases compared byte for byte
+
+The clean-clone `.ci/run` on 3beae03 stopped in `make test`: test_committed_cases_match_the_generator found good/noise.raw one byte off the generator's output. The test compared the committed raw files with the generator's bytes, and the generator's floats come from numpy, which pip took at its newest version because pyproject.toml gave only lower bounds; the frequency grid of the noise case differed in its last bit. The test now compares the text of each case exactly and its numbers to a relative 1e-12, the transient case is read against the generator's arrays to the same error, and the Python packages are pinned in pyproject.toml and constraints.txt.
