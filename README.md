@@ -168,7 +168,7 @@ Figures of the clean-clone `.ci/run` of 2026-12-24 on commit b6386e0 (signoff 1.
 | line_step_ramp_overshoot | <= 10 mV | 0.01985 | 0.1153 | 0.001104 | 0.01491 | 0.07866 | 0.001041 | transistors, view of the column |
 | psrr_500k | >= 40 dB (stretch) | 51.25 | 52.02 | 46.7 | 52.68 | 53.79 | 47.52 | transistors, view of the column |
 
-Both views end SIGNOFF PASS, with all 84 items of the spec check passed in each, and the four planted faults of the configuration (reset_hold_bypassed, done_after_three_clocks, ich_unit_lost, done_kept_through_core_restart) are caught in each. signoff/ramp.toml ends SIGNOFF PASS (DRC, LVS, extraction, its three rows and the fault cap_bottom_on_x). Every stretch row is met: noise_stretch, psrr_stretch (44.08 dB at fast, extracted), psrr_500k (46.70 dB at fast), ramp_sigma_r0 and ramp_sigma_r1. The ramp-time spread at -40 and 105 C runs outside CI, in `make mismatch` (doc/mismatch.md), and meets its stretch rows in both views. The two views ran side by side and took 3076 s and 3041 s, of which 340 s and 356 s were the planted faults, and the whole `.ci/run` took 3135 s on 8 cores, over the 30-minute aim (signoff/pending, ci_time). Other work of this machine (a mismatch record and the characterisation, on two cores) overlapped the first 11 minutes of that run. A second clean-clone run on d47bafe, with only documents changed and nothing else on the machine, gave byte-identical values.csv in both views, SIGNOFF PASS with 84 of 84 items and 4 of 4 faults in each, and took 2889 s (views 2842 s and 2818 s, faults 284 s and 298 s).
+Both views end SIGNOFF PASS, with all 84 items of the spec check passed in each, and the four planted faults of the configuration (reset_hold_bypassed, done_after_three_clocks, ich_unit_lost, done_kept_through_core_restart) are caught in each. signoff/ramp.toml ends SIGNOFF PASS (DRC, LVS, extraction, its three rows and the fault cap_bottom_on_x). Every stretch row is met: noise_stretch, psrr_stretch (44.08 dB at fast, extracted), psrr_500k (46.70 dB at fast), ramp_sigma_r0 and ramp_sigma_r1. The ramp-time spread at -40 and 105 C runs outside CI, in `make mismatch` (doc/mismatch.md), and meets its stretch rows in both views. The two views ran side by side and took 3076 s and 3041 s, of which 340 s and 356 s were the planted faults, and the whole `.ci/run` took 3135 s on 8 cores, over the 30-minute aim (signoff/pending, ci_time). Other work of this machine (a mismatch record and the characterisation, on two cores) overlapped the first 11 minutes of that run. A second clean-clone run on d47bafe, with only documents changed and nothing else on the machine, gave byte-identical values.csv in both views, SIGNOFF PASS with 84 of 84 items and 4 of 4 faults in each, and took 2889 s (views 2842 s and 2818 s, faults 284 s and 298 s). The clean-clone run on 4f16591, with the Python packages pinned and the raw-file cases compared by number, ended the same way in 1631 s on 8 cores (views 1595 s and 1561 s side by side); no run on 2 cores has been timed.
 
 ## Commands
 

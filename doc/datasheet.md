@@ -37,7 +37,7 @@ EN low clears the sequencer at once, with no clock, and resets the ramp core in 
 
 ### Power-up and supply dips
 
-IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO from about 1 V of VDD until VDD reaches 1.4 V (fast) to 2.2 V (slow). Below about 1 V of VDD neither clamp holds yet, and with VDDL absent the buffer's output sources can lift VSO: 0.19 V at slow with VDD rising in 10 us, and more with a slower VDD ramp. A dip of VDD with VDDL, CLK, RST_N and EN up resets the core through the supply supervisor, and the down-shifted core state (ready), low together with done, clears SS_DONE at once and takes RANGE again at the new release.
+IREF_OK and a start-up hold keep the core in reset and VSO clamped to ground until VDD can bias the loops, and SS_DONE is armed only after done has been seen low. A second clamp, gated by a detector powered by VDD alone, holds VSO from about 1 V of VDD until VDD reaches 1.4 V (fast) to 2.2 V (slow). Below about 1 V of VDD neither clamp holds yet, and with VDDL absent the buffer's output sources can lift VSO: 81 mV at slow with VDD rising in 10 us (powerup_vddl in the clean-clone `.ci/run` on 4f16591), and more with a slower VDD ramp. A dip of VDD with VDDL, CLK, RST_N and EN up resets the core through the supply supervisor, and the down-shifted core state (ready), low together with done, clears SS_DONE at once and takes RANGE again at the new release.
 
 ### Supply supervisor
 
@@ -293,4 +293,4 @@ The leakage at Y is not measured on its own, because Y is internal to the drawn 
 
 ## Open items
 
-ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` takes about 48 minutes against its 30-minute aim (2889 s on d47bafe). Both stand in signoff/pending with their figures. At the bottom of a VDD dip to 0 V the buffer's filtered well is pulled to 0 V while the first stage's nodes are left at about a PMOS threshold, a forward bias of up to 0.43 V with no supply present (doc/failures.md, Supply rejection of the buffer's input pair).
+ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` took 2889 s on d47bafe and 1631 s on 4f16591, each on 8 cores, against its 30-minute aim, and no run on 2 cores has been timed against its 100 minutes. Both stand in signoff/pending with their figures. At the bottom of a VDD dip to 0 V the buffer's filtered well is pulled to 0 V while the first stage's nodes are left at about a PMOS threshold, a forward bias of up to 0.43 V with no supply present (doc/failures.md, Supply rejection of the buffer's input pair).
