@@ -77,11 +77,14 @@ def test_case_compare_sees_a_changed_number():
     data = cases.cases()["good/ramp.raw"]
     body = data.index(b"Binary:\n") + len(b"Binary:\n")
     values = np.frombuffer(data[body:], dtype="<f8").copy()
+    assert values[1000] != 0
     values[1000] *= 1 + 1e-9
     assert not same_case(data[:body] + values.tobytes(), data)
     assert not same_case(data.replace(b"No. Points", b"No. Pts"), data)
     ascii = cases.cases()["ascii/ramp.raw"]
-    assert not same_case(ascii.replace(b"1.", b"2.", 1), ascii)
+    number = NUMBER.findall(ascii)[1000]
+    changed = ascii.replace(number, (b"9" if number[:1] != b"9" else b"8") + number[1:], 1)
+    assert changed != ascii and not same_case(changed, ascii)
 
 
 def test_binary_transient():

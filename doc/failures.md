@@ -315,4 +315,4 @@ With the buffer's filtered well and the 10 pF at its input, line_step_ramp read 
 
 ## Test cases compared byte for byte
 
-The clean-clone `.ci/run` on 3beae03 stopped in `make test`: test_committed_cases_match_the_generator found good/noise.raw one byte off the generator's output. The test compared the committed raw files with the generator's bytes, and the generator's floats come from numpy, which pip took at its newest version because pyproject.toml gave only lower bounds; the frequency grid of the noise case differed in its last bit. The test now compares the text of each case exactly and its numbers to a relative 1e-12, the transient case is read against the generator's arrays to the same error, and the Python packages are pinned in pyproject.toml and constraints.txt.
+The clean-clone `.ci/run` on 3beae03 stopped in `make test`: test_committed_cases_match_the_generator found good/noise.raw five bytes off the generator's output. The test compared the committed raw files with the generator's bytes, and the generator's floats come from numpy, which pip took at its newest version because pyproject.toml gave only lower bounds; three values of the noise case's frequency grid, and the two noise values at one of them, differed in their last bit. The test now compares the text of each case exactly and its numbers to a relative 1e-12, the transient case is read against the generator's arrays to the same error, and the Python packages are pinned in pyproject.toml and constraints.txt, the build backend setuptools with them.
