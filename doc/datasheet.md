@@ -293,4 +293,4 @@ The leakage at Y is not measured on its own, because Y is internal to the drawn 
 
 ## Open items
 
-ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` took 2889 s on d47bafe and 1631 s on 4f16591, each on 8 cores, against its 30-minute aim, and no run on 2 cores has been timed against its 100 minutes. Both stand in signoff/pending with their figures. At the bottom of a VDD dip to 0 V the buffer's filtered well is pulled to 0 V while the first stage's nodes are left at about a PMOS threshold, a forward bias of up to 0.43 V with no supply present (doc/failures.md, Supply rejection of the buffer's input pair).
+ngspice 45 can still stop with 'timestep too small' in the benches through the sequencer, from the way it retries a rejected step of a PSP103 device (doc/failures.md). The whole `.ci/run` took 2889 s on d47bafe, 1631 s on 4f16591 and 1270 s on 235e2a3, each on 8 cores, against its 30-minute aim; the last used 9479 s of CPU, so a run on 2 cores needs at least 79 minutes against its 100, and none has been timed. Both stand in signoff/pending with their figures. At the bottom of a VDD dip to 0 V the buffer's filtered well is pulled to 0 V while the first stage's nodes are left at about a PMOS threshold, a forward bias of up to 0.43 V with no supply present (doc/failures.md, Supply rejection of the buffer's input pair).

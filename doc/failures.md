@@ -265,7 +265,7 @@ The whole `.ci/run` aims at 30 minutes on 8 cores. The clean-clone run before th
 
 In that run the 8 cores were busy for 2100 of the 2283 s, and the bench runs of one view add up to 17212 s of run time shared with the other view. The mismatch benches take 38% of it, the other benches of the whole top over milliseconds (ramp_r0, ramp_r1, restart, iref_drop, brownout, vdd_dip, range_change, the power-up benches, done_edges, disable and sag) 39%, final 8% and sup_dc 5%. A run of the whole top evaluates 222 PSP devices in about 2 ms per Newton iteration, and the edges at EN, at the release and at the comparator's trip take 170 to 310 timepoints each, at steps under a nanosecond. A looser truncation or tolerance changes that little and moves figures: on one mismatch run at slow, trtol=7 saved 27% of the time and reltol=1e-3 10% of the iterations. The benches through the sequencer hold their step at 2 to 2.5 us for the smooth clock. With every row in both views at three corners, 30 minutes needs about a third less work. The choices left change what CI covers (fewer mismatch samples, the mismatch rows in one view only, or the blocks without the ramp core in one view only), so none is taken here, and the aim stays open in signoff/pending.
 
-The quiet supply added the benches line_step and line_step_ramp (64 s and 88 s of run time over the three corners in the extracted view) and about 8% to a run of the whole top: ramp_r0 and brownout at tt took 309 s of CPU against 287 s on the tree before (`signoff sim signoff/himslope.toml ramp_r0 brownout --corner tt -j 2`, each tree alone on an otherwise idle machine). The clean-clone run on b6386e0 took 3135 s, with 21702 s of bench run time in the extracted view, and a mismatch record and the characterisation ran on two more cores in its first 11 minutes. A second clean-clone run on d47bafe, alone on the machine, took 2889 s with 20305 s of bench run time in the extracted view. The clean-clone run on 4f16591, with the same circuits and benches on 8 cores, took 1631 s with 11224 s of bench run time in the extracted view; whether the two runs had the same machine is not recorded. No run on 2 cores has been timed, and no cut of coverage was made, so the aim stays open.
+The quiet supply added the benches line_step and line_step_ramp (64 s and 88 s of run time over the three corners in the extracted view) and about 8% to a run of the whole top: ramp_r0 and brownout at tt took 309 s of CPU against 287 s on the tree before (`signoff sim signoff/himslope.toml ramp_r0 brownout --corner tt -j 2`, each tree alone on an otherwise idle machine). The clean-clone run on b6386e0 took 3135 s, with 21702 s of bench run time in the extracted view, and a mismatch record and the characterisation ran on two more cores in its first 11 minutes. A second clean-clone run on d47bafe, alone on the machine, took 2889 s with 20305 s of bench run time in the extracted view. The clean-clone run on 4f16591, with the same circuits and benches on 8 cores, took 1631 s with 11224 s of bench run time in the extracted view; whether the two runs had the same machine is not recorded. The clean-clone run on 235e2a3 took 1270 s and 9479 s of CPU, user and system time of the whole `.ci/run` under `/usr/bin/time`, so a run on 2 cores needs at least 79 minutes. No run on 2 cores has been timed, and no cut of coverage was made, so the row stays open.
 
 ## V-to-I mirror's supply path
 
